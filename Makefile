@@ -1,0 +1,51 @@
+# jerrail: build, tests and sign-off
+
+SHELL := /bin/bash
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/python
+export TMPDIR ?= /tmp
+SAMPLE ?= 3
+CONFIG := signoff/jerrail.toml
+
+.PHONY: all build tables typ trim corners layout model test check clean
+
+all: build
+
+build: build/controller.spice
+
+build/controller.spice: rtl/controller.sv rtl/synth.tcl rtl/cells.txt python/jerrail/gates.py
+	mkdir -p build
+	yosys -q -c rtl/synth.tcl > build/synth.log
+	$(PYTHON) -m jerrail.gates build/controller.json $@
+
+tables:
+	$(PYTHON) -m jerrail.tables --out build/tables
+
+typ: build
+	signoff sim $(CONFIG) half --corner tt
+
+trim: build
+	$(PYTHON) -m jerrail.trim --sample $(SAMPLE)
+
+corners: build
+	signoff sim $(CONFIG) half third --corner tt ss_cold ff_hot
+
+layout:
+	@echo "make layout: the comparator bank layout is not drawn yet (listed in signoff/pending)" >&2
+	@exit 1
+
+model:
+	@echo "make model: the real-number model is not written yet (listed in signoff/pending)" >&2
+	@exit 1
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	sh tests/rtl/run.sh
+
+check: test
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

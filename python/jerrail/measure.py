@@ -1,0 +1,108 @@
+"""Converter figures from transient waveforms: mean, ripple, efficiency, cycle counts."""
+
+import numpy
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check(time, values, name):
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"{name}: time and values differ in shape ({time.shape} and {values.shape})")
+    if len(time) < 2:
+        raise MeasureError(f"{name}: fewer than two points")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
+        raise MeasureError(f"{name}: holds a value that is not finite")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    return time, values
+
+
+def _window(time, values, start, stop, name="signal"):
+    time, values = _check(time, values, name)
+    if not start < stop:
+        raise MeasureError(f"{name}: window {start} to {stop} is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{name}: window {start} to {stop} lies outside the run ({time[0]} to {time[-1]})")
+    return time, values
+
+
+def _clip(time, values, start, stop):
+    """The waveform inside the window, with points interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    ends = numpy.interp([start, stop], time, values)
+    return (numpy.concatenate(([start], time[inside], [stop])),
+            numpy.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def integral(time, values, start, stop, name="signal"):
+    time, values = _window(time, values, start, stop, name)
+    time, values = _clip(time, values, start, stop)
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(time)) / 2)
+
+
+def mean(time, values, start, stop, name="signal"):
+    """Time-weighted mean, so that fine time steps around edges carry no extra weight."""
+    return integral(time, values, start, stop, name) / (stop - start)
+
+
+def ripple(time, values, start, stop, name="signal"):
+    time, values = _window(time, values, start, stop, name)
+    time, values = _clip(time, values, start, stop)
+    return float(values.max() - values.min())
+
+
+def value_at(time, values, when, name="signal"):
+    time, values = _check(time, values, name)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{name}: {when} lies outside the run")
+    return float(numpy.interp(when, time, values))
+
+
+def efficiency(time, vin, iin, vout, iload, start, stop, stored=()):
+    """Output energy plus the rise of stored energy, over input energy, in percent.
+
+    iin is the current drawn from the input source (positive into the converter) and iload the current
+    taken by the load. stored is a list of (capacitance, volts) pairs whose energy change over the window
+    counts as delivered, so that a run that ends higher than it started is not credited to the converter.
+    """
+    energy_in = integral(time, numpy.asarray(vin) * numpy.asarray(iin), start, stop, "input power")
+    energy_out = integral(time, numpy.asarray(vout) * numpy.asarray(iload), start, stop, "output power")
+    for capacitance, volts in stored:
+        if capacitance <= 0:
+            raise MeasureError(f"stored energy needs a positive capacitance, not {capacitance}")
+        first, last = value_at(time, volts, start, "stored"), value_at(time, volts, stop, "stored")
+        energy_out += capacitance * (last ** 2 - first ** 2) / 2
+    if energy_in <= 0:
+        raise MeasureError(f"input energy is {energy_in:.3g} J, so no efficiency can be given")
+    return 100 * energy_out / energy_in
+
+
+def rising_edges(time, clock, threshold, start, stop, name="clock"):
+    """Times at which the clock rises through the threshold inside the window."""
+    time, clock = _window(time, clock, start, stop, name)
+    high = clock > threshold
+    index = numpy.nonzero(~high[:-1] & high[1:])[0]
+    crossings = time[index] + (threshold - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+    return crossings[(crossings >= start) & (crossings < stop)]
+
+
+def sample(time, signal, moments, threshold, name="signal"):
+    """Logic levels of a signal at the given moments."""
+    time, signal = _check(time, signal, name)
+    if len(moments) and not time[0] <= min(moments) <= max(moments) <= time[-1]:
+        raise MeasureError(f"{name}: a sampling moment lies outside the run")
+    levels = numpy.interp(moments, time, signal)
+    return levels > threshold
+
+
+def count_pulses(time, signal, threshold, start, stop, name="signal"):
+    return len(rising_edges(time, signal, threshold, start, stop, name))
+
+
+def word(bits):
+    """An unsigned integer from logic levels, bit 0 first."""
+    return sum(int(bool(bit)) << index for index, bit in enumerate(bits))

@@ -32,4 +32,21 @@ cw_ph1_req ph1_req vss 5f
 cw_half_sel half_sel vss 10f
 cw_p1 p1 vss 10f
 cw_p2 p2 vss 10f
+cw_g1_n g1_n vss 10f
+cw_g2_lead g2_lead vss 10f
+cw_g2_lead_n g2_lead_n vss 10f
+cw_g2 g2 vss 10f
+cw_g2_n g2_n vss 10f
+cw_g3 g3 vss 10f
+cw_g4 g4 vss 10f
+cw_g4_n g4_n vss 10f
+cw_g5_lead g5_lead vss 10f
+cw_g5_lead_n g5_lead_n vss 10f
+cw_g5 g5 vss 10f
+cw_g5_n g5_n vss 10f
+cw_g6 g6 vss 10f
+cw_g6_n g6_n vss 10f
+cw_g7 g7 vss 10f
+cw_g8 g8 vss 10f
+cw_g8_n g8_n vss 10f
 .ends jerrail

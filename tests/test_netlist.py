@@ -44,3 +44,13 @@ def test_capacitance_between_adds_both_orders():
 def test_garbled_netlist_fails(text):
     with pytest.raises(NetlistError):
         netlist.mim_capacitors(text, "cell")
+
+
+def test_mosfets_and_instances():
+    assert netlist.mosfets(CELL, "cell") == [("vout", "a1", "vss", "vss")]
+    top = ".subckt top x y\nxcell x y n1\n+ n2 n3 cell\n.ends\n"
+    assert netlist.instance(top, "top", "xcell") == ["x", "y", "n1", "n2", "n3"]
+    with pytest.raises(NetlistError):
+        netlist.instance(top, "top", "xmissing")
+    with pytest.raises(NetlistError):
+        netlist.mosfets(".subckt cell a\nxm a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", "cell")

@@ -33,12 +33,29 @@ class Case:
     half: bool
     load: float
     preset: float
+    settle: int = SETTLE_CYCLES
+    cycles: int = MEASURE_CYCLES
+    mode_change: int = 0
+    stress: bool = False
+    resistor: float = 0.0
+
+    @property
+    def start(self):
+        return FIRST_EDGE + self.settle * PERIOD
+
+    @property
+    def stop(self):
+        return self.start + self.cycles * PERIOD
 
 
 CASES = {
     "half": [Case("half", True, 300e-6, 0.78)],
     "third": [Case("third", False, 150e-6, 0.52)],
     "noload": [Case("noload_half", True, 0.0, 0.78), Case("noload_third", False, 0.0, 0.52)],
+    # start-up from an empty output, and a 1/3 to 1/2 ratio change after 20 cycles
+    # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V
+    "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=80, stress=True, resistor=2.6e3),
+                Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=80, mode_change=20, stress=True, resistor=2.6e3)],
 }
 
 
@@ -68,7 +85,7 @@ def header_at(text, temp, vdd):
     return text
 
 
-def deck(case, codes, includes, stop):
+def deck(case, codes, includes, stop, stress_nodes=()):
     levels = trim_pins(codes)
     lines = [f"* jerrail {case.name} converter bench"]
     lines += [f'.include "{path}"' for path in includes]
@@ -79,46 +96,88 @@ def deck(case, codes, includes, stop):
         "vreset reset_source 0 pwl(0 0 %g 0 %g {vdd})" % (RESET_RELEASE - 0.5e-9, RESET_RELEASE + 0.5e-9),
         "rreset reset_source rst_n 1k",
         "renable vin en 1k",
-        f"rmode mode {'vin' if case.half else '0'} 1k",
     ]
+    if case.mode_change:
+        change = FIRST_EDGE + case.mode_change * PERIOD + PERIOD / 4
+        lines.append("vmode mode_source 0 pwl(0 0 %g 0 %g {vdd})" % (change, change + 1e-9))
+        lines.append("rmode mode_source mode 1k")
+    else:
+        lines.append(f"rmode mode {'vin' if case.half else '0'} 1k")
     lines += [f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()]
     if case.load:
         lines.append(f"iload vout 0 {case.load:g}")
+    if case.resistor:
+        lines.append(f"rload vout 0 {case.resistor:g}")
     lines += [f"xdut vin 0 vout clk rst_n en mode below above {' '.join(pin_order())} jerrail"]
     plates = {"vout": case.preset, "xdut.xpower.a1": case.preset, "xdut.xpower.b1": 0,
               "xdut.xpower.a2": case.preset, "xdut.xpower.b2": 0}
     lines.append(".ic " + " ".join(f"v({node})={volts:g}" for node, volts in plates.items()))
     saved = ["vout", "clk", "below", "above", "xdut.ph1_req", *(f"xdut.density{bit}" for bit in range(6)),
              *(node for node in plates if node != "vout")]
-    lines.append(".save " + " ".join(f"v({node})" for node in saved) + " i(vsupply)")
+    saved += [node for node in stress_nodes if node not in saved and node not in ("0", "vin")]
+    lines.append(".save " + " ".join(f"v({node})" for node in saved) + " v(vin) i(vsupply)")
     lines.append(f".tran 0.1n {stop:g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def simulate(text, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    raw = Path(folder) / f"{name}.raw"
-    path.write_text(text)
-    started = clock.process_time()
-    done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(path)], capture_output=True, text=True, cwd=folder)
-    log = Path(folder) / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed on {path}; see {log}")
-    if not raw.exists():
-        raise BenchError(f"ngspice wrote no {raw}; see {log}")
-    return rawfile.read(raw), log
+def share_decks(case, codes, includes):
+    """The controller alone and the comparator bank alone, fed as in the macro, for their share of the current."""
+    sources = [f'.include "{path}"' for path in includes] + [
+        "vsupply vin 0 {vdd}",
+        "vclock clock_source 0 pulse(0 {vdd} %g 1n 1n %g %g)" % (FIRST_EDGE - 0.5e-9, PERIOD / 2 - 1e-9, PERIOD),
+        "rclock clock_source clk 100",
+        "vreset reset_source 0 pwl(0 0 %g 0 %g {vdd})" % (RESET_RELEASE - 0.5e-9, RESET_RELEASE + 0.5e-9),
+        "rreset reset_source rst_n 1k",
+        "renable vin en 1k",
+        f"rmode mode {'vin' if case.half else '0'} 1k",
+    ]
+    window = f".tran 0.1n {case.stop + 5e-9:g}"
+    # at no load the output sits above the window, so the controller sees above and skips
+    controller = sources + [
+        "rbelow below 0 1k", "rabove above vin 1k",
+        "xcontrol clk rst_n en mode below above ph1_req half_sel d0 d1 d2 d3 d4 d5 vin 0 controller",
+        "cph1_req ph1_req 0 15f", "chalf_sel half_sel 0 10f",
+        ".save i(vsupply) v(clk)", window, ".end"]
+    levels = trim_pins(codes)
+    bank = sources + [f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()] + [
+        f"vsense sense_source 0 {case.preset:g}", "rsense sense_source sense 1k",
+        f"xbank vin 0 sense mode below above {' '.join(pin_order())} comparator_bank",
+        "xload_below below 0 0 vin vin below_q sky130_fd_sc_hd__inv_1",
+        "xload_above above 0 0 vin vin above_q sky130_fd_sc_hd__inv_1",
+        ".save i(vsupply) v(clk)", window, ".end"]
+    return {f"{case.name}_controller": "* controller alone\n" + "\n".join(controller) + "\n",
+            f"{case.name}_bank": "* comparator bank alone\n" + "\n".join(bank) + "\n"}
+
+
+def simulate(decks, folder):
+    """Run each named deck in its own ngspice process, side by side, and read their raw files."""
+    running = {}
+    for name, text in decks.items():
+        path, raw, log = (Path(folder) / f"{name}{suffix}" for suffix in (".sp", ".raw", ".log"))
+        path.write_text(text)
+        with open(log, "w") as stream:
+            running[name] = (subprocess.Popen(["ngspice", "-b", "-r", str(raw), str(path)], stdout=stream,
+                                              stderr=subprocess.STDOUT, cwd=folder), raw, log)
+    results = {}
+    for name, (process, raw, log) in running.items():
+        code = process.wait()
+        text = log.read_text(errors="replace")
+        if code != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
+            raise BenchError(f"ngspice failed on {name}; see {log}")
+        if not raw.exists():
+            raise BenchError(f"ngspice wrote no {raw}; see {log}")
+        results[name] = rawfile.read(raw)
+    return results
 
 
 def figures(case, data, vdd, capacitors):
-    start = FIRST_EDGE + SETTLE_CYCLES * PERIOD
-    stop = start + MEASURE_CYCLES * PERIOD
+    start, stop = case.start, case.stop
     time, vout = data["time"], data["v(vout)"]
     threshold = vdd / 2
     edges = measure.rising_edges(time, data["v(clk)"], threshold, start - PERIOD / 4, stop - PERIOD / 4)
-    if len(edges) != MEASURE_CYCLES:
-        raise BenchError(f"{len(edges)} clock edges in the window, not {MEASURE_CYCLES}")
+    if len(edges) != case.cycles:
+        raise BenchError(f"{len(edges)} clock edges in the window, not {case.cycles}")
     below = measure.sample(time, data["v(below)"], edges, threshold, "below")
     above = measure.sample(time, data["v(above)"], edges, threshold, "above")
     fired = measure.count_pulses(time, data["v(xdut.ph1_req)"], threshold, start, stop, "ph1_req")
@@ -129,7 +188,7 @@ def figures(case, data, vdd, capacitors):
         "vout_mean_v": measure.mean(time, vout, start, stop, "vout"),
         "ripple_mv": 1e3 * measure.ripple(time, vout, start, stop, "vout"),
         "iin_ua": 1e6 * measure.mean(time, iin, start, stop, "input current"),
-        "skipped_pct": 100 * (1 - fired / MEASURE_CYCLES),
+        "skipped_pct": 100 * (1 - fired / case.cycles),
         "below_count": int(below.sum()),
         "above_count": int(above.sum()),
         "density_start": density[0],
@@ -144,6 +203,44 @@ def figures(case, data, vdd, capacitors):
         result["efficiency_pct"] = measure.efficiency(time, numpy.full_like(time, vdd), iin, vout,
                                                       numpy.full_like(time, case.load), start, stop, stored)
     return result
+
+
+def settle_time(data, case):
+    """Time from the start, or from the ratio change, until vout first enters the new ratio's window."""
+    low = 0.765 if case.half or case.mode_change else 0.505
+    begin = FIRST_EDGE + case.mode_change * PERIOD if case.mode_change else 0.0
+    time, vout = data["time"], data["v(vout)"]
+    inside = numpy.nonzero((time >= begin) & (vout >= low))[0]
+    if not len(inside):
+        return numpy.nan
+    return float(time[inside[0]] - begin)
+
+
+def stress(data, devices):
+    """Lowest and highest switch node, and the largest voltage across any power device."""
+    def volts(node):
+        return numpy.zeros_like(data["time"]) if node == "0" else data[f"v({node})"]
+
+    plates = ["xdut.xpower.a1", "xdut.xpower.b1", "xdut.xpower.a2", "xdut.xpower.b2", "vout"]
+    lowest = min(float(volts(node).min()) for node in plates)
+    over = max(float((volts(node) - volts("vin")).max()) for node in plates)
+    largest = 0.0
+    for terminals in devices:
+        for first, second in ((0, 1), (1, 2), (0, 2)):
+            largest = max(largest, float(numpy.abs(volts(terminals[first]) - volts(terminals[second])).max()))
+    return {"node_min_v": lowest, "node_over_vin_v": over, "device_vmax_v": largest}
+
+
+def power_devices(cells_text, top_text):
+    """Drain, gate and source nodes of every power-cell MOSFET, as vectors of the bench."""
+    ports, _ = netlist.subcircuit(cells_text, "power_cell")
+    instance = netlist.instance(top_text, "jerrail", "xpower")
+    if len(instance) != len(ports):
+        raise BenchError("the power_cell instance in jerrail has another port count than its subcircuit")
+    outside = {"vin": "vin", "vss": "0", "vout": "vout"}
+    mapping = {port: outside.get(net, f"xdut.{net}") for port, net in zip(ports, instance)}
+    return [tuple(mapping.get(node, f"xdut.xpower.{node}") for node in terminals[:3])
+            for terminals in netlist.mosfets(cells_text, "power_cell")]
 
 
 def capacitors_of(text):
@@ -166,7 +263,9 @@ def main(argv=None):
     if not controller.exists():
         sys.exit(f"{args.bench}: {controller} is missing; run make build first")
     includes = [cells, ROOT / "spice/jerrail.spice", controller]
-    capacitors = capacitors_of(netlist.read(cells))
+    cells_text = netlist.read(cells)
+    capacitors = capacitors_of(cells_text)
+    devices = power_devices(cells_text, netlist.read(ROOT / "spice/jerrail.spice"))
 
     # trim at 27 C and 1.8 V on this process corner, as the tester would
     from jerrail.trim import trim_codes
@@ -175,13 +274,29 @@ def main(argv=None):
     codes = trim_codes(trim_header, includes)
     print("trim codes: " + ", ".join(f"{name} {codes[name]:+d}" for name in COMPARATORS))
 
-    stop = FIRST_EDGE + (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD + 5e-9
+    started = clock.time()
+    decks = {}
     for case in CASES[args.bench]:
-        started = clock.time()
-        data, _ = simulate(deck(case, codes, [header, *includes], stop), folder, case.name)
+        nodes = sorted({node for terminals in devices for node in terminals}) if case.stress else ()
+        decks[case.name] = deck(case, codes, [header, *includes], case.stop + 5e-9, nodes)
+        if args.bench == "noload" and case.half:
+            decks |= share_decks(case, codes, [header, cells, controller])
+    runs = simulate(decks, folder)
+    print(f"ngspice: {clock.time() - started:.0f} s for {len(decks)} runs side by side")
+    for name, data in runs.items():
+        if name.endswith(("_controller", "_bank")):
+            case = CASES[args.bench][0]
+            current = measure.mean(data["time"], -data["i(vsupply)"], case.start, case.stop, name)
+            print(f"{name.split('_')[-1]}_ua = {1e6 * current:.4g}")
+    for case in CASES[args.bench]:
+        data = runs[case.name]
         result = figures(case, data, vdd, capacitors)
-        print(f"run {case.name}: {clock.time() - started:.0f} s of ngspice")
-        if args.bench == "noload":
+        if case.stress:
+            result = stress(data, devices) | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.stop),
+                                              "settle_ns": 1e9 * settle_time(data, case)}
+            for name, value in result.items():
+                print(f"{case.name}_{name} = {value:.5g}")
+        elif args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
             print(f"vout_{'half' if case.half else 'third'}_v = {result['vout_mean_v']:.5g}")
             print(f"skipped_pct = {result['skipped_pct']:.4g}")

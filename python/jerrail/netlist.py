@@ -86,6 +86,31 @@ def capacitance_between(capacitors, first, second):
     return total
 
 
+def instance(text, cell, name):
+    """The nets of one instance inside a cell, in order."""
+    _, body = subcircuit(text, cell)
+    for card in body:
+        words = card.split()
+        if words[0].lower() == name.lower():
+            return [word.lower() for word in words[1:-1] if "=" not in word]
+    raise NetlistError(f"no instance {name} in {cell}")
+
+
+def mosfets(text, cell):
+    """(drain, gate, source, body) of every kit MOSFET directly inside a cell."""
+    _, body = subcircuit(text, cell)
+    found = []
+    for card in body:
+        words = [word.lower() for word in card.split()]
+        model = next((word for word in words if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", word)), None)
+        if model:
+            nodes = words[1:words.index(model)]
+            if len(nodes) != 4:
+                raise NetlistError(f"MOSFET card without four terminals: {card!r}")
+            found.append(tuple(nodes))
+    return found
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():

@@ -1,0 +1,152 @@
+* Switch drivers for the power cell
+
+.subckt switch_drivers vin vss p1 p2 half_sel g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n
+
+* ratio select
+xthird_p third_sel half_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xthird_n third_sel half_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Ph2 lead enable, about 0.6 ns after p2
+* Sw2 and Sw5 leads close after Sw3 and Sw7 and also open last, so that the charge of the large
+* devices opening is taken by the lead rather than left on the floating capacitor plates.
+xlead1_p lead_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlead1_n lead_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead2_p p2_lead lead_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlead2_n p2_lead lead_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Ph2 main enable, about 2 ns after p2 at tt
+* The delay lets the lead carry the first charge of a start-up Ph2 through Sw3 (b1 about -I*8 ohm).
+xmain1_p main_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmain1_n main_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain2_p main_b main_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmain2_n main_b main_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain3_p main_c main_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmain3_n main_c main_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain4_p p2_main main_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmain4_n p2_main main_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Sw1, PMOS, Ph1 in both ratios
+* Switches used in both ratios keep a NAND with its select tied to vin so that every path has the same delay.
+* Stages taper by about 3.5 (52 ps at fanout 4, delay_inv_27C).
+xnand1_p0 on1_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand1_p1 on1_n vin vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand1_n0 on1_n p1 nand1_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand1_n1 nand1_s0 vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv1_1_p drv1_1 on1_n vin vin sky130_fd_pr__pfet_01v8 w=2.62 l=0.15 ad=0.7598 as=0.7598 pd=5.82 ps=5.82
+xdrv1_1_n drv1_1 on1_n vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+xdrv1_2_p g1_n drv1_1 vin vin sky130_fd_pr__pfet_01v8 w=9.16 l=0.15 ad=2.6564 as=2.6564 pd=18.9 ps=18.9
+xdrv1_2_n g1_n drv1_1 vss vss sky130_fd_pr__nfet_01v8 w=4.58 l=0.15 ad=1.3282 as=1.3282 pd=9.74 ps=9.74
+
+* Sw2 lead finger, Ph2 in both ratios
+xnand2_lead_p0 on2_lead_n p2_lead vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_lead_p1 on2_lead_n vin vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_lead_n0 on2_lead_n p2_lead nand2_lead_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_lead_n1 nand2_lead_s0 vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv2_lead_1_p drv2_lead_1 on2_lead_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv2_lead_1_n drv2_lead_1 on2_lead_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv2_lead_2_p g2_lead_n drv2_lead_1 vin vin sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xdrv2_lead_2_n g2_lead_n drv2_lead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xdrv2_lead_3_p g2_lead g2_lead_n vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv2_lead_3_n g2_lead g2_lead_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Sw2 main, Ph2 in both ratios
+* The last stage pulls up through a weak pfet (0.42/0.7) so that the main device turns on over about 3 ns,
+* and pulls down hard so that it opens with Sw3.
+xnand2_p0 on2_n p2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_p1 on2_n p2_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_n0 on2_n p2 nand2_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_n1 nand2_s0 p2_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv2_1_p drv2_1 on2_n vin vin sky130_fd_pr__pfet_01v8 w=1.22 l=0.15 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+xdrv2_1_n drv2_1 on2_n vss vss sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xdrv2_2_p g2_n drv2_1 vin vin sky130_fd_pr__pfet_01v8 w=3.66 l=0.15 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
+xdrv2_2_n g2_n drv2_1 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+xdrv2_3_p g2 g2_n vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv2_3_n g2 g2_n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+
+* Sw3, NMOS, Ph2 in both ratios
+xnand3_p0 on3_n p2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand3_p1 on3_n vin vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand3_n0 on3_n p2 nand3_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand3_n1 nand3_s0 vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv3_1_p drv3_1 on3_n vin vin sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xdrv3_1_n drv3_1 on3_n vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
+xdrv3_2_p g3_n drv3_1 vin vin sky130_fd_pr__pfet_01v8 w=6.66 l=0.15 ad=1.9314 as=1.9314 pd=13.9 ps=13.9
+xdrv3_2_n g3_n drv3_1 vss vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
+xdrv3_3_p g3 g3_n vin vin sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdrv3_3_n g3 g3_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Sw4, Ph1 in 1/3
+xnand4_p0 on4_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand4_p1 on4_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand4_n0 on4_n p1 nand4_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand4_n1 nand4_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv4_1_p drv4_1 on4_n vin vin sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xdrv4_1_n drv4_1 on4_n vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xdrv4_2_p g4_n drv4_1 vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrv4_2_n g4_n drv4_1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdrv4_3_p g4 g4_n vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv4_3_n g4 g4_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Sw5 lead finger, Ph2 in 1/3
+xnand5_lead_p0 on5_lead_n p2_lead vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_lead_p1 on5_lead_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_lead_n0 on5_lead_n p2_lead nand5_lead_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_lead_n1 nand5_lead_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv5_lead_1_p drv5_lead_1 on5_lead_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv5_lead_1_n drv5_lead_1 on5_lead_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv5_lead_2_p g5_lead_n drv5_lead_1 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv5_lead_2_n g5_lead_n drv5_lead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv5_lead_3_p g5_lead g5_lead_n vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv5_lead_3_n g5_lead g5_lead_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Sw5 main, Ph2 in 1/3, with the same slow turn-on
+xnand5_p0 on5_n p2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_p1 on5_n p2_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_p2 on5_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_n0 on5_n p2 nand5_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_n1 nand5_s0 p2_main nand5_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_n2 nand5_s1 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv5_1_p drv5_1 on5_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv5_1_n drv5_1 on5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv5_2_p g5_n drv5_1 vin vin sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xdrv5_2_n g5_n drv5_1 vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xdrv5_3_p g5 g5_n vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv5_3_n g5 g5_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* Sw6, Ph1 in 1/3
+xnand6_p0 on6_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand6_p1 on6_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand6_n0 on6_n p1 nand6_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand6_n1 nand6_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv6_1_p drv6_1 on6_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv6_1_n drv6_1 on6_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv6_2_p g6_n drv6_1 vin vin sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xdrv6_2_n g6_n drv6_1 vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xdrv6_3_p g6 g6_n vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrv6_3_n g6 g6_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* Sw7, NMOS, Ph2 in 1/3
+xnand7_p0 on7_n p2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand7_p1 on7_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand7_n0 on7_n p2 nand7_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand7_n1 nand7_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv7_1_p drv7_1 on7_n vin vin sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xdrv7_1_n drv7_1 on7_n vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
+xdrv7_2_p g7_n drv7_1 vin vin sky130_fd_pr__pfet_01v8 w=6.66 l=0.15 ad=1.9314 as=1.9314 pd=13.9 ps=13.9
+xdrv7_2_n g7_n drv7_1 vss vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
+xdrv7_3_p g7 g7_n vin vin sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdrv7_3_n g7 g7_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Sw8, Ph1 in 1/2
+xnand8_p0 on8_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand8_p1 on8_n half_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand8_n0 on8_n p1 nand8_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand8_n1 nand8_s0 half_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv8_1_p drv8_1 on8_n vin vin sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xdrv8_1_n drv8_1 on8_n vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xdrv8_2_p g8_n drv8_1 vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv8_2_n g8_n drv8_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv8_3_p g8 g8_n vin vin sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdrv8_3_n g8 g8_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+.ends switch_drivers

@@ -18,3 +18,29 @@ to 50 um. b1 now stays above -0.08 V at tt.
 0.793 V at tt but 0.705 V at ss_cold, against 0.775 V in the plan. The Sw2 and Sw8 NMOS halves near
 0.78 V conduct at 7.7 kohm um at ss_cold against 3.6 kohm um at tt, and the slow main-device ramp of
 the previous fix costs another 20 mV.
+The main Sw2 device came on about 7 ns into Ph2 and ramped for another 10 ns, so a1 was still 0.14 V
+above vout when Ph2 ended. Its enable delay went from L = 4 to L = 2 stages (about 2 ns at tt) with a
+stronger soft pull-up (0.42/0.7 um). Full rate at ss_cold is now 0.766 V. A main device with no delay
+reached 0.773 V but pulled b1 to -0.48 V at ff_hot start-up, so the delay stays. Closing the rest would
+need a turn-on that follows vout, and every such sensor draws standing current. The loop therefore
+fires every cycle at 300 uA at ss_cold and holds the output just under the window.
+
+**nfet_01v8_lvt rejected for the mid-rail switches.** At L = 0.35 um it conducts no better than
+nfet_01v8 at 0.775 V and 27 C (4.2 kohm um), only about 25% better at ss_cold, and carries 2.3 times
+the gate capacitance.
+
+**b1 dips at every Ph2 exit.** Sw3 and Sw2 opened together and left their gate charge on the floating
+C1 plates, so b1 dipped to -0.10 V at ff_hot and a PMOS gate at vin saw 1.96 V. The leading finger
+now opens last and takes up that charge, which holds the dip near -0.05 V.
+
+**1/3 start-up at ff_hot.** Once Sw5 came on earlier, b2 fell to -0.118 V and a device saw 1.968 V
+with Sw7 at 50 um. Sw7 went to 100 um, like Sw3.
+
+**1/3 headroom at ss_cold.** Firing every cycle at 150 uA gives 0.529 V at ss_cold. At the low MIM
+corner (C1 = C2 = 40.2 pF) the slow-switching limit alone is 276 ohm, so 45.9 pF flying capacitors
+cap the output near 0.542 V. Regulating inside the 1/3 window there would take C2 of at least 57 pF.
+The output row (0.52 V within 70 mV) holds without it.
+
+**Gate drive over budget.** The drivers draw 55.6 uW at tt firing every cycle, about 44 uW at a
+density of 0.8, and the C1 bottom plate adds an estimated 4.6 uW, against 30 uW in the plan. The wider
+Sw3, Sw7 and leading finger cost part of it.

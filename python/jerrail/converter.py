@@ -85,6 +85,13 @@ def header_at(text, temp, vdd):
     return text
 
 
+def transient(stop):
+    """A kit flop's internal nodes hold less charge than the default chgtol of 10 fC, so ngspice's step
+    control ignores them and a master latch can collapse at a clock edge. We tighten chgtol and cap the
+    step at 0.25 ns, which matched a 20 ps reference run."""
+    return [".option chgtol=1e-16", f".tran 0.5n {stop:g} 0 0.25n"]
+
+
 def deck(case, codes, includes, stop, stress_nodes=()):
     levels = trim_pins(codes)
     lines = [f"* jerrail {case.name} converter bench"]
@@ -116,7 +123,7 @@ def deck(case, codes, includes, stop, stress_nodes=()):
              *(node for node in plates if node != "vout")]
     saved += [node for node in stress_nodes if node not in saved and node not in ("0", "vin")]
     lines.append(".save " + " ".join(f"v({node})" for node in saved) + " v(vin) i(vsupply)")
-    lines.append(f".tran 0.1n {stop:g}")
+    lines += transient(stop)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -132,7 +139,7 @@ def share_decks(case, codes, includes):
         "renable vin en 1k",
         f"rmode mode {'vin' if case.half else '0'} 1k",
     ]
-    window = f".tran 0.1n {case.stop + 5e-9:g}"
+    window = "\n".join(transient(case.stop + 5e-9))
     # at no load the output sits above the window, so the controller sees above and skips
     controller = sources + [
         "rbelow below 0 1k", "rabove above vin 1k",

@@ -1,0 +1,32 @@
+#!/bin/sh
+# Controller RTL tests in Icarus, from both ends of the density range
+set -u
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+work=$root/build/rtl
+mkdir -p "$work"
+
+passed=0
+failed=0
+for reset in 0 63 48; do
+    image=$work/controller_tb_$reset.vvp
+    log=$work/controller_tb_$reset.log
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -Wno-timescale \
+        -s controller_tb -P controller_tb.DENSITY_RESET=$reset -o "$image" \
+        "$root/tests/rtl/controller_tb.sv" "$root/rtl/controller.sv" \
+        "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" >"$log" 2>&1 &&
+        vvp -n "$image" >>"$log" 2>&1
+    sed -n 's/^\(PASS\|FAIL\) /DENSITY_RESET='"$reset"' &/p' "$log"
+    summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -n 1)
+    if [ -z "$summary" ]; then
+        echo "DENSITY_RESET=$reset FAIL simulation did not finish, see $log"
+        failed=$((failed + 1))
+        continue
+    fi
+    passed=$((passed + $(echo "$summary" | cut -d' ' -f1)))
+    failed=$((failed + $(echo "$summary" | cut -d' ' -f3)))
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -4,6 +4,46 @@ Design notes
 Each entry is a design failure met while building jerrail, with its cause and the fix that went in.
 Open items stay in ``signoff/pending`` until a run shows them closed.
 
+Comparator bank
+---------------
+
+**Step delay of 174 ns.** The first-stage output carried about 70 fF from a wide L = 1 um PMOS, a
+long restoring-inverter gate and leg switches sized by bit weight. A short-channel PMOS and a smaller
+restoring inverter brought it to about 25 ns at tt.
+
+**Step delay of 58.8 ns at ss_cold.** The leg switches were still scaled by weight and loaded the
+output. Every leg switch is now minimum size and the weight sits only in the unit devices, which
+gives 44.6 ns against the 50 ns budget.
+
+**third_low could not meet step and range together.** With 6 NMOS units the step was 6.5 mV, and with
+7 the range at code -15 was only 44 mV. A half-width seventh unit gives a 5.5 mV step and 46 mV of
+range.
+
+**Header drop.** A 2/0.15 um header dropped about 12 mV and moved the half-pair trips. It is now
+4/0.15 um.
+
+**Benches that measured the wrong crossing.** At ss_cold the untrimmed half trips lie only 14.5 mV
+apart and at ff_hot outside the first DC sweep, so every measure now has a time window and the sweep
+is wider. Note that ngspice's ``.param ln=...`` fails with a formula error, because ``ln`` is a
+built-in function.
+
+Controller
+----------
+
+**Flops losing state in ngspice.** With default tolerances and a 0.5 ns step, the frame counter
+jumped from 7 to 4 or 2 at tt and froze at ff_hot, because the master latch of a kit ``dfrtp_1``
+collapsed at a clock edge. The charge on a flop's internal node is below the default ``chgtol`` of
+10 fC, so the step control never watched it. The converter decks set ``chgtol=1e-16`` and cap the
+step at 0.25 ns, which agreed with a 20 ps reference run. A 0.5 ns cap with the tight ``chgtol``
+still gave 25% skipped cycles against 16.7% in a 24-cycle comparison, so the cap stays.
+
+**Cell list ignored by synthesis.** The pattern for cell names in the synthesis script missed the
+indented Liberty lines, so abc picked cells such as ``lpflow_inputiso1p``. The pattern now matches
+them, and the converter to SPICE refuses any cell that is not in ``rtl/cells.txt``.
+
+**Unknown-output check in Icarus 13.** ``$isunknown`` flagged known vectors, so the reset test failed
+on a good design. The testbench compares a reduction XOR with ``1'bx`` instead.
+
 Power path
 ----------
 

@@ -1,0 +1,218 @@
+"""Code search and trip measurement behind the tester interface."""
+
+from dataclasses import dataclass
+
+from .tester import BOUNDS, CODE_LIMIT, COMPARATORS, Tester, TesterError
+
+TRIP_LIMIT = 0.010
+SEARCH_SPAN = 0.120
+RESOLUTION = 0.0002
+COARSE_RESOLUTION = 0.0005
+NEIGHBOUR_SPAN = 0.012
+SCAN_POINTS = 8
+
+
+class TrimError(RuntimeError):
+    """A comparator cannot be trimmed, or the tester failed."""
+
+
+class Refused(TrimError):
+    """The die is refused: some trip lies too far from its bound. Carries every result measured."""
+
+    def __init__(self, message, results):
+        super().__init__(message)
+        self.results = results
+
+
+@dataclass
+class ComparatorResult:
+    comparator: str
+    code: int
+    trip: float
+    untrimmed_trip: float
+
+    @property
+    def bound(self) -> float:
+        return BOUNDS[self.comparator]
+
+    @property
+    def trip_error(self) -> float:
+        return abs(self.trip - self.bound)
+
+    @property
+    def untrimmed_offset(self) -> float:
+        return self.untrimmed_trip - self.bound
+
+
+def _read(tester: Tester) -> tuple[bool, bool]:
+    try:
+        answer = tester.read()
+    except TesterError as error:
+        raise TrimError(f"tester read failed: {error}") from error
+    if (not isinstance(answer, tuple) or len(answer) != 2
+            or not all(isinstance(level, bool) for level in answer)):
+        raise TrimError(f"garbled tester answer {answer!r}")
+    return answer
+
+
+def _tripped(tester: Tester, comparator: str, sense: float) -> bool:
+    """True when sense lies above this comparator's trip point."""
+    tester.set_sense(sense)
+    below, above = _read(tester)
+    if comparator.endswith("_low"):
+        return not below
+    return above
+
+
+def _scanned(tester: Tester, comparator: str, volts: list) -> list:
+    try:
+        answers = tester.scan(volts)
+    except TesterError as error:
+        raise TrimError(f"tester scan failed: {error}") from error
+    if not isinstance(answers, (list, tuple)) or len(answers) != len(volts):
+        raise TrimError(f"garbled scan answer {answers!r}")
+    tripped = []
+    for answer in answers:
+        if (not isinstance(answer, tuple) or len(answer) != 2
+                or not all(isinstance(level, bool) for level in answer)):
+            raise TrimError(f"garbled tester answer {answer!r}")
+        below, above = answer
+        tripped.append(not below if comparator.endswith("_low") else above)
+    return tripped
+
+
+def _scan_trip(tester, comparator, code, low, high, resolution):
+    """Narrow the trip with sense sweeps of SCAN_POINTS + 1 points until within resolution."""
+    first = True
+    while True:
+        count = min(SCAN_POINTS, max(2, int(-(-(high - low) // resolution))))
+        volts = [low + (high - low) * index / count for index in range(count + 1)]
+        tripped = _scanned(tester, comparator, volts)
+        if first and tripped[0]:
+            raise TrimError(f"{comparator}: trip at code {code:+d} lies below {low:.4f} V")
+        if first and not tripped[-1]:
+            raise TrimError(f"{comparator}: trip at code {code:+d} lies above {high:.4f} V")
+        edge = tripped.index(True)
+        if not all(tripped[edge:]) or any(tripped[:edge]):
+            raise TrimError(f"{comparator}: trip at code {code:+d} is not monotonic in sense")
+        low, high = volts[edge - 1], volts[edge]
+        first = False
+        if high - low <= resolution:
+            return 0.5 * (low + high)
+
+
+def measure_trip(tester: Tester, comparator: str, code: int, low: float = None,
+                 high: float = None, resolution: float = RESOLUTION, checked: str = "both") -> float:
+    """Bisect the sense voltage for the trip point at one code.
+
+    The ends of the interval are read first unless `checked` says the search
+    has already seen them ("low", "high" or "none" skip those reads). A tester
+    with cheap batch reads sweeps the interval instead and reads the ends anyway.
+    """
+    tester.set_code(comparator, code)
+    bound = BOUNDS[comparator]
+    low = bound - SEARCH_SPAN if low is None else low
+    high = bound + SEARCH_SPAN if high is None else high
+    if tester.batch_reads:
+        return _scan_trip(tester, comparator, code, low, high, resolution)
+    if checked not in ("low", "none") and _tripped(tester, comparator, low):
+        raise TrimError(f"{comparator}: trip at code {code:+d} lies below {low:.4f} V")
+    if checked not in ("high", "none") and not _tripped(tester, comparator, high):
+        raise TrimError(f"{comparator}: trip at code {code:+d} lies above {high:.4f} V")
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if _tripped(tester, comparator, middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def _measure_near(tester, comparator, code, low, high, checked):
+    """Trip in a narrow interval, or over the whole span when it is not there."""
+    try:
+        return measure_trip(tester, comparator, code, low, high, checked=checked)
+    except TrimError:
+        return measure_trip(tester, comparator, code)
+
+
+def search_code(tester: Tester, comparator: str) -> int:
+    """Largest code whose trip is not above the bound, clamped to the code range."""
+    bound = BOUNDS[comparator]
+
+    def above_bound(code: int) -> bool:
+        tester.set_code(comparator, code)
+        return not _tripped(tester, comparator, bound)
+
+    low, high = -CODE_LIMIT, CODE_LIMIT
+    if above_bound(low):
+        return low
+    if not above_bound(high):
+        return high
+    # invariant: trip(low) <= bound < trip(high)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if above_bound(middle):
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+def trim_comparator(tester: Tester, comparator: str, check: bool = True) -> ComparatorResult:
+    if comparator not in BOUNDS:
+        raise ValueError(f"unknown comparator {comparator!r}")
+    tester.set_mode(comparator.startswith("half"))
+    bound = BOUNDS[comparator]
+
+    # Keep the nearer of the two codes that straddle the bound, because a
+    # one-sided search can leave a whole step of error.
+    found = search_code(tester, comparator)
+    trips = {}
+    if -CODE_LIMIT < found < CODE_LIMIT or (found == -CODE_LIMIT and not _straddles_low(tester, comparator)):
+        lower, upper = found, found + 1
+        trips[lower] = _measure_near(tester, comparator, lower, bound - NEIGHBOUR_SPAN, bound, "high")
+        trips[upper] = _measure_near(tester, comparator, upper, bound, bound + NEIGHBOUR_SPAN, "low")
+    else:
+        for code in (found, found + 1 if found < CODE_LIMIT else found - 1):
+            trips[code] = measure_trip(tester, comparator, code)
+    code = min(trips, key=lambda k: (abs(trips[k] - bound), abs(k)))
+    trip = trips[code]
+
+    if 0 in trips:
+        untrimmed = trips[0]
+    else:
+        untrimmed = measure_trip(tester, comparator, 0, resolution=COARSE_RESOLUTION)
+
+    tester.set_code(comparator, code)
+    result = ComparatorResult(comparator, code, trip, untrimmed)
+    if check and result.trip_error > TRIP_LIMIT:
+        raise Refused(_refusal(result), {comparator: result})
+    return result
+
+
+def _refusal(result):
+    return (f"{result.comparator}: trip {result.trip:.4f} V at code {result.code:+d} is "
+            f"{1e3 * (result.trip - result.bound):+.1f} mV from its bound {result.bound:.3f} V")
+
+
+def _straddles_low(tester, comparator):
+    """True when code -15 still trips above the bound (the search clamped there)."""
+    tester.set_code(comparator, -CODE_LIMIT)
+    return not _tripped(tester, comparator, BOUNDS[comparator])
+
+
+def trim_all(tester: Tester) -> dict[str, ComparatorResult]:
+    """Trim every comparator, then check each trip again with all codes applied."""
+    results = {name: trim_comparator(tester, name, check=False) for name in COMPARATORS}
+    for name, result in results.items():
+        tester.set_mode(name.startswith("half"))
+        tester.set_code(name, result.code)
+        margin = 2 * RESOLUTION
+        if (_tripped(tester, name, result.trip - margin)
+                or not _tripped(tester, name, result.trip + margin)):
+            raise TrimError(f"{name}: trip moved from {result.trip:.4f} V with all codes applied")
+    refused = [_refusal(result) for result in results.values() if result.trip_error > TRIP_LIMIT]
+    if refused:
+        raise Refused("die refused, " + "; ".join(refused), results)
+    return results

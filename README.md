@@ -1,0 +1,110 @@
+# jerrail
+
+jerrail is a SKY130 hard macro that turns a 1.75 to 1.85 V input into a regulated 0.78 V rail
+(1/2 ratio) or 0.52 V rail (1/3 ratio) for one module of a battery-powered SoC. An eight-switch
+series-parallel cell on MIM capacitors is regulated by skipping cycles of a 20 MHz clock. The window
+that decides each cycle comes from threshold-modified inverter comparators, so the macro needs no
+reference voltage. Because those trip points follow process, each comparator has signed 4-bit trim
+legs on pins, and a production trim in Python finds the codes on a tester.
+
+```
+             mode, en, clk, rst_n
+                    |
+vout -> comparator_bank -> below, above -> controller -> ph1_req -> nocg -> p1, p2
+          (trim pins)         |                                              |
+                              +-> pins                  switch_drivers <-----+
+                                                              |
+                                          vin -> power_cell (Sw1..Sw8, C1, C2, Cout) -> vout
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+```
+make typ      # the whole converter at tt, 1/2 ratio, 300 uA: mean output, ripple, efficiency
+make check    # the test command: build, unit and RTL tests, signoff run, open items
+```
+
+`make trim SAMPLE=3` runs the production trim on mismatch sample 3 at 27 C and 1.8 V and prints
+the four signed codes and trip points. `make corners` runs the converter benches at tt, ss_cold and
+ff_hot, and `make tables` writes the gm/ID, switch-resistance and inverter-delay tables under
+`build/tables/` that the device sizes cite. `make layout` and `make model` fail with a message
+for now, because the bank layout and the model are not built yet (see `signoff/pending`).
+
+## Tools
+
+The project needs these on the machine, and `.ci/run` checks for them:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: it runs every bench at every corner and judges each row |
+| ngspice 45 and libngspice | every simulation, and the trim's tester session |
+| Yosys with `read_slang` | synthesis of the controller onto `sky130_fd_sc_hd` |
+| Icarus Verilog 13 | the controller's RTL test |
+| Python 3.11 with numpy and pytest | measurements, trim, benches and their tests |
+| the SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models and standard cells |
+
+`signoff` is not part of this repository. Its last line is the verdict: only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
+`signoff/pending`, which `make check` prints, and `SIGNOFF FAIL` fails CI.
+
+## How it works
+
+The controller samples `below` and `above` at each rising clock edge. A `below` sample forces the
+next cycle to fire and an `above` sample forces a skip. Between them a first-order accumulator fires
+at a density of N/64, and N (6 bits, reset to 48) moves by one at the end of each 8-cycle frame
+towards the side that held more samples. A fired cycle is one Ph1 pulse in the high half of the
+clock period, made by a kit clock-gate cell, and between fired cycles the cell rests in Ph2 with
+the flying capacitors across the output.
+
+| Port | Direction | Description |
+|---|---|---|
+| vin | supply | input, 1.75 to 1.85 V, also for the comparators and logic |
+| vss | supply | ground |
+| vout | output | regulated rail |
+| clk | input | 20 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| en | input | high runs the controller, low parks the cell in Ph2 for trim |
+| mode | input | high selects 1/2 (0.78 V), low selects 1/3 (0.52 V) |
+| trim_{half,third}_{low,high}_{up,down}[3:0] | input | trim legs; a signed code k sets up = k or down = -k |
+| below, above | output | the selected comparator pair, for the tester and the SoC |
+
+The window bounds are 0.765 and 0.795 V in the 1/2 ratio and 0.505 and 0.535 V in the 1/3 ratio.
+Each comparator is an inverter sized so that its trip point sits on its bound, followed by a
+long-channel restoring inverter. The 1/3 pair uses `nfet_01v8_lvt`. Only the pair selected by `mode`
+draws current.
+
+## Trim
+
+The trim talks to a tester through four calls: set the sense voltage (through a source impedance),
+set one comparator's signed code, select the pair, and read `below` and `above`. For each comparator
+it binary-searches the code over -15 to +15, measures the trip at the code found and at its
+neighbours and keeps the nearest, then measures every trip again and refuses a die with any trip
+more than 10 mV from its bound. The simulation tester keeps one libngspice session of the whole
+macro with `rst_n` and `en` low and the clock held, and takes each read as an operating point. Every
+converter bench first trims its own process corner at 27 C and 1.8 V and then runs with those codes.
+
+## Benches
+
+Converter benches (`python/jerrail/converter.py`) preset the output and flying capacitors, let the
+loop settle for 100 cycles and measure the next 200. They print the mean output, ripple,
+efficiency (with the change of stored energy in Cout, C1 and C2 counted), the skipped share of
+cycles, the `below` and `above` counts, and N at both ends of the window. The load is a current
+sink, and clock and control inputs come through a source resistance with 1 ns edges.
+
+OWN_BENCHES
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, and the top level `jerrail` |
+| `rtl/` | the controller in SystemVerilog, its synthesis script and cell list |
+| `python/jerrail/` | measurements, converter benches, trim, device tables, gate-netlist converter |
+| `benches/` | plain ngspice decks of the blocks |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | unit tests, RTL test, and their cases |
+| `doc/` | design review and design notes |

@@ -27,6 +27,35 @@ apart and at ff_hot outside the first DC sweep, so every measure now has a time 
 is wider. Note that ngspice's ``.param ln=...`` fails with a formula error, because ``ln`` is a
 built-in function.
 
+**Trip drift of 62 to 83 mV on the 1/2 pair.** A ``pfet_01v8`` near threshold at about 1.0 V
+source-gate made its current rise 5.8 times from 0 to 85 C, and with supply the trips spread 117 to
+145 mV over 0 to 85 C and 1.75 to 1.85 V. The 1/2 pair's pull-up is now a long ``pfet_01v8_lvt``
+in strong inversion against a moderate-inversion NMOS, so the trip follows mostly the NMOS. Per-unit
+source resistors on half_high (a long ``pfet_01v8`` held on) and per-unit NMOS source devices on
+third_low cancel the rest. The spread over that box is now 29 to 34.5 mV at tt, ss and ff, nearly
+all of it supply sensitivity (about 0.3 of a vin change). One resistor shared by core and legs
+squeezed the leg current and cut the pull-up range to 22 mV, so every unit has its own. Stacked short
+NMOS units and a regular PMOS with heavy source resistance were tried and dropped.
+
+**Comparator delay over budget after the drift fix.** The long channels put about 300 fF of
+triode channel charge on the first-stage output of half_low, and their low gm/ID cuts gm per uA.
+The delay for a 15 mV step is now 35 to 66 ns on the 1/2 pair and up to 141 ns on third_low at tt
+(177 ns at ss_cold), against 50 ns. About twice the stage current would recover it and break the
+pair-current budget. This stays open.
+
+**Skewed corners need more trim range on the 1/2 pair.** ``pfet_01v8_lvt`` moves 105 to 120 mV at
+sf and fs, so the 1/2 pair's untrimmed offsets reach -69 mV at sf and +64 mV at fs. Taking one PMOS
+unit out of each half-pair core lets code +15 reach -7.3 mV at sf, just inside 10 mV. A step of
+6 mV and a range of 70 mV cannot both hold with four bits.
+
+**Kit model bins that stop ngspice.** ``pfet_01v8`` 0.54/8 um and both PMOS types at W = 0.55 um
+get a negative Pclm at ff, and ``pfet_01v8`` 0.42/20 um does at ss. The sizes were moved off those
+bins, with a warning beside them in the netlist.
+
+**Trim session load.** A whole-macro trim spends about a minute in ngspice's subcircuit and
+parameter expansion of the kit devices and 0.4 to 0.74 s per operating point, so one trim takes
+2.4 to 3.7 minutes against the minute that was aimed for.
+
 Controller
 ----------
 

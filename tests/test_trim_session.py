@@ -51,6 +51,17 @@ def test_transient_fallback_is_a_failure():
         make_tester({"vin": 1.8, "below": 1.8, "above": 0.0}, op_text="Note: Transient op started").read()
 
 
+def test_gmin_stepping_that_completes_is_a_read():
+    text = "Warning: Dynamic gmin stepping failed Note: Starting true gmin stepping Note: True gmin stepping completed"
+    assert make_tester({"vin": 1.8, "below": 1.8, "above": 0.0}, op_text=text).read() == (True, False)
+
+
+def test_gmin_and_source_stepping_failing_is_a_failure():
+    text = "Warning: Dynamic gmin stepping failed Warning: source stepping failed"
+    with pytest.raises(ReadError, match="operating point"):
+        make_tester({"vin": 1.8, "below": 1.8, "above": 0.0}, op_text=text).read()
+
+
 def test_code_alters_eight_sources():
     session = FakeSession({})
     SimulationTester(["x"], ngspice=session).set_code("third_high", -9)

@@ -203,15 +203,16 @@ def _straddles_low(tester, comparator):
 
 
 def trim_all(tester: Tester) -> dict[str, ComparatorResult]:
-    """Trim every comparator, then check each trip again with all codes applied."""
+    """Trim every comparator, then measure each trip again with all codes applied.
+
+    The two comparators of a pair share a header, so the other's legs move a trip slightly, and the
+    trip judged is the one measured last.
+    """
     results = {name: trim_comparator(tester, name, check=False) for name in COMPARATORS}
     for name, result in results.items():
         tester.set_mode(name.startswith("half"))
-        tester.set_code(name, result.code)
-        margin = 2 * RESOLUTION
-        if (_tripped(tester, name, result.trip - margin)
-                or not _tripped(tester, name, result.trip + margin)):
-            raise TrimError(f"{name}: trip moved from {result.trip:.4f} V with all codes applied")
+        result.trip = _measure_near(tester, name, result.code, result.trip - NEIGHBOUR_SPAN,
+                                    result.trip + NEIGHBOUR_SPAN, "both")
     refused = [_refusal(result) for result in results.values() if result.trip_error > TRIP_LIMIT]
     if refused:
         raise Refused("die refused, " + "; ".join(refused), results)

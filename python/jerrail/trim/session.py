@@ -103,8 +103,11 @@ class SimulationTester(Tester):
     @staticmethod
     def _check(lines, what):
         text = "".join(lines).lower()
-        # ngspice falls back to a transient operating point when op fails
-        if "transient op" in text or "failed" in text or "error" in text:
+        # ngspice falls back to a transient operating point when op fails. A failed dynamic gmin
+        # stepping that true gmin or source stepping then completes is a converged point.
+        if re.search(r"(true gmin|source) stepping completed", text):
+            text = re.sub(r"dynamic gmin stepping failed", "", text)
+        if "transient op" in text or "failed" in text or re.search(r"\berror\b", text):
             raise TesterError(f"{what} failed: " + " | ".join(lines)[-400:])
 
 

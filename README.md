@@ -95,7 +95,28 @@ efficiency (with the change of stored energy in Cout, C1 and C2 counted), the sk
 cycles, the `below` and `above` counts, and N at both ends of the window. The load is a current
 sink, and clock and control inputs come through a source resistance with 1 ns edges.
 
-OWN_BENCHES
+The block benches below are our own and gate nothing. Each figure names the run that made it;
+"open loop" means `ph1_req` from a source, not from the controller.
+
+| Bench | Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| `benches/comparator_delay.sp` | worst delay, 15 mV step or 0.5 mV/ns ramp, 1/2 pair, ns | 65.8 | 83.0 | 55.4 | ngspice on the bank with flop loads, code 0 |
+| `benches/comparator_delay.sp` | worst delay, third_low, ns | 141.4 | 176.9 | 117.4 | same |
+| `benches/power_packet.sp` | one fired cycle from rest, mV | 18.7 | 15.4 | 22.8 | open loop, 1/2, 300 uA |
+| `benches/power_packet.sp` | one skipped cycle, mV | 12.1 | 13.7 | 13.7 | same |
+| `benches/power_open_loop.sp` | output firing every cycle, 1/2, 300 uA, V | 0.813 | 0.766 | 0.829 | open loop |
+| `benches/power_open_loop.sp` | output firing every cycle, 1/3, 150 uA, V | 0.557 | 0.529 | 0.572 | open loop |
+| `startup` (signoff sim) | lowest switch node, start-up from 0 V, V | -0.077 | | | whole converter, 2.6 kohm load |
+| `startup` | highest node above vin, start-up, V | 0.038 | | | same |
+| `startup` | largest device voltage, start-up, V | 1.877 | | | same |
+| `startup` | time to reach the window, start-up, ns | 968 | | | same |
+| `startup` | lowest switch node, 1/3 to 1/2 change, V | -0.100 | | | same |
+| `startup` | largest device voltage, 1/3 to 1/2 change, V | 1.900 | | | same |
+| `benches/power_startup.sp` | largest device voltage, open-loop start-up, V | 1.894 | 1.833 | 1.945 | open loop; 1.842 V at ff, 85 C, 1.75 V |
+
+The start-up runs used the bank of the first cut; the comparator delay figures are the present
+bank's. CPU time of `signoff sim signoff/jerrail.toml half` (trim included, one core): 13 min 19 s
+at tt and 12 min 54 s at ss_cold, both with the bank of the first cut. CPU_TIME_WHOLE
 
 ## Layout of the repository
 

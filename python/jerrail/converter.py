@@ -92,11 +92,9 @@ def transient(stop):
     return [".option chgtol=1e-16", f".tran 0.5n {stop:g} 0 0.25n"]
 
 
-def deck(case, codes, includes, stop, stress_nodes=()):
-    levels = trim_pins(codes)
-    lines = [f"* jerrail {case.name} converter bench"]
-    lines += [f'.include "{path}"' for path in includes]
-    lines += [
+def stimulus(includes):
+    """Includes, supply, and clock, reset and enable through their source resistances."""
+    return [f'.include "{path}"' for path in includes] + [
         "vsupply vin 0 {vdd}",
         "vclock clock_source 0 pulse(0 {vdd} %g 1n 1n %g %g)" % (FIRST_EDGE - 0.5e-9, PERIOD / 2 - 1e-9, PERIOD),
         "rclock clock_source clk 100",
@@ -104,6 +102,11 @@ def deck(case, codes, includes, stop, stress_nodes=()):
         "rreset reset_source rst_n 1k",
         "renable vin en 1k",
     ]
+
+
+def deck(case, codes, includes, stop, stress_nodes=()):
+    levels = trim_pins(codes)
+    lines = [f"* jerrail {case.name} converter bench"] + stimulus(includes)
     if case.mode_change:
         change = FIRST_EDGE + case.mode_change * PERIOD + PERIOD / 4
         lines.append("vmode mode_source 0 pwl(0 0 %g 0 %g {vdd})" % (change, change + 1e-9))
@@ -130,15 +133,7 @@ def deck(case, codes, includes, stop, stress_nodes=()):
 
 def share_decks(case, codes, includes):
     """The controller alone and the comparator bank alone, fed as in the macro, for their share of the current."""
-    sources = [f'.include "{path}"' for path in includes] + [
-        "vsupply vin 0 {vdd}",
-        "vclock clock_source 0 pulse(0 {vdd} %g 1n 1n %g %g)" % (FIRST_EDGE - 0.5e-9, PERIOD / 2 - 1e-9, PERIOD),
-        "rclock clock_source clk 100",
-        "vreset reset_source 0 pwl(0 0 %g 0 %g {vdd})" % (RESET_RELEASE - 0.5e-9, RESET_RELEASE + 0.5e-9),
-        "rreset reset_source rst_n 1k",
-        "renable vin en 1k",
-        f"rmode mode {'vin' if case.half else '0'} 1k",
-    ]
+    sources = stimulus(includes) + [f"rmode mode {'vin' if case.half else '0'} 1k"]
     window = "\n".join(transient(case.stop + 5e-9))
     # at no load the output sits above the window, so the controller sees above and skips
     controller = sources + [

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading and hand calculation. Each row below is
 a case that broke the plan, the fix that is now in the design, and the run or test that covers it.
-Status says what the last recorded run showed. A case that is not covered yet is also listed in
+Status says what the sign-off run of 2026-12-21 and the block benches named in the README showed. A case that is not covered yet is also listed in
 ``signoff/pending``.
 
 First review
@@ -25,7 +25,7 @@ First review
      - critical
      - Cout = 1.2 nF, so a packet is 17 to 21 mV and a skip 12 to 14 mV.
      - ``half`` (ripple_half) at every corner; ``benches/power_packet.sp``
-     - see README
+     - Met. Packet 18.7 mV at tt and 22.8 mV at ff_hot (open loop). Ripple 16.3 to 19.9 mV at every corner in ``half``.
    * - R2
      - With N stepped after every event, both ``above`` events fell in the hold-off, N ran to full density
        and the loop went bang-bang at 52 mV.
@@ -33,7 +33,7 @@ First review
      - N moves once per 8-cycle frame by the sign of the frame's below count minus its above count;
        forced fire and skip act one sample at a time.
      - ``tests/rtl/controller_tb.sv`` from N = 0 and 63; ``half`` density_change
-     - see README
+     - Met. The RTL test settles N within one step from 0 and 63. N did not move in the ``half`` window at any corner.
    * - R3
      - 1.5 to 2 uA per first stage and 40 to 80 fF of load gave 55 to 120 ns of comparator delay, so one
        extra skip costs 51 to 59 mV.
@@ -41,26 +41,26 @@ First review
      - 3 to 4 uA per first stage, off legs kept off the output node, small restoring inverter, kit buffers
        on the pins, sampling after both charge bursts.
      - ``benches/comparator_delay.sp`` at each corner; ``half`` with the pins loaded
-     - see README
+     - Open. The drift fix lengthened the channels, so a 15 mV step now takes 35 to 66 ns on the 1/2 pair and up to 141 ns on third_low at tt. ``half`` met its ripple row at every corner with no window exit.
    * - R4
      - Firing every cycle lands inside every output row, so a comparator of the wrong polarity passes.
      - major
      - Benches print the skipped share and the below and above counts. Own rows require 1% skipped at
        300 uA at tt and a no-load output inside the output limits.
      - rows half_skips_cycles, noload_vout_half, noload_vout_third
-     - see README
+     - Met. 23.5% skipped at tt. The planted fault ``below_polarity`` fires every cycle at 0.81 V with 0% skipped, and only half_skips_cycles catches it.
    * - R5
      - 50 settling cycles leave N unsettled, and 4-bit N levels are 10 to 15 mV apart.
      - major
      - 6-bit N from 48, 100 settling cycles, 200 measured, N printed at both ends.
      - row half_density_settled
-     - see README
+     - Met. N changed by 0 across the window at every corner in ``half``.
    * - R6
      - At start-up the first Ph2 puts 1.55 V across Sw2 and Sw3 in series and pulls b1 to -0.77 V.
      - major
      - Sw3 and Sw7 close first and are stronger, and Sw2 and Sw5 close through a small leading finger.
      - ``startup`` bench rows at tt; ``benches/power_startup.sp`` at each corner
-     - see README
+     - Met at tt in the whole converter (lowest node -0.10 V, largest device voltage 1.90 V). Open loop at every corner and at ff, 85 C, 1.75 V, largest 1.945 V. Corner rows are open.
    * - R7
      - Trim reads taken as transients of the running macro cost 30 to 170 us each, 170 to 2,800 CPU-minutes
        a CI run.
@@ -68,20 +68,20 @@ First review
      - The pair header follows the ``mode`` pin, and each trim read is an operating point of one
        libngspice session with the controller held.
      - CPU time of ``half`` and of the whole sign-off run, recorded in the README
-     - see README
+     - Built. A trim still takes 2.4 to 7 minutes of CPU, and one ``half`` run about 14 minutes, so the whole sign-off run is over the 30 minutes aimed for.
    * - R8
      - Steps shrink toward the code ends, so a 75 mV range needs a 7 to 11 mV step near code 0 and a
        one-sided search leaves a whole step of error.
      - major
      - Range 45 mV each way, step 4 to 6 mV near code 0, and a search that keeps the nearer neighbour.
      - ``trim`` at 8 samples and 3 corners; ``tests/test_trim*.py`` with trips 0.4 and 0.6 of a step away
-     - see README
+     - Met. Step 5 to 6 mV near code 0, range -46 to +69 mV. Worst trip after trim 3.0 mV over 8 samples and 3 corners. Trim tests pass with trips 0.4 and 0.6 of a step away.
    * - R9
      - 14 flops, the clock gate and an adding accumulator draw about 11 uA at 20 MHz, not 6 uA.
      - minor
      - Budget 11 uA, no-load 21 uA, accumulator held when N is 0.
      - ``noload`` prints the controller's share
-     - see README
+     - Met. Controller 9.2 uA and comparator pair 8.3 uA at tt. No-load input 17.0 uA (1/2) and 14.9 uA (1/3).
 
 Second review
 -------------
@@ -103,4 +103,4 @@ Second review
      - Trim rows at the kit's sf and fs corners with mismatch samples, and the trim range sized from the
        worst of the five corners.
      - row trip_after_trim_skewed
-     - see README
+     - Met. After trim the worst trip is 8.6 mV at sf and 3.8 mV at fs over 8 samples each. Untrimmed offsets reach -70 mV at sf, so the 1/2 pair has little range left there.

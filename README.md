@@ -153,8 +153,9 @@ The block benches below are our own and gate nothing. Each figure names the run 
 The comparator delay figures are the present bank's, from its own bench at code 0. CPU time of `signoff sim signoff/jerrail.toml half` (trim included, one core): 13 min 19 s
 at tt and 12 min 54 s at ss_cold, both with the bank of the first cut. In the sign-off
 run of 2026-12-21 the converter transient of `half` took 817 s at tt and 844 s at ss_cold beside
-seven other runs. The whole `.ci/run` took 61 minutes on 8 cores (359 CPU-minutes): 48 for the
-rows and 12 for the planted fault.
+seven other runs. On an otherwise idle 8-core machine the whole `.ci/run` took 36 minutes
+(209 CPU-minutes): 28 for the rows and 9 for the planted fault. Both clean-clone runs gave the
+same figures.
 
 ## Layout of the repository
 

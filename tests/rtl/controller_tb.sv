@@ -287,7 +287,6 @@ module controller_tb;
     settle("light_load", 0.27, 1600, 600);
 
     // en low stops a running loop
-    start_count = pulse_count;
     en = 1'b0;
     cycles(1);
     start_count = pulse_count;

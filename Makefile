@@ -11,12 +11,19 @@ CONFIG := signoff/jerrail.toml
 
 all: build
 
-build: build/controller.spice
+KIT_VERILOG := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build: build/controller.spice build/controller.vvp
 
 build/controller.spice: rtl/controller.sv rtl/synth.tcl rtl/cells.txt python/jerrail/gates.py
 	mkdir -p build
 	yosys -q -c rtl/synth.tcl > build/synth.log
 	$(PYTHON) -m jerrail.gates build/controller.json $@
+
+# The same gate netlist for co-simulation in ngspice (spice/controller_cosim.spice), 0.1 ns a cell
+build/controller.vvp: build/controller.spice
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -Wno-timescale -s controller -o $@ \
+		build/controller.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 tables:
 	$(PYTHON) -m jerrail.tables --out build/tables

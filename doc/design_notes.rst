@@ -52,19 +52,49 @@ unit out of each half-pair core lets code +15 reach -7.3 mV at sf, just inside 1
 get a negative Pclm at ff, and ``pfet_01v8`` 0.42/20 um does at ss. The sizes were moved off those
 bins, with a warning beside them in the netlist.
 
-**Trim session load.** A whole-macro trim spends about a minute in ngspice's subcircuit and
-parameter expansion of the kit devices and 0.4 to 0.74 s per operating point, so one trim takes
-2.4 to 3.7 minutes against the minute that was aimed for.
+**Trim session load.** A whole-macro trim spent about two minutes loading the deck and 1.5 s on
+each operating point, 2.4 to 7 CPU-minutes a trim. Each kit MOSFET is a subcircuit that holds all
+its size bins as models, and ngspice copies every bin for every instance, so the load grows with the
+square of the device count. ``set ngbehavior=hs`` drops the unused bins after flattening: the load
+takes 9 s and an operating point 0.4 to 0.7 s. The converter decks set it too, in a ``.spiceinit`` of
+their run folder. In hs mode a dc sweep starts every point afresh, so sweeps lost their edge and the
+search reads single operating points by bisection; with the code search reading the range ends only
+when it gets there and one read deciding which neighbour code is nearer, a die takes 90 to 120 reads
+and about 85 s under signoff. Without mismatch both modes give the same trips. With mismatch a
+sample's draws differ between the modes (the third_high trip of sample 3 moved 1.4 mV), so a sample
+number names another die than before.
+
+**A garbled tester answer was read past.** The narrow-interval trip measure retried over the whole
+span on any trim error, a tester failure included. Only a trip outside the interval falls back now,
+and a test puts a garbled answer at positions across a whole trim.
 
 Controller
 ----------
 
+**Converter runs too long for CI.** The controller's 1285 kit transistors made 85% of the cost of a
+Newton iteration in a converter run (8.7 ms against 1.2 ms without them), and their flops needed the
+0.25 ns step cap below, so a 300-cycle run took about 75 minutes on one core and the sign-off run
+timed out on the 2-core CI machine. The long runs now take the same gate netlist as events in Icarus
+through d_cosim (``spice/controller_cosim.spice``), with a kit ``buf_1`` at each pin and ngspice's
+own step control with a 1 ns largest step: 43 s a microsecond, 11 minutes a run. The controller's
+supply current comes from its transistors alone at the same corner, over a free-running and a
+skipping window, on the line through both at the run's fired share. Over the first 20 cycles of
+``half`` at tt the co-simulated run stayed within 0.5 mV of an all-transistor run and fired the same
+cycles; over the whole run it gave 0.7891 V, 16.5 mV, 67.7% and 23.5% skipped (``signoff sim half``
+at tt, 2026-12-22) against 0.789 V, 16.7 mV, 67.0% and 23.5% with the transistors (sign-off run of
+2026-12-21). Icarus cannot step back when ngspice rejects a time point that the logic has already
+reached; the bench counts these reversals and fails on one longer than 0.5 ns, 1% of the clock
+period (up to 108 ps seen, at no load). Icarus also cannot run twice in one session, so the trim
+session keeps the controller's transistors.
+
+
 **Flops losing state in ngspice.** With default tolerances and a 0.5 ns step, the frame counter
 jumped from 7 to 4 or 2 at tt and froze at ff_hot, because the master latch of a kit ``dfrtp_1``
 collapsed at a clock edge. The charge on a flop's internal node is below the default ``chgtol`` of
-10 fC, so the step control never watched it. The converter decks set ``chgtol=1e-16`` and cap the
-step at 0.25 ns, which agreed with a 20 ps reference run. A 0.5 ns cap with the tight ``chgtol``
-still gave 25% skipped cycles against 16.7% in a 24-cycle comparison, so the cap stays.
+10 fC, so the step control never watched it. Runs with the controller's transistors set
+``chgtol=1e-16`` and cap the step at 0.25 ns, which agreed with a 20 ps reference run. A 0.5 ns cap
+with the tight ``chgtol`` still gave 25% skipped cycles against 16.7% in a 24-cycle comparison, so
+the cap stays there.
 
 **Cell list ignored by synthesis.** The pattern for cell names in the synthesis script missed the
 indented Liberty lines, so abc picked cells such as ``lpflow_inputiso1p``. The pattern now matches

@@ -3,6 +3,7 @@ import pytest
 
 from jerrail import converter
 from jerrail.converter import PERIOD, BenchError, Case
+from jerrail.measure import MeasureError
 
 HEADER = "* models\n.include models.spice\n.option seed=1\n.temp 85\n.param vdd=1.85\n"
 
@@ -39,14 +40,89 @@ def test_counts_and_density():
     fired = [cycle for cycle in range(60) if cycle % 4 != 0]
     # edges 5 and 55 lie outside the window of edges 10 to 49
     data = synthetic(case, fired, below_cycles=[5, 15, 16, 30, 55], above_cycles=[20], density=(48, 50))
-    result = converter.figures(case, data, 1.8, CAPACITORS)
+    # the controller draws 100 fC in a skipped cycle and 300 fC in a fired one: 250 fC a cycle at 75% fired
+    charge = {"free": (250e-15, 0.75), "skip": (100e-15, 0.0)}
+    result = converter.figures(case, data, 1.8, CAPACITORS, charge)
     assert result["skipped_pct"] == pytest.approx(25)
     assert result["below_count"] == 3 and result["above_count"] == 1
     assert (result["density_start"], result["density_end"], result["density_change"]) == (48, 50, 2)
     assert result["vout_mean_v"] == pytest.approx(0.78, abs=1e-4)
     assert result["ripple_mv"] == pytest.approx(20, abs=0.1)
-    assert result["iin_ua"] == pytest.approx(200, rel=1e-6)
-    assert result["efficiency_pct"] == pytest.approx(100 * 0.78 * 300e-6 / (1.8 * 200e-6), rel=1e-3)
+    assert result["iin_blocks_ua"] == pytest.approx(200, rel=1e-6)
+    assert result["controller_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert result["iin_ua"] == pytest.approx(205, rel=1e-6)
+    assert result["efficiency_pct"] == pytest.approx(100 * 0.78 * 300e-6 / (1.8 * 205e-6), rel=1e-3)
+
+
+def test_without_the_controller_charge_there_is_no_efficiency():
+    case = Case("test", False, 150e-6, 0.52, settle=10, cycles=40)
+    result = converter.figures(case, synthetic(case, list(range(60))), 1.8, CAPACITORS)
+    assert result["iin_blocks_ua"] == pytest.approx(200, rel=1e-6)
+    assert "efficiency_pct" not in result and "iin_ua" not in result
+
+
+def test_controller_current_on_the_line_through_both_windows():
+    charge = {"free": (250e-15, 0.75), "skip": (100e-15, 0.0)}
+    assert converter.controller_current(charge, 0.0) == pytest.approx(100e-15 / PERIOD)
+    assert converter.controller_current(charge, 1.0) == pytest.approx(300e-15 / PERIOD)
+    # a skipping window that fired a little
+    charge = {"free": (250e-15, 0.75), "skip": (120e-15, 0.10)}
+    assert converter.controller_current(charge, 0.10) == pytest.approx(120e-15 / PERIOD)
+    assert converter.controller_current(charge, 0.75) == pytest.approx(250e-15 / PERIOD)
+    with pytest.raises(BenchError, match="too close"):
+        converter.controller_current({"free": (250e-15, 0.2), "skip": (100e-15, 0.1)}, 0.5)
+    with pytest.raises(BenchError, match="too close"):
+        # windows in the wrong order
+        converter.controller_current({"free": (100e-15, 0.0), "skip": (250e-15, 0.75)}, 0.5)
+    with pytest.raises(BenchError, match="no charge"):
+        converter.controller_current({"free": (250e-15, 0.75), "skip": (0.0, 0.0)}, 0.5)
+
+
+def controller_run(free_fired, skip_fired, free_ua=6.0, skip_ua=2.0):
+    """Supply current and ph1_req pulses of the controller-alone deck, window by window."""
+    time = numpy.arange(0, converter.FIRST_EDGE + 18 * PERIOD, 0.1e-9)
+    cycle = numpy.floor((time - converter.FIRST_EDGE) / PERIOD).astype(int)
+    phase = (time - converter.FIRST_EDGE) % PERIOD
+    first, last = converter.CHARGE_SKIP
+    current = numpy.where(cycle >= first, skip_ua, free_ua) * 1e-6
+    fired = set(free_fired) | set(skip_fired)
+    pulses = numpy.where(numpy.isin(cycle, sorted(fired)) & (phase > 1e-9) & (phase < 20e-9), 1.8, 0.0)
+    return {"time": time, "i(vsupply)": -current, "v(ph1_req)": pulses, "v(clk)": numpy.zeros_like(time)}
+
+
+def test_controller_charge_per_window():
+    windows = converter.controller_charge(controller_run(range(2, 8), []), 1.8)
+    free_charge, free_share = windows["free"]
+    skip_charge, skip_share = windows["skip"]
+    assert free_charge == pytest.approx(6e-6 * PERIOD, rel=1e-3)
+    assert skip_charge == pytest.approx(2e-6 * PERIOD, rel=1e-3)
+    assert free_share == pytest.approx(6 / 8) and skip_share == 0
+    # a pulse in the skipping window counts there
+    assert converter.controller_charge(controller_run(range(2, 8), [14]), 1.8)["skip"][1] == pytest.approx(0.25)
+
+
+def test_controller_charge_needs_its_vectors():
+    data = controller_run(range(2, 8), [])
+    del data["v(ph1_req)"]
+    with pytest.raises(KeyError):
+        converter.controller_charge(data, 1.8)
+    short = {name: values[:2000] for name, values in controller_run(range(2, 8), []).items()}
+    with pytest.raises(MeasureError, match="outside the run"):
+        converter.controller_charge(short, 1.8)
+
+
+def test_cosim_reversals_are_counted_and_sized():
+    text = ("Reference value :  1e-08Error: time reversal (7.519e-08->7.516635525e-08) in Icarus Shim VPI!\n"
+            "Error: time reversal (4.25223e-07->4.252218273e-07) in Icarus Shim VPI!\n")
+    count, largest = converter.cosim_reversals(text)
+    assert count == 2 and largest == pytest.approx(2.364475e-11, rel=1e-6)
+    assert converter.cosim_reversals("no reversal here") == (0, 0.0)
+    with pytest.raises(BenchError, match="unreadable"):
+        converter.cosim_reversals("Error: time reversal (7.5e-08->x) in Icarus Shim VPI!")
+    with pytest.raises(BenchError, match="unknown form"):
+        converter.cosim_reversals("Error: time reversal at 7.5e-08")
+    with pytest.raises(BenchError, match="forward"):
+        converter.cosim_reversals("Error: time reversal (1e-08->2e-08) in Icarus Shim VPI!")
 
 
 def test_density_change_is_a_distance():

@@ -100,3 +100,21 @@ def test_code_to_pins():
     assert [pins[f"trim_third_low_down{bit}"] for bit in range(4)] == [False, True, True, False]
     with pytest.raises(ValueError):
         trim_pins("third_low", 16)
+
+
+def test_read_count_of_a_whole_trim():
+    # each simulated read is a whole-macro operating point of about half a second
+    tester = FakeTester({"half_low": 0.021, "half_high": -0.013, "third_low": 0.004, "third_high": -0.032},
+                        SLOPE, UNITS)
+    trim_all(tester)
+    assert 80 <= tester.reads <= 130
+
+
+@pytest.mark.parametrize("position", range(0, 120, 7))
+def test_garbled_answer_anywhere_in_a_trim_raises(position):
+    # the narrow-interval search falls back to the whole span only when the trip lies outside it,
+    # never when the tester gave no usable answer
+    offsets = {"half_low": 0.021, "half_high": -0.013, "third_low": 0.004, "third_high": -0.032}
+    tester = FakeTester(offsets, SLOPE, UNITS, answers=["ok"] * position + [(True, "x")])
+    with pytest.raises(TrimError, match="garbled"):
+        trim_all(tester)

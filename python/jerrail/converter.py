@@ -86,9 +86,16 @@ def header_at(text, temp, vdd):
 
 
 def transient(stop):
-    """A kit flop's internal nodes hold less charge than the default chgtol of 10 fC, so ngspice's step
-    control ignores them and a master latch can collapse at a clock edge. We tighten chgtol and cap the
-    step at 0.25 ns, which matched a 20 ps reference run."""
+    """Converter runs, with the controller as events in Icarus (spice/controller_cosim.spice): the analog
+    blocks alone set the step. ngspice's own step control with a 1 ns largest step matched a run with the
+    controller's transistors within 0.5 mV of vout over 20 cycles, with the same cycles fired."""
+    return [f".tran 1n {stop:g}"]
+
+
+def transistor_transient(stop):
+    """Runs with the controller's transistors. A kit flop's internal nodes hold less charge than the
+    default chgtol of 10 fC, so ngspice's step control ignores them and a master latch can collapse at a
+    clock edge. We tighten chgtol and cap the step at 0.25 ns, which matched a 20 ps reference run."""
     return [".option chgtol=1e-16", f".tran 0.5n {stop:g} 0 0.25n"]
 
 
@@ -131,40 +138,122 @@ def deck(case, codes, includes, stop, stress_nodes=()):
     return "\n".join(lines) + "\n"
 
 
-def share_decks(case, codes, includes):
-    """The controller alone and the comparator bank alone, fed as in the macro, for their share of the current."""
-    sources = stimulus(includes) + [f"rmode mode {'vin' if case.half else '0'} 1k"]
-    window = "\n".join(transient(case.stop + 5e-9))
-    # at no load the output sits above the window, so the controller sees above and skips
-    controller = sources + [
-        "rbelow below 0 1k", "rabove above vin 1k",
+# Controller alone on its transistors, for its supply current: a free-running window at the reset
+# density N = 48 (most cycles fire), then a window with `above` held high (every cycle skipped).
+# Edge k of the clock is at FIRST_EDGE + k PERIOD; each window runs from its first to its last edge.
+CHARGE_FREE = (2, 10)
+CHARGE_SKIP = (13, 17)
+ABOVE_FROM = 11
+
+
+def controller_deck(includes):
+    """The controller's transistors alone, fed as in the macro, with the top level's wire loads."""
+    above_on = FIRST_EDGE + ABOVE_FROM * PERIOD - PERIOD / 2
+    stop = FIRST_EDGE + CHARGE_SKIP[1] * PERIOD + 1e-9
+    lines = ["* controller alone, transistors"] + stimulus(includes) + [
+        "rmode mode vin 1k", "rbelow below 0 1k",
+        "vabove above_source 0 pwl(0 0 %g 0 %g {vdd})" % (above_on, above_on + 1e-9),
+        "rabove above_source above 1k",
         "xcontrol clk rst_n en mode below above ph1_req half_sel d0 d1 d2 d3 d4 d5 vin 0 controller",
-        "cph1_req ph1_req 0 15f", "chalf_sel half_sel 0 10f",
-        ".save i(vsupply) v(clk)", window, ".end"]
+        "cph1_req ph1_req 0 5f", "chalf_sel half_sel 0 10f",
+        ".save i(vsupply) v(clk) v(ph1_req)", *transistor_transient(stop), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def controller_charge(data, vdd):
+    """Supply charge per cycle and fired share of the free-running and the skipping window."""
+    windows = {}
+    for name, (first, last) in (("free", CHARGE_FREE), ("skip", CHARGE_SKIP)):
+        start, stop = FIRST_EDGE + first * PERIOD, FIRST_EDGE + last * PERIOD
+        cycles = last - first
+        charge = measure.integral(data["time"], -data["i(vsupply)"], start, stop, f"controller current, {name}")
+        fired = measure.count_pulses(data["time"], data["v(ph1_req)"], vdd / 2, start - PERIOD / 4,
+                                     stop - PERIOD / 4, f"controller ph1_req, {name}")
+        windows[name] = (charge / cycles, fired / cycles)
+    return windows
+
+
+def controller_current(windows, fired_share):
+    """Mean supply current at a fired share, on the line through the two measured windows."""
+    (free_charge, free_share), (skip_charge, skip_share) = windows["free"], windows["skip"]
+    if not free_share - skip_share > 0.25:
+        raise BenchError(f"the controller windows fired {free_share:.2f} and {skip_share:.2f} of their cycles, "
+                         "too close to tell the charge of a fired cycle")
+    if free_charge <= 0 or skip_charge <= 0:
+        raise BenchError("the controller drew no charge in a window")
+    slope = (free_charge - skip_charge) / (free_share - skip_share)
+    return (skip_charge + slope * (fired_share - skip_share)) / PERIOD
+
+
+def bank_deck(case, codes, includes):
+    """The comparator bank alone at the preset output, for its share of the no-load current."""
     levels = trim_pins(codes)
-    bank = sources + [f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()] + [
+    stop = FIRST_EDGE + 10 * PERIOD
+    lines = ["* comparator bank alone"] + stimulus(includes) + [f"rmode mode {'vin' if case.half else '0'} 1k"] + [
+        f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()] + [
         f"vsense sense_source 0 {case.preset:g}", "rsense sense_source sense 1k",
         f"xbank vin 0 sense mode below above {' '.join(pin_order())} comparator_bank",
-        "xload_below below 0 0 vin vin below_q sky130_fd_sc_hd__inv_1",
-        "xload_above above 0 0 vin vin above_q sky130_fd_sc_hd__inv_1",
-        ".save i(vsupply) v(clk)", window, ".end"]
-    return {f"{case.name}_controller": "* controller alone\n" + "\n".join(controller) + "\n",
-            f"{case.name}_bank": "* comparator bank alone\n" + "\n".join(bank) + "\n"}
+        "xload_below below 0 0 vin vin below_q sky130_fd_sc_hd__buf_1",
+        "xload_above above 0 0 vin vin above_q sky130_fd_sc_hd__buf_1",
+        ".save i(vsupply) v(clk)", *transient(stop), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ngspice reads .spiceinit from its working folder. One thread a run; the hs behaviour drops the
+# unused size bins of each kit MOSFET after flattening, which cuts the load of the whole macro from
+# about two minutes to seconds (see the trim session); wnflag=0 keeps the default bin choice by W.
+SPICEINIT = ("set num_threads=1", "set ngbehavior=hs", "set wnflag=0")
+# Icarus cannot step back when ngspice rejects a time point after the logic has run to it, so an
+# event can land up to the size of that step early or late. Half a nanosecond is 1% of the clock
+# period and about two gate delays of the kit cells; ngspice's rejected steps stay well under it.
+LARGEST_REVERSAL = 0.5e-9
+
+
+def cosim_reversals(text):
+    """Count and largest size of the steps back in time that the Icarus shim reported."""
+    found = re.findall(r"time reversal \(([^()]*)->([^()]*)\) in Icarus Shim VPI", text)
+    sizes = []
+    for before, after in found:
+        try:
+            sizes.append(float(before) - float(after))
+        except ValueError:
+            raise BenchError(f"unreadable time reversal ({before}->{after})") from None
+    if any(size < 0 for size in sizes):
+        raise BenchError("a time reversal that goes forward")
+    if len(sizes) != text.count("time reversal"):
+        raise BenchError("a time reversal message in an unknown form")
+    return len(sizes), max(sizes, default=0.0)
+
+
+def _die_with_parent():
+    """Kill ngspice when this bench dies, so that a bench stopped at its time limit leaves no run
+    holding a core (Linux prctl PR_SET_PDEATHSIG)."""
+    import ctypes
+    import signal
+    ctypes.CDLL(None, use_errno=True).prctl(1, int(signal.SIGKILL))
 
 
 def simulate(decks, folder):
-    """Run each named deck in its own ngspice process, side by side, and read their raw files."""
-    running = {}
+    """Run each named deck in turn in one ngspice process of one thread, and read their raw files."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    link = folder / "controller.vvp"
+    if not link.exists():
+        link.symlink_to(ROOT / "build/controller.vvp")
+    results = {}
     for name, text in decks.items():
-        path, raw, log = (Path(folder) / f"{name}{suffix}" for suffix in (".sp", ".raw", ".log"))
+        path, raw, log = (folder / f"{name}{suffix}" for suffix in (".sp", ".raw", ".log"))
         path.write_text(text)
         with open(log, "w") as stream:
-            running[name] = (subprocess.Popen(["ngspice", "-b", "-r", str(raw), str(path)], stdout=stream,
-                                              stderr=subprocess.STDOUT, cwd=folder), raw, log)
-    results = {}
-    for name, (process, raw, log) in running.items():
-        code = process.wait()
+            code = subprocess.run(["ngspice", "-b", "-r", str(raw), str(path)], stdout=stream,
+                                  stderr=subprocess.STDOUT, cwd=folder, preexec_fn=_die_with_parent).returncode
         text = log.read_text(errors="replace")
+        count, largest = cosim_reversals(text)
+        if count:
+            print(f"{name}: Icarus stepped back {count} times, at most {1e12 * largest:.0f} ps")
+        if largest > LARGEST_REVERSAL:
+            raise BenchError(f"ngspice stepped back {1e9 * largest:.3f} ns behind the logic on {name}; see {log}")
+        text = re.sub(r"Error: time reversal \([^()]*\) in Icarus Shim VPI!", "", text)
         if code != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
             raise BenchError(f"ngspice failed on {name}; see {log}")
         if not raw.exists():
@@ -173,7 +262,10 @@ def simulate(decks, folder):
     return results
 
 
-def figures(case, data, vdd, capacitors):
+def figures(case, data, vdd, capacitors, charge=None):
+    """Figures of a run. The controller runs as events, so its current comes from its transistors
+    alone at the same corner (charge, from controller_charge) at the run's fired share. Without
+    charge, the input current is that of the blocks alone and there is no efficiency."""
     start, stop = case.start, case.stop
     time, vout = data["time"], data["v(vout)"]
     threshold = vdd / 2
@@ -186,10 +278,11 @@ def figures(case, data, vdd, capacitors):
     density = [measure.word(measure.sample(time, data[f"v(xdut.density{bit})"], [moment], threshold, "density")[0]
                             for bit in range(6)) for moment in (start, stop)]
     iin = -data["i(vsupply)"]
+    blocks = measure.mean(time, iin, start, stop, "input current")
     result = {
         "vout_mean_v": measure.mean(time, vout, start, stop, "vout"),
         "ripple_mv": 1e3 * measure.ripple(time, vout, start, stop, "vout"),
-        "iin_ua": 1e6 * measure.mean(time, iin, start, stop, "input current"),
+        "iin_blocks_ua": 1e6 * blocks,
         "skipped_pct": 100 * (1 - fired / case.cycles),
         "below_count": int(below.sum()),
         "above_count": int(above.sum()),
@@ -197,6 +290,12 @@ def figures(case, data, vdd, capacitors):
         "density_end": density[1],
         "density_change": abs(density[1] - density[0]),
     }
+    if charge is None:
+        return result
+    controller = controller_current(charge, fired / case.cycles)
+    iin = iin + controller
+    result["controller_ua"] = 1e6 * controller
+    result["iin_ua"] = 1e6 * (blocks + controller)
     if case.load:
         stored = [(capacitors["cout"], vout),
                   (capacitors["c1"], data["v(xdut.xpower.a1)"] - data["v(xdut.xpower.b1)"])]
@@ -262,37 +361,46 @@ def main(argv=None):
     except KeyError as missing:
         sys.exit(f"{args.bench}: {missing} is not set; run this bench through signoff")
     controller = ROOT / "build/controller.spice"
-    if not controller.exists():
-        sys.exit(f"{args.bench}: {controller} is missing; run make build first")
-    includes = [cells, ROOT / "spice/jerrail.spice", controller]
+    for needed in (controller, ROOT / "build/controller.vvp"):
+        if not needed.exists():
+            sys.exit(f"{args.bench}: {needed} is missing; run make build first")
+    top = ROOT / "spice/jerrail.spice"
     cells_text = netlist.read(cells)
     capacitors = capacitors_of(cells_text)
-    devices = power_devices(cells_text, netlist.read(ROOT / "spice/jerrail.spice"))
+    devices = power_devices(cells_text, netlist.read(top))
 
-    # trim at 27 C and 1.8 V on this process corner, as the tester would
+    # trim at 27 C and 1.8 V on this process corner, as the tester would, on the whole macro's transistors
     from jerrail.trim import trim_codes
     trim_header = folder / "trim_header.spice"
     trim_header.write_text(header_at(header.read_text(), TRIM_AT["temp"], TRIM_AT["vdd"]))
-    codes = trim_codes(trim_header, includes)
+    codes = trim_codes(trim_header, [cells, top, controller])
     print("trim codes: " + ", ".join(f"{name} {codes[name]:+d}" for name in COMPARATORS))
 
     started = clock.time()
     decks = {}
+    # the efficiency (1/2 ratio) and the no-load current need the controller's own current
+    needs_charge = args.bench in ("half", "noload")
+    if needs_charge:
+        decks["controller"] = controller_deck([header, cells, controller])
+    cosim = [header, cells, top, ROOT / "spice/controller_cosim.spice"]
     for case in CASES[args.bench]:
         nodes = sorted({node for terminals in devices for node in terminals}) if case.stress else ()
-        decks[case.name] = deck(case, codes, [header, *includes], case.stop + 5e-9, nodes)
-        if args.bench == "noload" and case.half:
-            decks |= share_decks(case, codes, [header, cells, controller])
+        decks[case.name] = deck(case, codes, cosim, case.stop + 5e-9, nodes)
+    if args.bench == "noload":
+        decks["bank"] = bank_deck(CASES["noload"][0], codes, [header, cells])
     runs = simulate(decks, folder)
-    print(f"ngspice: {clock.time() - started:.0f} s for {len(decks)} runs side by side")
-    for name, data in runs.items():
-        if name.endswith(("_controller", "_bank")):
-            case = CASES[args.bench][0]
-            current = measure.mean(data["time"], -data["i(vsupply)"], case.start, case.stop, name)
-            print(f"{name.split('_')[-1]}_ua = {1e6 * current:.4g}")
+    print(f"ngspice: {clock.time() - started:.0f} s for {len(decks)} runs in turn")
+    charge = controller_charge(runs["controller"], vdd) if needs_charge else None
+    if charge:
+        for name, (per_cycle, share) in charge.items():
+            print(f"controller {name} window: {1e15 * per_cycle:.1f} fC a cycle, {100 * share:.0f}% fired")
+    if "bank" in runs:
+        data = runs["bank"]
+        stop = FIRST_EDGE + 10 * PERIOD
+        print(f"bank_ua = {1e6 * measure.mean(data['time'], -data['i(vsupply)'], stop - 4 * PERIOD, stop, 'bank'):.4g}")
     for case in CASES[args.bench]:
         data = runs[case.name]
-        result = figures(case, data, vdd, capacitors)
+        result = figures(case, data, vdd, capacitors, charge)
         if case.stress:
             result = stress(data, devices) | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.stop),
                                               "settle_ns": 1e9 * settle_time(data, case)}
@@ -300,6 +408,7 @@ def main(argv=None):
                 print(f"{case.name}_{name} = {value:.5g}")
         elif args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
+            print(f"controller_ua = {result['controller_ua']:.4g}")
             print(f"vout_{'half' if case.half else 'third'}_v = {result['vout_mean_v']:.5g}")
             print(f"skipped_pct = {result['skipped_pct']:.4g}")
         else:

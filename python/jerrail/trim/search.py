@@ -9,11 +9,16 @@ SEARCH_SPAN = 0.120
 RESOLUTION = 0.0002
 COARSE_RESOLUTION = 0.0005
 NEIGHBOUR_SPAN = 0.012
-SCAN_POINTS = 8
+# the final measure with every code applied looks this close to the trip first
+FINAL_SPAN = 0.003
 
 
 class TrimError(RuntimeError):
     """A comparator cannot be trimmed, or the tester failed."""
+
+
+class OutsideSpan(TrimError):
+    """The trip lies outside the interval searched."""
 
 
 class Refused(TrimError):
@@ -64,61 +69,21 @@ def _tripped(tester: Tester, comparator: str, sense: float) -> bool:
     return above
 
 
-def _scanned(tester: Tester, comparator: str, volts: list) -> list:
-    try:
-        answers = tester.scan(volts)
-    except TesterError as error:
-        raise TrimError(f"tester scan failed: {error}") from error
-    if not isinstance(answers, (list, tuple)) or len(answers) != len(volts):
-        raise TrimError(f"garbled scan answer {answers!r}")
-    tripped = []
-    for answer in answers:
-        if (not isinstance(answer, tuple) or len(answer) != 2
-                or not all(isinstance(level, bool) for level in answer)):
-            raise TrimError(f"garbled tester answer {answer!r}")
-        below, above = answer
-        tripped.append(not below if comparator.endswith("_low") else above)
-    return tripped
-
-
-def _scan_trip(tester, comparator, code, low, high, resolution):
-    """Narrow the trip with sense sweeps of SCAN_POINTS + 1 points until within resolution."""
-    first = True
-    while True:
-        count = min(SCAN_POINTS, max(2, int(-(-(high - low) // resolution))))
-        volts = [low + (high - low) * index / count for index in range(count + 1)]
-        tripped = _scanned(tester, comparator, volts)
-        if first and tripped[0]:
-            raise TrimError(f"{comparator}: trip at code {code:+d} lies below {low:.4f} V")
-        if first and not tripped[-1]:
-            raise TrimError(f"{comparator}: trip at code {code:+d} lies above {high:.4f} V")
-        edge = tripped.index(True)
-        if not all(tripped[edge:]) or any(tripped[:edge]):
-            raise TrimError(f"{comparator}: trip at code {code:+d} is not monotonic in sense")
-        low, high = volts[edge - 1], volts[edge]
-        first = False
-        if high - low <= resolution:
-            return 0.5 * (low + high)
-
-
 def measure_trip(tester: Tester, comparator: str, code: int, low: float = None,
                  high: float = None, resolution: float = RESOLUTION, checked: str = "both") -> float:
     """Bisect the sense voltage for the trip point at one code.
 
     The ends of the interval are read first unless `checked` says the search
-    has already seen them ("low", "high" or "none" skip those reads). A tester
-    with cheap batch reads sweeps the interval instead and reads the ends anyway.
+    has already seen them ("low", "high" or "none" skip those reads).
     """
     tester.set_code(comparator, code)
     bound = BOUNDS[comparator]
     low = bound - SEARCH_SPAN if low is None else low
     high = bound + SEARCH_SPAN if high is None else high
-    if tester.batch_reads:
-        return _scan_trip(tester, comparator, code, low, high, resolution)
     if checked not in ("low", "none") and _tripped(tester, comparator, low):
-        raise TrimError(f"{comparator}: trip at code {code:+d} lies below {low:.4f} V")
+        raise OutsideSpan(f"{comparator}: trip at code {code:+d} lies below {low:.4f} V")
     if checked not in ("high", "none") and not _tripped(tester, comparator, high):
-        raise TrimError(f"{comparator}: trip at code {code:+d} lies above {high:.4f} V")
+        raise OutsideSpan(f"{comparator}: trip at code {code:+d} lies above {high:.4f} V")
     while high - low > resolution:
         middle = 0.5 * (low + high)
         if _tripped(tester, comparator, middle):
@@ -132,31 +97,34 @@ def _measure_near(tester, comparator, code, low, high, checked):
     """Trip in a narrow interval, or over the whole span when it is not there."""
     try:
         return measure_trip(tester, comparator, code, low, high, checked=checked)
-    except TrimError:
+    except OutsideSpan:
+        # a tester failure is no reason to look wider, so only this one falls back
         return measure_trip(tester, comparator, code)
 
 
-def search_code(tester: Tester, comparator: str) -> int:
-    """Largest code whose trip is not above the bound, clamped to the code range."""
+def search_code(tester: Tester, comparator: str) -> tuple[int, dict]:
+    """Largest code whose trip is not above the bound, clamped to the code range.
+
+    Also returns what each code read showed: True where the trip lies above the bound.
+    """
     bound = BOUNDS[comparator]
+    seen = {}
 
     def above_bound(code: int) -> bool:
         tester.set_code(comparator, code)
-        return not _tripped(tester, comparator, bound)
+        seen[code] = not _tripped(tester, comparator, bound)
+        return seen[code]
 
-    low, high = -CODE_LIMIT, CODE_LIMIT
-    if above_bound(low):
-        return low
-    if not above_bound(high):
-        return high
-    # invariant: trip(low) <= bound < trip(high)
+    # invariant: trip(low) <= bound < trip(high), with codes one past each end standing for the
+    # ends of the range, so five reads settle it and the ends are read only when the search gets there
+    low, high = -CODE_LIMIT - 1, CODE_LIMIT + 1
     while high - low > 1:
         middle = (low + high) // 2
         if above_bound(middle):
             high = middle
         else:
             low = middle
-    return low
+    return max(low, -CODE_LIMIT), seen
 
 
 def trim_comparator(tester: Tester, comparator: str, check: bool = True) -> ComparatorResult:
@@ -167,12 +135,17 @@ def trim_comparator(tester: Tester, comparator: str, check: bool = True) -> Comp
 
     # Keep the nearer of the two codes that straddle the bound, because a
     # one-sided search can leave a whole step of error.
-    found = search_code(tester, comparator)
+    found, seen = search_code(tester, comparator)
     trips = {}
-    if -CODE_LIMIT < found < CODE_LIMIT or (found == -CODE_LIMIT and not _straddles_low(tester, comparator)):
+    if -CODE_LIMIT < found < CODE_LIMIT or (found == -CODE_LIMIT and not seen[-CODE_LIMIT]):
         lower, upper = found, found + 1
         trips[lower] = _measure_near(tester, comparator, lower, bound - NEIGHBOUR_SPAN, bound, "high")
-        trips[upper] = _measure_near(tester, comparator, upper, bound, bound + NEIGHBOUR_SPAN, "low")
+        # one read tells whether the upper code trips at least as near: then its trip lies between the
+        # bound (the search saw it above) and the mirror of the lower trip, and only then is it measured
+        mirror = 2 * bound - trips[lower]
+        tester.set_code(comparator, upper)
+        if _tripped(tester, comparator, mirror):
+            trips[upper] = measure_trip(tester, comparator, upper, bound, mirror, checked="none")
     else:
         for code in (found, found + 1 if found < CODE_LIMIT else found - 1):
             trips[code] = measure_trip(tester, comparator, code)
@@ -181,6 +154,10 @@ def trim_comparator(tester: Tester, comparator: str, check: bool = True) -> Comp
 
     if 0 in trips:
         untrimmed = trips[0]
+    elif 0 in seen:
+        # the search has read code 0 at the bound, so only one half of the span is left
+        low, high, checked = (bound, bound + SEARCH_SPAN, "low") if seen[0] else (bound - SEARCH_SPAN, bound, "high")
+        untrimmed = measure_trip(tester, comparator, 0, low, high, COARSE_RESOLUTION, checked)
     else:
         untrimmed = measure_trip(tester, comparator, 0, resolution=COARSE_RESOLUTION)
 
@@ -196,12 +173,6 @@ def _refusal(result):
             f"{1e3 * (result.trip - result.bound):+.1f} mV from its bound {result.bound:.3f} V")
 
 
-def _straddles_low(tester, comparator):
-    """True when code -15 still trips above the bound (the search clamped there)."""
-    tester.set_code(comparator, -CODE_LIMIT)
-    return not _tripped(tester, comparator, BOUNDS[comparator])
-
-
 def trim_all(tester: Tester) -> dict[str, ComparatorResult]:
     """Trim every comparator, then measure each trip again with all codes applied.
 
@@ -211,8 +182,8 @@ def trim_all(tester: Tester) -> dict[str, ComparatorResult]:
     results = {name: trim_comparator(tester, name, check=False) for name in COMPARATORS}
     for name, result in results.items():
         tester.set_mode(name.startswith("half"))
-        result.trip = _measure_near(tester, name, result.code, result.trip - NEIGHBOUR_SPAN,
-                                    result.trip + NEIGHBOUR_SPAN, "both")
+        result.trip = _measure_near(tester, name, result.code, result.trip - FINAL_SPAN,
+                                    result.trip + FINAL_SPAN, "both")
     refused = [_refusal(result) for result in results.values() if result.trip_error > TRIP_LIMIT]
     if refused:
         raise Refused("die refused, " + "; ".join(refused), results)

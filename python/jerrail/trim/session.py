@@ -44,12 +44,20 @@ def session_deck(includes, top="jerrail"):
     return lines
 
 
+# Each kit MOSFET is a subcircuit that holds all its size bins as models, and ngspice
+# copies every bin for every instance, so the load time grows with the square of the
+# device count (two minutes for the whole macro). The hs behaviour drops the unused
+# bins after flattening (nine seconds); wnflag=0 keeps the bin choice by W, as in the
+# default behaviour, should a device ever use nf.
+START = ("set num_threads=1", "set ngbehavior=hs", "set wnflag=0")
+
+
 class SimulationTester(Tester):
-    batch_reads = True
 
     def __init__(self, deck_lines, ngspice=None):
         self.ngspice = ngspice or Ngspice.shared()
-        self.ngspice.command("set num_threads=1")
+        for line in START:
+            self.ngspice.command(line)
         self.ngspice.load(deck_lines)
 
     def _alter(self, source, volts):
@@ -75,30 +83,6 @@ class SimulationTester(Tester):
         except NgspiceError as error:
             raise TesterError(str(error)) from error
         return _logic(levels[0], levels[1], supply)
-
-    def scan(self, volts):
-        """One dc sweep of the sense source, each point starting from the one before."""
-        volts = [float(value) for value in volts]
-        if len(volts) < 3:
-            return super().scan(volts)
-        step = (volts[-1] - volts[0]) / (len(volts) - 1)
-        if step == 0 or any(abs(value - (volts[0] + index * step)) > 1e-9 for index, value in enumerate(volts)):
-            return super().scan(volts)
-        try:
-            # ngspice rounds the point count, so sweep half a step past the last voltage
-            lines = self.ngspice.command(f"dc vsense {volts[0]:.9g} {volts[-1] + 0.5 * step:.9g} {step:.9g}")
-            self._check(lines, "sense sweep")
-            supply = self.ngspice.vector("vin")
-            below = self.ngspice.vector("below")
-            above = self.ngspice.vector("above")
-            self.ngspice.command("destroy all")
-        except NgspiceError as error:
-            raise TesterError(str(error)) from error
-        if not len(below) == len(above) == len(volts):
-            raise TesterError(f"sense sweep gave {len(below)} points for {len(volts)} voltages")
-        supply = supply if len(supply) == len(volts) else supply[:1] * len(volts)
-        self.set_sense(volts[-1])
-        return [_logic(low, high, rail) for low, high, rail in zip(below, above, supply)]
 
     @staticmethod
     def _check(lines, what):
@@ -145,8 +129,13 @@ def kit_cells(paths, directory):
 
 
 def project_netlist(directory):
-    """The project's cells and the kit cells they use, for runs outside signoff."""
-    paths = sorted(glob.glob(str(ROOT / "spice" / "*.spice")))
+    """The project's cells and the kit cells they use, for runs outside signoff.
+
+    The trim takes the controller's transistors (build/controller.spice), never its co-simulated
+    stand-in, which Icarus cannot run twice in one session.
+    """
+    paths = sorted(path for path in glob.glob(str(ROOT / "spice" / "*.spice"))
+                   if Path(path).name != "controller_cosim.spice")
     controller = ROOT / "build" / "controller.spice"
     if controller.exists():
         paths.append(str(controller))
@@ -215,6 +204,8 @@ def trim_codes(header_text_or_path, include_paths):
     includes = [header] + [str(path) for path in include_paths]
     if not any(Path(path).name == "jerrail.spice" for path in include_paths):
         raise TrimError("the trim runs on the whole macro, and spice/jerrail.spice is not among the includes")
+    if any(Path(path).name == "controller_cosim.spice" for path in include_paths):
+        raise TrimError("the trim session takes the controller's transistors; Icarus cannot run twice in one session")
     tester = SimulationTester(session_deck(includes, "jerrail"))
     try:
         results = trim_all(tester)

@@ -19,9 +19,6 @@ class TesterError(RuntimeError):
 
 
 class Tester(ABC):
-    # True when scan() costs much less than its reads one by one
-    batch_reads = False
-
     @abstractmethod
     def set_sense(self, volts: float) -> None:
         """Drive the sense node (vout) through the tester's source impedance."""
@@ -37,14 +34,6 @@ class Tester(ABC):
     @abstractmethod
     def read(self) -> tuple[bool, bool]:
         """Return (below, above) once the sense node has settled."""
-
-    def scan(self, volts) -> list:
-        """Read (below, above) at each sense voltage in turn, leaving sense at the last one."""
-        answers = []
-        for value in volts:
-            self.set_sense(value)
-            answers.append(self.read())
-        return answers
 
 
 def trim_pins(comparator: str, code: int) -> dict[str, bool]:

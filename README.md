@@ -69,7 +69,7 @@ The project needs these on the machine, and `.ci/run` checks for them:
 | `signoff` | the project's sign-off: it runs every bench at every corner and judges each row |
 | ngspice 45 and libngspice | every simulation, and the trim's tester session |
 | Yosys with `read_slang` | synthesis of the controller onto `sky130_fd_sc_hd` |
-| Icarus Verilog 13 | the controller's RTL test |
+| Icarus Verilog 13 | the controller's RTL test, and its gate netlist run as events in the converter benches (ngspice's d_cosim with its Icarus bridge) |
 | Python 3.11 with numpy and pytest | measurements, trim, benches and their tests |
 | the SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models and standard cells |
 
@@ -110,7 +110,9 @@ set one comparator's signed code, select the pair, and read `below` and `above`.
 it binary-searches the code over -15 to +15, measures the trip at the code found and at its
 neighbours and keeps the nearest, then measures every trip again and refuses a die with any trip
 more than 10 mV from its bound. The simulation tester keeps one libngspice session of the whole
-macro with `rst_n` and `en` low and the clock held, and takes each read as an operating point. Every
+macro with `rst_n` and `en` low and the clock held, and takes each read as an operating point. The
+code search reads the range ends only when it reaches them, one read at the mirror of the lower
+code's trip tells whether the upper code is nearer, and a die takes 90 to 120 reads. Every
 converter bench first trims its own process corner at 27 C and 1.8 V and then runs with those codes.
 
 For example, `make trim SAMPLE=3` printed this on 2026-12-21 (typical process, mismatch sample 3,
@@ -134,6 +136,17 @@ loop settle for 100 cycles and measure the next 200. They print the mean output,
 efficiency (with the change of stored energy in Cout, C1 and C2 counted), the skipped share of
 cycles, the `below` and `above` counts, and N at both ends of the window. The load is a current
 sink, and clock and control inputs come through a source resistance with 1 ns edges.
+
+Every analog block is transistors in these runs. The controller is its own gate netlist run as
+events in Icarus through ngspice's d_cosim (`spice/controller_cosim.spice`), with a kit `buf_1` at
+each pin so that the blocks around it see real gates: its 1285 transistors made 85% of the cost of
+a run, which took about 75 minutes on one core with them and takes about 11 without. Its supply
+current comes from a run of its transistors alone at the same corner, a free-running window and a
+skipping window, placed on the line through both at the run's fired share; `half` and `noload`
+add it to the input current, and `third`, which no efficiency row reads, prints the blocks' current
+alone (`iin_blocks_ua`). Over its first 20 cycles the co-simulated `half` stayed within 0.5 mV of
+an all-transistor run at tt and fired the same cycles. The trim keeps the controller's transistors,
+because Icarus cannot run twice in one ngspice session.
 
 The block benches below are our own and gate nothing. Each figure names the run that made it;
 "open loop" means `ph1_req` from a source, not from the controller.

@@ -64,6 +64,16 @@ and about 85 s under signoff. Without mismatch both modes give the same trips. W
 sample's draws differ between the modes (the third_high trip of sample 3 moved 1.4 mV), so a sample
 number names another die than before.
 
+**Trim session stuck at sf.** In the clean-clone run of 2026-12-22 two trims at the kit's sf corner
+passed their 6-minute limit. Every other operating point there needed dynamic gmin stepping (2 to
+4 s), and 400 plain Newton iterations did not settle it. The cause was the controller's transistors:
+with the clock held, the master latches of its flops are not reached by the reset, so the operating
+point has more than one answer, and without the controller each point took 0.06 to 0.08 s with no
+stepping. Disabled, the controller only holds its reset outputs, so the session now parks it as kit
+cells holding those levels (``spice/controller_parked.spice``). Sample 3 at tt gave the same codes
+and trip points to the 0.2 mV resolution as with the transistors (``make trim SAMPLE=3``), and a
+trim takes 20 s at tt and 42 s for sf sample 1.
+
 **A garbled tester answer was read past.** The narrow-interval trip measure retried over the whole
 span on any trim error, a tester failure included. Only a trip outside the interval falls back now,
 and a test puts a garbled answer at positions across a whole trim.
@@ -78,14 +88,17 @@ timed out on the 2-core CI machine. The long runs now take the same gate netlist
 through d_cosim (``spice/controller_cosim.spice``), with a kit ``buf_1`` at each pin and ngspice's
 own step control with a 1 ns largest step: 43 s a microsecond, 11 minutes a run. The controller's
 supply current comes from its transistors alone at the same corner, over a free-running and a
-skipping window, on the line through both at the run's fired share. Over the first 20 cycles of
+skipping window, on the line through both at the run's share of forced samples. A first cut took
+the run's fired share instead, but a forced skip cost 518 fC at tt against 362 fC for a free cycle
+that fires three times in four, so the charge follows the frame balance that forced samples move
+more than the fired cycles. Over the first 20 cycles of
 ``half`` at tt the co-simulated run stayed within 0.5 mV of an all-transistor run and fired the same
 cycles; over the whole run it gave 0.7891 V, 16.5 mV, 67.7% and 23.5% skipped (``signoff sim half``
 at tt, 2026-12-22) against 0.789 V, 16.7 mV, 67.0% and 23.5% with the transistors (sign-off run of
 2026-12-21). Icarus cannot step back when ngspice rejects a time point that the logic has already
 reached; the bench counts these reversals and fails on one longer than 0.5 ns, 1% of the clock
 period (up to 108 ps seen, at no load). Icarus also cannot run twice in one session, so the trim
-session keeps the controller's transistors.
+session cannot take this stand-in (see the trim session entries).
 
 
 **Flops losing state in ngspice.** With default tolerances and a 0.5 ns step, the frame counter

@@ -102,5 +102,5 @@ Second review
      - major
      - Trim rows at the kit's sf and fs corners with mismatch samples, and the trim range sized from the
        worst of the five corners.
-     - row trip_after_trim_skewed
+     - rows trip_after_trim_sf and trip_after_trim_fs (benches trim_sf and trim_fs)
      - Met. After trim the worst trip is 8.6 mV at sf and 3.8 mV at fs over 8 samples each. Untrimmed offsets reach -70 mV at sf, so the 1/2 pair has little range left there.

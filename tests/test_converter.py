@@ -40,8 +40,8 @@ def test_counts_and_density():
     fired = [cycle for cycle in range(60) if cycle % 4 != 0]
     # edges 5 and 55 lie outside the window of edges 10 to 49
     data = synthetic(case, fired, below_cycles=[5, 15, 16, 30, 55], above_cycles=[20], density=(48, 50))
-    # the controller draws 100 fC in a skipped cycle and 300 fC in a fired one: 250 fC a cycle at 75% fired
-    charge = {"free": (250e-15, 0.75), "skip": (100e-15, 0.0)}
+    # the controller draws 250 fC in a free cycle and 400 fC in a forced one; 4 of the 40 samples are forced
+    charge = {"free": (250e-15, 0.0, 0.75), "skip": (400e-15, 1.0, 0.0)}
     result = converter.figures(case, data, 1.8, CAPACITORS, charge)
     assert result["skipped_pct"] == pytest.approx(25)
     assert result["below_count"] == 3 and result["above_count"] == 1
@@ -49,9 +49,9 @@ def test_counts_and_density():
     assert result["vout_mean_v"] == pytest.approx(0.78, abs=1e-4)
     assert result["ripple_mv"] == pytest.approx(20, abs=0.1)
     assert result["iin_blocks_ua"] == pytest.approx(200, rel=1e-6)
-    assert result["controller_ua"] == pytest.approx(5.0, rel=1e-6)
-    assert result["iin_ua"] == pytest.approx(205, rel=1e-6)
-    assert result["efficiency_pct"] == pytest.approx(100 * 0.78 * 300e-6 / (1.8 * 205e-6), rel=1e-3)
+    assert result["controller_ua"] == pytest.approx(265e-15 / PERIOD * 1e6, rel=1e-6)
+    assert result["iin_ua"] == pytest.approx(205.3, rel=1e-6)
+    assert result["efficiency_pct"] == pytest.approx(100 * 0.78 * 300e-6 / (1.8 * 205.3e-6), rel=1e-3)
 
 
 def test_without_the_controller_charge_there_is_no_efficiency():
@@ -62,43 +62,59 @@ def test_without_the_controller_charge_there_is_no_efficiency():
 
 
 def test_controller_current_on_the_line_through_both_windows():
-    charge = {"free": (250e-15, 0.75), "skip": (100e-15, 0.0)}
-    assert converter.controller_current(charge, 0.0) == pytest.approx(100e-15 / PERIOD)
-    assert converter.controller_current(charge, 1.0) == pytest.approx(300e-15 / PERIOD)
-    # a skipping window that fired a little
-    charge = {"free": (250e-15, 0.75), "skip": (120e-15, 0.10)}
-    assert converter.controller_current(charge, 0.10) == pytest.approx(120e-15 / PERIOD)
-    assert converter.controller_current(charge, 0.75) == pytest.approx(250e-15 / PERIOD)
+    charge = {"free": (250e-15, 0.0, 0.75), "skip": (400e-15, 1.0, 0.0)}
+    assert converter.controller_current(charge, 0.0) == pytest.approx(250e-15 / PERIOD)
+    assert converter.controller_current(charge, 1.0) == pytest.approx(400e-15 / PERIOD)
+    assert converter.controller_current(charge, 0.5) == pytest.approx(325e-15 / PERIOD)
+    # windows whose forced shares are not exactly 0 and 1, and a forced cycle that costs less
+    charge = {"free": (250e-15, 0.1, 0.7), "skip": (150e-15, 0.9, 0.0)}
+    assert converter.controller_current(charge, 0.1) == pytest.approx(250e-15 / PERIOD)
+    assert converter.controller_current(charge, 0.9) == pytest.approx(150e-15 / PERIOD)
     with pytest.raises(BenchError, match="too close"):
-        converter.controller_current({"free": (250e-15, 0.2), "skip": (100e-15, 0.1)}, 0.5)
+        converter.controller_current({"free": (250e-15, 0.3, 0.7), "skip": (400e-15, 0.6, 0.0)}, 0.5)
     with pytest.raises(BenchError, match="too close"):
         # windows in the wrong order
-        converter.controller_current({"free": (100e-15, 0.0), "skip": (250e-15, 0.75)}, 0.5)
+        converter.controller_current({"free": (400e-15, 1.0, 0.0), "skip": (250e-15, 0.0, 0.75)}, 0.5)
     with pytest.raises(BenchError, match="no charge"):
-        converter.controller_current({"free": (250e-15, 0.75), "skip": (0.0, 0.0)}, 0.5)
+        converter.controller_current({"free": (250e-15, 0.0, 0.75), "skip": (0.0, 1.0, 0.0)}, 0.5)
 
 
 def controller_run(free_fired, skip_fired, free_ua=6.0, skip_ua=2.0):
-    """Supply current and ph1_req pulses of the controller-alone deck, window by window."""
-    time = numpy.arange(0, converter.FIRST_EDGE + 18 * PERIOD, 0.1e-9)
+    """Supply current, clock, flags and ph1_req pulses of the controller-alone deck."""
+    time = numpy.arange(0, converter.FIRST_EDGE + 21 * PERIOD, 0.1e-9)
     cycle = numpy.floor((time - converter.FIRST_EDGE) / PERIOD).astype(int)
     phase = (time - converter.FIRST_EDGE) % PERIOD
     first, last = converter.CHARGE_SKIP
     current = numpy.where(cycle >= first, skip_ua, free_ua) * 1e-6
     fired = set(free_fired) | set(skip_fired)
     pulses = numpy.where(numpy.isin(cycle, sorted(fired)) & (phase > 1e-9) & (phase < 20e-9), 1.8, 0.0)
-    return {"time": time, "i(vsupply)": -current, "v(ph1_req)": pulses, "v(clk)": numpy.zeros_like(time)}
+    clock = numpy.where(phase < PERIOD / 2, 1.8, 0.0)
+    above_on = converter.FIRST_EDGE + converter.ABOVE_FROM * PERIOD - PERIOD / 2
+    return {"time": time, "i(vsupply)": -current, "v(ph1_req)": pulses, "v(clk)": clock,
+            "v(below)": numpy.zeros_like(time), "v(above)": numpy.where(time > above_on, 1.8, 0.0)}
 
 
 def test_controller_charge_per_window():
     windows = converter.controller_charge(controller_run(range(2, 8), []), 1.8)
-    free_charge, free_share = windows["free"]
-    skip_charge, skip_share = windows["skip"]
+    free_charge, free_forced, free_fired = windows["free"]
+    skip_charge, skip_forced, skip_fired = windows["skip"]
     assert free_charge == pytest.approx(6e-6 * PERIOD, rel=1e-3)
     assert skip_charge == pytest.approx(2e-6 * PERIOD, rel=1e-3)
-    assert free_share == pytest.approx(6 / 8) and skip_share == 0
+    assert (free_forced, skip_forced) == (0.0, 1.0)
+    assert free_fired == pytest.approx(6 / 8) and skip_fired == 0
     # a pulse in the skipping window counts there
-    assert converter.controller_charge(controller_run(range(2, 8), [14]), 1.8)["skip"][1] == pytest.approx(0.25)
+    assert converter.controller_charge(controller_run(range(2, 8), [14]), 1.8)["skip"][2] == pytest.approx(1 / 8)
+
+
+def test_forced_share_counts_each_edge_once():
+    data = controller_run([], [])
+    # below high over edges 4 and 5, where above is low, and over edge 14, where above is high too
+    edge = lambda k: converter.FIRST_EDGE + k * PERIOD
+    data["v(below)"] = numpy.where(((data["time"] > edge(4) - 5e-9) & (data["time"] < edge(5) + 5e-9))
+                                   | ((data["time"] > edge(14) - 5e-9) & (data["time"] < edge(14) + 5e-9)), 1.8, 0.0)
+    windows = converter.controller_charge(data, 1.8)
+    assert windows["free"][1] == pytest.approx(2 / 8)
+    assert windows["skip"][1] == pytest.approx(1.0)
 
 
 def test_controller_charge_needs_its_vectors():
@@ -109,6 +125,10 @@ def test_controller_charge_needs_its_vectors():
     short = {name: values[:2000] for name, values in controller_run(range(2, 8), []).items()}
     with pytest.raises(MeasureError, match="outside the run"):
         converter.controller_charge(short, 1.8)
+    flat = controller_run(range(2, 8), [])
+    flat["v(clk)"] = numpy.zeros_like(flat["time"])
+    with pytest.raises(BenchError, match="no clock edge"):
+        converter.controller_charge(flat, 1.8)
 
 
 def test_cosim_reversals_are_counted_and_sized():

@@ -139,11 +139,15 @@ def deck(case, codes, includes, stop, stress_nodes=()):
 
 
 # Controller alone on its transistors, for its supply current: a free-running window at the reset
-# density N = 48 (most cycles fire), then a window with `above` held high (every cycle skipped).
-# Edge k of the clock is at FIRST_EDGE + k PERIOD; each window runs from its first to its last edge.
+# density N = 48 (no sample forces a cycle, three in four fire), then a window with `above` held high
+# (every sample forces a skip). Edge k of the clock is at FIRST_EDGE + k PERIOD; each window runs from
+# its first to its last edge. A forced sample moves the frame balance and a free one the accumulator,
+# and at tt a forced skip cost 518 fC against 362 fC for a free cycle, so the charge follows the
+# share of forced samples rather than the share of fired cycles.
+# Both windows are one 8-cycle frame long, so each holds one frame end.
 CHARGE_FREE = (2, 10)
-CHARGE_SKIP = (13, 17)
-ABOVE_FROM = 11
+CHARGE_SKIP = (12, 20)
+ABOVE_FROM = 10
 
 
 def controller_deck(includes):
@@ -156,12 +160,22 @@ def controller_deck(includes):
         "rabove above_source above 1k",
         "xcontrol clk rst_n en mode below above ph1_req half_sel d0 d1 d2 d3 d4 d5 vin 0 controller",
         "cph1_req ph1_req 0 5f", "chalf_sel half_sel 0 10f",
-        ".save i(vsupply) v(clk) v(ph1_req)", *transistor_transient(stop), ".end"]
+        ".save i(vsupply) v(clk) v(ph1_req) v(below) v(above)", *transistor_transient(stop), ".end"]
     return "\n".join(lines) + "\n"
 
 
+def forced_share(time, clock, below, above, start, stop, vdd):
+    """Share of the clock edges in a window whose sample forces the cycle (below or above high)."""
+    edges = measure.rising_edges(time, clock, vdd / 2, start - PERIOD / 4, stop - PERIOD / 4)
+    if not len(edges):
+        raise BenchError("no clock edge in the window")
+    forced = (measure.sample(time, below, edges, vdd / 2, "below")
+              | measure.sample(time, above, edges, vdd / 2, "above"))
+    return float(forced.sum()) / len(edges)
+
+
 def controller_charge(data, vdd):
-    """Supply charge per cycle and fired share of the free-running and the skipping window."""
+    """Supply charge per cycle, forced share and fired share of the free-running and the skipping window."""
     windows = {}
     for name, (first, last) in (("free", CHARGE_FREE), ("skip", CHARGE_SKIP)):
         start, stop = FIRST_EDGE + first * PERIOD, FIRST_EDGE + last * PERIOD
@@ -169,20 +183,21 @@ def controller_charge(data, vdd):
         charge = measure.integral(data["time"], -data["i(vsupply)"], start, stop, f"controller current, {name}")
         fired = measure.count_pulses(data["time"], data["v(ph1_req)"], vdd / 2, start - PERIOD / 4,
                                      stop - PERIOD / 4, f"controller ph1_req, {name}")
-        windows[name] = (charge / cycles, fired / cycles)
+        forced = forced_share(data["time"], data["v(clk)"], data["v(below)"], data["v(above)"], start, stop, vdd)
+        windows[name] = (charge / cycles, forced, fired / cycles)
     return windows
 
 
-def controller_current(windows, fired_share):
-    """Mean supply current at a fired share, on the line through the two measured windows."""
-    (free_charge, free_share), (skip_charge, skip_share) = windows["free"], windows["skip"]
-    if not free_share - skip_share > 0.25:
-        raise BenchError(f"the controller windows fired {free_share:.2f} and {skip_share:.2f} of their cycles, "
-                         "too close to tell the charge of a fired cycle")
+def controller_current(windows, forced):
+    """Mean supply current at a share of forced samples, on the line through the two windows."""
+    (free_charge, free_forced, _), (skip_charge, skip_forced, _) = windows["free"], windows["skip"]
+    if not skip_forced - free_forced > 0.5:
+        raise BenchError(f"the controller windows had {free_forced:.2f} and {skip_forced:.2f} of their samples "
+                         "forced, too close to tell the charge of a forced cycle")
     if free_charge <= 0 or skip_charge <= 0:
         raise BenchError("the controller drew no charge in a window")
-    slope = (free_charge - skip_charge) / (free_share - skip_share)
-    return (skip_charge + slope * (fired_share - skip_share)) / PERIOD
+    slope = (skip_charge - free_charge) / (skip_forced - free_forced)
+    return (free_charge + slope * (forced - free_forced)) / PERIOD
 
 
 def bank_deck(case, codes, includes):
@@ -264,7 +279,7 @@ def simulate(decks, folder):
 
 def figures(case, data, vdd, capacitors, charge=None):
     """Figures of a run. The controller runs as events, so its current comes from its transistors
-    alone at the same corner (charge, from controller_charge) at the run's fired share. Without
+    alone at the same corner (charge, from controller_charge) at the run's share of forced samples. Without
     charge, the input current is that of the blocks alone and there is no efficiency."""
     start, stop = case.start, case.stop
     time, vout = data["time"], data["v(vout)"]
@@ -292,7 +307,7 @@ def figures(case, data, vdd, capacitors, charge=None):
     }
     if charge is None:
         return result
-    controller = controller_current(charge, fired / case.cycles)
+    controller = controller_current(charge, float((below | above).sum()) / case.cycles)
     iin = iin + controller
     result["controller_ua"] = 1e6 * controller
     result["iin_ua"] = 1e6 * (blocks + controller)
@@ -369,11 +384,11 @@ def main(argv=None):
     capacitors = capacitors_of(cells_text)
     devices = power_devices(cells_text, netlist.read(top))
 
-    # trim at 27 C and 1.8 V on this process corner, as the tester would, on the whole macro's transistors
+    # trim at 27 C and 1.8 V on this process corner, as the tester would, with the controller parked
     from jerrail.trim import trim_codes
     trim_header = folder / "trim_header.spice"
     trim_header.write_text(header_at(header.read_text(), TRIM_AT["temp"], TRIM_AT["vdd"]))
-    codes = trim_codes(trim_header, [cells, top, controller])
+    codes = trim_codes(trim_header, [cells, top, ROOT / "spice/controller_parked.spice"])
     print("trim codes: " + ", ".join(f"{name} {codes[name]:+d}" for name in COMPARATORS))
 
     started = clock.time()
@@ -392,8 +407,9 @@ def main(argv=None):
     print(f"ngspice: {clock.time() - started:.0f} s for {len(decks)} runs in turn")
     charge = controller_charge(runs["controller"], vdd) if needs_charge else None
     if charge:
-        for name, (per_cycle, share) in charge.items():
-            print(f"controller {name} window: {1e15 * per_cycle:.1f} fC a cycle, {100 * share:.0f}% fired")
+        for name, (per_cycle, forced, fired) in charge.items():
+            print(f"controller {name} window: {1e15 * per_cycle:.1f} fC a cycle, {100 * forced:.0f}% of samples "
+                  f"forced, {100 * fired:.0f}% fired")
     if "bank" in runs:
         data = runs["bank"]
         stop = FIRST_EDGE + 10 * PERIOD

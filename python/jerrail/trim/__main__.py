@@ -32,10 +32,10 @@ def main(argv=None):
             Path(header).write_text(text)
         includes = [header, os.environ["SIGNOFF_NETLIST"]]
     if not macro_ready():
-        print("trim failed: spice/jerrail.spice or build/controller.spice is missing (make build)", file=sys.stderr)
+        print("trim failed: spice/jerrail.spice or spice/controller_parked.spice is missing", file=sys.stderr)
         return 1
     if signoff:
-        includes += [str(ROOT / "spice" / "jerrail.spice"), str(ROOT / "build" / "controller.spice")]
+        includes += [str(ROOT / "spice" / "jerrail.spice"), str(ROOT / "spice" / "controller_parked.spice")]
     else:
         directory = ROOT / "build" / "trim"
         directory.mkdir(parents=True, exist_ok=True)

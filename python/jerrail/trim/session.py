@@ -128,22 +128,22 @@ def kit_cells(paths, directory):
     return str(path)
 
 
+PARKED = ROOT / "spice" / "controller_parked.spice"
+
+
 def project_netlist(directory):
     """The project's cells and the kit cells they use, for runs outside signoff.
 
-    The trim takes the controller's transistors (build/controller.spice), never its co-simulated
-    stand-in, which Icarus cannot run twice in one session.
+    The session parks the controller (spice/controller_parked.spice): the trim reads the bank with
+    rst_n and en low and the clock held, when the controller only holds its reset outputs.
     """
     paths = sorted(path for path in glob.glob(str(ROOT / "spice" / "*.spice"))
                    if Path(path).name != "controller_cosim.spice")
-    controller = ROOT / "build" / "controller.spice"
-    if controller.exists():
-        paths.append(str(controller))
     return [kit_cells(paths, directory)] + paths
 
 
 def macro_ready():
-    return (ROOT / "spice" / "jerrail.spice").exists() and (ROOT / "build" / "controller.spice").exists()
+    return (ROOT / "spice" / "jerrail.spice").exists() and PARKED.exists()
 
 
 def standalone_header(directory, sample=None, skew=None):
@@ -204,8 +204,8 @@ def trim_codes(header_text_or_path, include_paths):
     includes = [header] + [str(path) for path in include_paths]
     if not any(Path(path).name == "jerrail.spice" for path in include_paths):
         raise TrimError("the trim runs on the whole macro, and spice/jerrail.spice is not among the includes")
-    if any(Path(path).name == "controller_cosim.spice" for path in include_paths):
-        raise TrimError("the trim session takes the controller's transistors; Icarus cannot run twice in one session")
+    if not any(Path(path).name == "controller_parked.spice" for path in include_paths):
+        raise TrimError("the trim session parks the controller, and spice/controller_parked.spice is not among the includes")
     tester = SimulationTester(session_deck(includes, "jerrail"))
     try:
         results = trim_all(tester)

@@ -109,22 +109,28 @@ The trim talks to a tester through four calls: set the sense voltage (through a 
 set one comparator's signed code, select the pair, and read `below` and `above`. For each comparator
 it binary-searches the code over -15 to +15, measures the trip at the code found and at its
 neighbours and keeps the nearest, then measures every trip again and refuses a die with any trip
-more than 10 mV from its bound. The simulation tester keeps one libngspice session of the whole
-macro with `rst_n` and `en` low and the clock held, and takes each read as an operating point. The
+more than 10 mV from its bound. The simulation tester keeps one libngspice session of the macro
+with `rst_n` and `en` low and the clock held, and takes each read as an operating point. Disabled,
+the controller only holds its reset outputs, so the session parks it as kit cells holding those
+levels (`spice/controller_parked.spice`): its transistors gave the same codes and trips for sample 3
+at 5 to 20 times the cost, and at the sf corner no single operating point, because the master
+latches of its flops have more than one state while the clock is held. The
 code search reads the range ends only when it reaches them, one read at the mirror of the lower
 code's trip tells whether the upper code is nearer, and a die takes 90 to 120 reads. Every
 converter bench first trims its own process corner at 27 C and 1.8 V and then runs with those codes.
 
-For example, `make trim SAMPLE=3` printed this on 2026-12-21 (typical process, mismatch sample 3,
-4 minutes of CPU):
+For example, `make trim SAMPLE=3` printed this on 2026-12-22 (typical process, mismatch sample 3;
+1.6 minutes of CPU with the controller's transistors in the session, the same figures in 20 s with
+it parked). Sample numbers follow the kit's mismatch draws in ngspice's hs mode, which
+differ from its default mode's, so sample 3 is not the die of earlier runs:
 
 ```
 trim at tt, sample 3, 27 C, 1.8 V (jerrail)
 comparator    bound V  code   trip V  error mV  untrimmed mV
-half_low        0.765    +0   0.7661     +1.12         +1.22
-half_high       0.795    +0   0.7922     -2.81         -2.91
-third_low       0.505    +0   0.5054     +0.38         +0.28
-third_high      0.535    +0   0.5356     +0.56         +0.47
+half_low        0.765    +0   0.7664     +1.40         +1.31
+half_high       0.795    +0   0.7926     -2.44         -2.53
+third_low       0.505    +0   0.5057     +0.74         +0.65
+third_high      0.535    +0   0.5343     -0.75         -0.84
 ```
 
 A die with any trip more than 10 mV from its bound is refused, and the command then exits with 1.
@@ -142,11 +148,11 @@ events in Icarus through ngspice's d_cosim (`spice/controller_cosim.spice`), wit
 each pin so that the blocks around it see real gates: its 1285 transistors made 85% of the cost of
 a run, which took about 75 minutes on one core with them and takes about 11 without. Its supply
 current comes from a run of its transistors alone at the same corner, a free-running window and a
-skipping window, placed on the line through both at the run's fired share; `half` and `noload`
+skipping window, placed on the line through both at the run's share of forced samples (a forced
+sample moves the frame balance, which costs more than a free cycle); `half` and `noload`
 add it to the input current, and `third`, which no efficiency row reads, prints the blocks' current
 alone (`iin_blocks_ua`). Over its first 20 cycles the co-simulated `half` stayed within 0.5 mV of
-an all-transistor run at tt and fired the same cycles. The trim keeps the controller's transistors,
-because Icarus cannot run twice in one ngspice session.
+an all-transistor run at tt and fired the same cycles.
 
 The block benches below are our own and gate nothing. Each figure names the run that made it;
 "open loop" means `ph1_req` from a source, not from the controller.

@@ -89,9 +89,10 @@ through d_cosim (``spice/controller_cosim.spice``), with a kit ``buf_1`` at each
 own step control with a 1 ns largest step: 43 s a microsecond, 11 minutes a run. The controller's
 supply current comes from its transistors alone at the same corner, over a free-running and a
 skipping window, on the line through both at the run's share of forced samples. A first cut took
-the run's fired share instead, but a forced skip cost 518 fC at tt against 362 fC for a free cycle
-that fires three times in four, so the charge follows the frame balance that forced samples move
-more than the fired cycles. Over the first 20 cycles of
+the run's fired share instead, but a forced skip cost more than a free cycle that fires three times
+in four (476 against 363 fC at tt, each over one 8-cycle frame), because forced samples move the
+frame balance. Its 4-cycle skipping window also held a whole frame end, which made 518 fC; both
+windows are now one frame long. Over the first 20 cycles of
 ``half`` at tt the co-simulated run stayed within 0.5 mV of an all-transistor run and fired the same
 cycles; over the whole run it gave 0.7891 V, 16.5 mV, 67.7% and 23.5% skipped (``signoff sim half``
 at tt, 2026-12-22) against 0.789 V, 16.7 mV, 67.0% and 23.5% with the transistors (sign-off run of

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading and hand calculation. Each row below is
 a case that broke the plan, the fix that is now in the design, and the run or test that covers it.
-Status says what the sign-off run of 2026-12-21 and the block benches named in the README showed. A case that is not covered yet is also listed in
+Status says what the clean-clone sign-off run of 2026-12-22 and the block benches named in the README showed. A case that is not covered yet is also listed in
 ``signoff/pending``.
 
 First review
@@ -25,7 +25,7 @@ First review
      - critical
      - Cout = 1.2 nF, so a packet is 17 to 21 mV and a skip 12 to 14 mV.
      - ``half`` (ripple_half) at every corner; ``benches/power_packet.sp``
-     - Met. Packet 18.7 mV at tt and 22.8 mV at ff_hot (open loop). Ripple 16.3 to 19.9 mV at every corner in ``half``.
+     - Met. Packet 18.7 mV at tt and 22.8 mV at ff_hot (open loop). Ripple 16.1 to 19.7 mV at every corner in ``half``.
    * - R2
      - With N stepped after every event, both ``above`` events fell in the hold-off, N ran to full density
        and the loop went bang-bang at 52 mV.
@@ -60,7 +60,7 @@ First review
      - major
      - Sw3 and Sw7 close first and are stronger, and Sw2 and Sw5 close through a small leading finger.
      - ``startup`` bench rows at tt; ``benches/power_startup.sp`` at each corner
-     - Met at tt in the whole converter (lowest node -0.10 V, largest device voltage 1.90 V). Open loop at every corner and at ff, 85 C, 1.75 V, largest 1.945 V. Corner rows are open.
+     - Met at tt in the whole converter (lowest node -0.098 V, largest device voltage 1.898 V). Open loop at every corner and at ff, 85 C, 1.75 V, largest 1.945 V. Corner rows are open.
    * - R7
      - Trim reads taken as transients of the running macro cost 30 to 170 us each, 170 to 2,800 CPU-minutes
        a CI run.
@@ -68,7 +68,7 @@ First review
      - The pair header follows the ``mode`` pin, and each trim read is an operating point of one
        libngspice session with the controller held.
      - CPU time of ``half`` and of the whole sign-off run, recorded in the README
-     - Built. A trim still takes 2.4 to 7 minutes of CPU, and one ``half`` run about 14 minutes, so the whole sign-off run is over the 30 minutes aimed for.
+     - Built, with the controller parked in the trim session and run as events in the converter runs (design notes). A trim takes 16 to 50 s and one ``half`` run about 14 CPU-minutes; see the README for the whole run.
    * - R8
      - Steps shrink toward the code ends, so a 75 mV range needs a 7 to 11 mV step near code 0 and a
        one-sided search leaves a whole step of error.
@@ -81,7 +81,7 @@ First review
      - minor
      - Budget 11 uA, no-load 21 uA, accumulator held when N is 0.
      - ``noload`` prints the controller's share
-     - Met. Controller 9.2 uA and comparator pair 8.3 uA at tt. No-load input 17.0 uA (1/2) and 14.9 uA (1/3).
+     - Met. Controller 9.5 uA (from its transistors, every sample forcing a skip) and comparator bank 8.3 uA at tt. No-load input 17.5 uA (1/2) and 15.4 uA (1/3).
 
 Second review
 -------------
@@ -103,4 +103,4 @@ Second review
      - Trim rows at the kit's sf and fs corners with mismatch samples, and the trim range sized from the
        worst of the five corners.
      - rows trip_after_trim_sf and trip_after_trim_fs (benches trim_sf and trim_fs)
-     - Met. After trim the worst trip is 8.6 mV at sf and 3.8 mV at fs over 8 samples each. Untrimmed offsets reach -70 mV at sf, so the 1/2 pair has little range left there.
+     - Met. After trim the worst trip is 9.2 mV at sf and 4.2 mV at fs over 8 samples each. Untrimmed offsets reach -70.5 mV at sf, so the 1/2 pair has little range left there (listed as trim_range_skewed).

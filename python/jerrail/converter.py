@@ -142,7 +142,7 @@ def deck(case, codes, includes, stop, stress_nodes=()):
 # density N = 48 (no sample forces a cycle, three in four fire), then a window with `above` held high
 # (every sample forces a skip). Edge k of the clock is at FIRST_EDGE + k PERIOD; each window runs from
 # its first to its last edge. A forced sample moves the frame balance and a free one the accumulator,
-# and at tt a forced skip cost 518 fC against 362 fC for a free cycle, so the charge follows the
+# and at tt a forced skip cost 476 fC against 363 fC for a free cycle, so the charge follows the
 # share of forced samples rather than the share of fired cycles.
 # Both windows are one 8-cycle frame long, so each holds one frame end.
 CHARGE_FREE = (2, 10)

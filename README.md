@@ -19,30 +19,34 @@ vout -> comparator_bank -> below, above -> controller -> ph1_req -> nocg -> p1, 
 
 ## Results
 
-Every figure below comes from the transistor schematic in ngspice (no layout is extracted yet),
-from one `signoff run signoff/jerrail.toml` on a clean clone (`.ci/run`, 2026-12-21). Each converter
-figure is measured after the trim of its own process corner at 27 C and 1.8 V. Corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.75 V, 0 C, MIM low) and ff_hot (ff, 1.85 V, 85 C, MIM low).
+Every figure below comes from the schematic in ngspice (no layout is extracted yet), from one
+`signoff run signoff/jerrail.toml` on a clean clone (`.ci/run`, 2026-12-22). Every analog block is
+transistors; in the converter runs the controller is its gate netlist as events, and its supply
+current, which the efficiency and the no-load current include, comes from its transistors alone at
+the same corner (see Benches). Each converter figure is measured after the trim of its own process
+corner at 27 C and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.75 V, 0 C, MIM low) and
+ff_hot (ff, 1.85 V, 85 C, MIM low).
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Mean output, 1/2 ratio, 300 uA (V) | 0.70 to 0.86 | 0.789 | 0.753 | 0.802 |
-| Ripple, 1/2 ratio, 300 uA (mV) | at most 50 (stretch 25) | 16.7 | 16.3 | 19.9 |
-| Efficiency, 1/2 ratio, 300 uA (%) | at least 55 (stretch 68) | 67.0 | 67.1 | 61.4 |
-| Skipped cycles, 1/2 ratio, 300 uA (%) | at least 1 at tt | 23.5 | 15.5 | 23.5 |
+| Ripple, 1/2 ratio, 300 uA (mV) | at most 50 (stretch 25) | 16.5 | 16.1 | 19.7 |
+| Efficiency, 1/2 ratio, 300 uA (%) | at least 55 (stretch 68) | 67.7 | 67.6 | 62.5 |
+| Controller's share of the input current, 1/2 ratio, 300 uA (uA) | reported | 7.2 | 6.5 | 10.2 |
+| Skipped cycles, 1/2 ratio, 300 uA (%) | at least 1 at tt | 23.5 | 16.0 | 23.5 |
 | Change of N across the window, 1/2 ratio | at most 1 at tt | 0 | 0 | 0 |
 | Mean output, 1/3 ratio, 150 uA (V) | 0.45 to 0.59 | 0.532 | 0.508 | 0.549 |
-| Input current at no load, 1/2 and 1/3 (uA) | at most 30 at tt | 17.0, 14.9 | | |
-| Controller and comparator pair at no load (uA) | reported | 9.2, 8.3 | | |
+| Input current at no load, 1/2 and 1/3 (uA) | at most 30 at tt | 17.5, 15.4 | | |
+| Controller and comparator bank at no load (uA) | reported | 9.5, 8.3 | | |
 | Mean output at no load, 1/2 and 1/3 (V) | inside the output limits | 0.822, 0.548 | | |
-| Trip point after trim, worst of 8 samples (mV from bound) | at most 10 | 3.0 | 2.6 | 2.1 |
-| Trip point before trim, 8 samples (mV) | reported | -3.1 to +1.6 | -5.4 to +12.0 | -13.4 to +5.5 |
-| Trip point after trim at the kit's sf and fs corners, 27 C, 1.8 V, 8 samples each (mV) | at most 10 | 8.6 (sf), 3.8 (fs) | | |
-| Trip point before trim at sf and fs (mV) | reported | -70.1 to -32.1 (sf), +31.6 to +64.0 (fs) | | |
+| Trip point after trim, worst of 8 samples (mV from bound) | at most 10 | 3.0 | 2.7 | 2.25 |
+| Trip point before trim, 8 samples (mV) | reported | -3.7 to +1.9 | -5.4 to +12.4 | -12.4 to +5.9 |
+| Trip point after trim at the kit's sf and fs corners, 27 C, 1.8 V, 8 samples each (mV) | at most 10 | 9.2 (sf), 4.2 (fs) | | |
+| Trip point before trim at sf and fs (mV) | reported | -70.5 to -32.1 (sf), +32.1 to +64.5 (fs) | | |
 | Comparator input-referred noise, estimate from `.noise` (uV rms) | reported | 83.7 | | |
 | MIM area, C1, C2 and Cout (um2) | reported | 633,600 | | |
-| Start-up from 0 V: lowest node, highest above vin, largest device voltage (V) | -0.3, 0.3, 1.95 | -0.078, 0.032, 1.878 | | |
-| 1/3 to 1/2 change: lowest node, highest above vin, largest device voltage (V) | -0.3, 0.3, 1.95 | -0.101, 0.089, 1.901 | | |
+| Start-up from 0 V: lowest node, highest above vin, largest device voltage (V) | -0.3, 0.3, 1.95 | -0.071, 0.016, 1.871 | | |
+| 1/3 to 1/2 change: lowest node, highest above vin, largest device voltage (V) | -0.3, 0.3, 1.95 | -0.098, 0.079, 1.898 | | |
 
 The model match, the controller's logic bench and its OpenROAD timing are not built yet and stand
 in `signoff/pending`, with every other open item.
@@ -165,16 +169,19 @@ The block benches below are our own and gate nothing. Each figure names the run 
 | `benches/power_packet.sp` | one skipped cycle, mV | 12.1 | 13.7 | 13.7 | same |
 | `benches/power_open_loop.sp` | output firing every cycle, 1/2, 300 uA, V | 0.813 | 0.766 | 0.829 | open loop |
 | `benches/power_open_loop.sp` | output firing every cycle, 1/3, 150 uA, V | 0.557 | 0.529 | 0.572 | open loop |
-| `startup` (signoff run) | time to reach the window from 0 V, 2.6 kohm load, ns | 981 | | | whole converter |
-| `startup` (signoff run) | time to reach the new window after a 1/3 to 1/2 change, ns | 644 | | | same |
+| `startup` (signoff run of 2026-12-22) | time to reach the window from 0 V, 2.6 kohm load, ns | 971 | | | whole converter, controller as events |
+| `startup` (signoff run of 2026-12-22) | time to reach the new window after a 1/3 to 1/2 change, ns | 644 | | | same |
 | `benches/power_startup.sp` | largest device voltage, open-loop start-up, V | 1.894 | 1.833 | 1.945 | open loop; 1.842 V at ff, 85 C, 1.75 V |
 
-The comparator delay figures are the present bank's, from its own bench at code 0. CPU time of `signoff sim signoff/jerrail.toml half` (trim included, one core): 13 min 19 s
-at tt and 12 min 54 s at ss_cold, both with the bank of the first cut. In the sign-off
-run of 2026-12-21 the converter transient of `half` took 817 s at tt and 844 s at ss_cold beside
-seven other runs. On an otherwise idle 8-core machine the whole `.ci/run` took 36 minutes
-(209 CPU-minutes): 28 for the rows and 9 for the planted fault. Both clean-clone runs gave the
-same figures.
+The comparator delay figures are the present bank's, from its own bench at code 0.
+
+CPU time, all on one thread a run. `signoff sim signoff/jerrail.toml half --corner tt` took 13 min
+44 s alone on 2026-12-22, 85 s of it a trim that now takes 16 s with the controller parked. In the
+clean-clone run of 2026-12-22 on an 8-core machine, beside seven other runs, the controller-alone
+and converter runs of `half` took 1004 s of ngspice at tt and 1123 s at ss_cold, a trim 16 to 50 s,
+and the whole `.ci/run` 35 minutes (140 CPU-minutes): 19 for the rows and 16 for the planted fault,
+which runs alone after them. On a 2-core machine that would be about 80 minutes; no run was made on
+one.
 
 ## Layout of the repository
 

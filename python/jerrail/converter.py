@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy
 
 from jerrail import measure, netlist, rawfile
+from jerrail.trim.ngspice import SETTINGS
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 50e-9
@@ -200,10 +201,15 @@ def controller_current(windows, forced):
     return (free_charge + slope * (forced - free_forced)) / PERIOD
 
 
+# The bank alone draws a steady current: ten cycles, the last four measured
+BANK_STOP = FIRST_EDGE + 10 * PERIOD
+BANK_WINDOW = 4 * PERIOD
+
+
 def bank_deck(case, codes, includes):
     """The comparator bank alone at the preset output, for its share of the no-load current."""
     levels = trim_pins(codes)
-    stop = FIRST_EDGE + 10 * PERIOD
+    stop = BANK_STOP
     lines = ["* comparator bank alone"] + stimulus(includes) + [f"rmode mode {'vin' if case.half else '0'} 1k"] + [
         f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()] + [
         f"vsense sense_source 0 {case.preset:g}", "rsense sense_source sense 1k",
@@ -214,10 +220,6 @@ def bank_deck(case, codes, includes):
     return "\n".join(lines) + "\n"
 
 
-# ngspice reads .spiceinit from its working folder. One thread a run; the hs behaviour drops the
-# unused size bins of each kit MOSFET after flattening, which cuts the load of the whole macro from
-# about two minutes to seconds (see the trim session); wnflag=0 keeps the default bin choice by W.
-SPICEINIT = ("set num_threads=1", "set ngbehavior=hs", "set wnflag=0")
 # Icarus cannot step back when ngspice rejects a time point after the logic has run to it, so an
 # event can land up to the size of that step early or late. Half a nanosecond is 1% of the clock
 # period and about two gate delays of the kit cells; ngspice's rejected steps stay well under it.
@@ -251,7 +253,8 @@ def _die_with_parent():
 def simulate(decks, folder):
     """Run each named deck in turn in one ngspice process of one thread, and read their raw files."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    # ngspice reads .spiceinit from its working folder
+    (folder / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
     link = folder / "controller.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build/controller.vvp")
@@ -386,9 +389,10 @@ def main(argv=None):
 
     # trim at 27 C and 1.8 V on this process corner, as the tester would, with the controller parked
     from jerrail.trim import trim_codes
+    from jerrail.trim.session import PARKED
     trim_header = folder / "trim_header.spice"
     trim_header.write_text(header_at(header.read_text(), TRIM_AT["temp"], TRIM_AT["vdd"]))
-    codes = trim_codes(trim_header, [cells, top, ROOT / "spice/controller_parked.spice"])
+    codes = trim_codes(trim_header, [cells, top, PARKED])
     print("trim codes: " + ", ".join(f"{name} {codes[name]:+d}" for name in COMPARATORS))
 
     started = clock.time()
@@ -412,8 +416,8 @@ def main(argv=None):
                   f"forced, {100 * fired:.0f}% fired")
     if "bank" in runs:
         data = runs["bank"]
-        stop = FIRST_EDGE + 10 * PERIOD
-        print(f"bank_ua = {1e6 * measure.mean(data['time'], -data['i(vsupply)'], stop - 4 * PERIOD, stop, 'bank'):.4g}")
+        bank = measure.mean(data["time"], -data["i(vsupply)"], BANK_STOP - BANK_WINDOW, BANK_STOP, "bank")
+        print(f"bank_ua = {1e6 * bank:.4g}")
     for case in CASES[args.bench]:
         data = runs[case.name]
         result = figures(case, data, vdd, capacitors, charge)

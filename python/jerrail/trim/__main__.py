@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 from .search import Refused, TrimError, trim_all
-from .session import (ROOT, SKEWS, HeaderError, SimulationTester, macro_ready, project_netlist,
+from .session import (PARKED, ROOT, SKEWS, HeaderError, SimulationTester, macro_ready, project_netlist,
                       session_deck, skew_header, standalone_header)
 from .tester import COMPARATORS, TesterError
 from .ngspice import NgspiceError
@@ -35,7 +35,7 @@ def main(argv=None):
         print("trim failed: spice/jerrail.spice or spice/controller_parked.spice is missing", file=sys.stderr)
         return 1
     if signoff:
-        includes += [str(ROOT / "spice" / "jerrail.spice"), str(ROOT / "spice" / "controller_parked.spice")]
+        includes += [str(ROOT / "spice" / "jerrail.spice"), str(PARKED)]
     else:
         directory = ROOT / "build" / "trim"
         directory.mkdir(parents=True, exist_ok=True)

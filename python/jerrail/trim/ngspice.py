@@ -5,6 +5,14 @@ import os
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
+# Settings for every ngspice run of the project, in the trim session and in a converter run's
+# .spiceinit. One thread a run. Each kit MOSFET is a subcircuit that holds all its size bins as
+# models, and ngspice copies every bin for every instance, so the load time grows with the square
+# of the device count (two minutes for the whole macro); the hs behaviour drops the unused bins
+# after flattening (nine seconds). wnflag=0 keeps the default bin choice by W, should a device
+# ever use nf.
+SETTINGS = ("set num_threads=1", "set ngbehavior=hs", "set wnflag=0")
+
 
 class VectorInfo(ctypes.Structure):
     _fields_ = [

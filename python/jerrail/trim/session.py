@@ -5,7 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from .ngspice import Ngspice, NgspiceError
+from .ngspice import SETTINGS, Ngspice, NgspiceError
 from .search import Refused, TrimError, trim_all
 from .tester import COMPARATORS, Tester, TesterError, trim_pins
 
@@ -44,19 +44,11 @@ def session_deck(includes, top="jerrail"):
     return lines
 
 
-# Each kit MOSFET is a subcircuit that holds all its size bins as models, and ngspice
-# copies every bin for every instance, so the load time grows with the square of the
-# device count (two minutes for the whole macro). The hs behaviour drops the unused
-# bins after flattening (nine seconds); wnflag=0 keeps the bin choice by W, as in the
-# default behaviour, should a device ever use nf.
-START = ("set num_threads=1", "set ngbehavior=hs", "set wnflag=0")
-
-
 class SimulationTester(Tester):
 
     def __init__(self, deck_lines, ngspice=None):
         self.ngspice = ngspice or Ngspice.shared()
-        for line in START:
+        for line in SETTINGS:
             self.ngspice.command(line)
         self.ngspice.load(deck_lines)
 

@@ -98,9 +98,14 @@ cycles; over the whole run it gave 0.7891 V, 16.5 mV, 67.7% and 23.5% skipped (`
 at tt, 2026-12-22) against 0.789 V, 16.7 mV, 67.0% and 23.5% with the transistors (sign-off run of
 2026-12-21). Icarus cannot step back when ngspice rejects a time point that the logic has already
 reached; the bench counts these reversals and fails on one longer than 0.5 ns, 1% of the clock
-period (up to 108 ps seen, at no load). Icarus also cannot run twice in one session, so the trim
+period. A first bound of 0.1 ns, set without a reason, stopped the no-load run at 108 ps. Icarus also cannot run twice in one session, so the trim
 session cannot take this stand-in (see the trim session entries).
 
+
+**Simulator runs outliving their bench.** When signoff stopped a converter bench at its time
+limit, the ngspice process that the bench had started kept running and held a core (seen here on a
+transistor-level ``half`` run). Each run now asks Linux to kill it when its bench dies
+(``PR_SET_PDEATHSIG``); killing a parent in a check run here took its child with it.
 
 **Flops losing state in ngspice.** With default tolerances and a 0.5 ns step, the frame counter
 jumped from 7 to 4 or 2 at tt and froze at ff_hot, because the master latch of a kit ``dfrtp_1``

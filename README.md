@@ -158,8 +158,9 @@ add it to the input current, and `third`, which no efficiency row reads, prints 
 alone (`iin_blocks_ua`). Over its first 20 cycles the co-simulated `half` stayed within 0.5 mV of
 an all-transistor run at tt and fired the same cycles.
 
-The block benches below are our own and gate nothing. Each figure names the run that made it;
-"open loop" means `ph1_req` from a source, not from the controller.
+The block benches below are our own and gate nothing. Their figures come from runs of those
+benches on 2026-12-21 (the `startup` rows from the clean-clone run of 2026-12-22), and the last
+column says how each was run; "open loop" means `ph1_req` from a source, not from the controller.
 
 | Bench | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|

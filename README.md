@@ -181,7 +181,8 @@ CPU time, all on one thread a run. `signoff sim signoff/jerrail.toml half --corn
 clean-clone run of 2026-12-22 on an 8-core machine, beside seven other runs, the controller-alone
 and converter runs of `half` took 1004 s of ngspice at tt and 1123 s at ss_cold, a trim 16 to 50 s,
 and the whole `.ci/run` 35 minutes (140 CPU-minutes): 19 for the rows and 16 for the planted fault,
-which runs alone after them. On a 2-core machine that would be about 80 minutes; no run was made on
+which then reran `half` alone after them. The fault now runs the controller's Icarus test
+instead, in seconds; no whole run has been timed since. On a 2-core machine that would be about 80 minutes; no run was made on
 one.
 
 ## Layout of the repository

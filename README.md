@@ -182,8 +182,9 @@ clean-clone run of 2026-12-22 on an 8-core machine, beside seven other runs, the
 and converter runs of `half` took 1004 s of ngspice at tt and 1123 s at ss_cold, a trim 16 to 50 s,
 and the whole `.ci/run` 35 minutes (140 CPU-minutes): 19 for the rows and 16 for the planted fault,
 which then reran `half` alone after them. The fault now runs the controller's Icarus test
-instead, in seconds; no whole run has been timed since. On a 2-core machine that would be about 80 minutes; no run was made on
-one.
+instead, in seconds, and the clean-clone run of 2026-12-22 after that change took 28 minutes on
+8 cores (the sign-off's rows 1688 s). `.ci/run` prints its wall and CPU time at its end. No run
+was made on a 2-core machine.
 
 ## Layout of the repository
 

@@ -1,9 +1,12 @@
 // Pulse-frequency controller for the jerrail converter.
 // We sample the window comparators at each rising clock edge, and the sample decides the next
 // cycle. A `below` sample forces a fire and wins over `above`, an `above` sample forces a skip,
-// and otherwise a first-order accumulator fires at a density of N/64. N moves by one at the end
-// of each 8-cycle frame towards the side that held more samples, and a fired cycle leaves the
-// kit clock gate as one Ph1 pulse in the high half of the following clock period.
+// and otherwise a first-order accumulator fires at a density of N/64. At the end of each 8-cycle
+// frame N moves by one towards the side that held more samples, by eight after a frame of nothing
+// but `below`, and not at all after a frame of nothing but `above`.
+// A fired cycle leaves the kit clock gate as one Ph1 pulse in the high half of the following
+// clock period. sink_en turns on the output sink after a change from the 1/2 to the 1/3 ratio
+// and holds it until vout has come down into the 1/3 window.
 module controller #(
     parameter int DENSITY_RESET = 48
 ) (
@@ -15,6 +18,7 @@ module controller #(
     input  logic       above,
     output logic       ph1_req,
     output logic       half_sel,
+    output logic       sink_en,
     output logic [5:0] density
 );
 
@@ -24,6 +28,8 @@ module controller #(
   logic [5:0] phase;
   logic [2:0] frame_count;
   logic [3:0] balance;
+  logic       sink_on;
+  logic       sink_armed;
 
   logic [5:0] step;
   logic [6:0] phase_sum;
@@ -31,8 +37,13 @@ module controller #(
   logic       gate;
   logic       frame_end;
   logic [4:0] frame_balance;
+  logic       all_above;
+  logic       all_below;
   logic       step_up;
   logic       step_down;
+  logic [6:0] raised;
+  logic [5:0] density_next;
+  logic       sink_start;
 
   // Comparator samples
   always_ff @(posedge clk or negedge rst_n) begin
@@ -71,12 +82,31 @@ module controller #(
     else phase <= phase_sum[5:0];
   end
 
-  // Frame balance and density step
+  // Frame balance and density step.
+  // A frame of nothing but `above` leaves N where it was: every cycle in it was a forced skip, so
+  // the accumulator never acted and the frame says nothing about the density a load needs. At no
+  // load every sample is `above`, and stepping down on it wound N from 48 to 0 in about 19 us of
+  // idle, after which a returning 300 uA load broke the ripple limit for about 20 us while N
+  // climbed one step a frame (review case L1). Any frame with a sample inside the window or below
+  // it still steps N down by one when it held more `above` than `below`.
+  // A frame of nothing but `below` (eight forced fires) moves N up by eight, an eighth of the
+  // range, so a load that returns to a low N finds its density within a few frames. In regulation
+  // a forced run lasts a few cycles, so such a frame comes only from a load far above N. Moving N
+  // by the whole balance instead was tried in the RTL test's plant: with the comparators' lag at
+  // three or four periods the lagging `below` samples ratcheted N up to 63 at 300 uA.
   assign frame_end     = frame_count == 3'd7;
   assign frame_balance = {balance[3], balance} + {4'b0, below_sample} - {4'b0, above_sample};
-  assign step_up   = enabled & frame_end & ~frame_balance[4] & (frame_balance != 5'd0)
-                   & (density != 6'd63);
-  assign step_down = enabled & frame_end & frame_balance[4] & (density != 6'd0);
+  assign all_above     = frame_balance == 5'b11000;
+  assign all_below     = frame_balance == 5'b01000;
+  assign step_up   = enabled & frame_end & ~frame_balance[4] & (frame_balance != 5'd0);
+  assign step_down = enabled & frame_end & frame_balance[4] & ~all_above & (density != 6'd0);
+  assign raised    = {1'b0, density} + (all_below ? 7'd8 : 7'd1);
+
+  always_comb begin
+    if (step_up) density_next = raised[6] ? 6'd63 : raised[5:0];
+    else if (step_down) density_next = density - 6'd1;
+    else density_next = density;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -86,8 +116,30 @@ module controller #(
     end else begin
       frame_count <= frame_count + 3'd1;
       balance     <= (frame_end | ~enabled) ? 4'd0 : frame_balance[3:0];
-      density     <= density + {{5{step_down}}, step_up | step_down};
+      density     <= density_next;
     end
   end
+
+  // Output sink after a change from the 1/2 to the 1/3 ratio (review case L4).
+  // Only the load takes charge off vout, so at light load the rail would stay near 0.78 V in the
+  // 1/3 ratio. The sink starts at the edge where the ratio select falls (half_sel high, mode low)
+  // and stops at the first sample that is not `above` once an `above` sample has been seen:
+  // the comparator pair follows the mode pin at once, but its output reaches the sample one to
+  // four clock periods later, so the samples just after the change still come from the 1/2 pair
+  // and say nothing about the 1/3 window. A `below` sample stops it at any time. It is off under
+  // reset, and the raw en pin gates it so that it is off with en low even with the clock held.
+  assign sink_start = enabled & half_sel & ~mode;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sink_on    <= 1'b0;
+      sink_armed <= 1'b0;
+    end else begin
+      sink_on    <= en & (sink_start | (sink_on & ~below & (above | ~sink_armed)));
+      sink_armed <= en & ~sink_start & sink_on & (sink_armed | above);
+    end
+  end
+
+  assign sink_en = sink_on & en;
 
 endmodule

@@ -2,13 +2,14 @@
 *
 * The trim reads the bank with the controller disabled, and then the controller only holds its
 * reset outputs: ph1_req low (the clock gate is shut), half_sel low (the reset value of the ratio
-* flop) and the density word at 48. Its transistors held that way made each operating point of
-* the session ten to twenty times dearer (0.6 to 2.5 s against 0.07 s), and the master latches
-* of its flops, which no reset reaches while the clock is held, left ngspice's Newton iteration
+* flop), sink_en low (its flop is reset and en gates it) and the density word at 48. Its
+* transistors held that way made each operating point of the session ten to twenty times
+* dearer (0.6 to 2.5 s against 0.07 s), and the master latches of its flops, which no reset
+* reaches while the clock is held, left ngspice's Newton iteration
 * without a single answer, so at the sf corner every other point needed gmin stepping. Parked,
 * it is kit cells holding those levels, so that the blocks around it see real gates. Only the
 * trim session takes it; the converter benches take the controller's logic or transistors.
-.subckt controller clk rst_n en mode below above ph1_req half_sel
+.subckt controller clk rst_n en mode below above ph1_req half_sel sink_en
 + density0 density1 density2 density3 density4 density5 vin vss
 
 * inputs load their drivers as a kit gate input would
@@ -22,6 +23,7 @@ xin_above above vss vss vin vin above_r sky130_fd_sc_hd__buf_1
 * outputs at their reset levels, from kit buffers like the clock gate's and the flops' outputs
 xout_ph1_req vss vss vss vin vin ph1_req sky130_fd_sc_hd__buf_1
 xout_half_sel vss vss vss vin vin half_sel sky130_fd_sc_hd__buf_1
+xout_sink_en vss vss vss vin vin sink_en sky130_fd_sc_hd__buf_1
 xout_density0 vss vss vss vin vin density0 sky130_fd_sc_hd__buf_1
 xout_density1 vss vss vss vin vin density1 sky130_fd_sc_hd__buf_1
 xout_density2 vss vss vss vin vin density2 sky130_fd_sc_hd__buf_1

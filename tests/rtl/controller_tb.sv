@@ -1,4 +1,4 @@
-// Self-checking testbench for the controller, with a behavioural load plant
+// Self-checking testbench for the controller, with a behavioural converter plant
 `timescale 1ns / 1ps
 
 module controller_tb;
@@ -6,10 +6,31 @@ module controller_tb;
   parameter int DENSITY_RESET = 48;
 
   localparam real PERIOD_NS = 50.0;
-  localparam real PACKET_MV = 16.0;
-  localparam real LOW_BOUND_MV = 765.0;
-  localparam real HIGH_BOUND_MV = 795.0;
   localparam int LONGEST_FORCED_RUN = 4;
+
+  // First-cut plant, kept for the settling cases: a fixed packet and a lag of one period
+  localparam real PACKET_MV = 16.0;
+
+  // Converter plant. Cout is 1.29 nF, so a load of 1 uA takes 50 ns * 1 uA / 1.29 nF a cycle
+  // (300 uA: 11.6 mV). A fired cycle adds k (vin/r - vout) with vin = 1.8 V and r the ratio,
+  // where k = 0.10 gives 12 mV at 0.78 V and k = 0.18 gives 21.6 mV, the fired packet at ff_hot.
+  localparam real COUT_NF = 1.29;
+  localparam real VIN_MV = 1800.0;
+  localparam real SINK_UA = 250.0;
+  localparam real HALF_LOW_MV = 765.0;
+  localparam real HALF_HIGH_MV = 795.0;
+  localparam real THIRD_LOW_MV = 505.0;
+  localparam real THIRD_HIGH_MV = 535.0;
+
+  // Limits of the specification: mean 0.78 V within 80 mV and 0.52 V within 70 mV, ripple at most
+  // 50 mV peak-to-peak at 300 uA in the 1/2 ratio. A ratio change must enter the 1/3 window
+  // within 5 us (100 cycles).
+  localparam real HALF_MEAN_MIN_MV = 700.0;
+  localparam real HALF_MEAN_MAX_MV = 860.0;
+  localparam real THIRD_MEAN_MIN_MV = 450.0;
+  localparam real THIRD_MEAN_MAX_MV = 590.0;
+  localparam real RIPPLE_MAX_MV = 50.0;
+  localparam int RATIO_DOWN_CYCLES = 100;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -19,6 +40,7 @@ module controller_tb;
   logic       above = 1'b0;
   wire        ph1_req;
   wire        half_sel;
+  wire        sink_en;
   wire  [5:0] density;
 
   controller #(.DENSITY_RESET(DENSITY_RESET)) dut (
@@ -30,6 +52,7 @@ module controller_tb;
       .above(above),
       .ph1_req(ph1_req),
       .half_sel(half_sel),
+      .sink_en(sink_en),
       .density(density)
   );
 
@@ -57,7 +80,14 @@ module controller_tb;
     pulse_count++;
   end
 
-  // Reference model, written from the rules rather than from the RTL structure
+  // Reference model, written from the rules rather than from the RTL structure:
+  // - a `below` sample fires the next cycle, an `above` sample skips it, otherwise the
+  //   accumulator fires at N/64;
+  // - after each 8-cycle frame N rises by one when it held more `below` than `above` samples, by
+  //   eight after a frame of 8 `below`, up to 63, falls by one when it held more `above`, down to
+  //   0, and holds after a frame of 8 `above`;
+  // - the sink starts where the registered mode falls, and stops at a `below` sample or at the
+  //   first sample that is not `above` after one that was.
   int  model_density;
   int  model_phase;
   int  model_count;
@@ -66,6 +96,9 @@ module controller_tb;
   bit  model_below;
   bit  model_above;
   bit  model_enabled;
+  bit  model_half;
+  bit  model_sink;
+  bit  model_armed;
   bit  expected_pulse = 1'b0;
   int  model_errors = 0;
   bit  model_check = 1'b0;
@@ -79,22 +112,32 @@ module controller_tb;
     model_below = 1'b0;
     model_above = 1'b0;
     model_enabled = 1'b0;
+    model_half = 1'b0;
+    model_sink = 1'b0;
+    model_armed = 1'b0;
   endtask
 
   initial model_reset();
 
   always @(negedge rst_n) model_reset();
 
+  task automatic model_mismatch(input string what);
+    model_errors++;
+    if (model_errors <= 5) $display("  model mismatch at %0t: %s", $realtime, what);
+  endtask
+
   always @(posedge clk) begin
     bit carry;
+    bit start;
+    int balance;
 
     // Period that just ended
-    if (model_check && pulses_in_period != int'(expected_pulse)) begin
-      model_errors++;
-      if (model_errors <= 5)
-        $display("  model mismatch at %0t: %0d pulses, expected %0d", $realtime, pulses_in_period,
-                 expected_pulse);
-    end
+    if (model_check && pulses_in_period != int'(expected_pulse))
+      model_mismatch($sformatf("%0d pulses, expected %0d", pulses_in_period, expected_pulse));
+    if (model_check && density !== 6'(model_density))
+      model_mismatch($sformatf("N %0d, expected %0d", density, model_density));
+    if (model_check && sink_en !== (model_sink && en))
+      model_mismatch($sformatf("sink_en %b, expected %b", sink_en, model_sink && en));
     pulses_in_period = 0;
 
     // Period that starts now
@@ -114,46 +157,131 @@ module controller_tb;
       model_count++;
       if (model_count == 8) begin
         if (model_enabled) begin
-          if (model_below_count > model_above_count && model_density < 63) model_density++;
-          if (model_below_count < model_above_count && model_density > 0) model_density--;
+          balance = model_below_count - model_above_count;
+          if (balance > 0) begin
+            model_density += model_below_count == 8 ? 8 : 1;
+            if (model_density > 63) model_density = 63;
+          end
+          if (balance < 0 && model_above_count < 8 && model_density > 0) model_density--;
         end
         model_count = 0;
         model_below_count = 0;
         model_above_count = 0;
       end
+      start = model_enabled && model_half && !mode;
+      if (!en) begin
+        model_sink = 1'b0;
+        model_armed = 1'b0;
+      end else if (start) begin
+        model_sink = 1'b1;
+        model_armed = 1'b0;
+      end else if (model_sink) begin
+        if (below || (model_armed && !above)) begin
+          model_sink = 1'b0;
+          model_armed = 1'b0;
+        end else if (above) model_armed = 1'b1;
+      end
       model_below = below;
       model_above = above;
       model_enabled = en;
+      model_half = mode;
     end
   end
 
-  // Load plant: a fired cycle adds a packet at the end of Ph1, the load droops every cycle,
-  // and each comparator output lags the output by one clock period.
+  // Converter plant. A fired cycle adds its packet at the end of Ph1 and the load (and the sink
+  // while sink_en is high) takes its charge every cycle. The comparator pair follows the mode pin,
+  // and its outputs show vout as it was `lag` periods earlier: the bank answers one to four clock
+  // periods after vout crosses a bound. With fixed_packet_mv above zero the plant is the first
+  // cut's: a fixed packet and a fixed droop.
   bit  plant_on = 1'b0;
   real vout_mv = 780.0;
+  real fixed_packet_mv = 0.0;
   real droop_mv = 0.0;
+  real packet_k = 0.10;
+  real load_ua = 0.0;
+  int  lag = 1;
   bit  fired = 1'b0;
-  bit  below_pending = 1'b0;
-  bit  above_pending = 1'b0;
+  bit  below_history[8];
+  bit  above_history[8];
+
+  // Record of vout over a measuring window
+  bit  recording = 1'b0;
+  real vout_min;
+  real vout_max;
+  real vout_sum;
+  int  vout_count;
+  int  sink_high;
+
+  task automatic record_start();
+    vout_min = 1.0e9;
+    vout_max = -1.0e9;
+    vout_sum = 0.0;
+    vout_count = 0;
+    sink_high = 0;
+    recording = 1'b1;
+  endtask
 
   always @(posedge ph1_req) fired = 1'b1;
 
   always @(negedge clk) begin
+    real open_mv;
+    real low_mv;
+    real high_mv;
     #2;
     if (plant_on) begin
-      vout_mv += (fired ? PACKET_MV : 0.0) - droop_mv;
-      below <= below_pending;
-      above <= above_pending;
-      below_pending = vout_mv < LOW_BOUND_MV;
-      above_pending = vout_mv > HIGH_BOUND_MV;
+      if (fixed_packet_mv > 0.0) vout_mv += (fired ? fixed_packet_mv : 0.0) - droop_mv;
+      else begin
+        open_mv = half_sel ? VIN_MV / 2.0 : VIN_MV / 3.0;
+        vout_mv += (fired ? packet_k * (open_mv - vout_mv) : 0.0)
+                 - (load_ua + (sink_en ? SINK_UA : 0.0)) * PERIOD_NS / COUT_NF / 1000.0;
+      end
+      low_mv = mode ? HALF_LOW_MV : THIRD_LOW_MV;
+      high_mv = mode ? HALF_HIGH_MV : THIRD_HIGH_MV;
+      for (int i = 7; i > 0; i--) begin
+        below_history[i] = below_history[i-1];
+        above_history[i] = above_history[i-1];
+      end
+      below_history[0] = vout_mv < low_mv;
+      above_history[0] = vout_mv > high_mv;
+      below <= below_history[lag];
+      above <= above_history[lag];
+      if (recording) begin
+        if (vout_mv < vout_min) vout_min = vout_mv;
+        if (vout_mv > vout_max) vout_max = vout_mv;
+        vout_sum += vout_mv;
+        vout_count++;
+        sink_high += sink_en;
+      end
     end
     fired = 1'b0;
+  end
+
+  // Preset vout and fill the comparator history as if vout had sat there
+  task automatic plant_preset(input real level_mv);
+    real low_mv;
+    real high_mv;
+    vout_mv = level_mv;
+    low_mv = mode ? HALF_LOW_MV : THIRD_LOW_MV;
+    high_mv = mode ? HALF_HIGH_MV : THIRD_HIGH_MV;
+    for (int i = 0; i < 8; i++) begin
+      below_history[i] = level_mv < low_mv;
+      above_history[i] = level_mv > high_mv;
+    end
+  endtask
+
+  // sink_en must be low under reset and with en low, whatever the clock does
+  int sink_reset_high = 0;
+  int sink_disabled_high = 0;
+  always @(sink_en or rst_n or en) begin
+    #1;
+    if (sink_en === 1'b1 && rst_n !== 1'b1) sink_reset_high++;
+    if (sink_en === 1'b1 && en !== 1'b1) sink_disabled_high++;
   end
 
   // Output known check. Reduction XOR is used because $isunknown in Icarus 13 flags known
   // vectors as unknown.
   function automatic bit outputs_known();
-    return (^{ph1_req, half_sel, density}) !== 1'bx;
+    return (^{ph1_req, half_sel, sink_en, density}) !== 1'bx;
   endfunction
 
   task automatic cycles(input int count);
@@ -187,7 +315,7 @@ module controller_tb;
     pulses = pulse_count - start;
   endtask
 
-  // Closed loop against the plant at one load density
+  // Closed loop against the first-cut plant at one load density
   task automatic settle(input string name, input real load_density, input int total_cycles,
                         input int window_cycles);
     real target;
@@ -218,6 +346,125 @@ module controller_tb;
            $sformatf("(longest below run %0d, above run %0d)", longest_below, longest_above));
   endtask
 
+  // Restart the controller from reset against the converter plant
+  task automatic plant_restart(input bit half, input real load, input real level_mv);
+    plant_on = 1'b0;
+    rst_n = 1'b0;
+    en = 1'b1;
+    mode = half;
+    cycles(2);
+    fixed_packet_mv = 0.0;
+    load_ua = load;
+    plant_preset(level_mv);
+    plant_on = 1'b1;
+    rst_n = 1'b1;
+  endtask
+
+  function automatic string case_name(input string base);
+    return $sformatf("%s_k%0d_lag%0d", base, $rtoi(packet_k * 100.0 + 0.5), lag);
+  endfunction
+
+  // Steady load: settle, then mean and ripple over a window, with the sink off throughout
+  task automatic steady(input bit half, input real load);
+    string name;
+    real mean;
+    real ripple;
+    real mean_min;
+    real mean_max;
+    int n_start;
+    name = case_name($sformatf("%s_%0dua", half ? "half" : "third", $rtoi(load)));
+    mean_min = half ? HALF_MEAN_MIN_MV : THIRD_MEAN_MIN_MV;
+    mean_max = half ? HALF_MEAN_MAX_MV : THIRD_MEAN_MAX_MV;
+    plant_restart(half, load, half ? 780.0 : 520.0);
+    cycles(1600);
+    n_start = density;
+    record_start();
+    cycles(400);
+    recording = 1'b0;
+    mean = vout_sum / vout_count;
+    ripple = vout_max - vout_min;
+    report({name, "_mean"}, mean >= mean_min && mean <= mean_max,
+           $sformatf("(%.1f mV, ripple %.1f mV, N %0d to %0d)", mean, ripple, n_start, density));
+    if (half && load >= 300.0)
+      report({name, "_ripple"}, ripple <= RIPPLE_MAX_MV, $sformatf("(%.1f mV)", ripple));
+    report({name, "_sink_off"}, sink_high == 0, $sformatf("(%0d cycles with sink_en)", sink_high));
+  endtask
+
+  // Wake from idle: a long time at no load, then 300 uA for 200 cycles. The ripple is taken from
+  // the first update inside the window, as the loop regulates again; the swing from the idle
+  // level down into the window is printed with it.
+  task automatic wake();
+    string name;
+    real mean;
+    real ripple;
+    real idle_mv;
+    int n_idle;
+    int entered = -1;
+    name = case_name("wake");
+    plant_restart(1'b1, 0.0, 780.0);
+    cycles(1000);
+    n_idle = density;
+    idle_mv = vout_mv;
+    load_ua = 300.0;
+    for (int cycle = 1; cycle <= 200; cycle++) begin
+      @(negedge clk);
+      #3;
+      if (entered < 0 && vout_mv <= HALF_HIGH_MV) begin
+        entered = cycle;
+        record_start();
+        vout_min = vout_mv;
+        vout_max = vout_mv;
+        vout_sum = vout_mv;
+        vout_count = 1;
+      end
+    end
+    recording = 1'b0;
+    mean = vout_count > 0 ? vout_sum / vout_count : 0.0;
+    ripple = vout_count > 0 ? vout_max - vout_min : 1.0e9;
+    report({name, "_ripple"}, entered > 0 && ripple <= RIPPLE_MAX_MV,
+           $sformatf("(%.1f mV, %.1f to %.1f mV from cycle %0d; idle %.1f mV at N %0d; N %0d at the end)",
+                     ripple, vout_min, vout_max, entered, idle_mv, n_idle, density));
+    report({name, "_mean"}, entered > 0 && mean >= HALF_MEAN_MIN_MV && mean <= HALF_MEAN_MAX_MV,
+           $sformatf("(%.1f mV)", mean));
+    report({name, "_sink_off"}, sink_high == 0, $sformatf("(%0d cycles with sink_en)", sink_high));
+  endtask
+
+  // Ratio change from 1/2 to 1/3 at light load: vout enters the 1/3 window within 5 us, the sink
+  // stops after it has, and it stays off while the 1/3 loop holds the rail
+  task automatic ratio_down(input real load);
+    string name;
+    int cycle = 0;
+    int entered = -1;
+    int sink_rose = -1;
+    int sink_fell = -1;
+    real mean;
+    name = case_name($sformatf("ratio_down_%0dua", $rtoi(load)));
+    plant_restart(1'b1, load, 780.0);
+    cycles(400);
+    mode = 1'b0;
+    repeat (400) begin
+      @(negedge clk);
+      #3;
+      cycle++;
+      if (entered < 0 && vout_mv >= THIRD_LOW_MV && vout_mv <= THIRD_HIGH_MV) entered = cycle;
+      if (sink_rose < 0 && sink_en) sink_rose = cycle;
+      if (sink_rose >= 0 && sink_fell < 0 && !sink_en) sink_fell = cycle;
+    end
+    record_start();
+    cycles(400);
+    recording = 1'b0;
+    mean = vout_sum / vout_count;
+    report({name, "_enters"}, entered > 0 && entered <= RATIO_DOWN_CYCLES,
+           $sformatf("(%.2f us)", entered * PERIOD_NS / 1000.0));
+    report({name, "_sink_after"}, sink_rose > 0 && sink_fell >= entered && entered > 0,
+           $sformatf("(sink_en from cycle %0d to %0d, window entered at %0d)", sink_rose,
+                     sink_fell, entered));
+    report({name, "_settled"}, mean >= THIRD_MEAN_MIN_MV && mean <= THIRD_MEAN_MAX_MV
+           && sink_high == 0,
+           $sformatf("(mean %.1f mV, ripple %.1f mV, %0d cycles with sink_en)", mean,
+                     vout_max - vout_min, sink_high));
+  endtask
+
   initial begin
     int start_count;
 
@@ -232,24 +479,31 @@ module controller_tb;
     check_unknown("reset_known", 4);
     report("reset_density", density == 6'(DENSITY_RESET), $sformatf("(N %0d)", density));
 
-    // Reset holds the pulses off
+    // Reset holds the pulses and the sink off, with the mode falling
     below = 1'b1;
     above = 1'b0;
     en = 1'b1;
-    mode = 1'b0;
+    mode = 1'b1;
     start_count = pulse_count;
-    cycles(20);
-    report("reset_no_pulse", pulse_count == start_count,
-           $sformatf("(%0d pulses)", pulse_count - start_count));
+    cycles(10);
+    mode = 1'b0;
+    cycles(10);
+    report("reset_no_pulse", pulse_count == start_count && sink_en === 1'b0,
+           $sformatf("(%0d pulses, sink_en %b)", pulse_count - start_count, sink_en));
 
-    // Release with en low
+    // Release with en low; a mode fall with en low starts no sink
     rst_n = 1'b1;
     en = 1'b0;
+    mode = 1'b1;
     model_check = 1'b1;
     start_count = pulse_count;
-    cycles(40);
-    report("disabled_no_pulse", pulse_count == start_count && density == 6'(DENSITY_RESET),
-           $sformatf("(%0d pulses, N %0d)", pulse_count - start_count, density));
+    cycles(20);
+    mode = 1'b0;
+    cycles(20);
+    report("disabled_no_pulse", pulse_count == start_count && density == 6'(DENSITY_RESET)
+           && sink_en === 1'b0,
+           $sformatf("(%0d pulses, N %0d, sink_en %b)", pulse_count - start_count, density,
+                     sink_en));
     check_unknown("release_known", 2);
 
     // Forced fire and skip, one sample at a time
@@ -273,15 +527,51 @@ module controller_tb;
     cycles(2);
     report("mode_low", half_sel === 1'b0, $sformatf("(half_sel %b)", half_sel));
 
-    // Reset in the middle of a run
-    rst_n = 1'b0;
+    // Sink: starts where the ratio select falls, waits for the 1/3 pair's `above`, stops at the
+    // first sample after it that is not `above`; en low or reset stop it at once
+    en = 1'b1;
+    mode = 1'b1;
+    cycles(3);
+    mode = 1'b0;
     cycles(2);
+    report("sink_starts", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
+    cycles(3);
+    report("sink_waits_for_above", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
+    above = 1'b1;
+    cycles(4);
+    report("sink_holds_above", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
+    above = 1'b0;
+    cycles(2);
+    report("sink_stops_in_window", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
+    mode = 1'b1;
+    cycles(3);
+    mode = 1'b0;
+    cycles(2);
+    en = 1'b0;
+    #1;
+    report("sink_stops_en_low", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
+    en = 1'b1;
+    mode = 1'b1;
+    cycles(3);
+    mode = 1'b0;
+    above = 1'b1;
+    cycles(3);
+    rst_n = 1'b0;
+    #1;
+    report("sink_stops_reset", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
+    above = 1'b0;
+    mode = 1'b0;
+    cycles(2);
+
+    // Reset in the middle of a run
     report("reset_again", density == 6'(DENSITY_RESET), $sformatf("(N %0d)", density));
     rst_n = 1'b1;
     en = 1'b1;
+    mode = 1'b1;
 
-    // Closed loop at a heavy and then a light load
-    vout_mv = 780.0;
+    // Closed loop against the first-cut plant at a heavy and then a light load
+    fixed_packet_mv = PACKET_MV;
+    plant_preset(780.0);
     plant_on = 1'b1;
     settle("heavy_load", 0.66, 1600, 600);
     settle("light_load", 0.27, 1600, 600);
@@ -304,6 +594,31 @@ module controller_tb;
     report("rst_low_no_pulse", pulse_count == start_count,
            $sformatf("(%0d pulses)", pulse_count - start_count));
 
+    // Converter plant at each comparator lag and packet strength; +logic leaves it out
+    // (k = 0.10 and 0.18: 12 and 21.6 mV packets at 0.78 V)
+    if (!$test$plusargs("logic")) begin
+      for (int p = 0; p < 2; p++) begin
+        packet_k = p == 0 ? 0.10 : 0.18;
+        for (lag = 1; lag <= 4; lag++) begin
+          steady(1'b1, 0.0);
+          steady(1'b1, 30.0);
+          steady(1'b1, 100.0);
+          steady(1'b1, 300.0);
+          steady(1'b0, 50.0);
+          steady(1'b0, 150.0);
+          wake();
+          ratio_down(0.0);
+          ratio_down(10.0);
+        end
+      end
+    end
+    plant_on = 1'b0;
+    rst_n = 1'b0;
+    cycles(2);
+
+    report("sink_off_in_reset_and_en_low", sink_reset_high == 0 && sink_disabled_high == 0,
+           $sformatf("(%0d times in reset, %0d with en low)", sink_reset_high,
+                     sink_disabled_high));
     report("reference_model", model_errors == 0, $sformatf("(%0d mismatched periods)", model_errors));
 
     $display("failures = %0d", failed);

@@ -1,11 +1,20 @@
 #!/bin/sh
-# Controller RTL tests in Icarus, from both ends of the density range
+# Controller RTL tests in Icarus, from both ends of the density range and from its reset value.
+# With no argument every case runs: the rules, reset and the reference model, then the converter
+# plant at comparator lags of 1 to 4 periods. "sh tests/rtl/run.sh logic" leaves the converter
+# plant out.
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 work=$root/build/rtl
 mkdir -p "$work"
+
+case "${1:-all}" in
+    all) cases= ;;
+    logic) cases=+logic ;;
+    *) echo "usage: sh tests/rtl/run.sh [all|logic]" >&2; exit 2 ;;
+esac
 
 passed=0
 failed=0
@@ -16,7 +25,7 @@ for reset in 0 63 48; do
         -s controller_tb -P controller_tb.DENSITY_RESET=$reset -o "$image" \
         "$root/tests/rtl/controller_tb.sv" "$root/rtl/controller.sv" \
         "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" >"$log" 2>&1 &&
-        vvp -n "$image" >>"$log" 2>&1
+        vvp -n "$image" $cases >>"$log" 2>&1
     sed -n 's/^\(PASS\|FAIL\) /DENSITY_RESET='"$reset"' &/p' "$log"
     summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -n 1)
     if [ -z "$summary" ]; then

@@ -87,13 +87,14 @@ module controller #(
   // the accumulator never acted and the frame says nothing about the density a load needs. At no
   // load every sample is `above`, and stepping down on it wound N from 48 to 0 in about 19 us of
   // idle, after which a returning 300 uA load broke the ripple limit for about 20 us while N
-  // climbed one step a frame (review case L1). Any frame with a sample inside the window or below
-  // it still steps N down by one when it held more `above` than `below`.
+  // climbed one step a frame (design review, Review of the first cut, case L1). Any frame with a
+  // sample inside the window or below it still steps N down by one when it held more `above` than
+  // `below`.
   // A frame of nothing but `below` (eight forced fires) moves N up by eight, an eighth of the
   // range, so a load that returns to a low N finds its density within a few frames. In regulation
-  // a forced run lasts a few cycles, so such a frame comes only from a load far above N. Moving N
-  // by the whole balance instead was tried in the RTL test's plant: with the comparators' lag at
-  // three or four periods the lagging `below` samples ratcheted N up to 63 at 300 uA.
+  // a forced run lasts a few cycles, so such a frame comes only from a load far above N. In the RTL
+  // test's plant, moving N by the whole balance instead ratcheted N up to 63 at 300 uA with the
+  // comparators' lag at three or four periods, from the lagging `below` samples.
   assign frame_end     = frame_count == 3'd7;
   assign frame_balance = {balance[3], balance} + {4'b0, below_sample} - {4'b0, above_sample};
   assign all_above     = frame_balance == 5'b11000;
@@ -120,7 +121,7 @@ module controller #(
     end
   end
 
-  // Output sink after a change from the 1/2 to the 1/3 ratio (review case L4).
+  // Output sink after a change from the 1/2 to the 1/3 ratio (design review, case L4).
   // Only the load takes charge off vout, so at light load the rail would stay near 0.78 V in the
   // 1/3 ratio. The sink starts at the edge where the ratio select falls (half_sel high, mode low)
   // and stops at the first sample that is not `above` once an `above` sample has been seen:

@@ -13,7 +13,8 @@ module controller_tb;
 
   // Converter plant. Cout is 1.29 nF, so a load of 1 uA takes 50 ns * 1 uA / 1.29 nF a cycle
   // (300 uA: 11.6 mV). A fired cycle adds k (vin/r - vout) with vin = 1.8 V and r the ratio,
-  // where k = 0.10 gives 12 mV at 0.78 V and k = 0.18 gives 21.6 mV, the fired packet at ff_hot.
+  // where k = 0.10 gives 12 mV at 0.78 V (a weak cell: 300 uA needs nearly every cycle) and
+  // k = 0.18 gives 21.6 mV, the fired packet at ff_hot.
   localparam real COUT_NF = 1.29;
   localparam real VIN_MV = 1800.0;
   localparam real SINK_UA = 250.0;
@@ -23,8 +24,8 @@ module controller_tb;
   localparam real THIRD_HIGH_MV = 535.0;
 
   // Limits of the specification: mean 0.78 V within 80 mV and 0.52 V within 70 mV, ripple at most
-  // 50 mV peak-to-peak at 300 uA in the 1/2 ratio. A ratio change must enter the 1/3 window
-  // within 5 us (100 cycles).
+  // 50 mV peak-to-peak at 300 uA in the 1/2 ratio. The design review (Review of the first cut,
+  // case L4) asks a 1/2 to 1/3 change to enter the 1/3 window within 5 us (100 cycles).
   localparam real HALF_MEAN_MIN_MV = 700.0;
   localparam real HALF_MEAN_MAX_MV = 860.0;
   localparam real THIRD_MEAN_MIN_MV = 450.0;
@@ -422,8 +423,9 @@ module controller_tb;
     mean = vout_count > 0 ? vout_sum / vout_count : 0.0;
     ripple = vout_count > 0 ? vout_max - vout_min : 1.0e9;
     report({name, "_ripple"}, entered > 0 && ripple <= RIPPLE_MAX_MV,
-           $sformatf("(%.1f mV, %.1f to %.1f mV from cycle %0d; idle %.1f mV at N %0d; N %0d at the end)",
-                     ripple, vout_min, vout_max, entered, idle_mv, n_idle, density));
+           $sformatf("(%.1f mV, %.1f to %.1f mV from cycle %0d; idle %.1f mV at N %0d, %.1f mV from idle to the lowest; N %0d at the end)",
+                     ripple, vout_min, vout_max, entered, idle_mv, n_idle, idle_mv - vout_min,
+                     density));
     report({name, "_mean"}, entered > 0 && mean >= HALF_MEAN_MIN_MV && mean <= HALF_MEAN_MAX_MV,
            $sformatf("(%.1f mV)", mean));
     report({name, "_sink_off"}, sink_high == 0, $sformatf("(%0d cycles with sink_en)", sink_high));

@@ -178,3 +178,48 @@ def test_header_for_the_trim_keeps_models_and_seed():
     assert "85" not in text and "1.85" not in text
     with pytest.raises(BenchError):
         converter.header_at(HEADER.replace(".temp 85\n", ""), 27, 1.8)
+
+
+def test_forced_share_of_the_window():
+    case = Case("test", True, 300e-6, 0.78, settle=10, cycles=40)
+    # edges 15 and 16 below, 20 above, 30 both: four of the forty samples are forced; 5 is outside
+    data = synthetic(case, list(range(60)), below_cycles=[5, 15, 16, 30], above_cycles=[20, 30])
+    assert converter.figures(case, data, 1.8, CAPACITORS)["forced_pct"] == pytest.approx(10)
+
+
+def ramp(case, start_volts, stop_volts):
+    """A run whose vout moves linearly over the whole case."""
+    time = numpy.arange(0, case.stop + 5e-9, 0.25e-9)
+    return {"time": time, "v(vout)": numpy.interp(time, [0, case.stop], [start_volts, stop_volts])}
+
+
+def test_settle_time_from_below_and_from_above():
+    # start-up in 1/2 from 0 V: the window's low bound 0.765 V is crossed at 0.765 of the run
+    startup = Case("startup", True, 0.0, 0.0, settle=0, cycles=80)
+    assert converter.settle_time(ramp(startup, 0.0, 1.0), startup) == pytest.approx(0.765 * startup.stop, rel=1e-3)
+    # 1/2 to 1/3 at edge 20: from 0.78 V down to 0.4 V, the 1/3 window's high bound 0.535 V counts
+    down = Case("down", True, 0.0, 0.78, settle=0, cycles=120, mode_change=20)
+    begin = converter.FIRST_EDGE + 20 * PERIOD
+    crossing = (0.78 - 0.535) / (0.78 - 0.4) * down.stop
+    assert converter.settle_time(ramp(down, 0.78, 0.4), down) == pytest.approx(crossing - begin, rel=1e-3)
+    # 1/3 to 1/2 from 0.52 V up: the 1/2 window's low bound counts
+    up = Case("up", False, 0.0, 0.52, settle=0, cycles=120, mode_change=20)
+    crossing = (0.765 - 0.52) / (0.9 - 0.52) * up.stop
+    assert converter.settle_time(ramp(up, 0.52, 0.9), up) == pytest.approx(crossing - begin, rel=1e-3)
+    # a rail that never comes down gives no time
+    assert numpy.isnan(converter.settle_time(ramp(down, 0.78, 0.7), down))
+
+
+def test_deck_flips_mode_and_steps_the_load():
+    codes = dict.fromkeys(converter.COMPARATORS, 0)
+    down = Case("down", True, 10e-6, 0.78, settle=0, cycles=120, mode_change=20)
+    text = converter.deck(down, codes, [], down.stop)
+    change = converter.FIRST_EDGE + 20 * PERIOD + PERIOD / 4
+    assert f"vmode mode_source 0 pwl(0 {{vdd}} {change:g} {{vdd}} {change + 1e-9:g} 0)" in text
+    assert "iload vout 0 1e-05" in text
+    up = Case("up", False, 0.0, 0.52, settle=0, cycles=80, mode_change=20)
+    assert f"pwl(0 0 {change:g} 0 {change + 1e-9:g} {{vdd}})" in converter.deck(up, codes, [], up.stop)
+    wake = Case("wake", True, 300e-6, 0.78, settle=60, idle_load=0.0)
+    text = converter.deck(wake, codes, [], wake.stop)
+    assert f"iload vout 0 pwl(0 0 {wake.start - 1e-9:g} 0 {wake.start:g} 0.0003)" in text
+    assert "rmode mode vin 1k" in text

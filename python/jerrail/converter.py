@@ -1,4 +1,4 @@
-"""Whole-converter transient benches (half, third, noload), run by signoff as command benches."""
+"""Whole-converter transient benches, run by signoff as command benches."""
 
 import argparse
 import os
@@ -20,6 +20,8 @@ FIRST_EDGE = 25e-9
 RESET_RELEASE = 40e-9
 SETTLE_CYCLES = 100
 MEASURE_CYCLES = 200
+WAKE_IDLE_CYCLES = 60
+RATIO_DOWN_CYCLES = 130  # 20 before the change and 5.5 us after it, past the 5 us limit
 COMPARATORS = ("half_low", "half_high", "third_low", "third_high")
 TRIM_AT = {"temp": 27, "vdd": 1.8}
 
@@ -28,17 +30,22 @@ class BenchError(RuntimeError):
     pass
 
 
+# Window bounds of each ratio (True: 1/2), from the specification's output limits
+WINDOWS = {True: (0.765, 0.795), False: (0.505, 0.535)}
+
+
 @dataclass
 class Case:
     name: str
-    half: bool
-    load: float
-    preset: float
+    half: bool              # ratio at the start, True for 1/2
+    load: float             # current sink in the measured window
+    preset: float           # vout and the top plates at time 0
     settle: int = SETTLE_CYCLES
     cycles: int = MEASURE_CYCLES
-    mode_change: int = 0
+    mode_change: int = 0    # clock edge after which mode selects the other ratio, 0 for none
     stress: bool = False
     resistor: float = 0.0
+    idle_load: float | None = None  # load before the window, which then steps to `load`
 
     @property
     def start(self):
@@ -57,6 +64,15 @@ CASES = {
     # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V
     "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=80, stress=True, resistor=2.6e3),
                 Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=80, mode_change=20, stress=True, resistor=2.6e3)],
+    # light loads, where the loop must walk N away from its reset value of 48
+    "light": [Case("light_half_30", True, 30e-6, 0.78), Case("light_half_100", True, 100e-6, 0.78),
+              Case("light_third_50", False, 50e-6, 0.52)],
+    # no load until the idle state is reached, then 300 uA for the 200 measured cycles
+    "wake": [Case("wake", True, 300e-6, 0.78, settle=WAKE_IDLE_CYCLES, idle_load=0.0)],
+    # 1/2 to 1/3 at light load: the rail must come down into the 1/3 window
+    "ratio_down": [Case("ratio_down_0", True, 0.0, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20, stress=True),
+                   Case("ratio_down_10", True, 10e-6, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20,
+                        stress=True)],
 }
 
 
@@ -89,15 +105,22 @@ def header_at(text, temp, vdd):
 def transient(stop):
     """Converter runs, with the controller as events in Icarus (spice/controller_cosim.spice): the analog
     blocks alone set the step. ngspice's own step control with a 1 ns largest step matched a run with the
-    controller's transistors within 0.5 mV of vout over 20 cycles, with the same cycles fired."""
-    return [f".tran 1n {stop:g}"]
+    controller's transistors within 0.5 mV of vout over 20 cycles, with the same cycles fired.
+    Three quarters of a run is device evaluation, so KLU and bypass (devices whose terminals did not
+    move are not evaluated again) pay most: `half` at tt took 893 s of ngspice against 1352 s
+    without them (2026-12-22, same trim), with the mean output 0.7891 V in both, the ripple 16.48
+    against 16.51 mV, the blocks' input current 186.90 against 186.91 uA and the same 300 cycles fired."""
+    return [".option klu bypass=1", f".tran 1n {stop:g}"]
 
 
 def transistor_transient(stop):
     """Runs with the controller's transistors. A kit flop's internal nodes hold less charge than the
     default chgtol of 10 fC, so ngspice's step control ignores them and a master latch can collapse at a
-    clock edge. We tighten chgtol and cap the step at 0.25 ns, which matched a 20 ps reference run."""
-    return [".option chgtol=1e-16", f".tran 0.5n {stop:g} 0 0.25n"]
+    clock edge. We tighten chgtol and cap the step at 0.25 ns, which matched a 20 ps reference run.
+    KLU cut the controller-alone run at tt from 212 to 157 s with its charge a cycle within 0.6%
+    (364.2 against 362.5 fC free-running, 472.6 against 475.5 fC skipping, 2026-12-22); bypass as
+    well took 128 s but moved the skipping charge by 1.6%, so it is left out here."""
+    return [".option chgtol=1e-16 klu", f".tran 0.5n {stop:g} 0 0.25n"]
 
 
 def stimulus(includes):
@@ -117,12 +140,17 @@ def deck(case, codes, includes, stop, stress_nodes=()):
     lines = [f"* jerrail {case.name} converter bench"] + stimulus(includes)
     if case.mode_change:
         change = FIRST_EDGE + case.mode_change * PERIOD + PERIOD / 4
-        lines.append("vmode mode_source 0 pwl(0 0 %g 0 %g {vdd})" % (change, change + 1e-9))
+        before, after = ("{vdd}", "0") if case.half else ("0", "{vdd}")
+        lines.append(f"vmode mode_source 0 pwl(0 {before} {change:g} {before} {change + 1e-9:g} {after})")
         lines.append("rmode mode_source mode 1k")
     else:
         lines.append(f"rmode mode {'vin' if case.half else '0'} 1k")
     lines += [f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()]
-    if case.load:
+    if case.idle_load is not None:
+        # the load returns in 1 ns at the window's first clock edge
+        lines.append(f"iload vout 0 pwl(0 {case.idle_load:g} {case.start - 1e-9:g} {case.idle_load:g} "
+                     f"{case.start:g} {case.load:g})")
+    elif case.load:
         lines.append(f"iload vout 0 {case.load:g}")
     if case.resistor:
         lines.append(f"rload vout 0 {case.resistor:g}")
@@ -302,6 +330,7 @@ def figures(case, data, vdd, capacitors, charge=None):
         "ripple_mv": 1e3 * measure.ripple(time, vout, start, stop, "vout"),
         "iin_blocks_ua": 1e6 * blocks,
         "skipped_pct": 100 * (1 - fired / case.cycles),
+        "forced_pct": 100 * float((below | above).sum()) / case.cycles,
         "below_count": int(below.sum()),
         "above_count": int(above.sum()),
         "density_start": density[0],
@@ -325,11 +354,15 @@ def figures(case, data, vdd, capacitors, charge=None):
 
 
 def settle_time(data, case):
-    """Time from the start, or from the ratio change, until vout first enters the new ratio's window."""
-    low = 0.765 if case.half or case.mode_change else 0.505
+    """Time from the start, or from the ratio change, until vout first enters the new ratio's window,
+    from below or from above, whichever side it starts on."""
+    low, high = WINDOWS[case.half != bool(case.mode_change)]
     begin = FIRST_EDGE + case.mode_change * PERIOD if case.mode_change else 0.0
     time, vout = data["time"], data["v(vout)"]
-    inside = numpy.nonzero((time >= begin) & (vout >= low))[0]
+    if measure.value_at(time, vout, begin, "vout") < low:
+        inside = numpy.nonzero((time >= begin) & (vout >= low))[0]
+    else:
+        inside = numpy.nonzero((time >= begin) & (vout <= high))[0]
     if not len(inside):
         return numpy.nan
     return float(time[inside[0]] - begin)
@@ -418,22 +451,25 @@ def main(argv=None):
         data = runs["bank"]
         bank = measure.mean(data["time"], -data["i(vsupply)"], BANK_STOP - BANK_WINDOW, BANK_STOP, "bank")
         print(f"bank_ua = {1e6 * bank:.4g}")
-    for case in CASES[args.bench]:
+    cases = CASES[args.bench]
+    for case in cases:
         data = runs[case.name]
         result = figures(case, data, vdd, capacitors, charge)
         if case.stress:
             result = stress(data, devices) | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.stop),
-                                              "settle_ns": 1e9 * settle_time(data, case)}
-            for name, value in result.items():
-                print(f"{case.name}_{name} = {value:.5g}")
-        elif args.bench == "noload":
+                                              "settle_ns": 1e9 * settle_time(data, case),
+                                              "forced_pct": result["forced_pct"]}
+        if args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
             print(f"controller_ua = {result['controller_ua']:.4g}")
             print(f"vout_{'half' if case.half else 'third'}_v = {result['vout_mean_v']:.5g}")
             print(f"skipped_pct = {result['skipped_pct']:.4g}")
-        else:
-            for name, value in result.items():
-                print(f"{name} = {value:.6g}")
+            print(f"forced_pct = {result['forced_pct']:.4g}")
+            continue
+        # one case prints plain names, several print each under its case's name
+        prefix = f"{case.name}_" if len(cases) > 1 or case.stress else ""
+        for name, value in result.items():
+            print(f"{prefix}{name} = {value:.6g}")
     return 0
 
 

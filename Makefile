@@ -49,9 +49,12 @@ trim: build
 corners: build
 	signoff sim $(CONFIG) half third --corner tt ss_cold ff_hot
 
+# Comparator bank layout: GDS (prints the area), Magic/netgen match and extraction, picture
 layout:
-	@echo "make layout: the comparator bank layout is not drawn yet (listed in signoff/pending)" >&2
-	@exit 1
+	mkdir -p build/gds
+	$(PYTHON) layout/comparator_bank.py build/gds/comparator_bank.gds
+	signoff extract signoff/comparator_bank.toml comparator_bank
+	$(PYTHON) layout/plot_layout.py build/gds/comparator_bank.gds doc/comparator_bank_layout.png
 
 model:
 	@echo "make model: the real-number model is not written yet (listed in signoff/pending)" >&2

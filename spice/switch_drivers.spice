@@ -6,6 +6,26 @@
 xthird_p third_sel half_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xthird_n third_sel half_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Sw5 select, ordered as the Ph2 path
+* A ratio change lands in Ph2, when the controller's select moves with its Ph1 request. Sw7 follows
+* third_sel at once, the Sw5 lead about 0.6 ns later on either edge, and the Sw5 main device closes
+* about 2 ns after third_sel rises and opens with it. On a 1/3 to 1/2 change the lead then holds a2
+* to vout while Sw7 opens, so that Sw7's channel charge is not left on a floating b2.
+xsel_lead1_p sel_lead_a third_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_lead1_n sel_lead_a third_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_lead2_p third_lead sel_lead_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_lead2_n third_lead sel_lead_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_late1_p sel_late_a third_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_late1_n sel_late_a third_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_late2_p sel_late sel_late_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_late2_n sel_late sel_late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_main_p0 sel_main_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_main_p1 sel_main_n sel_late vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_main_n0 sel_main_n third_sel sel_main_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_main_n1 sel_main_s0 sel_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_main_p third_main sel_main_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_main_n third_main sel_main_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Ph2 lead enable, about 0.6 ns after p2
 * Sw2 and Sw5 leads close after Sw3 and Sw7 and also open last, so that the charge of the large
 * devices opening is taken by the lead rather than left on the floating capacitor plates.
@@ -89,23 +109,23 @@ xdrv4_3_n g4 g4_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * Sw5 lead finger, Ph2 in 1/3
 xnand5_lead_p0 on5_lead_n p2_lead vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand5_lead_p1 on5_lead_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_lead_p1 on5_lead_n third_lead vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_lead_n0 on5_lead_n p2_lead nand5_lead_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand5_lead_n1 nand5_lead_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_lead_n1 nand5_lead_s0 third_lead vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrv5_lead_1_p drv5_lead_1 on5_lead_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv5_lead_1_n drv5_lead_1 on5_lead_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv5_lead_2_p g5_lead_n drv5_lead_1 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv5_lead_2_n g5_lead_n drv5_lead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrv5_lead_3_p g5_lead g5_lead_n vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv5_lead_3_n g5_lead g5_lead_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv5_lead_3_p g5_lead g5_lead_n vin vin sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrv5_lead_3_n g5_lead g5_lead_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Sw5 main, Ph2 in 1/3, with the same slow turn-on
 xnand5_p0 on5_n p2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_p1 on5_n p2_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand5_p2 on5_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_p2 on5_n third_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_n0 on5_n p2 nand5_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_n1 nand5_s0 p2_main nand5_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand5_n2 nand5_s1 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_n2 nand5_s1 third_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrv5_1_p drv5_1 on5_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv5_1_n drv5_1 on5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv5_2_p g5_n drv5_1 vin vin sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 ad=0.4814 as=0.4814 pd=3.9 ps=3.9

@@ -14,7 +14,7 @@ xbuf_half half_src 0 0 vin_logic vin_logic half_sel sky130_fd_sc_hd__buf_2
 * power path as the top level wires it, with estimated wire loads
 xnocg vin_drive 0 ph1_req p1 p2 nocg
 xdrivers vin_drive 0 p1 p2 half_sel g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n switch_drivers
-xcell vin_cell 0 vout g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n power_cell
+xcell vin_cell 0 vout g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n 0 power_cell
 cwire_p1 p1 0 10f
 cwire_p2 p2 0 10f
 cwire_g1_n g1_n 0 10f

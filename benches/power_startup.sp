@@ -1,4 +1,4 @@
-power path start-up from an empty output and a 1/3 to 1/2 ratio change, firing every cycle
+power path start-up from an empty output and ratio changes both ways, firing every cycle
 
 * supplies, separate sources for the cell, the drivers and the logic that stands in for the controller
 vcell vin 0 {vdd}
@@ -7,14 +7,15 @@ vlogic vin_logic 0 {vdd}
 
 * controller stand-in, kit buffers with 1 ns source edges
 vreq req_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-vhalf half_src 0 pulse(0 {vdd} {half_delay} 1n 1n 10u 20u)
+* The select moves with a Ph1 request, as the controller's flop and clock gate share a clock edge.
+vhalf half_src 0 pulse({vdd*half_start} {vdd*half_end} {half_delay} 1n 1n 10u 20u)
 xbuf_req req_src 0 0 vin_logic vin_logic ph1_req sky130_fd_sc_hd__buf_2
 xbuf_half half_src 0 0 vin_logic vin_logic half_sel sky130_fd_sc_hd__buf_2
 
 * power path as the top level wires it, with estimated wire loads
 xnocg vin_drive 0 ph1_req p1 p2 nocg
 xdrivers vin_drive 0 p1 p2 half_sel g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n switch_drivers
-xcell vin 0 vout g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n power_cell
+xcell vin 0 vout g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n 0 power_cell
 cwire_p1 p1 0 10f
 cwire_p2 p2 0 10f
 cwire_g1_n g1_n 0 10f
@@ -39,7 +40,7 @@ cwire_g8_n g8_n 0 10f
 * A resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V.
 rload vout 0 2.6k
 
-.param half_delay=0
+.param half_start=1 half_end=1 half_delay=1.51u
 .save v(vin) v(vout) v(xcell.a1) v(xcell.b1) v(xcell.a2) v(xcell.b2)
 + v(g1_n) v(g2_lead) v(g2_lead_n) v(g2) v(g2_n) v(g3) v(g4) v(g4_n) v(g5_lead) v(g5_lead_n) v(g5) v(g5_n)
 + v(g6) v(g6_n) v(g7) v(g8) v(g8_n)
@@ -47,11 +48,18 @@ rload vout 0 2.6k
 .control
 set num_threads=1
 
-* start-up in 1/2, then start-up in 1/3 with a change to 1/2 at 1.5 us
+* start-up in 1/2; start-up in 1/3 and a change to 1/2; start-up in 1/2 and a change to 1/3
+* The change to 1/3 finds C2 empty, as after a start-up in 1/2.
 let run = 0
-while run < 2
+while run < 3
   if run = 1
-    alterparam half_delay=1.5u
+    alterparam half_start=0
+    alterparam half_end=1
+    reset
+  end
+  if run = 2
+    alterparam half_start=1
+    alterparam half_end=0
     reset
   end
   tran 50p 3u uic
@@ -109,17 +117,27 @@ while run < 2
   let vdev = (vdev + vecmax(vgate) + abs(vdev - vecmax(vgate)))/2
   meas tran vout_end avg v(vout) from=2.8u to=3u
 
+  let over_vin = highest - vecmin(vin)
   if run = 0
-    set low0 = "$&lowest"
-    set high0 = "$&highest"
-    set dev0 = "$&vdev"
-    print lowest highest vdev vout_end
-  else
-    print lowest highest vdev vout_end
-    let node_min_v = (lowest + $low0 - abs(lowest - $low0))/2
-    let node_max_v = (highest + $high0 + abs(highest - $high0))/2
-    let device_vmax_v = (vdev + $dev0 + abs(vdev - $dev0))/2
-    print node_min_v node_max_v device_vmax_v
+    let startup_node_min_v = lowest
+    let startup_node_over_vin_v = abs(over_vin)
+    let startup_device_vmax_v = vdev
+    let startup_vout_end_v = vout_end
+    print startup_node_min_v startup_node_over_vin_v startup_device_vmax_v startup_vout_end_v
+  end
+  if run = 1
+    let ratio_up_node_min_v = lowest
+    let ratio_up_node_over_vin_v = abs(over_vin)
+    let ratio_up_device_vmax_v = vdev
+    let ratio_up_vout_end_v = vout_end
+    print ratio_up_node_min_v ratio_up_node_over_vin_v ratio_up_device_vmax_v ratio_up_vout_end_v
+  end
+  if run = 2
+    let ratio_down_node_min_v = lowest
+    let ratio_down_node_over_vin_v = abs(over_vin)
+    let ratio_down_device_vmax_v = vdev
+    let ratio_down_vout_end_v = vout_end
+    print ratio_down_node_min_v ratio_down_node_over_vin_v ratio_down_device_vmax_v ratio_down_vout_end_v
   end
   let run = run + 1
 end

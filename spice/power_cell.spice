@@ -1,6 +1,7 @@
 * Eight-switch series-parallel power cell, 1/2 and 1/3 ratios
 
 .subckt power_cell vin vss vout g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n g6 g6_n g7 g8 g8_n
++ sink
 
 * Switch widths come from the on-resistance tables at 27 C (W = 1 um, minimum L):
 * nfet 827 ohm um at a 0 V source and 4.2 kohm um at 0.775 V (ron_nfet_01v8_27C),
@@ -32,8 +33,9 @@ xsw4_p b1 g4_n a2 vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=6 ad=1.45 as=1.45 pd=
 * pfet 30 um, 310 ohm at 1.2 V (9.3 kohm um); the nfet helps only while a2 is still low
 
 * Sw5, a2 to vout, a lead finger then the main device
-xsw5_lead_n a2 g5_lead vout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw5_lead_n a2 g5_lead vout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsw5_lead_p a2 g5_lead_n vout vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lead 15 um, so that it holds a2 while Sw7 opens and its channel charge does not pull b2 below -0.06 V at ff_hot
 xsw5_n a2 g5 vout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsw5_p a2 g5_n vout vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * main 25 um, 60 ohm at vout = 0.52 V (1.5 kohm um)
@@ -51,6 +53,14 @@ xsw7 b2 g7 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10
 xsw8_n b1 g8 vout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsw8_p b1 g8_n vout vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 60 um, 70 ohm at vout = 0.775 V
+
+* Output sink, vout to vss
+* It takes vout down after a change from 1/2 to 1/3 at light load, where only the load would discharge
+* Cout. The gate is driven from vin by the controller's sink_en through a kit buffer, so the device works
+* in the triode region at vgs = vin. L = 1 um keeps the current near 250 uA over the corners (204 to
+* 288 uA from 0.52 to 0.80 V at tt, ss_cold and ff_hot, dc runs of this device alone) with about 20 fF
+* of gate, and the off device leaks about 7 pA at ff_hot.
+xsink vout sink vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * Capacitors, 30 um x 30 um MIM units of 1.84 pF
 * c0 is the capm top plate and c1 the metal3 bottom plate.

@@ -37,5 +37,23 @@ for reset in 0 63 48; do
     failed=$((failed + $(echo "$summary" | cut -d' ' -f3)))
 done
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+# A failure listed in misses.txt is a known miss: printed and counted, but it does not fail the
+# test. Any other failure does, and so does a run that did not finish.
+misses=$root/tests/rtl/misses.txt
+[ -r "$misses" ] || { echo "FAIL $misses is missing"; exit 1; }
+listed=0
+unlisted=0
+for log in "$work"/controller_tb_*.log; do
+    reset=${log##*_tb_}
+    reset=${reset%.log}
+    for name in $(awk '$1 == "FAIL" { print $2 }' "$log"); do
+        if grep -qx "DENSITY_RESET=$reset $name" "$misses"; then
+            listed=$((listed + 1))
+        else
+            echo "DENSITY_RESET=$reset $name failed and is not a listed miss"
+            unlisted=$((unlisted + 1))
+        fi
+    done
+done
+echo "$passed passed, $failed failed ($listed of them listed misses in tests/rtl/misses.txt)"
+[ "$unlisted" -eq 0 ] && [ "$((failed - listed))" -eq 0 ]

@@ -14,7 +14,7 @@ xbank vin vss vout mode below above
 + comparator_bank
 
 * pulse-frequency controller
-xcontrol clk rst_n en mode below above ph1_req half_sel
+xcontrol clk rst_n en mode below above ph1_req half_sel sink_en
 + density0 density1 density2 density3 density4 density5 vin vss controller
 
 * power path
@@ -22,7 +22,7 @@ xnocg vin vss ph1_req p1 p2 nocg
 xdrivers vin vss p1 p2 half_sel g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n
 + g6 g6_n g7 g8 g8_n switch_drivers
 xpower vin vss vout g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n
-+ g6 g6_n g7 g8 g8_n power_cell
++ g6 g6_n g7 g8 g8_n sink_en power_cell
 
 * estimated wire loads
 cw_sense vout vss 30f
@@ -30,6 +30,7 @@ cw_below below vss 10f
 cw_above above vss 10f
 cw_ph1_req ph1_req vss 5f
 cw_half_sel half_sel vss 10f
+cw_sink_en sink_en vss 10f
 cw_p1 p1 vss 10f
 cw_p2 p2 vss 10f
 cw_g1_n g1_n vss 10f

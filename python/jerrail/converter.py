@@ -64,9 +64,11 @@ CASES = {
     # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V
     "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=80, stress=True, resistor=2.6e3),
                 Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=80, mode_change=20, stress=True, resistor=2.6e3)],
-    # light loads, where the loop must walk N away from its reset value of 48
-    "light": [Case("light_half_30", True, 30e-6, 0.78), Case("light_half_100", True, 100e-6, 0.78),
-              Case("light_third_50", False, 50e-6, 0.52)],
+    # light loads, where the loop must walk N away from its reset value of 48; a bench each, so
+    # that no bench runs much longer than half
+    "light_half_30": [Case("light_half_30", True, 30e-6, 0.78)],
+    "light_half_100": [Case("light_half_100", True, 100e-6, 0.78)],
+    "light_third_50": [Case("light_third_50", False, 50e-6, 0.52)],
     # no load until the idle state is reached, then 300 uA for the 200 measured cycles
     "wake": [Case("wake", True, 300e-6, 0.78, settle=WAKE_IDLE_CYCLES, idle_load=0.0)],
     # 1/2 to 1/3 at light load: the rail must come down into the 1/3 window
@@ -187,8 +189,8 @@ def controller_deck(includes):
         "rmode mode vin 1k", "rbelow below 0 1k",
         "vabove above_source 0 pwl(0 0 %g 0 %g {vdd})" % (above_on, above_on + 1e-9),
         "rabove above_source above 1k",
-        "xcontrol clk rst_n en mode below above ph1_req half_sel d0 d1 d2 d3 d4 d5 vin 0 controller",
-        "cph1_req ph1_req 0 5f", "chalf_sel half_sel 0 10f",
+        "xcontrol clk rst_n en mode below above ph1_req half_sel sink_en d0 d1 d2 d3 d4 d5 vin 0 controller",
+        "cph1_req ph1_req 0 5f", "chalf_sel half_sel 0 10f", "csink_en sink_en 0 10f",
         ".save i(vsupply) v(clk) v(ph1_req) v(below) v(above)", *transistor_transient(stop), ".end"]
     return "\n".join(lines) + "\n"
 

@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all build tables typ trim corners layout model test check clean
+.PHONY: all build tables typ trim corners crossings layout model test check clean
 
 all: build
 
@@ -48,6 +48,19 @@ trim: build
 
 corners: build
 	signoff sim $(CONFIG) half third --corner tt ss_cold ff_hot
+
+# Each block's shortest bench at the crossings of the input and temperature ranges, and at tt, two
+# runs at a time. Logs, with each run's wall time, go to build/crossings.
+crossings:
+	mkdir -p build/crossings
+	for corner in ss_cold_hi ff_hot_lo ss_cold_passive ff_hot_passive tt; do \
+	  for bench in power_startup comparator_delay power_packet power_nocg; do echo "$$bench $$corner"; done; \
+	done | xargs -P 2 -L 1 bash -c 'start=$$SECONDS; \
+	  signoff sim signoff/crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1; status=$$?; \
+	  echo "$$(date -u +%F) $$0 $$1: $$((SECONDS - start)) s, exit $$status" | tee -a build/crossings/$$0.$$1.log; \
+	  exit $$status'
+	@grep -h "^[a-z_]* [a-z_]*: " build/crossings/*.log
 
 # Comparator bank layout: GDS (prints the area), Magic/netgen match and extraction, picture
 layout:

@@ -594,7 +594,9 @@ def draw_slice(c, sx0, supply_to=None):
         via2(gpx, M3_TRACKS[gate_net])
         rail_x1 = hx1
         x_end = gpx + 0.8
-    # P top rails and ntap strip; N bottom rail over the ptap strip
+    # P top rails and the ntap strip: the PMOS sources sit on the pair supply, not on vin, so the
+    # n-well gets its own vin rail over a full-width ntap strip at the rows' source end, and the
+    # kit row's taps hold the drain end (no PMOS diffusion lies 15 um from an ntap)
     # the first slice of a pair carries its supply rail on to the next slice's header
     rect(M1, prow.x0 - 0.2, SUPPLY_RAIL[0], supply_to(x_end) if supply_to else rail_x1, SUPPLY_RAIL[1])
     rect(M1, prow.x0 - 0.2, VIN_RAIL[0], rail_x1, VIN_RAIL[1])
@@ -691,7 +693,9 @@ def main(out):
     label(M1, "vss", -0.3, Y_ROW)
     label(M1, "vin", -0.3, Y_ROW + 2.72)
     rect(NWELL, -0.7, Y_ROW + 1.305, x_right + 0.19, NTAP[1] + 0.3)
-    # vss rail and ptap strip under all N rows
+    # vss rail and ptap strip under all N rows: the NMOS sources and bodies are both vss, so the
+    # rail that takes the source current also holds the substrate beside every unit, and the rails
+    # of the four slices are one piece
     rect(TAP, -0.2, PTAP[0], rows[-1][2] - 0.4, PTAP[1])
     rect(PSDM, -0.325, PTAP[0] - 0.125, rows[-1][2] - 0.4 + 0.125, PTAP[1] + 0.125)
     contact_row(-0.2, rows[-1][2] - 0.4, (PTAP[0] + PTAP[1]) / 2)

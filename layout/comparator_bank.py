@@ -42,11 +42,14 @@ PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16)}
 GATE_EXT = 0.36        # source/drain length beside a gate: 0.055 licon-to-gate + 0.17 licon + 0.135 diff enclosure
 STACK_GAP = 0.8        # between the two gates of a stacked unit: room for a dummy's middle contact and
                        # 0.18 lvtn enclosure + 0.18 lvtn-to-gate spacing on the lvt side
-UNIT_SPACE = 0.6       # diffusion to diffusion inside a unit row: over the 0.27 rule so that a poly bar end
-                       # (0.13 overhang) and each unit's own metal-1 riser (0.23) fit between units
+UNIT_SPACE = 0.6       # diffusion to diffusion inside a unit row, over the 0.27 rule: at 0.42 um units the
+                       # pitch (1.02) takes each unit's metal-1 riser with its 0.32 via pad and leaves 0.14
+                       # to a leg switch's riser landing beside it on the next bus
 DUMMIES = 2            # dummy units at each row end: the outer active unit then sees the same diffusion,
                        # poly bar and contact pattern on both sides for two pitches, past the range of
-                       # STI stress and poly etch loading that shifts an edge unit's threshold
+                       # STI stress and poly etch loading that shifts an edge unit's threshold.  A dummy
+                       # has drain, gate and source on sense: no current, no junction forward-biased
+                       # (sense lies between the rails), and LVS drops it as shorted
 TRACK = 0.6            # metal-2 bus pitch: 0.32 via pad + 0.28 space
 M3_PITCH = 0.8         # metal-3 track pitch: 0.4 wide tracks, 0.4 space
 
@@ -228,9 +231,9 @@ def interleave(counts):
 
 
 class Row:
-    def __init__(self, x_first, y_drain, direction, segs, nets, kind, rail_net, bar_nets):
+    def __init__(self, x_first, y_drain, direction, segs, nets, kind):
         """segs: [(W, L, lvt)] from the drain side; nets: the drain net of every column ('dummy'
-        for the end dummies); bar_nets: gate net of each seg (for labels in comments only)."""
+        for the end dummies); kind 'n' or 'p' for the implant."""
         self.dir = direction
         self.kind = kind
         wmax = max(s[0] for s in segs)
@@ -323,7 +326,10 @@ class Row:
 
 COMPARATORS = [
     # name, supply, park gate net, P unit segs from the drain side (W, L, lvt), P core count,
-    # P bar nets, N unit segs, N core count, N bar nets, restoring L (P, N)
+    # gate nets of the P bars, N unit segs, N core count, gate nets of the N bars; a second bar is a
+    # source resistor held on (half_high PMOS gate vss, third_low NMOS gate vin).  Small devices are
+    # as in the schematic: leg switches and parking switch 0.42/0.15, restoring PMOS 0.42/0.5 and
+    # NMOS 0.42/1.5, headers 4/0.15
     dict(name="half_low", supply="supply_half", park="mode_b",
          p=[(0.42, 11.1, True)], p_core=13, p_bars=["sense"],
          n=[(0.42, 8.0, False)], n_core=14, n_bars=["sense"]),
@@ -354,8 +360,9 @@ H_P = max(length_of(c["p"]) for c in COMPARATORS)
 Y_ROW = g(Y_N_SOURCE + H_N + 5.8)   # bottom of the kit cell row (its VGND rail centre)
 Y_C = Y_ROW - 1.6                   # N small devices
 Y_E = Y_ROW + 5.6                   # P small devices
-DOWN_TRACKS = {"stage": Y_ROW - 2.8, 0: Y_ROW - 3.4, 1: Y_ROW - 4.0, 2: Y_ROW - 4.6, 3: Y_ROW - 5.2}
-UP_TRACKS = {"stage": Y_ROW + 7.2, 0: Y_ROW + 7.8, 1: Y_ROW + 8.4, 2: Y_ROW + 9.0, 3: Y_ROW + 9.6}
+# the stage track is the one nearest the small devices, so that their stage risers cross no leg bus
+DOWN_TRACKS = {"stage": Y_ROW - 2.8, **{k: Y_ROW - 2.8 - TRACK * (k + 1) for k in range(4)}}
+UP_TRACKS = {"stage": Y_ROW + 7.2, **{k: Y_ROW + 7.2 + TRACK * (k + 1) for k in range(4)}}
 Y_P_DRAIN_MIN = Y_ROW + 10.1
 Y_P_SOURCE = g(Y_P_DRAIN_MIN + H_P)  # top (source end) of every P row's diffusion
 JOG = [Y_ROW + 3.25 + 0.45 * i for i in range(4)]
@@ -413,8 +420,8 @@ def draw_slice(c, sx0, supply_to=None):
     p_nets = ["dummy"] * DUMMIES + interleave(p_counts) + ["dummy"] * DUMMIES
     n_nets = ["dummy"] * DUMMIES + interleave(n_counts) + ["dummy"] * DUMMIES
     p_drain = Y_P_SOURCE - length_of(c["p"])
-    prow = Row(x_first, p_drain, +1, c["p"], p_nets, "p", c["supply"], c["p_bars"])
-    nrow = Row(x_first, Y_N_SOURCE + length_of(c["n"]), -1, c["n"], n_nets, "n", "vss", c["n_bars"])
+    prow = Row(x_first, p_drain, +1, c["p"], p_nets, "p")
+    nrow = Row(x_first, Y_N_SOURCE + length_of(c["n"]), -1, c["n"], n_nets, "n")
 
     vias = {("up", k): [] for k in ["stage", 0, 1, 2, 3]}
     vias.update({("down", k): [] for k in ["stage", 0, 1, 2, 3]})
@@ -557,12 +564,14 @@ def draw_slice(c, sx0, supply_to=None):
     x_bar2 = xr0
     x_rail = xr0 + 0.8
     if len(c["p"]) > 1:           # half_high: the source resistors' gates to vss (VGND rail)
+        assert c["p_bars"][1] == "vss"
         xc, yc = prow.bar_contact[1]
         hwire(M1, yc, xc, x_bar2 + 0.16, 0.29)
         via1(x_bar2, yc)
         vwire(M2, x_bar2, Y_ROW, yc, 0.2)
         via1(x_bar2, Y_ROW)
     if len(c["n"]) > 1:           # third_low: the source resistors' gates to vin (VPWR rail)
+        assert c["n_bars"][1] == "vin"
         xc, yc = nrow.bar_contact[1]
         hwire(M1, yc, xc, x_bar2 + 0.16, 0.29)
         via1(x_bar2, yc)

@@ -1,5 +1,7 @@
 """Picture of a GDS layout for the documentation, drawn by KLayout in batch mode.
 
+This script generates doc/comparator_bank_layout.png (make layout runs it on the bank's GDS).
+
     python3 layout/plot_layout.py build/gds/comparator_bank.gds doc/comparator_bank_layout.png
 
 Uses the kit's KLayout layer properties, so the colours are the ones a designer sees.

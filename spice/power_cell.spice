@@ -24,8 +24,8 @@ xsw2_p a1 g2_n vout vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * main 55 um, 56 ohm with the lead at 0.775 V
 
 * Sw3, b1 to vss
-xsw3 b1 g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 100 um, 8 ohm, so that the start-up current of Sw2 moves b1 less than 0.1 V
+xsw3 b1 g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=26 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 130 um, 6 ohm, so that the 12 mA start-up current of Sw2 at ff_hot moves b1 less than 0.075 V
 
 * Sw4, b1 to a2
 xsw4_n b1 g4 a2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -47,7 +47,7 @@ xsw6_p b2 g6_n vout vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * Sw7, b2 to vss
 xsw7 b2 g7 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 100 um, 8 ohm, as Sw3 for b2 at a 1/3 start-up
+* 100 um, 8 ohm, for b2 at a 1/3 start-up, where the 15 um Sw5 lead draws less than the Sw2 lead
 
 * Sw8, b1 to vout
 xsw8_n b1 g8 vout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -8,8 +8,8 @@ xthird_n third_sel half_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * Sw5 select, ordered as the Ph2 path
 * A ratio change lands in Ph2, when the controller's select moves with its Ph1 request. Sw7 follows
-* third_sel at once, the Sw5 lead about 0.6 ns later on either edge, and the Sw5 main device closes
-* about 2 ns after third_sel rises and opens with it. On a 1/3 to 1/2 change the lead then holds a2
+* third_sel at once, the Sw5 lead about 0.8 ns later on either edge, and the Sw5 main device closes
+* about 2.3 ns after third_sel rises and opens with it (tt). On a 1/3 to 1/2 change the lead then holds a2
 * to vout while Sw7 opens, so that Sw7's channel charge is not left on a floating b2.
 xsel_lead1_p sel_lead_a third_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsel_lead1_n sel_lead_a third_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,8 +92,8 @@ xdrv3_1_p drv3_1 on3_n vin vin sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 a
 xdrv3_1_n drv3_1 on3_n vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
 xdrv3_2_p g3_n drv3_1 vin vin sky130_fd_pr__pfet_01v8 w=6.66 l=0.15 ad=1.9314 as=1.9314 pd=13.9 ps=13.9
 xdrv3_2_n g3_n drv3_1 vss vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
-xdrv3_3_p g3 g3_n vin vin sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdrv3_3_n g3 g3_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrv3_3_p g3 g3_n vin vin sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xdrv3_3_n g3 g3_n vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * Sw4, Ph1 in 1/3
 xnand4_p0 on4_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

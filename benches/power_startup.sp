@@ -67,16 +67,15 @@ while run < 3
   let b1 = v(xcell.b1)
   let a2 = v(xcell.a2)
   let b2 = v(xcell.b2)
-  let lowest = vecmin(a1)
-  let lowest = (lowest + vecmin(b1) - abs(lowest - vecmin(b1)))/2
-  let lowest = (lowest + vecmin(a2) - abs(lowest - vecmin(a2)))/2
-  let lowest = (lowest + vecmin(b2) - abs(lowest - vecmin(b2)))/2
-  let lowest = (lowest + vecmin(vout) - abs(lowest - vecmin(vout)))/2
-  let highest = vecmax(a1)
-  let highest = (highest + vecmax(b1) + abs(highest - vecmax(b1)))/2
-  let highest = (highest + vecmax(a2) + abs(highest - vecmax(a2)))/2
-  let highest = (highest + vecmax(b2) + abs(highest - vecmax(b2)))/2
-  let highest = (highest + vecmax(vout) + abs(highest - vecmax(vout)))/2
+  let lowest = (a1 + b1 - abs(a1 - b1))/2
+  let lowest = (lowest + a2 - abs(lowest - a2))/2
+  let lowest = (lowest + b2 - abs(lowest - b2))/2
+  let lowest = (lowest + v(vout) - abs(lowest - v(vout)))/2
+  let over_vin = (a1 + b1 + abs(a1 - b1))/2
+  let over_vin = (over_vin + a2 + abs(over_vin - a2))/2
+  let over_vin = (over_vin + b2 + abs(over_vin - b2))/2
+  let over_vin = (over_vin + v(vout) + abs(over_vin - v(vout)))/2
+  let over_vin = over_vin - v(vin)
 
 * every switch, drain to source and gate to either terminal
   let vsw = abs(vin - a1)
@@ -113,29 +112,38 @@ while run < 3
     let vgate = vgate + (abs(v($gate) - b1) - vgate + abs(abs(v($gate) - b1) - vgate))/2
     let vgate = vgate + (abs(v($gate) - vout) - vgate + abs(abs(v($gate) - vout) - vgate))/2
   end
-  let vdev = vecmax(vsw)
-  let vdev = (vdev + vecmax(vgate) + abs(vdev - vecmax(vgate)))/2
-  meas tran vout_end avg v(vout) from=2.8u to=3u
+  let vdev = (vsw + vgate + abs(vsw - vgate))/2
 
-  let over_vin = highest - vecmin(vin)
+* each start-up before the change, and each change from 10 ns before it
+  meas tran node_min_before min lowest from=0 to=1.5u
+  meas tran over_vin_before max over_vin from=0 to=1.5u
+  meas tran vdev_before max vdev from=0 to=1.5u
+  meas tran node_min_after min lowest from=1.5u to=3u
+  meas tran over_vin_after max over_vin from=1.5u to=3u
+  meas tran vdev_after max vdev from=1.5u to=3u
+  meas tran vout_end avg v(vout) from=2.8u to=3u
   if run = 0
-    let startup_node_min_v = lowest
-    let startup_node_over_vin_v = abs(over_vin)
-    let startup_device_vmax_v = vdev
-    let startup_vout_end_v = vout_end
-    print startup_node_min_v startup_node_over_vin_v startup_device_vmax_v startup_vout_end_v
+    let startup_half_node_min_v = (node_min_before + node_min_after - abs(node_min_before - node_min_after))/2
+    let startup_half_node_over_vin_v = abs((over_vin_before + over_vin_after + abs(over_vin_before - over_vin_after))/2)
+    let startup_half_device_vmax_v = (vdev_before + vdev_after + abs(vdev_before - vdev_after))/2
+    let startup_half_vout_end_v = vout_end
+    print startup_half_node_min_v startup_half_node_over_vin_v startup_half_device_vmax_v startup_half_vout_end_v
   end
   if run = 1
-    let ratio_up_node_min_v = lowest
-    let ratio_up_node_over_vin_v = abs(over_vin)
-    let ratio_up_device_vmax_v = vdev
+    let startup_third_node_min_v = node_min_before
+    let startup_third_node_over_vin_v = abs(over_vin_before)
+    let startup_third_device_vmax_v = vdev_before
+    let ratio_up_node_min_v = node_min_after
+    let ratio_up_node_over_vin_v = abs(over_vin_after)
+    let ratio_up_device_vmax_v = vdev_after
     let ratio_up_vout_end_v = vout_end
+    print startup_third_node_min_v startup_third_node_over_vin_v startup_third_device_vmax_v
     print ratio_up_node_min_v ratio_up_node_over_vin_v ratio_up_device_vmax_v ratio_up_vout_end_v
   end
   if run = 2
-    let ratio_down_node_min_v = lowest
-    let ratio_down_node_over_vin_v = abs(over_vin)
-    let ratio_down_device_vmax_v = vdev
+    let ratio_down_node_min_v = node_min_after
+    let ratio_down_node_over_vin_v = abs(over_vin_after)
+    let ratio_down_device_vmax_v = vdev_after
     let ratio_down_vout_end_v = vout_end
     print ratio_down_node_min_v ratio_down_node_over_vin_v ratio_down_device_vmax_v ratio_down_vout_end_v
   end

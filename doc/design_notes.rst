@@ -162,3 +162,22 @@ The output row (0.52 V within 70 mV) holds without it.
 **Gate drive over budget.** The drivers draw 55.6 uW at tt firing every cycle, about 44 uW at a
 density of 0.8, and the C1 bottom plate adds an estimated 4.6 uW, against 30 uW in the plan. The wider
 Sw3, Sw7 and leading finger cost part of it.
+
+**Sw7's charge left on a floating b2 at a ratio change.** The controller moves half_sel on the
+clock edge of a Ph1 request, so a 1/3 to 1/2 change lands late in Ph2. The select opened Sw7, the
+main Sw5 device and the Sw5 lead within 0.05 ns, and Sw7's channel charge landed on b2 with both C2
+plates floating (b2 at -0.111 V, 1.961 V on Sw6's PMOS at ff_hot). The select now reaches the Sw5
+lead about 0.8 ns late on either edge, and the main Sw5 device closes about 2.3 ns after it and
+opens with it, the order of the Ph2 path. With the 5 um lead b2 still fell to -0.070 V at ff_hot,
+because Sw7's gate falls in 0.1 ns and the lead could not hold a2 that fast. The lead went to 15 um.
+
+**Start-up stress at ff_hot.** The first Ph2 from an empty output draws about 12 mA through the
+Sw2 lead and then the ramping main device, and Sw3's 8 ohm put b1 at -0.093 V, 1.943 V on the
+Sw4 and Sw8 PMOS gates. A 15 um lead made it worse (1.948 V), because the main device then found
+a1 higher, and a slower main ramp left it at 1.944 V. Sw3 went to 130 um (1.923 V), which costs
+4 uW of gate drive at tt firing every cycle.
+
+**Output held at 0.78 V after a change to 1/3.** Only the load discharges Cout after a 1/2 to 1/3
+change, so at no load vout stays in the 1/2 window. A 2.4/1 um NMOS from vout to vss, gated by the
+controller's sink_en through a kit buffer, takes 204 to 288 uA from 0.52 to 0.80 V at every corner
+and brings vout from 0.78 V to 0.535 V in 1.05 to 1.19 us with C1 and C2 across Cout.

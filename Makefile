@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all build tables typ trim corners crossings layout model test check clean
+.PHONY: all build tables typ trim corners crossings layout gds model test check clean
 
 all: build
 
@@ -77,10 +77,20 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	sh tests/rtl/run.sh
 
-check: test
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# The comparator bank's GDS, which both sign-off configurations read
+gds:
+	mkdir -p build/gds
+	$(PYTHON) layout/comparator_bank.py build/gds/comparator_bank.gds
+
+# The bank's own sign-off (DRC, LVS, extraction, its row and the layout fault) runs beside the
+# converter's; each writes its own folder under build/signoff. Both must pass or be open.
+check: test gds
+	@signoff run signoff/comparator_bank.toml > build/comparator_bank.signoff.log 2>&1 & bank=$$!; \
+	signoff run $(CONFIG); macro=$$?; \
+	wait $$bank; drawn=$$?; \
+	echo "signoff run signoff/comparator_bank.toml:"; cat build/comparator_bank.signoff.log; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	[ $$macro -eq 0 ] && [ $$drawn -eq 0 ]
 
 clean:
 	rm -rf build

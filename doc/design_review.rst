@@ -104,3 +104,62 @@ Second review
        worst of the five corners.
      - rows trip_after_trim_sf and trip_after_trim_fs (benches trim_sf and trim_fs)
      - Met. After trim the worst trip is 9.2 mV at sf and 4.2 mV at fs over 8 samples each. Untrimmed offsets reach -70.5 mV at sf, so the 1/2 pair has little range left there (listed as trim_range_skewed).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed against its netlists, RTL, benches and results. Each case now has
+a converter bench and rows of ours, and the RTL test's plant has cases for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - At no load every sample is ``above`` and N wound from 48 to 0 in about 19 us; when 300 uA
+       returned, vout swung 57 mV for about 20 us while N climbed one step a frame.
+     - critical
+     - N holds through frames of nothing but ``above`` (the accumulator did not act in them) and
+       rises by eight after a frame of nothing but ``below``.
+     - ``wake`` bench at every corner (rows wake_vout, wake_ripple); RTL test plant wake cases at
+       comparator lags of 1 to 4 periods, from N = 0, 48 and 63
+     - Open. N now stays at 47 over idle and the mean holds (0.752 to 0.801 V), but the ripple over
+       the 200 cycles after the load returns is 69.8 to 75.6 mV (signoff sim of 2026-12-22): idle
+       sits 27 mV above the window because the comparator's lag lets fires through after vout
+       crosses its top, and on wake vout falls 16 mV under the window before the lagging ``above``
+       releases. The cause left is the comparator delay (``signoff/pending``).
+   * - L2
+     - ``half`` starts on its answer (N = 48) at one load, so no row depends on how fast N moves or
+       the comparators answer; ``third`` does not reach its answer in 100 cycles.
+     - major
+     - Light-load benches (30 and 100 uA in 1/2, 50 uA in 1/3), the forced share printed in every
+       converter case, and the RTL plant given the bank's lag and a packet that depends on vout.
+     - rows light_half_30_vout and _ripple, light_half_100_*, light_third_50_*, third_density_settled,
+       at tt
+     - light_half_30 met at tt: mean 0.800 V, ripple 28.9 mV, N from 43 to 27, 86% of samples forced
+       (signoff sim of 2026-12-22). third_density_settled is missed: N 42 to 39 (pending).
+   * - L3
+     - On a 1/3 to 1/2 change ``third_sel`` opened Sw7, Sw5 and the Sw5 lead together before the Ph2
+       path moved; b2 fell to -0.111 V and Sw6 saw 1.961 V at ff_hot.
+     - major
+     - Sw5's lead and main device follow delayed copies of the ratio select, so Sw7 and the Sw5 main
+       device open first and the lead last, as on the Ph2 path.
+     - ``startup`` rows (start-up and 1/3 to 1/2 change) at every corner; ``benches/power_startup.sp``
+     - Met at ss_cold and ff_hot (signoff sim of 2026-12-22): largest device voltage 1.934 V across
+       the change at ff_hot, lowest node -0.063 V.
+   * - L4
+     - A 1/2 to 1/3 change at light load left the rail at 0.78 V: only the load takes charge off
+       vout, 32 us at 10 uA and never at 0 uA.
+     - major
+     - A gated NMOS sink (2.4/1 um, about 250 uA) in the power cell, enabled by the controller's
+       ``sink_en`` from the 1/2 to 1/3 change until a sample is no longer ``above``.
+     - ``ratio_down`` bench at 0 and 10 uA at every corner (enter, node and device rows); RTL test
+       sink cases; ``benches/power_sink.sp``
+     - Met at tt: the 1/3 window is reached in 1.43 us (0 uA) and 1.35 us (10 uA), lowest node
+       -0.060 V, largest device voltage 1.878 V (signoff sim of 2026-12-22).

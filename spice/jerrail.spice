@@ -24,10 +24,8 @@ xdrivers vin vss p1 p2 half_sel g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lea
 xpower vin vss vout g1_n g2_lead g2_lead_n g2 g2_n g3 g4 g4_n g5_lead g5_lead_n g5 g5_n
 + g6 g6_n g7 g8 g8_n sink_en power_cell
 
-* estimated wire loads
-cw_sense vout vss 30f
-cw_below below vss 10f
-cw_above above vss 10f
+* estimated wire loads of the blocks not drawn yet; the comparator bank's wires come from its
+* extraction (its sense, below and above pins included)
 cw_ph1_req ph1_req vss 5f
 cw_half_sel half_sel vss 10f
 cw_sink_en sink_en vss 10f

@@ -108,11 +108,13 @@ def transient(stop):
     """Converter runs, with the controller as events in Icarus (spice/controller_cosim.spice): the analog
     blocks alone set the step. ngspice's own step control with a 1 ns largest step matched a run with the
     controller's transistors within 0.5 mV of vout over 20 cycles, with the same cycles fired.
-    Three quarters of a run is device evaluation, so KLU and bypass (devices whose terminals did not
-    move are not evaluated again) pay most: `half` at tt took 893 s of ngspice against 1352 s
-    without them (2026-12-22, same trim), with the mean output 0.7891 V in both, the ripple 16.48
-    against 16.51 mV, the blocks' input current 186.90 against 186.91 uA and the same 300 cycles fired."""
-    return [".option klu bypass=1", f".tran 1n {stop:g}"]
+    Three quarters of a run is device evaluation, so KLU, bypass (devices whose terminals did not
+    move are not evaluated again) and a relative tolerance of 2e-3 in place of 1e-3 pay most. On the
+    same deck and trim (half at tt, 2026-12-22), ngspice took 1352 s with none of them, 893 s with KLU
+    and bypass and 561 s with all three; the mean output was 0.7891 V in all three, the ripple 16.51,
+    16.48 and 16.46 mV, the blocks' input current 186.91, 186.90 and 187.03 uA, and all three fired
+    the same 300 cycles."""
+    return [".option klu bypass=1 reltol=2e-3", f".tran 1n {stop:g}"]
 
 
 def transistor_transient(stop):

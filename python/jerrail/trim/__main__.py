@@ -7,8 +7,8 @@ import tempfile
 from pathlib import Path
 
 from .search import Refused, TrimError, trim_all
-from .session import (PARKED, ROOT, SKEWS, HeaderError, SimulationTester, macro_ready, project_netlist,
-                      session_deck, skew_header, standalone_header)
+from .session import (PARKED, ROOT, SKEWS, HeaderError, SimulationTester, extracted_bank, macro_ready,
+                      project_netlist, session_deck, skew_header, standalone_header)
 from .tester import COMPARATORS, TesterError
 from .ngspice import NgspiceError
 
@@ -64,6 +64,8 @@ def main(argv=None):
     else:
         sample = "no mismatch" if args.sample is None else f"sample {args.sample}"
         print(f"trim at {args.skew or 'tt'}, {sample}, 27 C, 1.8 V ({top})")
+        bank = extracted_bank()
+        print(f"comparator bank: {'extracted layout, ' + str(bank.relative_to(ROOT)) if bank else 'schematic, spice/comparator_bank.spice (make layout extracts the drawn bank)'}")
         print(f"{'comparator':<12}{'bound V':>9}{'code':>6}{'trip V':>9}{'error mV':>10}{'untrimmed mV':>14}")
         for name in COMPARATORS:
             result = results[name]

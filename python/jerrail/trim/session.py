@@ -123,14 +123,31 @@ def kit_cells(paths, directory):
 PARKED = ROOT / "spice" / "controller_parked.spice"
 
 
+# The bank as drawn: make layout writes its extraction here (Magic, capacitance only)
+EXTRACTED_BANK = ROOT / "build" / "extracted" / "comparator_bank.spice"
+BANK_LAYOUT_SCRIPT = ROOT / "layout" / "comparator_bank.py"
+
+
+def extracted_bank():
+    """The extracted bank if make layout has written one since the layout script last changed, else None."""
+    if EXTRACTED_BANK.exists() and EXTRACTED_BANK.stat().st_mtime >= BANK_LAYOUT_SCRIPT.stat().st_mtime:
+        return EXTRACTED_BANK
+    return None
+
+
 def project_netlist(directory):
-    """The project's cells and the kit cells they use, for runs outside signoff.
+    """The project's cells and the kit cells they use, for runs outside signoff, with the bank's
+    extraction in place of its schematic once make layout has written it.
 
     The session parks the controller (spice/controller_parked.spice): the trim reads the bank with
     rst_n and en low and the clock held, when the controller only holds its reset outputs.
     """
+    bank = extracted_bank()
     paths = sorted(path for path in glob.glob(str(ROOT / "spice" / "*.spice"))
-                   if Path(path).name != "controller_cosim.spice")
+                   if Path(path).name != "controller_cosim.spice"
+                   and not (bank and Path(path).name == "comparator_bank.spice"))
+    if bank:
+        paths.append(str(bank))
     return [kit_cells(paths, directory)] + paths
 
 

@@ -144,8 +144,18 @@ A die with any trip more than 10 mV from its bound is refused, and the command t
 Converter benches (`python/jerrail/converter.py`) preset the output and flying capacitors, let the
 loop settle for 100 cycles and measure the next 200. They print the mean output, ripple,
 efficiency (with the change of stored energy in Cout, C1 and C2 counted), the skipped share of
-cycles, the `below` and `above` counts, and N at both ends of the window. The load is a current
-sink, and clock and control inputs come through a source resistance with 1 ns edges.
+cycles, the share of samples that a comparator forced (`forced_pct`), the `below` and `above`
+counts, and N at both ends of the window. The load is a current sink, and clock and control inputs
+come through a source resistance with 1 ns edges. The cases:
+
+| Bench | Case |
+|---|---|
+| `half`, `third` | 300 uA in 1/2, 150 uA in 1/3, from reset (N = 48) |
+| `light_half_30`, `light_half_100`, `light_third_50` | light loads, where the loop must walk N away from 48 |
+| `noload` | no load in each ratio, with the controller's and the bank's current |
+| `wake` | no load for 60 cycles (the idle state that the product reaches: vout above the window, N held), then 300 uA for the 200 measured cycles |
+| `startup` | start-up from 0 V, and a 1/3 to 1/2 change at cycle 20, into 2.6 kohm, 80 cycles each |
+| `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 and at 10 uA, 130 cycles each, with the time to reach the 1/3 window |
 
 Every analog block is transistors in these runs. The controller is its own gate netlist run as
 events in Icarus through ngspice's d_cosim (`spice/controller_cosim.spice`), with a kit `buf_1` at

@@ -51,7 +51,8 @@ print vout_leakage_off_080_pa vout_leakage_off_052_pa
 alterparam sink_on=1
 alterparam rest_ph2=1
 reset
-tran 2n 3u uic
+* 20 us, so that a sink of a tenth of its current still gets there
+tran 2n 20u uic
 meas tran sink_enter_third_s when v(vout)=0.535 fall=1
 let sink_enter_third_us = sink_enter_third_s*1e6
 print sink_enter_third_us

@@ -78,6 +78,24 @@ trim takes 20 s at tt and 42 s for sf sample 1.
 span on any trim error, a tester failure included. Only a trip outside the interval falls back now,
 and a test puts a garbled answer at positions across a whole trim.
 
+Comparator bank layout
+----------------------
+
+**Dummies stayed in LVS.** Dummies with drain and source tied but their gate on the shared poly bar
+were kept as devices by netgen, which drops a device only when drain, gate and source share one
+net. The dummies now have all three terminals on ``sense``, with the bar's contact at each end
+strapped to their drains.
+
+**Contacts off the 5 nm grid.** Contact rows centred on a device gave cuts of 0.165 and 0.175 um
+(licon.2 and .3, ct.1). Each row's first centre is now snapped to the grid.
+
+**Latch-up distance.** Small NMOS devices and drain ends were over 15 um from a tap (Magic LU.2 and
+LU.3). Tap strips now run along the kit cell row wherever no kit cell stands, with the tap cell's
+implant pattern.
+
+**Header li spacing.** Two contact rows either side of a 0.15 um gate were 0.11 um apart in li
+(li.3). The li of a contact row now extends 0.08 um past its end contacts and is flush at its sides.
+
 Controller
 ----------
 
@@ -121,6 +139,24 @@ them, and the converter to SPICE refuses any cell that is not in ``rtl/cells.txt
 
 **Unknown-output check in Icarus 13.** ``$isunknown`` flagged known vectors, so the reset test failed
 on a good design. The testbench compares a reduction XOR with ``1'bx`` instead.
+
+**Wake from idle.** N stepped down on every frame with more ``above`` than ``below``, so a no-load
+idle wound it from 48 to 0 in about 19 us, and a returning 300 uA load swung vout 57 mV while N
+climbed one step a frame (design review, L1). In the RTL test's plant (12 mV packet, a lag of one
+period) that reproduced as 58.1 mV. N now holds through frames of only ``above`` and rises by eight
+after a frame of only ``below``: 31.6 mV in the same plant. Moving N by the whole frame balance
+pushed N up to 63 at 300 uA with a lag of three or four periods, and was dropped. In the converter
+runs the ripple after wake is still 69.8 to 75.6 mV: idle sits at 0.822 V (tt), 27 mV above the
+window, because the comparator's lag lets two fires through after vout crosses the top, and on wake
+vout falls to 0.749 V before the lagging ``above`` releases. Both come from the comparator delay.
+
+**Lag-driven swing.** With a 21.6 mV packet and a comparator lag of four periods, late forced
+samples carry vout across the window, and at 300 uA it swings about 105 mV between the bounds
+whatever N is (at three periods it depends on the start). This stays open with the comparator delay.
+
+**N slow to settle in the window.** Inside the window N moves only on forced samples, so in
+``third`` (1% of samples forced) N went from 42 to 39 across the 200 measured cycles and missed
+the settled-N row, while the output held inside the window (0.531 V, ripple 20.2 mV at tt).
 
 Power path
 ----------
@@ -181,3 +217,14 @@ a1 higher, and a slower main ramp left it at 1.944 V. Sw3 went to 130 um (1.923 
 change, so at no load vout stays in the 1/2 window. A 2.4/1 um NMOS from vout to vss, gated by the
 controller's sink_en through a kit buffer, takes 204 to 288 uA from 0.52 to 0.80 V at every corner
 and brings vout from 0.78 V to 0.535 V in 1.05 to 1.19 us with C1 and C2 across Cout.
+
+Benches
+-------
+
+**Converter runs past CI's time.** A 300-cycle converter run took 12 to 41 minutes of ngspice, and
+the added light-load, wake, ratio-down and corner runs would have taken CI past its budget. Three
+quarters of a run was device evaluation. KLU, bypass and a relative tolerance of 2e-3 cut ``half``
+at tt from 1352 to 561 s with the same 300 cycles fired and the mean output and ripple within
+0.05 mV (python/jerrail/converter.py, ``transient``). A larger transient tolerance (trtol 20 or 1)
+and a higher iteration limit changed nothing, and gear integration was slower.
+

@@ -223,3 +223,15 @@ def test_deck_flips_mode_and_steps_the_load():
     text = converter.deck(wake, codes, [], wake.stop)
     assert f"iload vout 0 pwl(0 0 {wake.start - 1e-9:g} 0 {wake.start:g} 0.0003)" in text
     assert "rmode mode vin 1k" in text
+
+
+def test_release_time_waits_for_above_and_then_its_fall():
+    down = Case("down", True, 0.0, 0.78, settle=0, cycles=60, mode_change=20)
+    # above from the old pair is low until edge 22, high from edge 22 to 39, low again from edge 40
+    data = synthetic(down, [], above_cycles=list(range(22, 40)))
+    assert converter.release_time(data, down, 1.8) == pytest.approx(20 * PERIOD, abs=0.5e-9)
+    # above never falls again: no time
+    data = synthetic(down, [], above_cycles=list(range(22, 70)))
+    assert numpy.isnan(converter.release_time(data, down, 1.8))
+    # above never rises: the old pair's low samples do not count
+    assert numpy.isnan(converter.release_time(synthetic(down, []), down, 1.8))

@@ -372,6 +372,24 @@ def settle_time(data, case):
     return float(time[inside[0]] - begin)
 
 
+def release_time(data, case, vdd):
+    """Time from a ratio change down to the first clock edge at which the comparators no longer see
+    vout above the new window: the moment the controller stops its sink and the loop takes over.
+    Samples count only once `above` has been seen high, because the first ones after the change still
+    come from the old pair through the comparators' lag. The window is the comparators', which at a
+    hot corner sits above the bounds that the trim set at 27 C, so vout may stop short of 0.535 V."""
+    begin = FIRST_EDGE + case.mode_change * PERIOD
+    edges = measure.rising_edges(data["time"], data["v(clk)"], vdd / 2, begin, case.stop)
+    above = measure.sample(data["time"], data["v(above)"], edges, vdd / 2, "above")
+    seen = False
+    for edge, high in zip(edges, above):
+        if high:
+            seen = True
+        elif seen:
+            return float(edge - begin)
+    return numpy.nan
+
+
 def stress(data, devices):
     """Lowest and highest switch node, and the largest voltage across any power device."""
     def volts(node):
@@ -463,6 +481,8 @@ def main(argv=None):
             result = stress(data, devices) | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.stop),
                                               "settle_ns": 1e9 * settle_time(data, case),
                                               "forced_pct": result["forced_pct"]}
+            if case.mode_change and case.half:
+                result["window_ns"] = 1e9 * release_time(data, case, vdd)
         if args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
             print(f"controller_ua = {result['controller_ua']:.4g}")

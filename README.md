@@ -19,50 +19,53 @@ vout -> comparator_bank -> below, above -> controller -> ph1_req -> nocg -> p1, 
 
 ## Results
 
-Every figure below comes from the schematic in ngspice (no layout is extracted yet), from one
-`signoff run signoff/jerrail.toml` on a clean clone (`.ci/run`, 2026-12-22). Every analog block is
-transistors; in the converter runs the controller is its gate netlist as events, and its supply
-current, which the efficiency and the no-load current include, comes from its transistors alone at
-the same corner (see Benches). Each converter figure is measured after the trim of its own process
-corner at 27 C and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.75 V, 0 C, MIM low) and
-ff_hot (ff, 1.85 V, 85 C, MIM low).
+Every figure below comes from one `signoff run signoff/jerrail.toml` (named above the table), at
+each corner of the specification, on transistors in ngspice. The Netlist column says where the
+figure's blocks came from: "layout" rows ran on the comparator bank's capacitance-only extraction
+(the bank is drawn, see Layout) with the other blocks as schematics with estimated wire loads, and
+"schematic" rows on schematics alone. In the converter runs the controller is its gate netlist as
+events, and its supply current, which the efficiency and the no-load current include, comes from
+its transistors alone at the same corner (see Benches). Each converter figure is measured after the
+trim of its own process corner at 27 C and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.75 V, 0 C, MIM low) and ff_hot (ff, 1.85 V, 85 C, MIM low). A range is the least and greatest of
+several figures (samples or cases); "(missed)" marks a figure outside its limit, which then stands
+in `signoff/pending`. `python3 -m jerrail.results RUN` writes this table from the run's
+`build/signoff/jerrail/spec/values.csv`.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Mean output, 1/2 ratio, 300 uA (V) | 0.70 to 0.86 | 0.789 | 0.753 | 0.802 |
-| Ripple, 1/2 ratio, 300 uA (mV) | at most 50 (stretch 25) | 16.5 | 16.1 | 19.7 |
-| Efficiency, 1/2 ratio, 300 uA (%) | at least 55 (stretch 68) | 67.7 | 67.6 | 62.5 |
-| Controller's share of the input current, 1/2 ratio, 300 uA (uA) | reported | 7.2 | 6.5 | 10.2 |
-| Skipped cycles, 1/2 ratio, 300 uA (%) | at least 1 at tt | 23.5 | 16.0 | 23.5 |
-| Change of N across the window, 1/2 ratio | at most 1 at tt | 0 | 0 | 0 |
-| Mean output, 1/3 ratio, 150 uA (V) | 0.45 to 0.59 | 0.532 | 0.508 | 0.549 |
-| Input current at no load, 1/2 and 1/3 (uA) | at most 30 at tt | 17.5, 15.4 | | |
-| Controller and comparator bank at no load (uA) | reported | 9.5, 8.3 | | |
-| Mean output at no load, 1/2 and 1/3 (V) | inside the output limits | 0.822, 0.548 | | |
-| Trip point after trim, worst of 8 samples (mV from bound) | at most 10 | 3.0 | 2.7 | 2.25 |
-| Trip point before trim, 8 samples (mV) | reported | -3.7 to +1.9 | -5.4 to +12.4 | -12.4 to +5.9 |
-| Trip point after trim at the kit's sf and fs corners, 27 C, 1.8 V, 8 samples each (mV) | at most 10 | 9.2 (sf), 4.2 (fs) | | |
-| Trip point before trim at sf and fs (mV) | reported | -70.5 to -32.1 (sf), +32.1 to +64.5 (fs) | | |
-| Comparator input-referred noise, estimate from `.noise` (uV rms) | reported | 83.7 | | |
-| MIM area, C1, C2 and Cout (um2) | reported | 633,600 | | |
-| Start-up from 0 V: lowest node, highest above vin, largest device voltage (V) | -0.3, 0.3, 1.95 | -0.071, 0.016, 1.871 | | |
-| 1/3 to 1/2 change: lowest node, highest above vin, largest device voltage (V) | -0.3, 0.3, 1.95 | -0.098, 0.079, 1.898 | | |
+<!-- results table: written by python -m jerrail.results; do not edit by hand -->
+(not written yet)
+<!-- end of results table -->
 
 The model match, the controller's logic bench and its OpenROAD timing are not built yet and stand
 in `signoff/pending`, with every other open item.
+
+## Layout
+
+The comparator bank is drawn by `layout/comparator_bank.py`, a gdstk script that places each
+comparator's core and trim legs as rows of equal unit devices, interdigitated, with two dummies at
+each row end, and the kit's own cells by reference. `make layout` writes
+`build/gds/comparator_bank.gds`, extracts it (`signoff extract`, capacitance only), and draws the
+picture below (`layout/plot_layout.py` generated it). `signoff run signoff/comparator_bank.toml`
+checks it: DRC in KLayout and Magic, LVS in netgen, the extraction, and the trim of the extracted
+bank alone at every corner over 8 samples. The bank is 310.4 by 57.3 um (17,794 um2).
+
+![comparator bank layout](doc/comparator_bank_layout.png)
 
 ## Getting started
 
 ```
 make typ      # the whole converter at tt, 1/2 ratio, 300 uA: mean output, ripple, efficiency
-make check    # the test command: build, unit and RTL tests, signoff run, open items
+make check    # the test command: build, unit and RTL tests, both signoff runs, open items
 ```
 
 `make trim SAMPLE=3` runs the production trim on mismatch sample 3 at 27 C and 1.8 V and prints
-the four signed codes and trip points. `make corners` runs the converter benches at tt, ss_cold and
-ff_hot, and `make tables` writes the gm/ID, switch-resistance and inverter-delay tables under
-`build/tables/` that the device sizes cite. `make layout` and `make model` fail with a message
-for now, because the bank layout and the model are not built yet (see `signoff/pending`).
+the four signed codes and trip points, on the extracted bank once `make layout` has written it (it
+says which netlist it trimmed). `make corners` runs the converter benches at tt, ss_cold and
+ff_hot, `make layout` draws, extracts and pictures the comparator bank, `make crossings` runs each
+block's shortest bench at the crossings of the operating ranges (outside CI), and `make tables`
+writes the gm/ID, switch-resistance and inverter-delay tables under `build/tables/` that the device
+sizes cite. `make model` fails with a message for now, because the model is not built yet (see
+`signoff/pending`).
 
 ## Tools
 
@@ -75,7 +78,9 @@ The project needs these on the machine, and `.ci/run` checks for them:
 | Yosys with `read_slang` | synthesis of the controller onto `sky130_fd_sc_hd` |
 | Icarus Verilog 13 | the controller's RTL test, and its gate netlist run as events in the converter benches (ngspice's d_cosim with its Icarus bridge) |
 | Python 3.11 with numpy and pytest | measurements, trim, benches and their tests |
-| the SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models and standard cells |
+| the SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, standard cells and their GDS |
+| gdstk (Python) | the comparator bank's layout script |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the bank, run by `signoff`; KLayout's Python module draws the layout picture |
 
 `signoff` is not part of this repository. Its last line is the verdict: only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in

@@ -228,3 +228,14 @@ at tt from 1352 to 561 s with the same 300 cycles fired and the mean output and 
 0.05 mV (python/jerrail/converter.py, ``transient``). A larger transient tolerance (trtol 20 or 1)
 and a higher iteration limit changed nothing, and gear integration was slower.
 
+
+Crossings of the operating ranges
+---------------------------------
+
+**Comparator delay at the crossings.** ``make crossings`` ran the block benches at ss with 0 C and
+1.85 V, at ff with 85 C and 1.75 V, and at ss_cold and ff_hot with the MIM and resistors at their
+other corner (2026-12-22). The power cell, drivers and non-overlap generator held every limit there.
+Only the comparator delay missed its 50 ns budget, as it does at tt. The slowest case is ss at 0 C
+and 1.75 V, where the 1/2 pair takes 83.0 ns and third_low 181.7 ns for a 15 mV step. The bank has
+no kit resistor or MIM, so the passive corners leave it at the ss_cold figure. The cause is the
+long-channel first stage of the drift fix (see the bank's delay note above), and it is still open.

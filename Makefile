@@ -56,7 +56,7 @@ crossings:
 	for corner in ss_cold_hi ff_hot_lo ss_cold_passive ff_hot_passive tt; do \
 	  for bench in power_startup comparator_delay power_packet power_nocg; do echo "$$bench $$corner"; done; \
 	done | xargs -P 2 -L 1 bash -c 'start=$$SECONDS; \
-	  signoff sim signoff/crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0.$$1 \
+	  signoff sim benches/crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1; status=$$?; \
 	  echo "$$(date -u +%F) $$0 $$1: $$((SECONDS - start)) s, exit $$status" | tee -a build/crossings/$$0.$$1.log; \
 	  exit $$status'

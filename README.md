@@ -187,9 +187,27 @@ column says how each was run; "open loop" means `ph1_req` from a source, not fro
 | `benches/power_open_loop.sp` | output firing every cycle, 1/3, 150 uA, V | 0.557 | 0.529 | 0.572 | open loop |
 | `startup` (signoff run of 2026-12-22) | time to reach the window from 0 V, 2.6 kohm load, ns | 971 | | | whole converter, controller as events |
 | `startup` (signoff run of 2026-12-22) | time to reach the new window after a 1/3 to 1/2 change, ns | 644 | | | same |
-| `benches/power_startup.sp` | largest device voltage, open-loop start-up, V | 1.894 | 1.833 | 1.945 | open loop; 1.842 V at ff, 85 C, 1.75 V |
+| `benches/power_startup.sp` | largest device voltage, worst of start-up in each ratio and both ratio changes, V | 1.875 | 1.831 | 1.932 | open loop (power path commit f1954fa) |
 
 The comparator delay figures are the present bank's, from its own bench at code 0.
+
+The same benches ran once outside CI at the crossings of the ranges (`make crossings`, 2026-12-22,
+schematic bank, power path at commit f1954fa): ss at 0 C and 1.85 V, ff at 85 C and 1.75 V, and
+ss_cold and ff_hot with the MIM and resistors at their other corner. No block stopped working; the
+comparator delay misses its 50 ns budget there as it does at tt (listed in `signoff/pending`).
+
+| Bench | Figure | tt | ss, 0 C, 1.85 V | ff, 85 C, 1.75 V | ss_cold, MIM high, res low | ff_hot, MIM high, res high |
+|---|---|---|---|---|---|---|
+| `benches/comparator_delay.sp` | worst delay, 1/2 pair, ns | 65.8 | 73.8 | 59.3 | 83.0 | 55.3 |
+| `benches/comparator_delay.sp` | worst delay, third_low, ns | 141.4 | 150.7 | 133.5 | 181.7 | 118.7 |
+| `benches/comparator_delay.sp` | trips at code 0, 1/2 pair, low and high, V | 0.7664, 0.7921 | 0.7761, 0.8081 | 0.7566, 0.7739 | 0.7446, 0.7754 | 0.7886, 0.8051 |
+| `benches/comparator_delay.sp` | trips at code 0, 1/3 pair, low and high, V | 0.5054, 0.5346 | 0.5316, 0.5611 | 0.4809, 0.5096 | 0.5029, 0.5289 | 0.5084, 0.5389 |
+| `benches/power_nocg.sp` | non-overlap, ns | 2.38 | 2.43 | 2.36 | 2.80 | 2.12 |
+| `benches/power_packet.sp` | one fired cycle, one skipped cycle, mV | 18.6, 12.2 | 22.9, 13.7 | 15.7, 13.7 | 13.3, 10.8 | 21.4, 10.8 |
+| `benches/power_startup.sp` | lowest node, highest above vin, largest device voltage (worst of start-up in each ratio and both changes), V | -0.068, 0.076, 1.875 | -0.072, 0.081, 1.929 | -0.074, 0.083, 1.831 | -0.086, 0.083, 1.846 | -0.087, 0.090, 1.940 |
+
+The kit's resistor and MIM corners reach only the power cell's MIM: `power_nocg` gave the same
+figures at ss_cold and ff_hot as at their swapped-passive crossings.
 
 CPU time, all on one thread a run. `signoff sim signoff/jerrail.toml half --corner tt` took 13 min
 44 s alone on 2026-12-22, 85 s of it a trim that now takes 16 s with the controller parked. In the

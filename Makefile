@@ -84,9 +84,10 @@ gds:
 
 # The bank's own sign-off (DRC, LVS, extraction, its row and the layout fault) runs beside the
 # converter's; each writes its own folder under build/signoff. Both must pass or be open.
+# Four converter runs at once: eight at once took each 2.4 to 2.8 times as long as alone here.
 check: test gds
-	@signoff run signoff/comparator_bank.toml > build/comparator_bank.signoff.log 2>&1 & bank=$$!; \
-	signoff run $(CONFIG); macro=$$?; \
+	@signoff run -j 2 signoff/comparator_bank.toml > build/comparator_bank.signoff.log 2>&1 & bank=$$!; \
+	signoff run -j 4 $(CONFIG); macro=$$?; \
 	wait $$bank; drawn=$$?; \
 	echo "signoff run signoff/comparator_bank.toml:"; cat build/comparator_bank.signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \

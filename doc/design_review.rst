@@ -129,8 +129,9 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
        rises by eight after a frame of nothing but ``below``.
      - ``wake`` bench at every corner (rows wake_vout, wake_ripple); RTL test plant wake cases at
        comparator lags of 1 to 4 periods, from N = 0, 48 and 63
-     - Open. N now stays at 47 over idle and the mean holds (0.752 to 0.801 V), but the ripple over
-       the 200 cycles after the load returns is 69.8 to 75.6 mV (signoff sim of 2026-12-22): idle
+     - Open. N now stays at 47 over idle and the mean holds (0.751 to 0.801 V), but the ripple over
+       the 200 cycles after the load returns is 69.2 to 83.2 mV (clean-clone run of 2026-12-22 at
+       commit 6fd3e96): idle
        sits 27 mV above the window because the comparator's lag lets fires through after vout
        crosses its top, and on wake vout falls 16 mV under the window before the lagging ``above``
        releases. The cause left is the comparator delay (``signoff/pending``).
@@ -142,8 +143,11 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
        converter case, and the RTL plant given the bank's lag and a packet that depends on vout.
      - rows light_half_30_vout and _ripple, light_half_100_*, light_third_50_*, third_density_settled,
        at tt
-     - light_half_30 met at tt: mean 0.800 V, ripple 28.9 mV, N from 43 to 27, 86% of samples forced
-       (signoff sim of 2026-12-22). third_density_settled is missed: N 42 to 39 (pending).
+     - In the clean-clone run of 2026-12-22 at commit 6fd3e96: 30 uA mean 0.803 V, ripple 39.0 mV;
+       50 uA in 1/3 mean 0.535 V, ripple 26.6 mV; 100 uA mean inside its limits but ripple 50.1 mV,
+       missed by 0.1 mV while N walked from 39 to 19; third_density_settled missed (N moved by 3).
+       Both misses are in ``signoff/pending``. The RTL plant's misses at long lag are listed in
+       ``tests/rtl/misses.txt``.
    * - L3
      - On a 1/3 to 1/2 change ``third_sel`` opened Sw7, Sw5 and the Sw5 lead together before the Ph2
        path moved; b2 fell to -0.111 V and Sw6 saw 1.961 V at ff_hot.
@@ -151,8 +155,9 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
      - Sw5's lead and main device follow delayed copies of the ratio select, so Sw7 and the Sw5 main
        device open first and the lead last, as on the Ph2 path.
      - ``startup`` rows (start-up and 1/3 to 1/2 change) at every corner; ``benches/power_startup.sp``
-     - Met at ss_cold and ff_hot (signoff sim of 2026-12-22): largest device voltage 1.934 V across
-       the change at ff_hot, lowest node -0.063 V.
+     - Met at every corner (clean-clone run of 2026-12-22 at commit 6fd3e96): largest device voltage
+       1.938 V across the change and 1.922 V at start-up, both at ff_hot. The block bench at the
+       crossings reached 1.940 V at ff_hot with the MIM high (README).
    * - L4
      - A 1/2 to 1/3 change at light load left the rail at 0.78 V: only the load takes charge off
        vout, 32 us at 10 uA and never at 0 uA.
@@ -161,5 +166,6 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
        ``sink_en`` from the 1/2 to 1/3 change until a sample is no longer ``above``.
      - ``ratio_down`` bench at 0 and 10 uA at every corner (enter, node and device rows); RTL test
        sink cases; ``benches/power_sink.sp``
-     - Met at tt: the 1/3 window is reached in 1.43 us (0 uA) and 1.35 us (10 uA), lowest node
-       -0.060 V, largest device voltage 1.878 V (signoff sim of 2026-12-22).
+     - Met at every corner (clean-clone run of 2026-12-22 at commit 6fd3e96): the comparators see vout
+       inside or under the 1/3 window 1.35 to 1.55 us after the change, and the output ends at 0.531
+       to 0.569 V. At ff_hot their window sits above 0.535 V, so vout stops there short of that bound.

@@ -61,9 +61,10 @@ CASES = {
     "third": [Case("third", False, 150e-6, 0.52)],
     "noload": [Case("noload_half", True, 0.0, 0.78), Case("noload_third", False, 0.0, 0.52)],
     # start-up from an empty output, and a 1/3 to 1/2 ratio change after 20 cycles
-    # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V
-    "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=80, stress=True, resistor=2.6e3),
-                Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=80, mode_change=20, stress=True, resistor=2.6e3)],
+    # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V; at ss_cold, the
+    # slowest corner, vout reached the window by cycle 37 from 0 V and by cycle 52 after the change
+    "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3),
+                Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=60, mode_change=20, stress=True, resistor=2.6e3)],
     # light loads, where the loop must walk N away from its reset value of 48; a bench each, so
     # that no bench runs much longer than half
     "light_half_30": [Case("light_half_30", True, 30e-6, 0.78)],

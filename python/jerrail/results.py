@@ -72,7 +72,7 @@ def limit_text(row):
     elif "max" in row:
         text = f"at most {row['max']:g}{unit}"
     else:
-        text = "reported"
+        return "reported"
     return text + (" (stretch)" if row.get("stretch") else "")
 
 

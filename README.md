@@ -20,20 +20,75 @@ vout -> comparator_bank -> below, above -> controller -> ph1_req -> nocg -> p1, 
 ## Results
 
 Every figure below comes from one `signoff run signoff/jerrail.toml` (named above the table), at
-each corner of the specification, on transistors in ngspice. The Netlist column says where the
-figure's blocks came from: "layout" rows ran on the comparator bank's capacitance-only extraction
-(the bank is drawn, see Layout) with the other blocks as schematics with estimated wire loads, and
-"schematic" rows on schematics alone. In the converter runs the controller is its gate netlist as
-events, and its supply current, which the efficiency and the no-load current include, comes from
-its transistors alone at the same corner (see Benches). Each converter figure is measured after the
-trim of its own process corner at 27 C and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.75 V, 0 C, MIM low) and ff_hot (ff, 1.85 V, 85 C, MIM low). A range is the least and greatest of
-several figures (samples or cases); "(missed)" marks a figure outside its limit, which then stands
-in `signoff/pending`. `python3 -m jerrail.results RUN` writes this table from the run's
+each corner of the specification, on transistors in ngspice. In every bench the comparator bank is
+its capacitance-only extraction (the bank is drawn, see Layout) and the other blocks are schematics
+with estimated wire loads; the sign-off labels such a figure "schematic", because some of its blocks
+are, and the Netlist column gives that label. In the converter runs the controller is its gate
+netlist as events, and its supply current, which the efficiency and the no-load current include,
+comes from its transistors alone at the same corner (see Benches). Each converter figure is measured
+after the trim of its own process corner at 27 C and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.75 V, 0 C, MIM low) and ff_hot (ff, 1.85 V, 85 C, MIM low). A range is the least and
+greatest of several figures (samples or cases); "(missed)" marks a figure outside its limit, which
+then stands in `signoff/pending`. `python3 -m jerrail.results RUN` writes this table from the run's
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-(not written yet)
+Figures of the clean-clone .ci/run of 2026-12-22 at commit 6fd3e96 (before start-up went to 60 cycles).
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.791 |  |  | schematic |
+| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.791 | 0.7585 | 0.8019 | schematic |
+| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5314 | 0.5081 | 0.5497 | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.23 | 15.94 | 19.62 | schematic |
+| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.74 | 66.53 | 61.58 | schematic |
+| Input current at no load, each ratio | at most 30 uA | 15.42 to 17.82 |  |  | schematic |
+| Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0.01 to 2.903 | 0.139 to 2.728 | 0 to 2.25 | schematic |
+| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | not measured | not measured | not measured | |
+| Controller self-checking bench around the model, failures | at most 0 | not measured |  |  | |
+| Controller reset test in Icarus, unknown outputs | at most 0 | not measured |  |  | |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  |  | |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  |  | |
+| Controller routing violations | at most 0 | not measured |  |  | |
+| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.23 |  |  | schematic |
+| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.74 |  |  | schematic |
+| Comparator input-referred noise, an estimate from .noise | reported | 83.36 |  |  | schematic |
+| Trip point before trim, offset from its bound, each comparator | reported | -3.656 to 1.622 | -5.391 to 11.95 | -13.36 to 5.391 | schematic |
+| MIM capacitor area, flying and output | reported | 6.336e+05 |  |  | schematic |
+| Share of skipped cycles, 1/2 ratio, 300 uA, so that the loop is shown closed | at least 1 % | 22 |  |  | schematic |
+| Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 |  |  | schematic |
+| Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8223 |  |  | schematic |
+| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5548 |  |  | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06764 | -0.07229 | -0.07176 | schematic |
+| Largest voltage across a power device during start-up, 1/2 ratio, 300 uA | at most 1.95 V | 1.868 | 1.827 | 1.922 | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.02371 | 0.02151 | 0.03276 | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06744 | -0.07252 | -0.07113 | schematic |
+| Largest voltage across a power device across a 1/3 to 1/2 ratio change, 300 uA | at most 1.95 V | 1.883 | 1.828 | 1.938 | schematic |
+| Highest switch node above vin across a 1/3 to 1/2 ratio change, 300 uA | at most 0.3 V | 0.08467 | 0.07647 | 0.09053 | schematic |
+| Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 (missed) |  |  | schematic |
+| Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8026 |  |  | schematic |
+| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.99 |  |  | schematic |
+| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7908 |  |  | schematic |
+| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 50.12 (missed) |  |  | schematic |
+| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.535 |  |  | schematic |
+| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 26.58 |  |  | schematic |
+| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7862 | 0.7506 | 0.8011 | schematic |
+| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.56 (missed) | 83.24 (missed) | 69.23 (missed) | schematic |
+| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1550 | 1400 | 1500 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.558 | 0.5399 | 0.5688 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.06807 | -0.07337 | -0.07132 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08594 | 0.07826 | 0.08958 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.884 | 1.826 | 1.937 | schematic |
+| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1450 | 1350 | 1400 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5526 | 0.5307 | 0.5521 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.06703 | -0.07396 | -0.07113 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08465 | 0.07604 | 0.09115 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.883 | 1.829 | 1.939 | schematic |
+| Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 232 | 235.4 | 204.1 | schematic |
+| Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.144 to 8.824 |  |  | schematic |
+| Trip point after trim at the kit's fs corner, distance from its bound, each comparator | at most 10 mV | 0.375 to 4.043 |  |  | schematic |
+| Trip point before trim at the kit's sf corner, offset from its bound, each comparator | reported | -70.55 to -32.58 |  |  | schematic |
+| Trip point before trim at the kit's fs corner, offset from its bound, each comparator | reported | 31.17 to 64.45 |  |  | schematic |
 <!-- end of results table -->
 
 The model match, the controller's logic bench and its OpenROAD timing are not built yet and stand
@@ -209,15 +264,14 @@ comparator delay misses its 50 ns budget there as it does at tt (listed in `sign
 The kit's resistor and MIM corners reach only the power cell's MIM: `power_nocg` gave the same
 figures at ss_cold and ff_hot as at their swapped-passive crossings.
 
-CPU time, all on one thread a run. `signoff sim signoff/jerrail.toml half --corner tt` took 13 min
-44 s alone on 2026-12-22, 85 s of it a trim that now takes 16 s with the controller parked. In the
-clean-clone run of 2026-12-22 on an 8-core machine, beside seven other runs, the controller-alone
-and converter runs of `half` took 1004 s of ngspice at tt and 1123 s at ss_cold, a trim 16 to 50 s,
-and the whole `.ci/run` 35 minutes (140 CPU-minutes): 19 for the rows and 16 for the planted fault,
-which then reran `half` alone after them. The fault now runs the controller's Icarus test
-instead, in seconds, and the clean-clone run of 2026-12-22 after that change took 28 minutes on
-8 cores (the sign-off's rows 1688 s). `.ci/run` prints its wall and CPU time at its end. No run
-was made on a 2-core machine.
+CPU time, all on one thread a run. The converter transient runs with KLU, bypass and a relative
+tolerance of 2e-3, which took `half` at tt from 1352 to 561 s of ngspice with the same cycles fired
+and the mean output and ripple within 0.05 mV (recorded in `python/jerrail/converter.py`). The
+clean-clone `.ci/run` of 2026-12-22 at commit 6fd3e96 took 52 minutes on 8 cores with eight runs
+at once, each 2.4 to 2.8 times slower than alone, and 305 minutes of ngspice summed over its
+converter runs; `make check` now runs four at a time. `.ci/run` prints its wall and CPU time at its
+end; the budget (30 minutes on 8 cores, 150 CPU-minutes) is not met yet and stands in
+`signoff/pending` (ci_time). No run was made on a 2-core machine.
 
 ## Layout of the repository
 

@@ -183,18 +183,19 @@ code search reads the range ends only when it reaches them, one read at the mirr
 code's trip tells whether the upper code is nearer, and a die takes 90 to 120 reads. Every
 converter bench first trims its own process corner at 27 C and 1.8 V and then runs with those codes.
 
-For example, `make trim SAMPLE=3` printed this on 2026-12-22 (typical process, mismatch sample 3;
-1.6 minutes of CPU with the controller's transistors in the session, the same figures in 20 s with
-it parked). Sample numbers follow the kit's mismatch draws in ngspice's hs mode, which
-differ from its default mode's, so sample 3 is not the die of earlier runs:
+For example, `make trim SAMPLE=3` printed this on 2026-12-22 on the extracted bank (typical
+process, mismatch sample 3, controller parked; 29 s). Sample numbers follow the kit's mismatch draws
+in ngspice's hs mode, which differ from its default mode's. On the bank's schematic the same sample
+had needed code 0 on half_high (-2.44 mV):
 
 ```
 trim at tt, sample 3, 27 C, 1.8 V (jerrail)
+comparator bank: extracted layout, build/extracted/comparator_bank.spice
 comparator    bound V  code   trip V  error mV  untrimmed mV
-half_low        0.765    +0   0.7664     +1.40         +1.31
-half_high       0.795    +0   0.7926     -2.44         -2.53
-third_low       0.505    +0   0.5057     +0.74         +0.65
-third_high      0.535    +0   0.5343     -0.75         -0.84
+half_low        0.765    +0   0.7665     +1.54         +1.45
+half_high       0.795    +1   0.7972     +2.25         -3.66
+third_low       0.505    +0   0.5050     -0.01         +0.08
+third_high      0.535    +0   0.5346     -0.37         -0.28
 ```
 
 A die with any trip more than 10 mV from its bound is refused, and the command then exits with 1.

@@ -33,7 +33,7 @@ then stands in `signoff/pending`. `python3 -m jerrail.results RUN` writes this t
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-Figures of the clean-clone .ci/run of 2026-12-22 at commit 6fd3e96 (before start-up went to 60 cycles).
+Figures of the clean-clone .ci/run of 2026-12-22 at commit 1d9ff35.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -59,10 +59,10 @@ Figures of the clean-clone .ci/run of 2026-12-22 at commit 6fd3e96 (before start
 | Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 |  |  | schematic |
 | Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8223 |  |  | schematic |
 | Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5548 |  |  | schematic |
-| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06764 | -0.07229 | -0.07176 | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06764 | -0.07165 | -0.07176 | schematic |
 | Largest voltage across a power device during start-up, 1/2 ratio, 300 uA | at most 1.95 V | 1.868 | 1.827 | 1.922 | schematic |
-| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.02371 | 0.02151 | 0.03276 | schematic |
-| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06744 | -0.07252 | -0.07113 | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.02371 | 0.02101 | 0.03276 | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06744 | -0.07097 | -0.07063 | schematic |
 | Largest voltage across a power device across a 1/3 to 1/2 ratio change, 300 uA | at most 1.95 V | 1.883 | 1.828 | 1.938 | schematic |
 | Highest switch node above vin across a 1/3 to 1/2 ratio change, 300 uA | at most 0.3 V | 0.08467 | 0.07647 | 0.09053 | schematic |
 | Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 (missed) |  |  | schematic |
@@ -269,10 +269,10 @@ CPU time, all on one thread a run. The converter transient runs with KLU, bypass
 tolerance of 2e-3, which took `half` at tt from 1352 to 561 s of ngspice with the same cycles fired
 and the mean output and ripple within 0.05 mV (recorded in `python/jerrail/converter.py`). The
 clean-clone `.ci/run` of 2026-12-22 at commit 6fd3e96 took 52 minutes on 8 cores with eight runs
-at once, each 2.4 to 2.8 times slower than alone, and 305 minutes of ngspice summed over its
-converter runs; `make check` now runs four at a time. `.ci/run` prints its wall and CPU time at its
-end; the budget (30 minutes on 8 cores, 150 CPU-minutes) is not met yet and stands in
-`signoff/pending` (ci_time). No run was made on a 2-core machine.
+at once, and the one at commit 1d9ff35, with four at a time (`make check`), 72 minutes and 293.6
+CPU-minutes; each converter run took 2 to 2.8 times as long as alone. `.ci/run` prints its wall and
+CPU time at its end; the budget (30 minutes on 8 cores, 150 CPU-minutes) is not met yet and stands
+in `signoff/pending` (ci_time). No run was made on a 2-core machine.
 
 ## Layout of the repository
 

@@ -158,6 +158,13 @@ whatever N is (at three periods it depends on the start). This stays open with t
 ``third`` (1% of samples forced) N went from 42 to 39 across the 200 measured cycles and missed
 the settled-N row, while the output held inside the window (0.531 V, ripple 20.2 mV at tt).
 
+**Ratio-down row never met at ff_hot.** The first ``ratio_down`` row timed vout down to 0.535 V.
+At ff_hot the 1/3 comparators, trimmed at 27 C and 1.8 V, see the window's top near 0.55 V, so the
+sink stopped there and vout settled at 0.569 V (0 uA) and 0.552 V (10 uA), inside the 1/3 output
+limits but never under 0.535 V. The row now times the moment the comparators see vout inside or
+under their window (1.35 to 1.55 us at every corner), and a second row holds the output at the end
+of the change inside the 1/3 output limits.
+
 Power path
 ----------
 

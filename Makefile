@@ -13,7 +13,7 @@ all: build
 
 KIT_VERILOG := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-build: build/controller.spice build/controller.vvp build/controller_idle.vvp
+build: build/controller.spice build/controller.vvp
 
 build/controller.spice: rtl/controller.sv rtl/synth.tcl rtl/cells.txt python/jerrail/gates.py
 	mkdir -p build
@@ -24,18 +24,6 @@ build/controller.spice: rtl/controller.sv rtl/synth.tcl rtl/cells.txt python/jer
 build/controller.vvp: build/controller.spice
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -Wno-timescale -s controller -o $@ \
 		build/controller.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-
-# The same RTL with N reset to the density that a no-load idle leaves, for converter benches that
-# start from idle. N holds through frames of nothing but `above`, so idle after reset leaves it one
-# step under 48: the frame in which vout leaves the window steps it down once (RTL test plant, every
-# lag and packet).
-IDLE_DENSITY := 47
-build/controller_idle.vvp: rtl/controller.sv rtl/synth.tcl rtl/cells.txt
-	mkdir -p build
-	CONTROLLER_DENSITY_RESET=$(IDLE_DENSITY) CONTROLLER_OUT=build/controller_idle \
-		yosys -q -c rtl/synth.tcl > build/synth_idle.log
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -Wno-timescale -s controller -o $@ \
-		build/controller_idle.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 tables:
 	$(PYTHON) -m jerrail.tables --out build/tables
@@ -84,10 +72,10 @@ gds:
 
 # The bank's own sign-off (DRC, LVS, extraction, its row and the layout fault) runs beside the
 # converter's; each writes its own folder under build/signoff. Both must pass or be open.
-# Four converter runs at once: eight at once took each 2.4 to 2.8 times as long as alone here.
+# Six converter runs at once beside the bank's two, one a core.
 check: test gds
 	@signoff run -j 2 signoff/comparator_bank.toml > build/comparator_bank.signoff.log 2>&1 & bank=$$!; \
-	signoff run -j 4 $(CONFIG); macro=$$?; \
+	signoff run -j 6 $(CONFIG); macro=$$?; \
 	wait $$bank; drawn=$$?; \
 	echo "signoff run signoff/comparator_bank.toml:"; cat build/comparator_bank.signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \

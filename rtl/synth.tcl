@@ -25,18 +25,12 @@ foreach {match name} [regexp -all -inline {\n\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\
     if {[lsearch -exact $allowed $name] < 0} { lappend dont_use -dont_use $name }
 }
 
-# Reset density and output names: the defaults give build/controller.*, and a build of the same
-# RTL for another DENSITY_RESET sets CONTROLLER_DENSITY_RESET and CONTROLLER_OUT.
-set overrides {}
-if {[info exists ::env(CONTROLLER_DENSITY_RESET)]} {
-    lappend overrides -G DENSITY_RESET=$::env(CONTROLLER_DENSITY_RESET)
-}
-set out [expr {[info exists ::env(CONTROLLER_OUT)] ? $::env(CONTROLLER_OUT) : "build/controller"}]
+set out build/controller
 
 # Elaboration
 file mkdir build
 read_liberty -lib $liberty
-read_slang rtl/controller.sv --top controller {*}$overrides
+read_slang rtl/controller.sv --top controller
 hierarchy -check -top controller
 
 # Mapping

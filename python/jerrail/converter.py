@@ -283,11 +283,24 @@ def _die_with_parent():
     ctypes.CDLL(None, use_errno=True).prctl(1, int(signal.SIGKILL))
 
 
+# ngspice cuts the truncation tolerance trtol from 7 to 1 in any deck with XSPICE devices, which
+# the co-simulated controller is, unless xtrtol says otherwise, and the converter's steps are then
+# set by that limit. On the first 30 cycles of half at tt (2026-12-23, trim codes 0, parallel units
+# merged) trtol 1 took 8782 time points (2256 rejected, 119 s), trtol 3 5080 (898, 64 s) and trtol 7
+# 3100 (203, 47 s); against a run at trtol 1, reltol 1e-3 and a 0.2 ns largest step, the output's
+# mean moved by 0.33 mV at trtol 3 and 0.83 mV at 7, with the same 23 cycles fired. On the whole half
+# bench at tt against the clean-clone run of 1d9ff35 (trtol 1, units apart), trtol 3 gave a mean of
+# 0.79087 against 0.79098 V, a ripple of 16.34 against 16.23 mV and the same 234 cycles fired (the
+# efficiency 66.37 against 66.74%, from 0.55% more block input current); trtol 7 moved the mean by
+# 1.04 mV, past the 1 mV that a change of solver settings may move it, so trtol 3 is kept.
+COSIM_SETTINGS = ("set xtrtol=3",)
+
+
 def simulate(decks, folder):
     """Run each named deck in turn in one ngspice process of one thread, and read their raw files."""
     folder = Path(folder)
     # ngspice reads .spiceinit from its working folder
-    (folder / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(SETTINGS + COSIM_SETTINGS) + "\n")
     link = folder / "controller.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build/controller.vvp")
@@ -440,6 +453,16 @@ def main(argv=None):
             sys.exit(f"{args.bench}: {needed} is missing; run make build first")
     top = ROOT / "spice/jerrail.spice"
     cells_text = netlist.read(cells)
+    # every run here is at a process corner, without mismatch, so the drawn bank's unit devices
+    # can run as one device a group (netlist.merge_parallel): 757 devices become 599, and the first
+    # 30 cycles of half at tt took 119 s in place of 147 s with the output within 0.34 mV and the
+    # same 23 cycles fired (2026-12-23, trtol 1 in both)
+    if not re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", header.read_text()):
+        sys.exit(f"{args.bench}: the header does not set MC_MM_SWITCH=0, and the converter benches run without mismatch")
+    merged = folder / "cells_merged.spice"
+    merged.write_text("* the bench's netlist with parallel equal MOSFETs merged, written by "
+                      "python/jerrail/converter.py\n" + netlist.merge_parallel(cells_text))
+    cells = merged
     capacitors = capacitors_of(cells_text)
     devices = power_devices(cells_text, netlist.read(top))
 

@@ -116,3 +116,68 @@ def read(path):
     if not path.is_file():
         raise NetlistError(f"{path} does not exist")
     return path.read_text(errors="replace")
+
+
+AREA_WORDS = ("ad", "as", "pd", "ps")
+
+
+def merge_parallel(text):
+    """The netlist with the equal kit MOSFETs of a cell that share all four terminals written as one
+    device of that many copies (m), for runs without mismatch.
+
+    A drawn cell repeats unit devices (a trim leg of eight units, a core of thirteen), and the
+    extraction lists each one; ngspice then evaluates every unit at every Newton iteration. Without
+    mismatch the units carry one current each, so one device with m copies and the units' mean
+    junction areas and perimeters draws the same currents and charges. Drain and source are
+    interchangeable, so a unit drawn the other way round joins the group with its areas swapped.
+    Comments go; every other card is kept as it stands."""
+    out, groups, inside = [], {}, False
+    for card in _cards(text):
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside, groups = True, {}
+        elif head == ".ends":
+            inside = False
+        model = next((word for word in words if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", word.lower())), None)
+        if not inside or head[0] != "x" or model is None:
+            out.append(card)
+            continue
+        if words.index(model) != 5:
+            raise NetlistError(f"MOSFET card without four terminals: {card!r}")
+        drain, gate, source, body = (word.lower() for word in words[1:5])
+        values = {}
+        for word in words[6:]:
+            if "=" not in word:
+                raise NetlistError(f"MOSFET parameter without a value: {card!r}")
+            key, value = word.split("=", 1)
+            values[key.lower()] = _number(value)
+        copies = values.pop("m", 1.0)
+        given = frozenset(word for word in AREA_WORDS if word in values)
+        area = {word: values.pop(word, 0.0) for word in AREA_WORDS}
+        if source < drain:
+            drain, source = source, drain
+            area = {"ad": area["as"], "as": area["ad"], "pd": area["ps"], "ps": area["pd"]}
+            given = frozenset({"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[word] for word in given)
+        key = (drain, gate, source, body, model, tuple(sorted(values.items())), given)
+        if key not in groups:
+            groups[key] = {"name": words[0], "nodes": (drain, gate, source, body), "model": model,
+                           "values": values, "given": given, "copies": 0.0, "area": dict.fromkeys(AREA_WORDS, 0.0)}
+            out.append(groups[key])
+        group = groups[key]
+        group["copies"] += copies
+        for word in AREA_WORDS:
+            group["area"][word] += copies * area[word]
+    lines = []
+    for item in out:
+        if isinstance(item, str):
+            lines.append(item)
+            continue
+        copies = item["copies"]
+        words = [item["name"], *item["nodes"], item["model"]]
+        words += [f"{key}={value:.6g}" for key, value in item["values"].items()]
+        words += [f"{key}={item['area'][key] / copies:.6g}" for key in AREA_WORDS if key in item["given"]]
+        if copies != 1:
+            words.append(f"m={copies:g}")
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"

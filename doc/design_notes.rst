@@ -235,6 +235,16 @@ at tt from 1352 to 561 s with the same 300 cycles fired and the mean output and 
 0.05 mV (python/jerrail/converter.py, ``transient``). A larger transient tolerance (trtol 20 or 1)
 and a higher iteration limit changed nothing, and gear integration was slower.
 
+**A tolerance that the deck did not hold.** The trtol trial above changed nothing because ngspice
+sets trtol to 1 in any deck with XSPICE devices (its log says "Reducing trtol to 1 for xspice 'A'
+devices"), and the co-simulated controller is one; only the control variable ``xtrtol`` overrides it.
+At trtol 1 a quarter of the time points were rejected. The converter runs now set ``xtrtol=3``:
+``half`` at tt kept its mean within 0.11 mV, its ripple within 0.11 mV and the same 234 fired
+cycles against the clean-clone run of 1d9ff35, while trtol 7, faster again, moved the mean by
+1.04 mV and was not kept. The drawn bank's unit devices, which the extraction lists one by one, run
+merged into one device a group in these runs, which hold no mismatch (757 devices become 599).
+The comparisons are in python/jerrail/converter.py.
+
 
 Crossings of the operating ranges
 ---------------------------------

@@ -118,3 +118,17 @@ def test_garbled_answer_anywhere_in_a_trim_raises(position):
     tester = FakeTester(offsets, SLOPE, UNITS, answers=["ok"] * position + [(True, "x")])
     with pytest.raises(TrimError, match="garbled"):
         trim_all(tester)
+
+
+@pytest.mark.parametrize("offsets", [
+    {"half_low": 0.031, "half_high": -0.047, "third_low": 0.004, "third_high": -0.012},
+    {"half_low": -0.047, "half_high": 0.031, "third_low": -0.012, "third_high": 0.004},
+])
+def test_codes_only_trim_gives_the_same_codes_with_fewer_reads(offsets):
+    whole, codes_only = FakeTester(offsets=offsets), FakeTester(offsets=offsets)
+    full = trim_all(whole)
+    short = trim_all(codes_only, measure=False)
+    assert {name: result.code for name, result in short.items()} == {name: result.code for name, result in full.items()}
+    assert all(math.isnan(result.untrimmed_trip) for result in short.values())
+    assert all(not math.isnan(result.untrimmed_trip) for result in full.values())
+    assert codes_only.reads < 0.8 * whole.reads

@@ -19,6 +19,7 @@ PERIOD = 50e-9
 FIRST_EDGE = 25e-9
 RESET_RELEASE = 40e-9
 SETTLE_CYCLES = 100
+SHORT_SETTLE_CYCLES = 40  # half and no-load, where N settles within 30 cycles (see CASES)
 MEASURE_CYCLES = 200
 WAKE_IDLE_CYCLES = 60
 RATIO_DOWN_CYCLES = 130  # 20 before the change and 5.5 us after it, past the 5 us limit
@@ -57,9 +58,16 @@ class Case:
 
 
 CASES = {
-    "half": [Case("half", True, 300e-6, 0.78)],
+    # N settles by cycle 30 at every corner from its reset of 48 (48 to 50, 58 and 49), and over the
+    # clean-clone run of 3713459 (2026-12-23) a window from cycle 40 read the same mean within 0.1 mV
+    # and ripple within 0.25 mV as one from cycle 100, so half settles for 40 cycles
+    "half": [Case("half", True, 300e-6, 0.78, settle=SHORT_SETTLE_CYCLES)],
     "third": [Case("third", False, 150e-6, 0.52)],
-    "noload": [Case("noload_half", True, 0.0, 0.78), Case("noload_third", False, 0.0, 0.52)],
+    # at no load nothing fires after the first cycles: in the clean-clone run of 3713459 the blocks'
+    # input current and vout over windows from cycle 40, 60 and 100 agreed to the printed digit
+    # (7.961 and 5.575 uA, 822.13 and 554.34 mV, no cycle fired), so no-load settles for 40 cycles
+    "noload": [Case("noload_half", True, 0.0, 0.78, settle=SHORT_SETTLE_CYCLES),
+               Case("noload_third", False, 0.0, 0.52, settle=SHORT_SETTLE_CYCLES)],
     # start-up from an empty output, and a 1/3 to 1/2 ratio change after 20 cycles
     # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V; at ss_cold, the
     # slowest corner, vout reached the window by cycle 37 from 0 V and by cycle 52 after the change
@@ -119,13 +127,15 @@ def transient(stop):
 
 
 def transistor_transient(stop):
-    """Runs with the controller's transistors. A kit flop's internal nodes hold less charge than the
-    default chgtol of 10 fC, so ngspice's step control ignores them and a master latch can collapse at a
-    clock edge. We tighten chgtol and cap the step at 0.25 ns, which matched a 20 ps reference run.
-    KLU cut the controller-alone run at tt from 212 to 157 s with its charge a cycle within 0.6%
-    (364.2 against 362.5 fC free-running, 472.6 against 475.5 fC skipping, 2026-12-22); bypass as
-    well took 128 s but moved the skipping charge by 1.6%, so it is left out here."""
-    return [".option chgtol=1e-16 klu", f".tran 0.5n {stop:g} 0 0.25n"]
+    """The controller alone on its transistors. A kit flop's internal nodes hold less charge than the
+    default chgtol of 10 fC, so ngspice's step control ignores them and a master latch can collapse at
+    a clock edge; chgtol is tightened. A 0.25 ns step cap matched a 20 ps reference run. KLU cut the
+    run at tt from 212 to 157 s with its charge a cycle within 0.6% (364.2 against 362.5 fC
+    free-running, 472.6 against 475.5 fC skipping, 2026-12-22); bypass as well took 128 s but moved
+    the skipping charge by 1.6%, and is left out. A 0.5 ns cap kept the charge within 0.5% and the
+    same fired shares (393.9 against 392.7 fC free-running, 486.9 against 489.5 fC skipping, at tt
+    with the merged bank, 2026-12-23) in 145 s against 186 s, and is used."""
+    return [".option chgtol=1e-16 klu", f".tran 0.5n {stop:g} 0 0.5n"]
 
 
 def stimulus(includes):
@@ -293,14 +303,19 @@ def _die_with_parent():
 # 0.79087 against 0.79098 V, a ripple of 16.34 against 16.23 mV and the same 234 cycles fired (the
 # efficiency 66.37 against 66.74%, from 0.55% more block input current); trtol 7 moved the mean by
 # 1.04 mV, past the 1 mV that a change of solver settings may move it, so trtol 3 is kept.
+# The benches with stress rows keep trtol 1: in the clean-clone run of 3713459 (2026-12-23) trtol 3
+# put g3 at 1.967 V for a time point in start-up at ff_hot (vin 1.85 V), so the peak across Sw3
+# read 1.987 V, where trtol 1 and a reference at trtol 1, reltol 1e-3 and a 0.1 ns largest step
+# both read 1.922 V with the same 52 cycles fired: a peak over vin on a driver node is a step
+# error, and these rows judge the peak.
 COSIM_SETTINGS = ("set xtrtol=3",)
 
 
-def simulate(decks, folder):
+def simulate(decks, folder, settings=SETTINGS):
     """Run each named deck in turn in one ngspice process of one thread, and read their raw files."""
     folder = Path(folder)
     # ngspice reads .spiceinit from its working folder
-    (folder / ".spiceinit").write_text("\n".join(SETTINGS + COSIM_SETTINGS) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(settings) + "\n")
     link = folder / "controller.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build/controller.vvp")
@@ -486,7 +501,8 @@ def main(argv=None):
         decks[case.name] = deck(case, codes, cosim, case.stop + 5e-9, nodes)
     if args.bench == "noload":
         decks["bank"] = bank_deck(CASES["noload"][0], codes, [header, cells])
-    runs = simulate(decks, folder)
+    stressed = any(case.stress for case in CASES[args.bench])
+    runs = simulate(decks, folder, SETTINGS + (() if stressed else COSIM_SETTINGS))
     print(f"ngspice: {clock.time() - started:.0f} s for {len(decks)} runs in turn")
     charge = controller_charge(runs["controller"], vdd) if needs_charge else None
     if charge:

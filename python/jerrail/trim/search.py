@@ -127,7 +127,10 @@ def search_code(tester: Tester, comparator: str) -> tuple[int, dict]:
     return max(low, -CODE_LIMIT), seen
 
 
-def trim_comparator(tester: Tester, comparator: str, check: bool = True) -> ComparatorResult:
+def trim_comparator(tester: Tester, comparator: str, check: bool = True,
+                    untrimmed: bool = True) -> ComparatorResult:
+    """Find one comparator's code. With `untrimmed` false the trip at code 0 is not measured, which
+    changes no code (it is read after the code is chosen), and the result holds NaN for it."""
     if comparator not in BOUNDS:
         raise ValueError(f"unknown comparator {comparator!r}")
     tester.set_mode(comparator.startswith("half"))
@@ -152,7 +155,9 @@ def trim_comparator(tester: Tester, comparator: str, check: bool = True) -> Comp
     code = min(trips, key=lambda k: (abs(trips[k] - bound), abs(k)))
     trip = trips[code]
 
-    if 0 in trips:
+    if not untrimmed:
+        untrimmed = float("nan")
+    elif 0 in trips:
         untrimmed = trips[0]
     elif 0 in seen:
         # the search has read code 0 at the bound, so only one half of the span is left
@@ -173,14 +178,18 @@ def _refusal(result):
             f"{1e3 * (result.trip - result.bound):+.1f} mV from its bound {result.bound:.3f} V")
 
 
-def trim_all(tester: Tester) -> dict[str, ComparatorResult]:
+def trim_all(tester: Tester, measure: bool = True) -> dict[str, ComparatorResult]:
     """Trim every comparator, then measure each trip again with all codes applied.
 
     The two comparators of a pair share a header, so the other's legs move a trip slightly, and the
-    trip judged is the one measured last.
+    trip judged is the one measured last. With `measure` false only the codes are wanted (a converter
+    bench's trim): the untrimmed trips and the final measure, which change no code, are left out,
+    and the trips are those that chose the codes.
     """
-    results = {name: trim_comparator(tester, name, check=False) for name in COMPARATORS}
+    results = {name: trim_comparator(tester, name, check=False, untrimmed=measure) for name in COMPARATORS}
     for name, result in results.items():
+        if not measure:
+            break
         tester.set_mode(name.startswith("half"))
         result.trip = _measure_near(tester, name, result.code, result.trip - FINAL_SPAN,
                                     result.trip + FINAL_SPAN, "both")

@@ -40,7 +40,12 @@ def session_deck(includes, top="jerrail"):
         lines.append(f"v{pin} {pin}_source 0 0")
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_RESISTANCE:g}")
     lines += list(MACRO_TOP if top == "jerrail" else BANK_TOP)
-    lines += [".option klu", ".end"]
+    # rshunt puts 1 pS from every node to ground (1.8 pA at most, far under any junction's leakage)
+    # and gives the flying capacitors' plates, which only off switches hold in an operating point, a
+    # path that Newton can see: at sf, sample 1, a die took 97 s with 0.58 s a read and 68 s with
+    # 0.35 s a read, with the same codes, trips and untrimmed offsets to the printed 0.01 mV
+    # (2026-12-23); at tt it changed nothing
+    lines += [".option klu rshunt=1e12", ".end"]
     return lines
 
 
@@ -202,7 +207,8 @@ def skew_header(text, skew):
 
 
 def trim_codes(header_text_or_path, include_paths):
-    """Run the trim at 27 C and 1.8 V and return the signed codes by comparator."""
+    """Run the trim at 27 C and 1.8 V and return the signed codes by comparator (codes only: the
+    untrimmed trips and the final measure are left out, as they change no code)."""
     header = str(header_text_or_path)
     if "\n" in header or not os.path.exists(header):
         directory = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim"))
@@ -217,7 +223,7 @@ def trim_codes(header_text_or_path, include_paths):
         raise TrimError("the trim session parks the controller, and spice/controller_parked.spice is not among the includes")
     tester = SimulationTester(session_deck(includes, "jerrail"))
     try:
-        results = trim_all(tester)
+        results = trim_all(tester, measure=False)
     except Refused as refusal:
         # A refused die still has its nearest codes, and a converter bench runs with them
         print(f"trim refused the die ({refusal})")

@@ -43,6 +43,17 @@ The delay for a 15 mV step is now 35 to 66 ns on the 1/2 pair and up to 141 ns o
 (177 ns at ss_cold), against 50 ns. About twice the stage current would recover it and break the
 pair-current budget. This stays open.
 
+**Faster third_low, not kept (2026-12-23).** Two sizings of third_low, on the schematic bank in
+block runs, spent the 1/3 pair's spare current or cut its gate area. With nfet_01v8_lvt 9 x 3/1.8
+on 0.42/8 source devices and PMOS 9 x 0.42/4.7 (pair 7.63 uA at tt) the 15 mV step took 52/48 ns
+at tt, 66/63 ns at ss_cold and 47/38 ns at ff_hot, against 141/94, 203/106 and 120/72 ns, with a
+6.5 mV trim step; its trip drift over 0 to 85 C and 1.75 to 1.85 V at tt was 35.0 mV, on the budget
+with no margin, and drift at ss and ff and range at sf and fs were not run, so it was not taken.
+With 9 x 1.5/1.8 at the same current the drift was 37 mV. The 1/2 pair, which gives the wake
+row's ``above``, draws 8.3 of its 9 uA; its output node carries 16 to 28 fF inside the window and
+94 to 135 fF within 7.5 mV of a trip, where one long device is fully on, so moving the restoring
+inverter's trip only trades time between the two edges.
+
 **Skewed corners need more trim range on the 1/2 pair.** ``pfet_01v8_lvt`` moves 105 to 120 mV at
 sf and fs, so the 1/2 pair's untrimmed offsets reach -69 mV at sf and +64 mV at fs. Taking one PMOS
 unit out of each half-pair core lets code +15 reach -7.3 mV at sf, just inside 10 mV. A step of
@@ -244,6 +255,25 @@ cycles against the clean-clone run of 1d9ff35, while trtol 7, faster again, move
 1.04 mV and was not kept. The drawn bank's unit devices, which the extraction lists one by one, run
 merged into one device a group in these runs, which hold no mismatch (757 devices become 599).
 The comparisons are in python/jerrail/converter.py.
+
+**Peaks that the larger steps made.** The first clean-clone run at trtol 3 (commit 3713459,
+2026-12-23) failed the device-voltage rows of ``startup`` and ``ratio_down`` at ff_hot: 1.971 to
+1.987 V against 1.95 V, where the run before had 1.922 to 1.938 V. Sw3's gate node g3 read 1.967 V
+for one time point with vin at 1.85 V; at trtol 1, and in a reference run at trtol 1, reltol 1e-3
+and a 0.1 ns largest step, it stayed at 1.850 V and the largest device voltage of start-up was
+1.922 V in both, with the same 52 cycles fired. A driver node over its own supply is a step error,
+and these rows judge peaks, so the benches with stress rows run at trtol 1; the rest keep trtol 3,
+whose rows (means and ripples of vout, a 1.2 nF node) moved by at most 0.11 mV.
+
+**Trim reads slow at the skewed corners.** At sf an operating point of the trim session took
+0.58 s (152 reads, 97 s a die), against 0.22 s at tt. The flying capacitors' plates are held only
+by off switches in an operating point, and Newton crept on them. ``rshunt=1e12`` (1 pS from each
+node to ground, at most 1.8 pA) took a read to 0.35 s with the same codes and trips to the printed
+0.01 mV (sf, sample 1). The converter benches, which need only the codes, leave out the untrimmed
+trips and the final measure, which change no code. The final measure of a whole trim now reads
+again only the first comparator of a pair, and only when its partner ended at a code other than 0:
+the partner's own trip was measured with the first one's code in place. At sf, sample 1, a die took
+138 reads in place of 152 with the same codes and every trip within 0.1 mV.
 
 
 Crossings of the operating ranges

@@ -52,7 +52,8 @@ First review
    * - R5
      - 50 settling cycles leave N unsettled, and 4-bit N levels are 10 to 15 mV apart.
      - major
-     - 6-bit N from 48, 100 settling cycles, 200 measured, N printed at both ends.
+     - 6-bit N from 48, 100 settling cycles (40 in ``half``, where N settles within 30 at every
+       corner), 200 measured, N printed at both ends.
      - row half_density_settled
      - Met. N changed by 0 across the window at every corner in ``half``.
    * - R6

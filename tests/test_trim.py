@@ -110,11 +110,15 @@ def test_read_count_of_a_whole_trim():
     assert 80 <= tester.reads <= 130
 
 
-@pytest.mark.parametrize("position", range(0, 120, 7))
-def test_garbled_answer_anywhere_in_a_trim_raises(position):
+@pytest.mark.parametrize("share", [index / 17 for index in range(17)])
+def test_garbled_answer_anywhere_in_a_trim_raises(share):
     # the narrow-interval search falls back to the whole span only when the trip lies outside it,
-    # never when the tester gave no usable answer
+    # never when the tester gave no usable answer; the garbled answer comes at 17 places spread over
+    # the reads of the same whole trim, its last read included
     offsets = {"half_low": 0.021, "half_high": -0.013, "third_low": 0.004, "third_high": -0.032}
+    whole = FakeTester(offsets, SLOPE, UNITS)
+    trim_all(whole)
+    position = round(share * (whole.reads - 1)) if share < 16 / 17 else whole.reads - 1
     tester = FakeTester(offsets, SLOPE, UNITS, answers=["ok"] * position + [(True, "x")])
     with pytest.raises(TrimError, match="garbled"):
         trim_all(tester)

@@ -179,17 +179,23 @@ def _refusal(result):
 
 
 def trim_all(tester: Tester, measure: bool = True) -> dict[str, ComparatorResult]:
-    """Trim every comparator, then measure each trip again with all codes applied.
+    """Trim every comparator, then measure again each trip that a later code may have moved.
 
     The two comparators of a pair share a header, so the other's legs move a trip slightly, and the
-    trip judged is the one measured last. With `measure` false only the codes are wanted (a converter
-    bench's trim): the untrimmed trips and the final measure, which change no code, are left out,
-    and the trips are those that chose the codes.
+    trip judged is one measured with every code of its pair applied. Every code starts at 0 and the
+    comparators are trimmed in turn, so only a comparator whose partner was trimmed after it to a code
+    other than 0 is measured again; the partner's own trip was measured with it in place. With
+    `measure` false only the codes are wanted (a converter bench's trim): the untrimmed trips and the
+    final measures, which change no code, are left out, and the trips are those that chose the codes.
     """
+    for name in COMPARATORS:
+        tester.set_code(name, 0)
     results = {name: trim_comparator(tester, name, check=False, untrimmed=measure) for name in COMPARATORS}
     for name, result in results.items():
-        if not measure:
-            break
+        later = [other for other in COMPARATORS[COMPARATORS.index(name) + 1:]
+                 if other.split("_")[0] == name.split("_")[0]]
+        if not measure or all(results[other].code == 0 for other in later):
+            continue
         tester.set_mode(name.startswith("half"))
         result.trip = _measure_near(tester, name, result.code, result.trip - FINAL_SPAN,
                                     result.trip + FINAL_SPAN, "both")

@@ -172,16 +172,18 @@ draws current.
 The trim talks to a tester through four calls: set the sense voltage (through a source impedance),
 set one comparator's signed code, select the pair, and read `below` and `above`. For each comparator
 it binary-searches the code over -15 to +15, measures the trip at the code found and at its
-neighbours and keeps the nearest, then measures every trip again and refuses a die with any trip
-more than 10 mV from its bound. The simulation tester keeps one libngspice session of the macro
+neighbours and keeps the nearest, then measures again the first comparator of a pair whose partner
+ended at a code other than 0 (the pair shares a header), and refuses a die with any trip more than
+10 mV from its bound. The simulation tester keeps one libngspice session of the macro
 with `rst_n` and `en` low and the clock held, and takes each read as an operating point. Disabled,
 the controller only holds its reset outputs, so the session parks it as kit cells holding those
 levels (`spice/controller_parked.spice`): its transistors gave the same codes and trips for sample 3
 at 5 to 20 times the cost, and at the sf corner no single operating point, because the master
 latches of its flops have more than one state while the clock is held. The
 code search reads the range ends only when it reaches them, one read at the mirror of the lower
-code's trip tells whether the upper code is nearer, and a die takes 90 to 120 reads. Every
-converter bench first trims its own process corner at 27 C and 1.8 V and then runs with those codes.
+code's trip tells whether the upper code is nearer, and a die takes about 80 to 140 reads. Every
+converter bench first trims its own process corner at 27 C and 1.8 V, for the codes alone, and then
+runs with those codes.
 
 For example, `make trim SAMPLE=3` printed this on 2026-12-22 on the extracted bank (typical
 process, mismatch sample 3, controller parked; 29 s). Sample numbers follow the kit's mismatch draws
@@ -203,7 +205,8 @@ A die with any trip more than 10 mV from its bound is refused, and the command t
 ## Benches
 
 Converter benches (`python/jerrail/converter.py`) preset the output and flying capacitors, let the
-loop settle for 100 cycles and measure the next 200. They print the mean output, ripple,
+loop settle for 100 cycles (40 in `half` and `noload`, where N settles within 30 cycles at every
+corner) and measure the next 200. They print the mean output, ripple,
 efficiency (with the change of stored energy in Cout, C1 and C2 counted), the skipped share of
 cycles, the share of samples that a comparator forced (`forced_pct`), the `below` and `above`
 counts, and N at both ends of the window. The load is a current sink, and clock and control inputs
@@ -215,7 +218,7 @@ come through a source resistance with 1 ns edges. The cases:
 | `light_half_30`, `light_half_100`, `light_third_50` | light loads, where the loop must walk N away from 48 |
 | `noload` | no load in each ratio, with the controller's and the bank's current |
 | `wake` | no load for 60 cycles (the idle state that the product reaches: vout above the window, N held), then 300 uA for the 200 measured cycles |
-| `startup` | start-up from 0 V, and a 1/3 to 1/2 change at cycle 20, into 2.6 kohm, 80 cycles each |
+| `startup` | start-up from 0 V, and a 1/3 to 1/2 change at cycle 20, into 2.6 kohm, 60 cycles each |
 | `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 and at 10 uA, 130 cycles each, with the time to reach the 1/3 window |
 
 Every analog block is transistors in these runs. The controller is its own gate netlist run as

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading and hand calculation. Each row below is
 a case that broke the plan, the fix that is now in the design, and the run or test that covers it.
-Status says what the clean-clone sign-off run of 2026-12-22 and the block benches named in the README showed. A case that is not covered yet is also listed in
+Status says what the clean-clone sign-off runs of 2026-12-22 and, for the cases L1 to L4, of 2026-12-23 at commit 618c2a5, and the block benches named in the README showed. A case that is not covered yet is also listed in
 ``signoff/pending``.
 
 First review
@@ -131,11 +131,12 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
      - ``wake`` bench at every corner (rows wake_vout, wake_ripple); RTL test plant wake cases at
        comparator lags of 1 to 4 periods, from N = 0, 48 and 63
      - Open. N now stays at 47 over idle and the mean holds (0.751 to 0.801 V), but the ripple over
-       the 200 cycles after the load returns is 69.2 to 83.2 mV (clean-clone run of 2026-12-22 at
-       commit 6fd3e96): idle
-       sits 27 mV above the window because the comparator's lag lets fires through after vout
-       crosses its top, and on wake vout falls 16 mV under the window before the lagging ``above``
-       releases. The cause left is the comparator delay (``signoff/pending``).
+       the 200 cycles after the load returns is 69.6 to 73.6 mV (clean-clone run of 2026-12-23 at
+       commit 618c2a5). At tt idle sits at 0.822 V, 27 mV above the window, because the comparator's
+       lag lets fires through after vout crosses its top; on wake ``above`` is still sampled high
+       two cycles after vout falls under 0.795 V, releases at 0.762 V, and the cycle fired on that
+       sample takes vout to 0.749 V. The cause left is the 1/2 pair's delay (``signoff/pending``,
+       comparator_delay, with a second attempt on the bank that was not kept).
    * - L2
      - ``half`` starts on its answer (N = 48) at one load, so no row depends on how fast N moves or
        the comparators answer; ``third`` does not reach its answer in 100 cycles.
@@ -144,11 +145,10 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
        converter case, and the RTL plant given the bank's lag and a packet that depends on vout.
      - rows light_half_30_vout and _ripple, light_half_100_*, light_third_50_*, third_density_settled,
        at tt
-     - In the clean-clone run of 2026-12-22 at commit 6fd3e96: 30 uA mean 0.803 V, ripple 39.0 mV;
-       50 uA in 1/3 mean 0.535 V, ripple 26.6 mV; 100 uA mean inside its limits but ripple 50.1 mV,
-       missed by 0.1 mV while N walked from 39 to 19; third_density_settled missed (N moved by 3).
-       Both misses are in ``signoff/pending``. The RTL plant's misses at long lag are listed in
-       ``tests/rtl/misses.txt``.
+     - In the clean-clone run of 2026-12-23 at commit 618c2a5: 30 uA mean 0.802 V, ripple 38.6 mV;
+       50 uA in 1/3 mean 0.535 V, ripple 27.0 mV; 100 uA mean 0.791 V but ripple 50.24 mV, missed
+       while N walked from 39 to 19; third_density_settled missed (N moved by 2). Both misses are in
+       ``signoff/pending``. The RTL plant's misses at long lag are listed in ``tests/rtl/misses.txt``.
    * - L3
      - On a 1/3 to 1/2 change ``third_sel`` opened Sw7, Sw5 and the Sw5 lead together before the Ph2
        path moved; b2 fell to -0.111 V and Sw6 saw 1.961 V at ff_hot.
@@ -156,8 +156,9 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
      - Sw5's lead and main device follow delayed copies of the ratio select, so Sw7 and the Sw5 main
        device open first and the lead last, as on the Ph2 path.
      - ``startup`` rows (start-up and 1/3 to 1/2 change) at every corner; ``benches/power_startup.sp``
-     - Met at every corner (clean-clone run of 2026-12-22 at commit 6fd3e96): largest device voltage
-       1.938 V across the change and 1.922 V at start-up, both at ff_hot. The block bench at the
+     - Met at every corner (clean-clone run of 2026-12-23 at commit 618c2a5): largest device voltage
+       1.939 V across the change and 1.922 V at start-up, both at ff_hot, with these benches at
+       trtol 1 (at trtol 3 a step error put a driver node over vin; design notes, Benches). The block bench at the
        crossings reached 1.940 V at ff_hot with the MIM high (README).
    * - L4
      - A 1/2 to 1/3 change at light load left the rail at 0.78 V: only the load takes charge off
@@ -167,6 +168,6 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
        ``sink_en`` from the 1/2 to 1/3 change until a sample is no longer ``above``.
      - ``ratio_down`` bench at 0 and 10 uA at every corner (enter, node and device rows); RTL test
        sink cases; ``benches/power_sink.sp``
-     - Met at every corner (clean-clone run of 2026-12-22 at commit 6fd3e96): the comparators see vout
-       inside or under the 1/3 window 1.35 to 1.55 us after the change, and the output ends at 0.531
-       to 0.569 V. At ff_hot their window sits above 0.535 V, so vout stops there short of that bound.
+     - Met at every corner (clean-clone run of 2026-12-23 at commit 618c2a5): the comparators see vout
+       inside or under the 1/3 window 1.30 to 1.55 us after the change, the output ends at 0.530 to
+       0.569 V, and no device sees more than 1.939 V. At ff_hot their window sits above 0.535 V, so vout stops there short of that bound.

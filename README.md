@@ -33,60 +33,60 @@ then stands in `signoff/pending`. `python3 -m jerrail.results RUN` writes this t
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-Figures of the clean-clone .ci/run of 2026-12-22 at commit 1d9ff35.
+Figures of the clean-clone .ci/run of 2026-12-23 at commit 618c2a5.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.791 |  |  | schematic |
-| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.791 | 0.7585 | 0.8019 | schematic |
-| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5314 | 0.5081 | 0.5497 | schematic |
-| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.23 | 15.94 | 19.62 | schematic |
-| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.74 | 66.53 | 61.58 | schematic |
-| Input current at no load, each ratio | at most 30 uA | 15.42 to 17.82 |  |  | schematic |
-| Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0.01 to 2.903 | 0.139 to 2.728 | 0 to 2.25 | schematic |
+| Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.7908 |  |  | schematic |
+| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7908 | 0.7578 | 0.8016 | schematic |
+| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5322 | 0.506 | 0.551 | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.34 | 15.83 | 20.24 | schematic |
+| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.4 | 66.23 | 60.76 | schematic |
+| Input current at no load, each ratio | at most 30 uA | 15.31 to 17.7 |  |  | schematic |
+| Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0.083 to 2.997 | 0.139 to 2.634 | 0 to 2.156 | schematic |
 | Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | not measured | not measured | not measured | |
 | Controller self-checking bench around the model, failures | at most 0 | not measured |  |  | |
 | Controller reset test in Icarus, unknown outputs | at most 0 | not measured |  |  | |
 | Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  |  | |
 | Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  |  | |
 | Controller routing violations | at most 0 | not measured |  |  | |
-| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.23 |  |  | schematic |
-| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.74 |  |  | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.34 |  |  | schematic |
+| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.4 |  |  | schematic |
 | Comparator input-referred noise, an estimate from .noise | reported | 83.36 |  |  | schematic |
 | Trip point before trim, offset from its bound, each comparator | reported | -3.656 to 1.622 | -5.391 to 11.95 | -13.36 to 5.391 | schematic |
 | MIM capacitor area, flying and output | reported | 6.336e+05 |  |  | schematic |
-| Share of skipped cycles, 1/2 ratio, 300 uA, so that the loop is shown closed | at least 1 % | 22 |  |  | schematic |
+| Share of skipped cycles, 1/2 ratio, 300 uA, so that the loop is shown closed | at least 1 % | 21.5 |  |  | schematic |
 | Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 |  |  | schematic |
-| Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8223 |  |  | schematic |
-| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5548 |  |  | schematic |
-| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06764 | -0.07165 | -0.07176 | schematic |
-| Largest voltage across a power device during start-up, 1/2 ratio, 300 uA | at most 1.95 V | 1.868 | 1.827 | 1.922 | schematic |
-| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.02371 | 0.02101 | 0.03276 | schematic |
-| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06744 | -0.07097 | -0.07063 | schematic |
-| Largest voltage across a power device across a 1/3 to 1/2 ratio change, 300 uA | at most 1.95 V | 1.883 | 1.828 | 1.938 | schematic |
-| Highest switch node above vin across a 1/3 to 1/2 ratio change, 300 uA | at most 0.3 V | 0.08467 | 0.07647 | 0.09053 | schematic |
-| Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 (missed) |  |  | schematic |
-| Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8026 |  |  | schematic |
-| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.99 |  |  | schematic |
-| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7908 |  |  | schematic |
-| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 50.12 (missed) |  |  | schematic |
-| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.535 |  |  | schematic |
-| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 26.58 |  |  | schematic |
-| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7862 | 0.7506 | 0.8011 | schematic |
-| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.56 (missed) | 83.24 (missed) | 69.23 (missed) | schematic |
-| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1550 | 1400 | 1500 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.558 | 0.5399 | 0.5688 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.06807 | -0.07337 | -0.07132 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08594 | 0.07826 | 0.08958 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.884 | 1.826 | 1.937 | schematic |
+| Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8221 |  |  | schematic |
+| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5543 |  |  | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06746 | -0.07111 | -0.07176 | schematic |
+| Largest voltage across a power device during start-up, 1/2 ratio, 300 uA | at most 1.95 V | 1.867 | 1.827 | 1.922 | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.02109 | 0.02084 | 0.03467 | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06731 | -0.07241 | -0.07071 | schematic |
+| Largest voltage across a power device across a 1/3 to 1/2 ratio change, 300 uA | at most 1.95 V | 1.883 | 1.826 | 1.939 | schematic |
+| Highest switch node above vin across a 1/3 to 1/2 ratio change, 300 uA | at most 0.3 V | 0.08462 | 0.07752 | 0.09052 | schematic |
+| Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 2 (missed) |  |  | schematic |
+| Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8024 |  |  | schematic |
+| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.65 |  |  | schematic |
+| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7913 |  |  | schematic |
+| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 50.24 (missed) |  |  | schematic |
+| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5347 |  |  | schematic |
+| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 27.02 |  |  | schematic |
+| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.786 | 0.7507 | 0.8005 | schematic |
+| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.55 (missed) | 69.72 (missed) | 69.57 (missed) | schematic |
+| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1550 | 1300 | 1500 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.558 | 0.5416 | 0.5688 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.06815 | -0.05651 | -0.07058 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08448 | 0.07813 | 0.08981 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.882 | 1.826 | 1.938 | schematic |
 | Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1450 | 1350 | 1400 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5526 | 0.5307 | 0.5521 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.06703 | -0.07396 | -0.07113 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08465 | 0.07604 | 0.09115 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.883 | 1.829 | 1.939 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5526 | 0.5304 | 0.5521 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.06797 | -0.07498 | -0.07113 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08441 | 0.07666 | 0.09063 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.883 | 1.827 | 1.939 | schematic |
 | Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 232 | 235.4 | 204.1 | schematic |
-| Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.144 to 8.824 |  |  | schematic |
-| Trip point after trim at the kit's fs corner, distance from its bound, each comparator | at most 10 mV | 0.375 to 4.043 |  |  | schematic |
+| Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.237 to 8.73 |  |  | schematic |
+| Trip point after trim at the kit's fs corner, distance from its bound, each comparator | at most 10 mV | 0.469 to 4.043 |  |  | schematic |
 | Trip point before trim at the kit's sf corner, offset from its bound, each comparator | reported | -70.55 to -32.58 |  |  | schematic |
 | Trip point before trim at the kit's fs corner, offset from its bound, each comparator | reported | 31.17 to 64.45 |  |  | schematic |
 <!-- end of results table -->
@@ -185,19 +185,19 @@ code's trip tells whether the upper code is nearer, and a die takes about 80 to 
 converter bench first trims its own process corner at 27 C and 1.8 V, for the codes alone, and then
 runs with those codes.
 
-For example, `make trim SAMPLE=3` printed this on 2026-12-22 on the extracted bank (typical
-process, mismatch sample 3, controller parked; 29 s). Sample numbers follow the kit's mismatch draws
-in ngspice's hs mode, which differ from its default mode's. On the bank's schematic the same sample
-had needed code 0 on half_high (-2.44 mV):
+For example, `make trim SAMPLE=3` printed this on 2026-12-23 at commit 618c2a5 on the extracted
+bank (typical process, mismatch sample 3, controller parked). Sample numbers follow the kit's
+mismatch draws in ngspice's hs mode, which differ from its default mode's. On the bank's schematic
+the same sample had needed code 0 on half_high (-2.44 mV):
 
 ```
 trim at tt, sample 3, 27 C, 1.8 V (jerrail)
 comparator bank: extracted layout, build/extracted/comparator_bank.spice
 comparator    bound V  code   trip V  error mV  untrimmed mV
 half_low        0.765    +0   0.7665     +1.54         +1.45
-half_high       0.795    +1   0.7972     +2.25         -3.66
-third_low       0.505    +0   0.5050     -0.01         +0.08
-third_high      0.535    +0   0.5346     -0.37         -0.28
+half_high       0.795    +1   0.7973     +2.34         -3.66
+third_low       0.505    +0   0.5051     +0.08         +0.08
+third_high      0.535    +0   0.5347     -0.28         -0.28
 ```
 
 A die with any trip more than 10 mV from its bound is refused, and the command then exits with 1.
@@ -270,12 +270,17 @@ figures at ss_cold and ff_hot as at their swapped-passive crossings.
 
 CPU time, all on one thread a run. The converter transient runs with KLU, bypass and a relative
 tolerance of 2e-3, which took `half` at tt from 1352 to 561 s of ngspice with the same cycles fired
-and the mean output and ripple within 0.05 mV (recorded in `python/jerrail/converter.py`). The
-clean-clone `.ci/run` of 2026-12-22 at commit 6fd3e96 took 52 minutes on 8 cores with eight runs
-at once, and the one at commit 1d9ff35, with four at a time (`make check`), 72 minutes and 293.6
-CPU-minutes; each converter run took 2 to 2.8 times as long as alone. `.ci/run` prints its wall and
-CPU time at its end; the budget (30 minutes on 8 cores, 150 CPU-minutes) is not met yet and stands
-in `signoff/pending` (ci_time). No run was made on a 2-core machine.
+and the mean output and ripple within 0.05 mV. The co-simulated runs without stress rows set trtol
+to 3 (`xtrtol`) where XSPICE would force 1, the drawn bank's parallel unit devices run merged (no
+mismatch in these runs), `half` and `noload` settle 40 cycles, and the benches' own trims read the
+codes alone; each change was kept on a recorded comparison (`python/jerrail/converter.py`, design
+notes, Benches). The clean-clone `.ci/run` at commit 1d9ff35 (2026-12-22) took 72 minutes and 293.6
+CPU-minutes, the one at fea7438 (2026-12-23) 35 minutes on 8 cores and 205.0 CPU-minutes with a
+helper's block runs on two more cores beside it, and the one at 618c2a5 (2026-12-23, the machine
+otherwise idle) 30 minutes and 182.6 CPU-minutes.
+`.ci/run` prints its wall and CPU time at its end; the budget (30 minutes on 8 cores, 150
+CPU-minutes) is not met yet and stands in `signoff/pending` (ci_time). No run was made on a 2-core
+machine.
 
 ## Layout of the repository
 

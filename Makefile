@@ -1,21 +1,48 @@
 # jerrail: build, tests and sign-off
 
 SHELL := /bin/bash
-PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all build tables typ trim corners crossings layout gds model test check clean
+.PHONY: all venv build tables typ trim corners crossings layout gds model test check clean
 
 all: build
 
+# Python packages go into a virtual environment under build/, whichever python3 comes first on
+# PATH: Debian's own refuses pip (PEP 668). It sees the system's packages, for KLayout's module.
+BOOT_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+VENV_READY := $(VENV)/ready
+
+venv: $(VENV_READY)
+
+$(VENV_READY): python/requirements.txt
+	rm -rf $(VENV)
+	$(BOOT_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r python/requirements.txt
+	@echo "Python: $$($(PYTHON) --version) in $(VENV), from $$(command -v $(BOOT_PYTHON))"
+	touch $@
+
+# The comparator bank as drawn, and its capacitance-only extraction, which the converter benches
+# and the trim take in place of the bank's schematic
+GDS := build/gds/comparator_bank.gds
+EXTRACTED := build/extracted/comparator_bank.spice
+
+$(GDS): layout/comparator_bank.py | $(VENV_READY)
+	mkdir -p build/gds
+	$(PYTHON) layout/comparator_bank.py $@
+
+$(EXTRACTED): $(GDS) spice/comparator_bank.spice signoff/comparator_bank.toml
+	signoff extract signoff/comparator_bank.toml comparator_bank
+
 KIT_VERILOG := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-build: build/controller.spice build/controller.vvp
+build: build/controller.spice build/controller.vvp $(VENV_READY)
 
-build/controller.spice: rtl/controller.sv rtl/synth.tcl rtl/cells.txt python/jerrail/gates.py
+build/controller.spice: rtl/controller.sv rtl/synth.tcl rtl/cells.txt python/jerrail/gates.py | $(VENV_READY)
 	mkdir -p build
 	yosys -q -c rtl/synth.tcl > build/synth.log
 	$(PYTHON) -m jerrail.gates build/controller.json $@
@@ -25,21 +52,21 @@ build/controller.vvp: build/controller.spice
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -Wno-timescale -s controller -o $@ \
 		build/controller.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
-tables:
+tables: $(VENV_READY)
 	$(PYTHON) -m jerrail.tables --out build/tables
 
-typ: build
+typ: build $(GDS)
 	signoff sim $(CONFIG) half --corner tt
 
-trim: build
+trim: build $(EXTRACTED)
 	$(PYTHON) -m jerrail.trim --sample $(SAMPLE)
 
-corners: build
+corners: build $(GDS)
 	signoff sim $(CONFIG) half third wake startup ratio_down --corner tt,ss_cold,ff_hot
 
 # Each block's shortest bench at the crossings of the input and temperature ranges, and at tt, two
 # runs at a time. Logs, with each run's wall time, go to build/crossings.
-crossings:
+crossings: build
 	mkdir -p build/crossings
 	for corner in ss_cold_hi ff_hot_lo ss_cold_passive ff_hot_passive tt; do \
 	  for bench in power_startup comparator_delay power_packet power_nocg; do echo "$$bench $$corner"; done; \
@@ -51,11 +78,8 @@ crossings:
 	@grep -h "^[a-z_]* [a-z_]*: " build/crossings/*.log
 
 # Comparator bank layout: GDS (prints the area), Magic/netgen match and extraction, picture
-layout:
-	mkdir -p build/gds
-	$(PYTHON) layout/comparator_bank.py build/gds/comparator_bank.gds
-	signoff extract signoff/comparator_bank.toml comparator_bank
-	$(PYTHON) layout/plot_layout.py build/gds/comparator_bank.gds doc/comparator_bank_layout.png
+layout: $(EXTRACTED)
+	$(PYTHON) layout/plot_layout.py $(GDS) doc/comparator_bank_layout.png
 
 model:
 	@echo "make model: the real-number model is not written yet (listed in signoff/pending)" >&2
@@ -66,9 +90,7 @@ test: build
 	sh tests/rtl/run.sh
 
 # The comparator bank's GDS, which both sign-off configurations read
-gds:
-	mkdir -p build/gds
-	$(PYTHON) layout/comparator_bank.py build/gds/comparator_bank.gds
+gds: $(GDS)
 
 # The bank's own sign-off (DRC, LVS, extraction, its row and the layout fault) runs beside the
 # converter's; each writes its own folder under build/signoff. Both must pass or be open.

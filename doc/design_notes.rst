@@ -286,3 +286,23 @@ Only the comparator delay missed its 50 ns budget, as it does at tt. The slowest
 and 1.75 V, where the 1/2 pair takes 83.0 ns and third_low 181.7 ns for a 15 mV step. The bank has
 no kit resistor or MIM, so the passive corners leave it at the ss_cold figure. The cause is the
 long-channel first stage of the drift fix (see the bank's delay note above), and it is still open.
+
+
+The project's commands on a fresh clone
+---------------------------------------
+
+**make typ found no bank.** On a fresh clone of commit 5ecbce2 (2026-12-23) ``make typ`` stopped
+after two seconds: the converter benches read the bank's GDS for its extraction, and ``typ`` and
+``corners`` depended on ``build`` but not on ``build/gds/comparator_bank.gds``, which only
+``make layout``, ``make gds`` and ``make check`` wrote. The GDS and the extraction are now file
+targets, every simulating target depends on what it reads (``trim`` on the extraction, so a fresh
+``make trim`` trims the extracted bank as the converter benches do), and
+``tests/test_fresh_clone.py`` reads ``make -n`` of each README command in a copy of the tracked files.
+
+**Debian's Python refused pip.** ``.ci/run`` with an empty HOME and ``/usr/bin/python3`` first on
+PATH stopped at its ``pip install``: Debian marks its Python externally managed (PEP 668). It passed
+only where a user-installed Python came first. The packages now go into ``build/venv``, made by
+whichever ``python3`` comes first with ``--system-site-packages`` (KLayout's module comes from the
+system), and the Makefile, the benches of both sign-off configurations and ``.ci/run`` run through
+it. ``make test`` ran green in a venv of Debian's Python 3.13 (2026-12-23, commit 631aaa6 and the
+test above).

@@ -29,7 +29,7 @@ comes from its transistors alone at the same corner (see Benches). Each converte
 after the trim of its own process corner at 27 C and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.75 V, 0 C, MIM low) and ff_hot (ff, 1.85 V, 85 C, MIM low). A range is the least and
 greatest of several figures (samples or cases); "(missed)" marks a figure outside its limit, which
-then stands in `signoff/pending`. `python3 -m jerrail.results RUN` writes this table from the run's
+then stands in `signoff/pending`. `build/venv/bin/python -m jerrail.results RUN` writes this table from the run's
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
@@ -113,14 +113,21 @@ make typ      # the whole converter at tt, 1/2 ratio, 300 uA: mean output, rippl
 make check    # the test command: build, unit and RTL tests, both signoff runs, open items
 ```
 
-`make trim SAMPLE=3` runs the production trim on mismatch sample 3 at 27 C and 1.8 V and prints
-the four signed codes and trip points, on the extracted bank once `make layout` has written it (it
-says which netlist it trimmed). `make corners` runs the converter benches at tt, ss_cold and
-ff_hot, `make layout` draws, extracts and pictures the comparator bank, `make crossings` runs each
-block's shortest bench at the crossings of the operating ranges (outside CI), and `make tables`
-writes the gm/ID, switch-resistance and inverter-delay tables under `build/tables/` that the device
-sizes cite. `make model` fails with a message for now, because the model is not built yet (see
-`signoff/pending`).
+Each command builds what it reads first, so either works as the first command on a fresh clone:
+the project's Python packages (`python/requirements.txt`) go into a virtual environment in
+`build/venv`, made by whichever `python3` comes first on PATH (Debian's own refuses `pip`, PEP 668,
+and `make venv BOOT_PYTHON=...` picks another), then Yosys synthesises the controller and the
+layout script draws the comparator bank. The first `make typ` spends about half a minute on these
+before its run. `make trim SAMPLE=3` runs the production trim on mismatch sample 3 at 27 C and
+1.8 V on the extracted bank, which it draws and extracts first as the converter benches' bank, and
+prints the four signed codes and trip points with the netlist it trimmed. `make corners` runs the
+converter benches at tt, ss_cold and ff_hot, `make layout` draws, extracts and pictures the
+comparator bank, `make crossings` runs each block's shortest bench at the crossings of the
+operating ranges (outside CI), and `make tables` writes the gm/ID, switch-resistance and
+inverter-delay tables under `build/tables/` that the device sizes cite. `make model` fails with a
+message for now, because the model is not built yet (see `signoff/pending`).
+`tests/test_fresh_clone.py` checks, in a copy of the tracked files, that each of these commands
+builds what it reads before its run.
 
 ## Tools
 
@@ -132,7 +139,7 @@ The project needs these on the machine, and `.ci/run` checks for them:
 | ngspice 45 and libngspice | every simulation, and the trim's tester session |
 | Yosys with `read_slang` | synthesis of the controller onto `sky130_fd_sc_hd` |
 | Icarus Verilog 13 | the controller's RTL test, and its gate netlist run as events in the converter benches (ngspice's d_cosim with its Icarus bridge) |
-| Python 3.11 with numpy and pytest | measurements, trim, benches and their tests |
+| Python 3 with `venv` (3.11 and 3.13 run here), and the packages of `python/requirements.txt`, which `make venv` installs in `build/venv` | measurements, trim, benches and their tests |
 | the SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, standard cells and their GDS |
 | gdstk (Python) | the comparator bank's layout script |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the bank, run by `signoff`; KLayout's Python module draws the layout picture |

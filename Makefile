@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all venv build tables typ trim corners crossings layout gds model test check clean
+.PHONY: all venv build tables typ trim corners crossings layout gds model datasheet test check clean
 
 all: build
 
@@ -84,6 +84,13 @@ layout: $(EXTRACTED)
 model:
 	@echo "make model: the real-number model is not written yet (listed in signoff/pending)" >&2
 	@exit 1
+
+# The datasheet's curves from their own runs (python/jerrail/datasheet.py): the bank's trips against
+# temperature and supply, vout at 300 uA on transistors, and the layout picture. The electrical
+# table is written from a sign-off run: build/venv/bin/python -m jerrail.datasheet table RUN
+datasheet: build $(GDS) layout
+	$(PYTHON) -m jerrail.datasheet trips
+	$(PYTHON) -m jerrail.datasheet vout
 
 test: build
 	$(PYTHON) -m pytest -q tests

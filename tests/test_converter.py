@@ -210,19 +210,106 @@ def test_settle_time_from_below_and_from_above():
     assert numpy.isnan(converter.settle_time(ramp(down, 0.78, 0.7), down))
 
 
-def test_deck_flips_mode_and_steps_the_load():
-    codes = dict.fromkeys(converter.COMPARATORS, 0)
-    down = Case("down", True, 10e-6, 0.78, settle=0, cycles=120, mode_change=20)
-    text = converter.deck(down, codes, [], down.stop)
-    change = converter.FIRST_EDGE + 20 * PERIOD + PERIOD / 4
-    assert f"vmode mode_source 0 pwl(0 {{vdd}} {change:g} {{vdd}} {change + 1e-9:g} 0)" in text
-    assert "iload vout 0 1e-05" in text
-    up = Case("up", False, 0.0, 0.52, settle=0, cycles=80, mode_change=20)
-    assert f"pwl(0 0 {change:g} 0 {change + 1e-9:g} {{vdd}})" in converter.deck(up, codes, [], up.stop)
-    wake = Case("wake", True, 300e-6, 0.78, settle=60, idle_load=0.0)
-    text = converter.deck(wake, codes, [], wake.stop)
-    assert f"iload vout 0 pwl(0 0 {wake.start - 1e-9:g} 0 {wake.start:g} 0.0003)" in text
-    assert "rmode mode vin 1k" in text
+def _cards(text):
+    """A deck's cards, continuation lines joined, comments left out."""
+    cards = []
+    for line in text.splitlines()[1:]:
+        if line.startswith("+"):
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def _card(text, first_word):
+    found = [card for card in _cards(text) if card.split()[0] == first_word]
+    assert len(found) == 1, f"{len(found)} cards named {first_word}"
+    return found[0].split()
+
+
+def _value(word):
+    return converter._spice_number(word)
+
+
+def _same_cards(first, second):
+    """Cards equal word by word, numbers by value (12.03u and 1.203e-05 agree)."""
+    def words(card):
+        out = []
+        for word in card.replace("=", " = ").split():
+            try:
+                out.append(round(_value(word), 18))
+            except Exception:
+                out.append(word)
+        return out
+    return [words(card) for card in first] == [words(card) for card in second]
+
+
+CODES = {"half_low": 3, "half_high": -2, "third_low": 0, "third_high": 15}
+INCLUDES = ["/corner/header.spice", "/corner/cells.spice"]
+
+
+@pytest.mark.parametrize("case", [case for cases in converter.CASES.values() for case in cases], ids=lambda case: case.name)
+def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
+    """The plain deck of each case presets, loads, selects and stops as its Case measures it."""
+    text = converter.deck(case, CODES, INCLUDES, case.stop + 5e-9, ("xdut.xpower.a1", "vout", "g3") if case.stress else ())
+    ic = dict(word.split("=") for word in _card(text, ".ic")[1:])
+    assert _value(ic["v(vout)"]) == pytest.approx(case.preset)
+    assert _value(ic["v(xdut.xpower.a1)"]) == pytest.approx(case.preset) and _value(ic["v(xdut.xpower.b1)"]) == 0
+    # the load: a current sink, a step after idle, or the resistor of the stress cases
+    if case.idle_load is not None:
+        words = " ".join(_card(text, "iload")[3:]).replace("pwl(", "").replace(")", "").split()
+        times, values = [_value(word) for word in words[0::2]], [_value(word) for word in words[1::2]]
+        assert values == pytest.approx([case.idle_load, case.idle_load, case.load])
+        assert times[1:] == pytest.approx([case.start - 1e-9, case.start])
+    elif case.load:
+        assert _value(_card(text, "iload")[3]) == pytest.approx(case.load)
+    else:
+        assert not [card for card in _cards(text) if card.startswith("iload")]
+    if case.resistor:
+        assert _value(_card(text, "rload")[3]) == pytest.approx(case.resistor)
+    # the ratio: tied, or changed a quarter period after the case's edge
+    if case.mode_change:
+        change = converter.FIRST_EDGE + case.mode_change * PERIOD + PERIOD / 4
+        words = " ".join(_card(text, "vmode")[3:]).replace("pwl(", "").replace(")", "").split()
+        assert [_value(word) for word in words[2::2]] == pytest.approx([change, change + 1e-9])
+        assert (words[1], words[-1]) == (("{vdd}", "0") if case.half else ("0", "{vdd}"))
+    else:
+        assert _card(text, "rmode")[2] == ("vin" if case.half else "0")
+    # the trim pins follow the codes: half_low +3 sets up0 and up1, half_high -2 sets down1
+    assert _card(text, "rtrim_half_low_up1")[2] == "vin" and _card(text, "rtrim_half_low_up2")[2] == "0"
+    assert _card(text, "rtrim_half_high_down1")[2] == "vin" and _card(text, "rtrim_third_high_up3")[2] == "vin"
+    assert [card for card in _cards(text) if card.startswith(".include")] == [f'.include "{path}"' for path in INCLUDES]
+    assert _same_cards(_cards(text)[-3:], [*converter.transient(case.stop + 5e-9), ".end"])
+    saved = {word for card in _cards(text) if card.startswith(".save") for word in card.split()[1:]}
+    assert set(converter.STANDARD_SAVES) <= saved
+    if case.stress:
+        assert {"v(g3)", "v(xdut.xpower.a1)"} <= saved
+        assert sum(card.startswith(".save") for card in _cards(text)) == 2
+    assert "*@" not in text
+
+
+def test_deck_refuses_a_window_it_does_not_hold():
+    case = converter.CASES["half"][0]
+    with pytest.raises(BenchError, match="stops at"):
+        converter.deck(case, CODES, INCLUDES, case.stop + 50e-9)
+    # a case with no deck of its own
+    with pytest.raises(BenchError, match="there is no deck"):
+        converter.deck(Case("nodeck", True, 0.0, 0.78), CODES, INCLUDES, Case("nodeck", True, 0.0, 0.78).stop + 5e-9)
+    # a deck with a trim mark gets no codes
+    with pytest.raises(BenchError, match="nothing to fill"):
+        converter.fill("half", INCLUDES)
+
+
+def test_block_decks_agree_with_their_measures():
+    controller = converter.controller_deck(INCLUDES)
+    above = " ".join(_card(controller, "vabove")[3:]).replace("pwl(", "").replace(")", "").split()
+    above_on = converter.FIRST_EDGE + converter.ABOVE_FROM * PERIOD - PERIOD / 2
+    assert [_value(word) for word in above[2::2]] == pytest.approx([above_on, above_on + 1e-9])
+    assert _same_cards(_cards(controller)[-3:], [*converter.transistor_transient(converter.FIRST_EDGE + converter.CHARGE_SKIP[1] * PERIOD + 1e-9), ".end"])
+    bank = converter.bank_deck(converter.CASES["noload"][0], CODES, INCLUDES)
+    assert _value(_card(bank, "vsense")[3]) == pytest.approx(converter.CASES["noload"][0].preset)
+    with pytest.raises(BenchError):
+        converter.bank_deck(converter.CASES["noload"][1], CODES, INCLUDES)
 
 
 def test_release_time_waits_for_above_and_then_its_fall():

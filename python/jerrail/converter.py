@@ -114,7 +114,9 @@ def header_at(text, temp, vdd):
 
 
 def transient(stop):
-    """Converter runs, with the controller as events in Icarus (spice/controller_cosim.spice): the analog
+    """The solver settings and transient of the converter decks (benches/converter/*.sp), which
+    write them out; deck() holds each deck's lines to these.
+    Converter runs, with the controller as events in Icarus (spice/controller_cosim.spice): the analog
     blocks alone set the step. ngspice's own step control with a 1 ns largest step matched a run with the
     controller's transistors within 0.5 mV of vout over 20 cycles, with the same cycles fired.
     Three quarters of a run is device evaluation, so KLU, bypass (devices whose terminals did not
@@ -127,7 +129,8 @@ def transient(stop):
 
 
 def transistor_transient(stop):
-    """The controller alone on its transistors. A kit flop's internal nodes hold less charge than the
+    """The controller alone on its transistors (benches/converter/controller_alone.sp). A kit flop's
+    internal nodes hold less charge than the
     default chgtol of 10 fC, so ngspice's step control ignores them and a master latch can collapse at
     a clock edge; chgtol is tightened. A 0.25 ns step cap matched a 20 ps reference run. KLU cut the
     run at tt from 212 to 157 s with its charge a cycle within 0.6% (364.2 against 362.5 fC
@@ -138,48 +141,62 @@ def transistor_transient(stop):
     return [".option chgtol=1e-16 klu", f".tran 0.5n {stop:g} 0 0.5n"]
 
 
-def stimulus(includes):
-    """Includes, supply, and clock, reset and enable through their source resistances."""
-    return [f'.include "{path}"' for path in includes] + [
-        "vsupply vin 0 {vdd}",
-        "vclock clock_source 0 pulse(0 {vdd} %g 1n 1n %g %g)" % (FIRST_EDGE - 0.5e-9, PERIOD / 2 - 1e-9, PERIOD),
-        "rclock clock_source clk 100",
-        "vreset reset_source 0 pwl(0 0 %g 0 %g {vdd})" % (RESET_RELEASE - 0.5e-9, RESET_RELEASE + 0.5e-9),
-        "rreset reset_source rst_n 1k",
-        "renable vin en 1k",
-    ]
+# Each case is a plain ngspice deck under benches/converter, named as the case. Python fills in only
+# what the run decides: the includes (the corner's header and netlist come from signoff), the trim
+# pins from the codes found, and for the stress cases the power devices' nodes to save.
+DECKS = ROOT / "benches/converter"
+
+
+def _spice_number(word):
+    return netlist._number(word.replace("{", "").replace("}", ""))
+
+
+def fill(name, includes, codes=None, stress_nodes=()):
+    """The deck benches/converter/NAME.sp with its *@include, *@trim and *@stress lines filled."""
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise BenchError(f"there is no deck {path.relative_to(ROOT)}")
+    text = path.read_text()
+    fills = {"*@include": [f'.include "{included}"' for included in includes]}
+    if codes is not None:
+        fills["*@trim"] = [f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in trim_pins(codes).items()]
+    if stress_nodes:
+        fills["*@stress"] = [".save " + " ".join(f"v({node})" for node in stress_nodes)]
+    lines = text.splitlines()
+    marks = [line.strip() for line in lines if line.startswith("*@")]
+    for mark in marks:
+        if mark not in fills:
+            raise BenchError(f"{path.name}: {mark} has nothing to fill it (codes or stress nodes missing)")
+    for mark in fills:
+        if marks.count(mark) != 1:
+            raise BenchError(f"{path.name}: {marks.count(mark)} {mark} lines, not one")
+    out = []
+    for line in lines:
+        out.extend(fills.get(line.strip(), [line]) if line.startswith("*@") else [line])
+    return "\n".join(out) + "\n"
+
+
+def tran_stop(text):
+    """The stop time of a deck's .tran line."""
+    found = re.findall(r"(?im)^\.tran\s+(\S+)\s+(\S+)", text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} .tran lines in the deck, not one")
+    return _spice_number(found[0][1])
 
 
 def deck(case, codes, includes, stop, stress_nodes=()):
-    levels = trim_pins(codes)
-    lines = [f"* jerrail {case.name} converter bench"] + stimulus(includes)
-    if case.mode_change:
-        change = FIRST_EDGE + case.mode_change * PERIOD + PERIOD / 4
-        before, after = ("{vdd}", "0") if case.half else ("0", "{vdd}")
-        lines.append(f"vmode mode_source 0 pwl(0 {before} {change:g} {before} {change + 1e-9:g} {after})")
-        lines.append("rmode mode_source mode 1k")
-    else:
-        lines.append(f"rmode mode {'vin' if case.half else '0'} 1k")
-    lines += [f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()]
-    if case.idle_load is not None:
-        # the load returns in 1 ns at the window's first clock edge
-        lines.append(f"iload vout 0 pwl(0 {case.idle_load:g} {case.start - 1e-9:g} {case.idle_load:g} "
-                     f"{case.start:g} {case.load:g})")
-    elif case.load:
-        lines.append(f"iload vout 0 {case.load:g}")
-    if case.resistor:
-        lines.append(f"rload vout 0 {case.resistor:g}")
-    lines += [f"xdut vin 0 vout clk rst_n en mode below above {' '.join(pin_order())} jerrail"]
-    plates = {"vout": case.preset, "xdut.xpower.a1": case.preset, "xdut.xpower.b1": 0,
-              "xdut.xpower.a2": case.preset, "xdut.xpower.b2": 0}
-    lines.append(".ic " + " ".join(f"v({node})={volts:g}" for node, volts in plates.items()))
-    saved = ["vout", "clk", "below", "above", "xdut.ph1_req", *(f"xdut.density{bit}" for bit in range(6)),
-             *(node for node in plates if node != "vout")]
-    saved += [node for node in stress_nodes if node not in saved and node not in ("0", "vin")]
-    lines.append(".save " + " ".join(f"v({node})" for node in saved) + " v(vin) i(vsupply)")
-    lines += transient(stop)
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    """The case's deck, filled; its transient must stop where the case's window asks."""
+    nodes = [node for node in stress_nodes if node not in ("0", "vin") and f"v({node})" not in STANDARD_SAVES]
+    text = fill(case.name, includes, codes, nodes if case.stress else ())
+    if abs(tran_stop(text) - stop) > 1e-12:
+        raise BenchError(f"benches/converter/{case.name}.sp stops at {tran_stop(text):g} s, and the case at {stop:g} s")
+    return text
+
+
+# What every converter deck saves on its own .save line; the stress nodes add to it
+STANDARD_SAVES = ("v(vout)", "v(clk)", "v(below)", "v(above)", "v(xdut.ph1_req)",
+                  *(f"v(xdut.density{bit})" for bit in range(6)),
+                  "v(xdut.xpower.a1)", "v(xdut.xpower.b1)", "v(xdut.xpower.a2)", "v(xdut.xpower.b2)")
 
 
 # Controller alone on its transistors, for its supply current: a free-running window at the reset
@@ -196,16 +213,11 @@ ABOVE_FROM = 10
 
 def controller_deck(includes):
     """The controller's transistors alone, fed as in the macro, with the top level's wire loads."""
-    above_on = FIRST_EDGE + ABOVE_FROM * PERIOD - PERIOD / 2
+    text = fill("controller_alone", includes)
     stop = FIRST_EDGE + CHARGE_SKIP[1] * PERIOD + 1e-9
-    lines = ["* controller alone, transistors"] + stimulus(includes) + [
-        "rmode mode vin 1k", "rbelow below 0 1k",
-        "vabove above_source 0 pwl(0 0 %g 0 %g {vdd})" % (above_on, above_on + 1e-9),
-        "rabove above_source above 1k",
-        "xcontrol clk rst_n en mode below above ph1_req half_sel sink_en d0 d1 d2 d3 d4 d5 vin 0 controller",
-        "cph1_req ph1_req 0 5f", "chalf_sel half_sel 0 10f", "csink_en sink_en 0 10f",
-        ".save i(vsupply) v(clk) v(ph1_req) v(below) v(above)", *transistor_transient(stop), ".end"]
-    return "\n".join(lines) + "\n"
+    if abs(tran_stop(text) - stop) > 1e-12:
+        raise BenchError(f"controller_alone.sp stops at {tran_stop(text):g} s, and its windows need {stop:g} s")
+    return text
 
 
 def forced_share(time, clock, below, above, start, stop, vdd):
@@ -250,17 +262,13 @@ BANK_WINDOW = 4 * PERIOD
 
 
 def bank_deck(case, codes, includes):
-    """The comparator bank alone at the preset output, for its share of the no-load current."""
-    levels = trim_pins(codes)
-    stop = BANK_STOP
-    lines = ["* comparator bank alone"] + stimulus(includes) + [f"rmode mode {'vin' if case.half else '0'} 1k"] + [
-        f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in levels.items()] + [
-        f"vsense sense_source 0 {case.preset:g}", "rsense sense_source sense 1k",
-        f"xbank vin 0 sense mode below above {' '.join(pin_order())} comparator_bank",
-        "xload_below below 0 0 vin vin below_q sky130_fd_sc_hd__buf_1",
-        "xload_above above 0 0 vin vin above_q sky130_fd_sc_hd__buf_1",
-        ".save i(vsupply) v(clk)", *transient(stop), ".end"]
-    return "\n".join(lines) + "\n"
+    """The comparator bank alone at the no-load bench's preset, for its share of the no-load current."""
+    if not (case.half and case.preset == 0.78):
+        raise BenchError("bank_alone.sp holds the bank at 0.78 V in the 1/2 ratio only")
+    text = fill("bank_alone", includes, codes)
+    if abs(tran_stop(text) - BANK_STOP) > 1e-12:
+        raise BenchError(f"bank_alone.sp stops at {tran_stop(text):g} s, and the measure needs {BANK_STOP:g} s")
+    return text
 
 
 # Icarus cannot step back when ngspice rejects a time point after the logic has run to it, so an

@@ -1,0 +1,224 @@
+"""The datasheet's electrical table and main curves, from runs.
+
+    python -m jerrail.datasheet table RUN_LABEL [--values build/signoff/jerrail/spec/values.csv]
+    python -m jerrail.datasheet vout            one converter run of `half` at tt (signoff sim, about 10 minutes)
+    python -m jerrail.datasheet trips           the bank's trips at 0, 27 and 85 C and at 1.75, 1.8 and 1.85 V (tt)
+
+`table` replaces the part of doc/datasheet.md between its table markers with the electrical table:
+for each row of signoff/jerrail.toml and its limits, the least, typical (tt) and greatest figure
+over the corners of a sign-off run's values.csv, with the netlist each came from. The curves are
+small PNGs under doc/, each written from the run that this module starts or reads, and each names
+its run in its title. Nothing is taken from anywhere but those runs.
+"""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+from jerrail import rawfile, results
+from jerrail.converter import CASES, WINDOWS
+
+ROOT = Path(__file__).resolve().parents[2]
+DOC = ROOT / "doc"
+WORK = ROOT / "build/datasheet"
+BEGIN = "<!-- electrical table: written by python -m jerrail.datasheet table; do not edit by hand -->"
+END = "<!-- end of electrical table -->"
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if done.returncode != 0:
+        raise DatasheetError("git cannot name the commit that this run is made from")
+    return done.stdout.strip() + (" with changes" if dirty.stdout.strip() else "")
+
+
+# Electrical table
+
+def spread(values, corners):
+    """(least, typical at tt, greatest) of [(corner, value, netlist)]; typical is empty without tt."""
+    numbers = [value for _, value, _ in values]
+    typical = [value for corner, value, _ in values if corner == "tt"]
+    if not numbers:
+        raise DatasheetError("a row with no figure has no spread")
+    unknown = {corner for corner, _, _ in values} - set(corners)
+    if unknown:
+        raise DatasheetError(f"figures at {sorted(unknown)}, which are no corner")
+    return min(numbers), (min(typical), max(typical)) if typical else None, max(numbers)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def electrical_table(rows, corners, values):
+    lines = ["| Parameter | Limit | Min | Typ (tt) | Max | Corners | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = values.get(row["name"], [])
+        about = row.get("about", row["name"])
+        if not found:
+            lines.append(f"| {about} | {results.limit_text(row)} | | not measured | | | |")
+            continue
+        low, typical, high = spread(found, corners)
+        if typical is None:
+            typ = ""
+        else:
+            typ = number(typical[0]) if typical[0] == typical[1] else f"{number(typical[0])} to {number(typical[1])}"
+        where = ", ".join(corner for corner in corners if any(place == corner for place, _, _ in found))
+        sources = ", ".join(sorted({netlist for _, _, netlist in found}))
+        mark = " (missed)" if any(results.missed(row, value) for _, value, _ in found) and not row.get("stretch") else ""
+        lines.append(f"| {about} | {results.limit_text(row)} | {number(low)} | {typ} | {number(high)}{mark} | "
+                     f"{where} | {sources} |")
+    return "\n".join(lines)
+
+
+def write_table(label, values_path, config, sheet):
+    rows, corners = results.rows_of(config)
+    body = f"Figures of {label}.\n\n" + electrical_table(rows, corners, results.read_values(values_path))
+    text = Path(sheet).read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise DatasheetError(f"{sheet} must hold the electrical table markers once each, in order")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    Path(sheet).write_text(head + BEGIN + "\n" + body + "\n" + END + tail)
+
+
+# Runs
+
+def signoff_sim(config, bench, out, *extra):
+    """One signoff sim; its log goes beside its folder, and a failed run is an error."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.with_suffix(".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["signoff", "sim", config, bench, "--out", str(out), *extra], cwd=ROOT,
+                              stdout=stream, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise DatasheetError(f"signoff sim {bench} failed; see {log}")
+    return out
+
+
+def swept(log, bench, sweep, names):
+    """{point: {name: value}} from a signoff sim log's lines "BENCH CORNER SWEEP=POINT: name=value, ...";
+    a point without one of the names, or a value that is no number, is an error."""
+    out = {}
+    for line in Path(log).read_text().splitlines():
+        head, colon, body = line.partition(": ")
+        words = head.split()
+        if not colon or len(words) != 3 or words[0] != bench or not words[2].startswith(sweep + "="):
+            continue
+        point = float(words[2].split("=")[1])
+        found = {}
+        for part in body.split(", "):
+            name, _, value = part.partition("=")
+            if name in names:
+                try:
+                    found[name] = float(value)
+                except ValueError:
+                    raise DatasheetError(f"{log}: {part} is not a number") from None
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise DatasheetError(f"{log}: {sweep}={point:g} prints no {', '.join(missing)}")
+        out[point] = found
+    if not out:
+        raise DatasheetError(f"{log} holds no line of {bench} swept over {sweep}")
+    return out
+
+
+# Curves
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 110})
+    return plt
+
+
+def vout_curve(label):
+    """vout over the 200 measured cycles of half at tt (transistors, extracted bank)."""
+    out = signoff_sim("signoff/jerrail.toml", "half", WORK / "half", "--corner", "tt")
+    raw = out / "spec/half/tt/half.raw"
+    if not raw.exists():
+        raise DatasheetError(f"{raw} is missing")
+    data = rawfile.read(raw)
+    case = CASES["half"][0]
+    time, vout = data["time"], data["v(vout)"]
+    keep = (time >= case.start) & (time <= case.stop)
+    if keep.sum() < 100:
+        raise DatasheetError("the half run holds too few points in its measured window")
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 2.6))
+    axes.plot(1e6 * (time[keep] - case.start), 1e3 * vout[keep], lw=0.6)
+    for bound in WINDOWS[True]:
+        axes.axhline(1e3 * bound, color="grey", lw=0.5, ls="--")
+    axes.set_xlabel("time in the measured window (us)")
+    axes.set_ylabel("vout (mV)")
+    axes.set_title(f"vout, 1/2 ratio, 300 uA, tt, 200 cycles (transistors; {label})")
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_vout_300ua.png")
+    print(f"vout: mean {1e3 * vout[keep].mean():.1f} mV, {1e3 * (vout[keep].max() - vout[keep].min()):.1f} mV peak to "
+          f"peak over the window, doc/datasheet_vout_300ua.png")
+
+
+TRIPS = ("trip_half_low_v", "trip_half_high_v", "trip_third_low_v", "trip_third_high_v")
+
+
+def trip_curve(label):
+    """The bank's four trips (extracted, code 0, tt) against temperature at 1.8 V and supply at 27 C."""
+    sweeps = {"temp": ("temp=0,27,85", "temperature (C)"), "vdd": ("vdd=1.75,1.8,1.85", "supply (V)")}
+    plt = pyplot()
+    figure, panes = plt.subplots(1, 2, figsize=(6, 2.8), sharey=False)
+    for axes, (name, (at, title)) in zip(panes, sweeps.items()):
+        out = signoff_sim("signoff/comparator_bank.toml", "bank_trip", WORK / f"trips_{name}", "--corner", "tt", "--at", at)
+        found = swept(out.with_suffix(".log"), "bank_trip", name, TRIPS)
+        points = [float(value) for value in at.split("=")[1].split(",")]
+        if sorted(found) != points:
+            raise DatasheetError(f"the {name} sweep gave the points {sorted(found)}, not {points}")
+        reference = 27.0 if name == "temp" else 1.8
+        for trip in TRIPS:
+            values = [found[point][trip] for point in points]
+            shift = [1e3 * (value - found[reference][trip]) for value in values]
+            axes.plot(points, shift, marker="o", ms=3, label=trip.removeprefix("trip_").removesuffix("_v"))
+            print(f"{trip} against {name}: " + ", ".join(f"{point:g}: {value:.4f} V" for point, value in
+                                                          zip(points, values)))
+        axes.set_xlabel(title)
+        axes.set_ylabel("trip shift from 27 C, 1.8 V (mV)")
+        axes.grid(lw=0.3)
+    panes[0].legend(fontsize=6)
+    figure.suptitle(f"comparator trips, extracted bank, code 0, tt ({label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_trips.png")
+    print("doc/datasheet_trips.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("what", choices=("table", "vout", "trips"))
+    parser.add_argument("run", nargs="?", help="table: the run its figures come from, as the datasheet names it")
+    parser.add_argument("--values", default=str(ROOT / "build/signoff/jerrail/spec/values.csv"))
+    parser.add_argument("--config", default=str(ROOT / "signoff/jerrail.toml"))
+    parser.add_argument("--sheet", default=str(DOC / "datasheet.md"))
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "table":
+            if not args.run:
+                raise DatasheetError("table needs the name of the run its figures come from")
+            write_table(args.run, args.values, args.config, args.sheet)
+        else:
+            label = f"make datasheet at {commit()}"
+            {"vout": vout_curve, "trips": trip_curve}[args.what](label)
+    except (DatasheetError, results.ResultsError) as error:
+        sys.exit(f"datasheet: {error}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -211,7 +211,10 @@ A die with any trip more than 10 mV from its bound is refused, and the command t
 
 ## Benches
 
-Converter benches (`python/jerrail/converter.py`) preset the output and flying capacitors, let the
+Each converter case is a plain ngspice deck under `benches/converter/` (stimulus, load, preset,
+saves and transient written out), which `python/jerrail/converter.py` fills only with the includes,
+the trim codes and, in the stress cases, the power devices' nodes to save, then runs and measures.
+The cases preset the output and flying capacitors, let the
 loop settle for 100 cycles (40 in `half` and `noload`, where N settles within 30 cycles at every
 corner) and measure the next 200. They print the mean output, ripple,
 efficiency (with the change of stored energy in Cout, C1 and C2 counted), the skipped share of
@@ -296,7 +299,7 @@ machine.
 | `spice/` | one hand-written subcircuit a block, and the top level `jerrail` |
 | `rtl/` | the controller in SystemVerilog, its synthesis script and cell list |
 | `python/jerrail/` | measurements, converter benches, trim, device tables, gate-netlist converter |
-| `benches/` | plain ngspice decks of the blocks |
+| `benches/` | plain ngspice decks of the blocks, and of each converter case (`benches/converter/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, RTL test, and their cases |
 | `doc/` | design review and design notes |

@@ -1,0 +1,512 @@
+// Self-checking bench of the controller's RTL around the real-number model (model/logic.sh)
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  localparam real PERIOD_NS = 50.0;
+  localparam real FIRST_EDGE_NS = 25.0;
+  localparam real RESET_RELEASE_NS = 40.0;
+
+  // Limits of the specification (signoff/jerrail.limits.toml) and its window bounds
+  localparam real HALF_MEAN_MIN_V = 0.70;
+  localparam real HALF_MEAN_MAX_V = 0.86;
+  localparam real THIRD_MEAN_MIN_V = 0.45;
+  localparam real THIRD_MEAN_MAX_V = 0.59;
+  localparam real RIPPLE_MAX_MV = 50.0;
+  localparam real THIRD_HIGH_V = 0.535;
+  localparam real HALF_LOW_V = 0.765;
+
+  // A ratio change must bring vout into the new window within 5 us (rows ratio_down_*_enter)
+  localparam int ENTRY_CYCLES = 100;
+
+  localparam int SETTLE_CYCLES = 600;
+  localparam int WINDOW_CYCLES = 200;
+  localparam int MISSES = 64;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       en = 1'b1;
+  logic       mode = 1'b1;
+  real        load_a = 300.0e-6;
+  wire        ph1_req;
+  wire        half_sel;
+  wire        sink_en;
+  wire  [5:0] density;
+  wire        below;
+  wire        above;
+  real        vout;
+  real        iin;
+
+  controller dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .mode(mode),
+      .below(below),
+      .above(above),
+      .ph1_req(ph1_req),
+      .half_sel(half_sel),
+      .sink_en(sink_en),
+      .density(density)
+  );
+
+  jerrail_model model (
+      .ph1_req(ph1_req),
+      .half_sel(half_sel),
+      .sink_en(sink_en),
+      .mode(mode),
+      .i_load(load_a),
+      .below(below),
+      .above(above),
+      .vout(vout),
+      .iin(iin)
+  );
+
+  initial begin
+    #(FIRST_EDGE_NS);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2);
+      clk = 1'b0;
+      #(PERIOD_NS / 2);
+    end
+  end
+
+  // Known misses: `name reason`, a line each
+  string miss_name[MISSES];
+  string miss_reason[MISSES];
+  bit    miss_seen[MISSES];
+  int    miss_count = 0;
+
+  task automatic read_misses(input string path);
+    int    file;
+    string line;
+    string text;
+    string name;
+    string reason;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "logic_tb: cannot open the list of known misses %s", path);
+    while ($fgets(line, file)) begin
+      text = model.without_comment(line);
+      if ($sscanf(text, "%s", name) != 1) continue;
+      if (miss_count == MISSES) $fatal(1, "logic_tb: more than %0d known misses", MISSES);
+      miss_name[miss_count] = name;
+      reason = text.substr(name.len(), text.len() - 1);
+      while (reason.len() > 0 && (reason[0] == " " || reason[0] == 8'd9))
+        reason = reason.substr(1, reason.len() - 1);
+      miss_reason[miss_count] = reason;
+      miss_seen[miss_count] = 1'b0;
+      miss_count++;
+    end
+    $fclose(file);
+  endtask
+
+  int passed = 0;
+  int failures = 0;
+  int known = 0;
+
+  task automatic report(input string name, input bit ok, input string detail);
+    int listed;
+    listed = -1;
+    for (int index = 0; index < miss_count; index++)
+      if (miss_name[index] == name) listed = index;
+    if (listed >= 0) miss_seen[listed] = 1'b1;
+    if (ok && listed >= 0) begin
+      failures++;
+      $display("FAIL %s %s (it passes, but model/logic_misses.txt lists it as a known miss)", name, detail);
+    end else if (ok) begin
+      passed++;
+      $display("PASS %s %s", name, detail);
+    end else if (listed >= 0) begin
+      known++;
+      $display("FAIL %s %s (known miss: %s)", name, detail, miss_reason[listed]);
+    end else begin
+      failures++;
+      $display("FAIL %s %s", name, detail);
+    end
+  endtask
+
+  // Edge history: the samples and pins at each rising edge, and whether the edge started a pulse
+  localparam int HISTORY = 16;
+  int  edge_count = 0;
+  bit  sample_below[HISTORY];
+  bit  sample_above[HISTORY];
+  bit  level_en[HISTORY];
+  bit  level_rst_n[HISTORY];
+  int  frame_position[HISTORY];
+  int  since_release = 0;
+  bit  reset_fell = 1'b0;
+
+  always @(negedge rst_n) reset_fell = 1'b1;
+
+  // Rule monitors, with how often each was exercised
+  int below_checked = 0;
+  int below_missed = 0;
+  int above_checked = 0;
+  int above_missed = 0;
+  int frames_checked = 0;
+  int frames_all_below = 0;
+  int frames_all_above = 0;
+  int density_errors = 0;
+  int disabled_edges = 0;
+  int disabled_pulses = 0;
+  int sink_disabled = 0;
+  int select_checked = 0;
+  int select_errors = 0;
+  int select_in_ph1 = 0;
+  real ph1_rise_ns = -1.0;
+
+  function automatic int slot(input int index);
+    return ((index % HISTORY) + HISTORY) % HISTORY;
+  endfunction
+
+  task automatic density_error(input string what);
+    density_errors++;
+    if (density_errors <= 5) $display("  density rule at %0t: %s", $realtime, what);
+  endtask
+
+  always @(posedge clk) begin
+    int  index;
+    int  density_was;
+    int  density_now;
+    int  change;
+    int  balance;
+    int  step;
+    bit  whole;
+    bit  all_below;
+    bit  all_above;
+    bit  expected_select;
+
+    index = edge_count;
+    edge_count++;
+    sample_below[slot(index)] = below;
+    sample_above[slot(index)] = above;
+    level_en[slot(index)] = en;
+    level_rst_n[slot(index)] = rst_n;
+    if (!rst_n || reset_fell) since_release = 0;
+    if (rst_n) since_release++;
+    reset_fell = 1'b0;
+    frame_position[slot(index)] = since_release;
+    density_was = density;
+    expected_select = rst_n ? mode : 1'b0;
+    if (!rst_n || !en) disabled_edges++;
+
+    #1;
+    density_now = density;
+    change = density_now - density_was;
+    select_checked++;
+    if (half_sel !== expected_select) begin
+      select_errors++;
+      if (select_errors <= 5)
+        $display("  ratio select at %0t: half_sel %b, mode was %b", $realtime, half_sel, expected_select);
+    end
+
+    // N moves only at a frame's end (every eighth edge after the reset), by one towards the side
+    // with more samples, by eight (up to 63) density_now eight `below` samples, not at all after eight
+    // `above` samples, and not with en low. The frame ending at edge e counted the samples taken
+    // at edges e-8 to e-1 (the first frame after a reset counts its reset sample as neither).
+    if (since_release > 0 && since_release % 8 == 0) begin
+      whole = 1'b1;
+      balance = 0;
+      all_below = 1'b1;
+      all_above = 1'b1;
+      for (int back = 1; back <= 8; back++) begin
+        step = slot(index - back);
+        whole &= level_en[step] && level_rst_n[step] && frame_position[step] >= 1;
+        balance += (sample_below[step] ? 1 : 0) - (sample_above[step] ? 1 : 0);
+        all_below &= sample_below[step] && !sample_above[step];
+        all_above &= sample_above[step] && !sample_below[step];
+      end
+      whole &= en && level_en[slot(index)];
+      if (whole) begin
+        frames_checked++;
+        frames_all_below += all_below;
+        frames_all_above += all_above;
+        if (all_below && change != (density_was + 8 > 63 ? 63 - density_was : 8))
+          density_error($sformatf("N %0d to %0d after a frame of eight below", density_was, density_now));
+        else if (all_above && change != 0)
+          density_error($sformatf("N %0d to %0d after a frame of eight above", density_was, density_now));
+        else if (!all_below && !all_above && balance > 0 && change != (density_was == 63 ? 0 : 1))
+          density_error($sformatf("N %0d to %0d, frame balance %0d", density_was, density_now, balance));
+        else if (!all_below && !all_above && balance < 0 && change != (density_was == 0 ? 0 : -1))
+          density_error($sformatf("N %0d to %0d, frame balance %0d", density_was, density_now, balance));
+        else if (balance == 0 && change != 0)
+          density_error($sformatf("N %0d to %0d, frame balance 0", density_was, density_now));
+      end else if (change > 1 || change < -1)
+        density_error($sformatf("N %0d to %0d in a frame with en or rst_n low", density_was, density_now));
+      else if (!level_en[slot(index)] && change != 0)
+        density_error($sformatf("N %0d to %0d with en low", density_was, density_now));
+    end else if (rst_n && change != 0)
+      density_error($sformatf("N %0d to %0d inside a frame (edge %0d after the reset)", density_was, density_now,
+                              since_release));
+
+    // A sample decides the cycle after the next edge: `below` fires it, `above` alone skips it,
+    // whenever en and rst_n stay high over both edges
+    #(PERIOD_NS / 4 - 1);
+    if (index >= 1 && level_en[slot(index - 1)] && level_rst_n[slot(index - 1)]
+        && level_en[slot(index)] && level_rst_n[slot(index)] && en && rst_n) begin
+      if (sample_below[slot(index - 1)]) begin
+        below_checked++;
+        if (ph1_req !== 1'b1) begin
+          below_missed++;
+          if (below_missed <= 5) $display("  below sample at edge %0d: no pulse at the next edge", index - 1);
+        end
+      end else if (sample_above[slot(index - 1)]) begin
+        above_checked++;
+        if (ph1_req !== 1'b0) begin
+          above_missed++;
+          if (above_missed <= 5) $display("  above sample at edge %0d: a pulse at the next edge", index - 1);
+        end
+      end
+    end
+  end
+
+  // Nothing fires with en or rst_n low, and the sink is off then
+  always @(posedge ph1_req) begin
+    ph1_rise_ns = $realtime;
+    if (en !== 1'b1 || rst_n !== 1'b1) begin
+      disabled_pulses++;
+      if (disabled_pulses <= 5) $display("  pulse at %0t with en %b and rst_n %b", $realtime, en, rst_n);
+    end
+  end
+
+  always @(sink_en or en or rst_n) begin
+    #0.1;
+    if (sink_en === 1'b1 && (en !== 1'b1 || rst_n !== 1'b1)) sink_disabled++;
+  end
+
+  // The ratio select moves only while the cell rests in Ph2: never inside a Ph1 pulse. A change at
+  // the edge that starts a pulse is in time, because the non-overlap generator opens Ph1 later.
+  always @(half_sel) begin
+    if (ph1_req === 1'b1 && $realtime > ph1_rise_ns) begin
+      select_in_ph1++;
+      if (select_in_ph1 <= 5) $display("  half_sel moved to %b inside a Ph1 pulse at %0t", half_sel, $realtime);
+    end
+  end
+
+  // Output over a window of clock cycles
+  bit  measuring = 1'b0;
+  real vout_low;
+  real vout_high;
+  int  sink_cycles;
+
+  always @(model.stepped) begin
+    if (measuring) begin
+      if (vout < vout_low) vout_low = vout;
+      if (vout > vout_high) vout_high = vout;
+    end
+  end
+
+  task automatic quarter();
+    @(posedge clk);
+    #(PERIOD_NS / 4);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // Mean inside the ratio's limits and ripple at most 50 mV over a window from the next edge
+  task automatic window(input string name, input bit half, input int count, input bit check_ripple);
+    real integral;
+    real mean;
+    real ripple;
+    real low_limit;
+    real high_limit;
+    int  density_first;
+    @(posedge clk);
+    integral = model.vout_time_integral;
+    vout_low = vout;
+    vout_high = vout;
+    sink_cycles = 0;
+    density_first = density;
+    measuring = 1'b1;
+    repeat (count) begin
+      @(posedge clk);
+      sink_cycles += sink_en;
+    end
+    measuring = 1'b0;
+    mean = (model.vout_time_integral - integral) / (count * PERIOD_NS * 1.0e-9);
+    ripple = 1.0e3 * (vout_high - vout_low);
+    low_limit = half ? HALF_MEAN_MIN_V : THIRD_MEAN_MIN_V;
+    high_limit = half ? HALF_MEAN_MAX_V : THIRD_MEAN_MAX_V;
+    report({name, "_mean"}, mean >= low_limit && mean <= high_limit,
+           $sformatf("(%.4f V, limits %.2f to %.2f V; ripple %.1f mV, N %0d to %0d, sink on %0d cycles)",
+                     mean, low_limit, high_limit, ripple, density_first, density, sink_cycles));
+    if (check_ripple)
+      report({name, "_ripple"}, ripple <= RIPPLE_MAX_MV,
+             $sformatf("(%.1f mV, %.4f to %.4f V)", ripple, vout_low, vout_high));
+  endtask
+
+  // Steady load: settle, then a window
+  task automatic steady(input string name, input real load_ua);
+    quarter();
+    load_a = 1.0e-6 * load_ua;
+    cycles(SETTLE_CYCLES);
+    window(name, mode, WINDOW_CYCLES, 1'b1);
+  endtask
+
+  // A load step, and the window of the cycles right after it. Its ripple is printed, and judged
+  // only where a row of the sign-off bounds it (the return of 300 uA from idle, row wake_ripple).
+  task automatic load_step(input string name, input real load_ua, input bit check_ripple);
+    quarter();
+    load_a = 1.0e-6 * load_ua;
+    window(name, mode, WINDOW_CYCLES, check_ripple);
+  endtask
+
+  // Cycles until vout is inside or under the 1/3 window, or above the 1/2 window's low bound
+  task automatic entry(input string name, input bit half, output int taken);
+    string detail;
+    taken = -1;
+    for (int cycle = 1; cycle <= 2 * ENTRY_CYCLES; cycle++) begin
+      @(posedge clk);
+      if (half ? vout >= HALF_LOW_V : vout <= THIRD_HIGH_V) begin
+        taken = cycle;
+        break;
+      end
+    end
+    if (taken > 0) detail = $sformatf("(%.2f us, vout %.4f V)", taken * PERIOD_NS / 1000.0, vout);
+    else detail = $sformatf("(not within %.1f us, vout %.4f V)", 2 * ENTRY_CYCLES * PERIOD_NS / 1000.0, vout);
+    report({name, "_enters"}, taken > 0 && taken <= ENTRY_CYCLES, detail);
+  endtask
+
+  // 1/2 to 1/3 with the mode pin: the sink starts, vout enters the 1/3 window, and the sink stops
+  // no sooner than vout enters it
+  task automatic ratio_down(input string name, input real load_ua);
+    int taken;
+    int sink_first;
+    int sink_last;
+    int cycle;
+    quarter();
+    load_a = 1.0e-6 * load_ua;
+    mode = 1'b0;
+    sink_first = -1;
+    sink_last = -1;
+    taken = -1;
+    for (cycle = 1; cycle <= 2 * ENTRY_CYCLES; cycle++) begin
+      @(posedge clk);
+      #1;
+      if (sink_en && sink_first < 0) sink_first = cycle;
+      if (sink_en) sink_last = cycle;
+      if (taken < 0 && vout <= THIRD_HIGH_V) taken = cycle;
+    end
+    report({name, "_enters"}, taken > 0 && taken <= ENTRY_CYCLES,
+           $sformatf("(%.2f us, vout %.4f V at the end)", taken * PERIOD_NS / 1000.0, vout));
+    report({name, "_sink"}, sink_first > 0 && sink_first <= 2 && taken > 0 && sink_last >= taken - 1,
+           $sformatf("(sink_en from cycle %0d to %0d, window entered at %0d)", sink_first, sink_last, taken));
+  endtask
+
+  initial begin
+    string misses_path;
+    int    taken;
+
+    $timeformat(-9, 1, " ns", 0);
+    if (!$value$plusargs("misses=%s", misses_path)) $fatal(1, "logic_tb: +misses=FILE is required");
+    read_misses(misses_path);
+
+    // Reset from time 0, released at 40 ns, from 0.78 V at 300 uA in the 1/2 ratio
+    rst_n = 1'b1;
+    #0.1;
+    rst_n = 1'b0;
+    model.preset(0.78);
+    #(RESET_RELEASE_NS - $realtime);
+    rst_n = 1'b1;
+
+    // 1/2 ratio: full load, idle, return of the load, light loads and steps between them
+    cycles(200);
+    window("half_300ua", 1'b1, WINDOW_CYCLES, 1'b1);
+    steady("half_idle", 0.0);
+    load_step("half_wake_300ua", 300.0, 1'b1);
+    steady("half_30ua", 30.0);
+    steady("half_100ua", 100.0);
+    load_step("half_step_100_300ua", 300.0, 1'b0);
+    load_step("half_step_300_30ua", 30.0, 1'b0);
+
+    // 1/2 to 1/3 at 10 uA, then the 1/3 ratio's loads
+    ratio_down("ratio_down_10ua", 10.0);
+    steady("third_150ua", 150.0);
+    steady("third_50ua", 50.0);
+    steady("third_idle", 0.0);
+    load_step("third_step_0_150ua", 150.0, 1'b0);
+
+    // 1/3 to 1/2 at 300 uA
+    quarter();
+    mode = 1'b1;
+    load_a = 300.0e-6;
+    entry("ratio_up_300ua", 1'b1, taken);
+    steady("half_after_ratio_up_300ua", 300.0);
+
+    // en low for 100 cycles at 30 uA, then back
+    quarter();
+    load_a = 30.0e-6;
+    en = 1'b0;
+    cycles(100);
+    quarter();
+    en = 1'b1;
+    steady("half_after_en_30ua", 30.0);
+
+    // rst_n low for 20 cycles at 100 uA, falling inside a Ph1 pulse
+    quarter();
+    load_a = 100.0e-6;
+    while (ph1_req !== 1'b1) quarter();
+    rst_n = 1'b0;
+    cycles(20);
+    quarter();
+    rst_n = 1'b1;
+    steady("half_after_reset_100ua", 100.0);
+
+    // Entry to the 1/3 ratio by the release of rst_n and by the rise of en, at no load from the
+    // 1/2 ratio's idle level: the way down must start on every entry
+    steady("half_idle_again", 0.0);
+    quarter();
+    rst_n = 1'b0;
+    mode = 1'b0;
+    cycles(4);
+    quarter();
+    rst_n = 1'b1;
+    entry("third_entry_by_reset", 1'b0, taken);
+    steady("third_150ua_after_reset", 150.0);
+    quarter();
+    mode = 1'b1;
+    steady("half_idle_before_en", 0.0);
+    quarter();
+    en = 1'b0;
+    mode = 1'b0;
+    cycles(4);
+    quarter();
+    en = 1'b1;
+    entry("third_entry_by_en", 1'b0, taken);
+    steady("third_150ua_after_en", 150.0);
+
+    // Back to the 1/2 ratio at full load
+    quarter();
+    mode = 1'b1;
+    steady("half_300ua_end", 300.0);
+
+    // Rules over the whole run; each must have been exercised
+    report("below_fires_next", below_missed == 0 && below_checked > 0,
+           $sformatf("(%0d of %0d below samples not followed by a pulse)", below_missed, below_checked));
+    report("above_skips_next", above_missed == 0 && above_checked > 0,
+           $sformatf("(%0d of %0d above samples followed by a pulse)", above_missed, above_checked));
+    report("density_steps", density_errors == 0 && frames_checked > 0 && frames_all_above > 0,
+           $sformatf("(%0d errors over %0d whole frames, %0d of eight below and %0d of eight above)",
+                     density_errors, frames_checked, frames_all_below, frames_all_above));
+    report("no_pulse_disabled", disabled_pulses == 0 && disabled_edges > 0,
+           $sformatf("(%0d pulses over %0d edges with en or rst_n low)", disabled_pulses, disabled_edges));
+    report("no_sink_disabled", sink_disabled == 0, $sformatf("(%0d times)", sink_disabled));
+    report("ratio_select_follows_mode", select_errors == 0 && select_checked > 0,
+           $sformatf("(%0d of %0d edges)", select_errors, select_checked));
+    report("ratio_select_in_ph2", select_in_ph1 == 0, $sformatf("(%0d changes inside a Ph1 pulse)", select_in_ph1));
+
+    // A listed miss that names no check must leave the list too
+    for (int index = 0; index < miss_count; index++)
+      if (!miss_seen[index]) begin
+        failures++;
+        $display("FAIL known_miss_unused %s (it names no check of this bench)", miss_name[index]);
+      end
+    $display("checks: %0d passed, %0d failed, %0d known misses", passed, failures, known);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

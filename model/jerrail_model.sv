@@ -109,7 +109,7 @@ module jerrail_model (
   endfunction
 
   task automatic need(input bit ok, input string name, input real value, input string rule);
-    if (!ok) $fatal(1, "jerrail_model: %s = %g, but it must be %s", name, value, rule);
+    if (!ok) $fatal(1, "jerrail_model: %s is %g, but it must be %s", name, value, rule);
   endtask
 
   // Every name exactly once; anything else ends the run

@@ -81,7 +81,7 @@ refused params_not_a_number "line 6 is not one 'name value' pair" \
     +params="$(variant 's/^c_out 1.0e-9$/c_out one/' not_a_number)"
 refused params_twice "vin given twice" +params="$(variant '$a vin 1.8' twice)"
 refused params_not_finite "c_out is not a finite number" +params="$(variant 's/^c_out 1.0e-9$/c_out 1e999/' not_finite)"
-refused params_range "ph1_share_half = 1.5" +params="$(variant 's/^ph1_share_half .*/ph1_share_half 1.5/' range)"
+refused params_range "ph1_share_half is 1.5" +params="$(variant 's/^ph1_share_half .*/ph1_share_half 1.5/' range)"
 
 # model_run: bad plusargs end the run; a run with en low has figures known by hand
 run=$root/model/run.sh

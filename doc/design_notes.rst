@@ -306,3 +306,138 @@ whichever ``python3`` comes first with ``--system-site-packages`` (KLayout's mod
 system), and the Makefile, the benches of both sign-off configurations and ``.ci/run`` run through
 it. ``make test`` ran green in a venv of Debian's Python 3.13 (2026-12-23, commit 631aaa6 and the
 test above).
+
+
+The real-number model
+---------------------
+
+``model/jerrail_model.sv`` is the converter as the controller's RTL sees it: the power cell as a
+Thevenin source that fires charge packets, the output node, the sink, and the comparator pair that
+the ``mode`` pin powers. ``model/model_run.sv`` runs it under the RTL with the transistor benches'
+clock, reset and window (``sh model/run.sh +params=FILE ...``), and ``model/logic.sh`` runs the
+logic bench, the reset test and the model's unit test. The parameters come from a text file, one
+``name value`` a line, and ``model/params_typical.txt`` is a hand-made starting set that a fit from
+block runs replaces.
+
+Equations, per ratio (M = 1/2 or 1/3):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Part
+     - Equation
+     - Source
+   * - Output impedance
+     - R_out = sqrt(r_ssl^2 + r_fsl^2)
+     - the usual combination of the slow- and fast-switching limits in switched-capacitor analysis;
+       the reference paper names the fast-switching limit (Section IV) but gives no formula for it
+   * - Charge of a fired cycle
+     - q = (v_open - vout) / (R_out f_clk), vout at the start of Ph1; ph1_share of it in Ph1, the
+       rest in the Ph2 that follows, each spread evenly over its half period
+     - firing every cycle, q f_clk = I gives vout = v_open - I R_out
+   * - Output node
+     - C dvout/dt = i_cell - i_load - g_sink vout (sink_en), C = c_out in Ph1 and
+       c_out + c_fly_rest otherwise
+     - the cell's Ph2 configuration (Architecture, Blocks); a packet's step is q / C, as in the
+       paper's ripple equation (Section III, Eq. 6)
+   * - Input current
+     - M q + q_drive over each Ph1, plus i_bank of the pair the mode pin selects and i_controller
+     - an ideal ratio M, with the gate drive, bottom plate and static currents measured apart
+   * - Comparator
+     - integral of abs(vout - trip) from the crossing, restarted if vout crosses back; the pin
+       moves t0 after the integral reaches area (step V: t0 + area/V; ramp S: t0 + sqrt(2 area/S)),
+       with its own t0 and area for a rise and a fall
+     - a delayed integrator fitted to the bank's transients
+   * - Efficiency
+     - load energy plus the rise of the energy on c_out + c_fly_rest over the window, over
+       vin times the input charge
+     - as the transistor benches count it, with the flying capacitors' energy folded into the node
+
+The node is integrated with a fixed step of 0.5 ns, on a grid a quarter step off the clock edges.
+The comparators integrate their overdrive along vout, so an event-wise solution would have to solve
+for each crossing and each integral's end; with a fixed step the packets stay exact (each phase's
+charge is handed out in equal slices) and the node's fastest time constant, c_out / g_sink = 2.7 us
+with the starting set, is thousands of steps. The grid's offset keeps every comparator pin change
+away from the edges at which the controller samples it. A pair that the mode pin switches off is
+parked (its first stages are pulled low in the comparator bank schematic, which reads as below 0 and
+above 1), and a pair that it switches on answers from there.
+
+With the starting set at tt the model gave, on 2026-12-23 (``sh model/run.sh`` at the transistor
+benches' loads and windows), against the clean-clone transistor run at 618c2a5 in the README:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Model, starting set
+     - Transistors
+   * - 1/2 ratio, 300 uA
+     - 0.7788 V, 14.6 mV, 22% skipped, 67.2%
+     - 0.7908 V, 16.3 mV, 21.5% skipped, 66.4%
+   * - 1/3 ratio, 150 uA
+     - 0.5329 V, N 42 to 40
+     - 0.5322 V, N moved by 2
+   * - no load, 1/2 and 1/3
+     - 0.8201 and 0.5578 V, 16.3 and 13.9 uA
+     - 0.8221 and 0.5543 V, 17.7 and 15.3 uA
+   * - 1/2 ratio, 30 and 100 uA
+     - 0.8049 V with 34.9 mV, 0.7921 V with 42.6 mV
+     - 0.8024 V with 38.7 mV, 0.7913 V with 50.2 mV
+   * - 300 uA after idle
+     - 0.7745 V, 69.3 mV
+     - 0.786 V, 73.6 mV
+
+The fit closes the 12 mV at 300 uA, where the open voltage of the starting set is low (firing every
+cycle it gives 0.803 V, the open-loop bench 0.813 V).
+
+**The logic bench.** ``model/logic_tb.sv`` runs the RTL around the model with the starting set for
+13,200 cycles: loads of 0, 30, 100 and 300 uA in the 1/2 ratio and 0, 50 and 150 uA in the 1/3
+ratio, steps between them, a change of ratio each way, en low for 100 cycles and rst_n low for 20.
+Every settled window (600 cycles, then 200 measured) must hold its mean inside the specification's
+limits and its ripple at 50 mV or less; a load step's window is held to the mean, and the return
+of 300 uA from idle to 50 mV as row wake_ripple holds the transistors. Over the whole run, a
+``below`` sample must fire the cycle after the next edge and an ``above`` sample alone must skip it,
+nothing may fire and the sink must be off with en or rst_n low, and ``half_sel`` must take ``mode``
+at each edge. N may change only at a frame's end, every eighth edge after the reset. There it moves
+by one towards the side that held more samples (not past 0 or 63), by eight up to 63 after a frame
+of eight ``below`` samples, and not at all after a frame of eight ``above`` samples, with en low or
+with an even frame. A check that fails with the present controller stays in as a known miss in
+``model/logic_misses.txt``, printed and not counted. The planted ``below_polarity`` fails 12 checks
+(2026-12-23), and its sign-off entry now reads row logic_bench.
+
+**Known misses of the controller.** Four checks fail with the present controller. A release of
+rst_n into the 1/3 ratio and a rise of en after a change to it at no load both leave vout at the
+1/2 ratio's idle level, because the sink starts only where the registered ratio select falls with
+en high, and the architecture's case M1 asks for the way down on every entry. A reset that lands
+inside a Ph1 pulse clears ``half_sel`` while the clock gate keeps the pulse whole, which case M2
+rules out. The return of 300 uA from idle ripples 60.2 mV in the bench (69.3 mV in the transistor
+window of ``model_run``), as on transistors: idle sits 29 mV over the window because fired cycles
+pass while the comparators still answer the last crossing.
+
+**Packets that did not add up to v_open - I R_out.** The unit test's first Thevenin check missed
+by 0.6 mV at 100 uA with a Ph1 share of 0.25. The load comes off c_out alone in Ph1 and off
+c_out + c_fly_rest in Ph2, so with a share other than 0.5 the cell's charge and the load's charge
+split between the two capacitances in other proportions, and the level settles where
+R_out I (c1 + c2) / (2 (s c2 + (1 - s) c1)) is dropped (c1 = c_out, c2 = c_out + c_fly_rest,
+s = ph1_share): 1.2% more than R_out I in that case. This follows from the equations as written,
+so the unit test checks that exact level at uneven shares and v_open - I R_out at a share of 0.5,
+where the two agree. The starting set's share is 0.5.
+
+**Window figures taken half a period late.** The first ``model_run`` at no load printed a mean of
+0.8222 V over a flat 0.8201 V, because the mean and the input current were read from the model's
+running integrals after the extra half period that lets the last trace line out. Both are now read
+at the window's end, and the unit test holds a run with en low to its hand-worked mean (0.682706 V),
+ripple, input current and an efficiency of 0 (the load's energy then all comes off the node).
+
+**A slow model.** With all four comparators stepped, 400 cycles took 2.8 s of Icarus, about 70 us a
+step. The unselected pair now stays parked and is set once when ``mode`` moves, which brought it to
+1.1 s; the rest is Icarus's cost of a real-valued statement. The logic bench takes 31 to 36 s of CPU
+alone (2026-12-23).
+
+**Icarus 13 and strings.** ``"\r"`` in a string literal is not an escape in Icarus 13, so stripping
+line ends cut every parameter name at its first ``r`` (``c_fly_rest_half`` read as ``c_fly_``); the
+line ends are now compared as byte codes. A character of an element of a string array and a
+conditional between two formatted strings failed to compile or came out empty, so both are written
+with a plain string variable and an ``if``.

@@ -42,6 +42,14 @@ for bench in logic_tb reset_tb; do
         >"$work/$bench.compile.log" 2>&1 || die "iverilog failed on $bench, see $work/$bench.compile.log"
 done
 
+# Reset from an all-unknown start
+log=$work/reset_tb.log
+vvp -n "$work/reset_tb.vvp" >"$log" 2>&1 || die "reset_tb stopped, see $log"
+grep -E '^(PASS|FAIL|  )' "$log"
+grep -qx "PASS unknown_before_reset.*" "$log" || die "the reset test saw no unknown output before the reset, see $log"
+unknown=$(figure unknown_outputs "$log") || exit 1
+echo "unknown_outputs = $unknown"
+
 # Controller and model, typical parameters
 log=$work/logic_tb.log
 vvp -n "$work/logic_tb.vvp" +params="$root/model/params_typical.txt" \
@@ -49,13 +57,5 @@ vvp -n "$work/logic_tb.vvp" +params="$root/model/params_typical.txt" \
 grep -E '^(PASS|FAIL|checks:|  )' "$log"
 bench_failed=$(figure failures "$log") || exit 1
 
-# Reset from an all-unknown start
-log=$work/reset_tb.log
-vvp -n "$work/reset_tb.vvp" >"$log" 2>&1 || die "reset_tb stopped, see $log"
-grep -E '^(PASS|FAIL|  )' "$log"
-grep -qx "PASS unknown_before_reset.*" "$log" || die "the reset test saw no unknown output before the reset, see $log"
-unknown=$(figure unknown_outputs "$log") || exit 1
-
 echo "unit test: $unit_failed failed; logic bench: $bench_failed failed"
 echo "failures = $((unit_failed + bench_failed))"
-echo "unknown_outputs = $unknown"

@@ -151,6 +151,7 @@ module logic_tb;
   int disabled_edges = 0;
   int disabled_pulses = 0;
   int sink_disabled = 0;
+  int sink_checked = 0;
   int select_checked = 0;
   int select_errors = 0;
   int select_in_ph1 = 0;
@@ -234,7 +235,7 @@ module logic_tb;
           density_error($sformatf("N %0d to %0d, frame balance 0", density_was, density_now));
       end else if (change > 1 || change < -1)
         density_error($sformatf("N %0d to %0d in a frame with en or rst_n low", density_was, density_now));
-      else if (!level_en[slot(index)] && change != 0)
+      else if (!level_en[slot(index - 1)] && change != 0)
         density_error($sformatf("N %0d to %0d with en low", density_was, density_now));
     end else if (rst_n && change != 0)
       density_error($sformatf("N %0d to %0d inside a frame (edge %0d after the reset)", density_was, density_now,
@@ -244,7 +245,7 @@ module logic_tb;
     // whenever en and rst_n stay high over both edges
     #(PERIOD_NS / 4 - 1);
     if (index >= 1 && level_en[slot(index - 1)] && level_rst_n[slot(index - 1)]
-        && level_en[slot(index)] && level_rst_n[slot(index)] && en && rst_n) begin
+        && level_en[slot(index)] && level_rst_n[slot(index)]) begin
       if (sample_below[slot(index - 1)]) begin
         below_checked++;
         if (ph1_req !== 1'b1) begin
@@ -272,7 +273,10 @@ module logic_tb;
 
   always @(sink_en or en or rst_n) begin
     #0.1;
-    if (sink_en === 1'b1 && (en !== 1'b1 || rst_n !== 1'b1)) sink_disabled++;
+    if (en !== 1'b1 || rst_n !== 1'b1) begin
+      sink_checked++;
+      if (sink_en === 1'b1) sink_disabled++;
+    end
   end
 
   // The ratio select moves only while the cell rests in Ph2: never inside a Ph1 pulse. A change at
@@ -483,6 +487,20 @@ module logic_tb;
     mode = 1'b1;
     steady("half_300ua_end", 300.0);
 
+    // en low for 5 cycles while the sink runs after a change to the 1/3 ratio at no load: the sink
+    // must stop at once (no_sink_disabled), then 150 uA brings vout down
+    quarter();
+    load_a = 0.0;
+    mode = 1'b0;
+    cycles(5);
+    quarter();
+    en = 1'b0;
+    cycles(5);
+    quarter();
+    en = 1'b1;
+    load_a = 150.0e-6;
+    cycles(200);
+
     // Rules over the whole run; each must have been exercised
     report("below_fires_next", below_missed == 0 && below_checked > 0,
            $sformatf("(%0d of %0d below samples not followed by a pulse)", below_missed, below_checked));
@@ -493,7 +511,9 @@ module logic_tb;
                      density_errors, frames_checked, frames_all_below, frames_all_above));
     report("no_pulse_disabled", disabled_pulses == 0 && disabled_edges > 0,
            $sformatf("(%0d pulses over %0d edges with en or rst_n low)", disabled_pulses, disabled_edges));
-    report("no_sink_disabled", sink_disabled == 0, $sformatf("(%0d times)", sink_disabled));
+    report("no_sink_disabled", sink_disabled == 0 && sink_checked > 0,
+           $sformatf("(sink_en high %0d of %0d times that en or rst_n fell or the sink moved with either low)",
+                     sink_disabled, sink_checked));
     report("ratio_select_follows_mode", select_errors == 0 && select_checked > 0,
            $sformatf("(%0d of %0d edges)", select_errors, select_checked));
     report("ratio_select_in_ph2", select_in_ph1 == 0, $sformatf("(%0d changes inside a Ph1 pulse)", select_in_ph1));

@@ -393,8 +393,9 @@ The fit closes the 12 mV at 300 uA, where the open voltage of the starting set i
 cycle it gives 0.803 V, the open-loop bench 0.813 V).
 
 **The logic bench.** ``model/logic_tb.sv`` runs the RTL around the model with the starting set for
-13,200 cycles: loads of 0, 30, 100 and 300 uA in the 1/2 ratio and 0, 50 and 150 uA in the 1/3
-ratio, steps between them, a change of ratio each way, en low for 100 cycles and rst_n low for 20.
+13,400 cycles: loads of 0, 30, 100 and 300 uA in the 1/2 ratio and 0, 50 and 150 uA in the 1/3
+ratio, steps between them, a change of ratio each way, en low for 100 cycles, rst_n low for 20, and
+en low for 5 cycles while the sink runs.
 Every settled window (600 cycles, then 200 measured) must hold its mean inside the specification's
 limits and its ripple at 50 mV or less; a load step's window is held to the mean, and the return
 of 300 uA from idle to 50 mV as row wake_ripple holds the transistors. Over the whole run, a

@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all venv build tables typ trim corners crossings layout gds model test check clean
+.PHONY: all venv build tables typ trim corners crossings layout gds flow model test check clean
 
 all: build
 
@@ -80,6 +80,16 @@ crossings: build
 # Comparator bank layout: GDS (prints the area), Magic/netgen match and extraction, picture
 layout: $(EXTRACTED)
 	$(PYTHON) layout/plot_layout.py $(GDS) doc/comparator_bank_layout.png
+
+# The controller through the kit's stock OpenROAD flow (flow/run.sh, the bench "flow"): placed and
+# routed in build/flow, timed alone at the slow and at the fast corner with the 5% derate, its routing
+# checked; then the picture of the routed block for the datasheet
+FLOW_SOURCES := rtl/controller.sv flow/config.mk flow/controller.sdc flow/post_cts.tcl flow/sta.tcl \
+	flow/drc.tcl flow/run.sh python/jerrail/flow_figures.py
+
+flow: $(FLOW_SOURCES) flow/plot_layout.py | $(VENV_READY)
+	sh flow/run.sh
+	$(PYTHON) flow/plot_layout.py build/flow/results/sky130hd/controller/base/6_final.gds doc/controller_layout.png
 
 model:
 	@echo "make model: the real-number model is not written yet (listed in signoff/pending)" >&2

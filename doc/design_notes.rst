@@ -306,3 +306,94 @@ whichever ``python3`` comes first with ``--system-site-packages`` (KLayout's mod
 system), and the Makefile, the benches of both sign-off configurations and ``.ci/run`` run through
 it. ``make test`` ran green in a venv of Debian's Python 3.13 (2026-12-23, commit 631aaa6 and the
 test above).
+
+
+The controller's place and route
+--------------------------------
+
+``flow/run.sh`` (``make flow``, the bench ``flow``) runs the stock OpenROAD flow scripts on
+``rtl/controller.sv`` with ``flow/config.mk`` and ``flow/controller.sdc``, in ``build/flow``, emptied
+first. It then reads the final layout in one openroad session for each corner (``flow/sta.tcl``):
+the corner's Liberty, the flow's extracted SPEF and the committed SDC with the tree built. The final
+layout's routing is checked again by the detailed router's own rule engine (``flow/drc.tcl``).
+
+What was chosen, and why:
+
+- Corners: the kit's ``ss_100C_1v60`` and ``ff_n40C_1v95`` Liberty. They lie outside the
+  specification's 1.75 to 1.85 V and 0 to 85 C on both sides. The flow repairs both corners, and
+  synthesis keeps the platform's typical Liberty. Both corners read the same SPEF, the flow's single
+  OpenRCX extraction with the platform's nominal rules. No minimum or maximum RC corner is timed.
+- Synthesis: the slang front end, as ``rtl/synth.tcl`` uses, and abc for area. At 50 ns the logic has
+  tens of ns to spare. The ORFS netlist is separate from the ngspice one, which ``rtl/synth.tcl``
+  still makes on its own list of cells.
+- Floorplan: 40% utilisation in a square core with a 2 um margin. Synthesis gives 181 cells (25
+  flip-flops) and 1,534 um2. The core is 61.2 x 59.8 um, inside a 65.9 um square die. That leaves
+  room for the taps and the port and hold buffers, and for two met4 and two met5 straps of the
+  platform's grid (27 um pitch).
+- Repair: ``SKIP_CTS_REPAIR_TIMING = 1``. ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads
+  the SDC again, repairs and legalises. The SDC's port budgets then count from the mean clock arrival
+  at the registers (``at_mean_arrival``). Hold is repaired to ``HOLD_SLACK_MARGIN = 0.1`` ns.
+- One thread (``NUM_CORES = 1``), so the routed result is the same on every machine. A run with two
+  threads gave the same database hashes at every step.
+- Constraints: 50 ns on ``clk``, with 0.25 ns setup and 0.05 ns hold uncertainty, and the 5% derate
+  early and late on cells and nets. Drivers and loads follow the blocks around the controller:
+  ``below`` and ``above`` come from the bank's ``buf_2`` cells, the SoC pins are taken as driven by a
+  ``buf_4``, and every output carries 20 fF.
+- Input and output delays: the comparators' outputs may arrive up to 40 ns (80% of the period)
+  after the edge, or at once. ``rst_n``, ``en`` and ``mode`` get 20% of the period, and so do
+  ``half_sel``, ``sink_en`` and ``density``.
+- ``ph1_req`` is timed as the clock it is. Each of its edges must follow the same edge of ``clk`` at
+  the pin within 2.5 ns, so that Ph1 keeps its place in the high half: the rise against the rising
+  edge, and the fall against the falling edge.
+- The clock gate: OpenSTA times ``ph1_gate/GATE`` against ``CLK`` through the Liberty's
+  ``setup_rising`` and ``hold_rising`` arcs, and reports it as a "clock gating-check end-point".
+  ``flow/sta.tcl`` requires one kit clock gate in the layout, with one setup and one hold check on
+  its GATE pin. It prints both paths in full to its log.
+- ``flow/sta.tcl`` also stops when ``check_setup`` reports anything, such as an unconstrained
+  endpoint or a port without a delay. It stops as well when a net that drives a load has no
+  parasitics.
+- Figures: ``jerrail.flow_figures`` takes the least slack of the two corners. It takes the greater
+  violation count of two sources: the detailed router's report, and the check of the final layout.
+
+The run of 2026-12-23 at commit fd09a5e printed these figures (ns). Later commits change the flow's
+files only in comments. The run was ``signoff sim signoff/jerrail.toml flow --corner tt``, with the
+machine otherwise idle: 213 s wall, 3.6 CPU-minutes.
+
+=========  ===========  ==========  ====================  ===================
+corner     setup slack  hold slack  clock gate setup      clock gate hold
+=========  ===========  ==========  ====================  ===================
+slow       0.961        0.408       37.379                1.173
+fast       1.775        0.112       38.938                0.369
+=========  ===========  ==========  ====================  ===================
+
+The worst setup path is ``ph1_req``'s fall at the slow corner, 1.3 ns after ``clk``'s fall
+against the 2.5 ns budget. The worst hold path runs from ``en`` to the ``enabled`` register at the
+fast corner. The flow's own final report, with both corners in one session, gave 0.961 ns of
+setup and 0.1105 ns of hold slack.
+
+The detailed router went from 39 violations after its first iteration to 0 after the fourth, and the final layout's check
+found none. The run has 206 logic cells, no slew or load violation and a core of 3,661 um2.
+``doc/controller_layout.png`` is drawn from that run's ``6_final.gds`` by ``flow/plot_layout.py``.
+About one CPU-minute of the run goes to each of the router's two pin-access passes, in global and
+in detailed routing. A profile showed the time in allocation inside the router's rule checker, and
+no flow setting reaches it.
+
+Failures met on the way, with their cause and fix:
+
+**The router's report of a clean route is an empty file.** ``5_route_drc.rpt`` is empty both when
+the route is clean and when the report was never filled, so a zero read from it alone proves little.
+``flow/drc.tcl`` therefore checks the final layout with the router's engine as well. It then plants
+a met4 bar on a net of its own across the core. The same check must report a short at each met4
+stripe of the grid that the bar crosses: 4 of 4 in the run above. The bar is never written back.
+
+**check_drc was no command.** This OpenROAD build has the router's layout check only as
+``drt::check_drc``. The script calls it by that name.
+
+**A crash in the fanout count.** ``sta::max_fanout_violation_count`` crashed openroad with a
+segmentation fault (in ``CheckFanouts::check``) on the routed controller. The script counts slew
+and capacitance violations only, and does not count fanout.
+
+**Unconnected outputs looked like unannotated nets.** ``report_parasitic_annotation`` lists the
+unused adder outputs and the clock tree's dummy load, which drive no net. ``get_nets`` returns the
+string ``NULL`` for such a pin. The check now skips pins on no net and pins whose net has no load.
+It fails on any other unannotated driver.

@@ -21,7 +21,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan: about 150 cells and 1,500 um2 after synthesis, in a square core at 40% that leaves room
+# Floorplan: 181 cells and 1,534 um2 after synthesis, in a square core at 40% that leaves room
 # for the taps, the hold buffers and two met4 and met5 straps of the platform's grid (27 um pitch)
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1

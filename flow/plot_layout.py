@@ -31,7 +31,7 @@ def commit():
         return "no commit"
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=700):
     if not os.path.isfile(gds):
         sys.exit(f"plot_layout: {gds} is missing (make flow)")
     if not os.path.isfile(LYP):

@@ -48,7 +48,7 @@ First review
      - Benches print the skipped share and the below and above counts. Own rows require 1% skipped at
        300 uA at tt and a no-load output inside the output limits.
      - rows half_skips_cycles, noload_vout_half, noload_vout_third
-     - Met. 23.5% skipped at tt. The planted fault ``below_polarity`` fires every cycle at 0.81 V with 0% skipped, and of the converter rows only half_skips_cycles catches it. Its sign-off entry now runs the controller's Icarus test, whose reference model fails on it.
+     - Met. 23.5% skipped at tt. The planted fault ``below_polarity`` fires every cycle at 0.81 V with 0% skipped, and of the converter rows only half_skips_cycles catches it. Its sign-off entry now reads row logic_bench: the logic bench around the model fails 12 of its checks on it (model/logic.sh, 2026-12-23), and the controller's Icarus test, whose reference model fails on it, catches it too.
    * - R5
      - 50 settling cycles leave N unsettled, and 4-bit N levels are 10 to 15 mV apart.
      - major

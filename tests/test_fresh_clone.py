@@ -32,6 +32,7 @@ NEEDS = {
     "layout": ([VENV, PIP, GDS, EXTRACT], "layout/plot_layout.py build/gds/comparator_bank.gds"),
     "tables": ([VENV, PIP], "-m jerrail.tables --out build/tables"),
     "venv": ([VENV], PIP),
+    "flow": ([VENV, PIP], "sh flow/run.sh"),
     "datasheet": ([VENV, PIP, SYNTH, COSIM, GDS, EXTRACT], "-m jerrail.datasheet trips"),
     "check": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff run -j 6 signoff/jerrail.toml"),
 }

@@ -108,6 +108,7 @@ need code +15 on every sample (`trim_range_skewed` in `signoff/pending`).
 |---|---|---|
 | MIM capacitors (C1, C2, Cout) | see the capacitor area row of the electrical table | schematic, `signoff run` |
 | Comparator bank, drawn | 310.4 x 57.3 um = 17,794 um2 | `make layout`, 2026-12-23 |
+| Controller, placed and routed (206 cells on sky130_fd_sc_hd, 40% utilisation) | core 3,661 um2 | `signoff sim signoff/jerrail.toml flow`, 2026-12-23 at commit a83c009 |
 
 ## Curves
 
@@ -127,3 +128,7 @@ vout at 300 uA in the 1/2 ratio over the 200 measured cycles at tt (transistors,
 Layout of the comparator bank (`make layout`).
 
 ![comparator bank layout](comparator_bank_layout.png)
+
+The controller as routed by the kit's stock OpenROAD flow (`make flow`, `flow/plot_layout.py`).
+
+![controller layout](controller_layout.png)

@@ -18,7 +18,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jerrail import rawfile, results
+from jerrail import measure, rawfile, results
 from jerrail.converter import CASES, WINDOWS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -145,7 +145,10 @@ def pyplot():
 def vout_curve(label):
     """vout over the 200 measured cycles of half at tt (transistors, extracted bank)."""
     out = signoff_sim("signoff/jerrail.toml", "half", WORK / "half", "--corner", "tt")
-    raw = out / "spec/half/tt/half.raw"
+    plot_vout(out / "spec/half/tt/half.raw", label)
+
+
+def plot_vout(raw, label):
     if not raw.exists():
         raise DatasheetError(f"{raw} is missing")
     data = rawfile.read(raw)
@@ -161,11 +164,13 @@ def vout_curve(label):
         axes.axhline(1e3 * bound, color="grey", lw=0.5, ls="--")
     axes.set_xlabel("time in the measured window (us)")
     axes.set_ylabel("vout (mV)")
-    axes.set_title(f"vout, 1/2 ratio, 300 uA, tt, 200 cycles (transistors; {label})")
+    axes.set_title(f"vout, 1/2 ratio, 300 uA, tt, 200 cycles\n(transistors, extracted bank; {label})")
     figure.tight_layout()
     figure.savefig(DOC / "datasheet_vout_300ua.png")
-    print(f"vout: mean {1e3 * vout[keep].mean():.1f} mV, {1e3 * (vout[keep].max() - vout[keep].min()):.1f} mV peak to "
-          f"peak over the window, doc/datasheet_vout_300ua.png")
+    mean = measure.mean(time, vout, case.start, case.stop, "vout")
+    ripple = measure.ripple(time, vout, case.start, case.stop, "vout")
+    print(f"vout: mean {1e3 * mean:.2f} mV, {1e3 * ripple:.2f} mV peak to peak over the window, "
+          "doc/datasheet_vout_300ua.png")
 
 
 TRIPS = ("trip_half_low_v", "trip_half_high_v", "trip_third_low_v", "trip_third_high_v")

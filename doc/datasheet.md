@@ -121,7 +121,8 @@ the bench's DC sweep.
 
 ![comparator trips](datasheet_trips.png)
 
-vout at 300 uA in the 1/2 ratio over the 200 measured cycles at tt (transistors, extracted bank).
+vout at 300 uA in the 1/2 ratio over the 200 measured cycles at tt (transistors, extracted bank):
+mean 790.8 mV and 16.5 mV peak to peak in that run (`make datasheet` at commit 7ea5ccf).
 
 ![vout at 300 uA](datasheet_vout_300ua.png)
 

@@ -1,0 +1,570 @@
+"""Parameters of the real-number model, fitted from block runs at one corner."""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from jerrail import measure, netlist, rawfile
+from jerrail.converter import FIRST_EDGE, PERIOD, pin_order, simulate, trim_pins
+from jerrail.trim.ngspice import SETTINGS
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+F_CLK = 1 / PERIOD
+COMPARATORS = ("half_low", "half_high", "third_low", "third_high")
+RATIOS = {"half": 1 / 2, "third": 1 / 3}
+CENTRES = {"half": 0.78, "third": 0.52}
+BOUNDS = {"half_low": 0.765, "half_high": 0.795, "third_low": 0.505, "third_high": 0.535}
+
+# Open loop, firing every cycle, at no load and at each ratio's rated load: v_open is then the cell's
+# own output at no load, and the line through both is exact where the model is compared (300 uA in
+# the 1/2 ratio). The tangent at the rated load is no Thevenin impedance: between 200 and 400 uA it
+# read 268.8 ohm at tt, under the slow-switching limit of 275 ohm, because the charge that each cycle
+# loses to the plates' parasitics shrinks as vout falls (design notes, The model's fit).
+OPEN_LOOP_LOADS = {"half": (0.0, 300e-6), "third": (0.0, 150e-6)}
+OPEN_LOOP_CYCLES = 20
+SETTLED_FROM = 5           # cycle means before this one still hold the flying capacitor's own start
+CHARGE_CYCLES = 10         # the last cycles of each open-loop run, for the supply charge
+GUESS_OHM = 300.0          # output impedance of the plan's budget, only for presets
+
+# One fired cycle from rest: the request rises in the high half of cycle 2, after 100 ns of rest
+PACKET_LOADS = {"half": 300e-6, "third": 150e-6}
+PACKET_CYCLE = 2
+PACKET_SLOPE = (40e-9, 120e-9)
+PACKET_AFTER = 40e-9       # Ph2 charge sharing has ended this long after p2 rises
+PACKET_STOP = 260e-9
+
+# Comparators: two overdrives for each answer, holds long enough for the slowest answer (third_low
+# took 309 ns at 5 mV at tt), and a check ramp at the skip slope of 300 uA (0.25 mV/ns). The trips
+# come from a coarse DC sweep over the bounds and 50 mV either side, then a fine one around each trip.
+OVERDRIVES = (5e-3, 15e-3)
+HOLD = 500e-9
+EDGE = 1e-9
+RAMP_SLOPE = 0.25e6        # V/s
+RAMP_SPAN = 15e-3
+SWEEP_MARGIN = 0.05
+SWEEP_STEP = 2e-3
+FINE_SPAN = 2e-3
+FINE_STEP = 0.1e-3
+
+# Controller alone, free running at its reset density: one period of the accumulator (three cycles
+# fired in four at N = 48). At tt the four cycles from edge 2 drew 7.70 uA and the frame of eight
+# from edge 2 7.81 uA, 0.05% of the input current at 300 uA (2026-12-23).
+CONTROLLER_FRAME = (2, 6)
+
+# Sink: a conductance through the origin over the way down from the 1/2 to the 1/3 window
+SINK_RANGE = (0.52, 0.80)
+
+PARAMETERS = ("vin", "f_clk", "c_out", "c_fly_rest_half", "c_fly_rest_third", "v_open_half", "v_open_third",
+              "r_ssl_half", "r_fsl_half", "r_ssl_third", "r_fsl_third", "ph1_share_half", "ph1_share_third",
+              "q_drive_half", "q_drive_third", "i_bank_half", "i_bank_third", "i_controller", "g_sink") + tuple(
+    f"{name}_{item}" for name in COMPARATORS
+    for item in ("trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs"))
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# Decks
+
+def fill(template, **fields):
+    """A template from benches/ with each @FIELD@ replaced; every field must be used, and none left."""
+    path = BENCHES / template
+    if not path.is_file():
+        raise FitError(f"the deck template {path} is missing")
+    text = path.read_text()
+    for key, value in fields.items():
+        marker = f"@{key.upper()}@"
+        if marker not in text:
+            raise FitError(f"{template} has no field {marker}")
+        text = text.replace(marker, str(value))
+    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+    if left:
+        raise FitError(f"{template}: fields left unfilled: {', '.join(left)}")
+    return text
+
+
+def with_includes(text, includes):
+    """The deck with the includes after its title line."""
+    title, _, body = text.partition("\n")
+    return title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body
+
+
+def vector(data, name, deck="run"):
+    """A vector of a run, refused when missing or not finite."""
+    if name not in data:
+        raise FitError(f"{deck}: the run holds no vector {name}")
+    values = numpy.asarray(data[name], dtype=float)
+    if not len(values) or not numpy.all(numpy.isfinite(values)):
+        raise FitError(f"{deck}: vector {name} is empty or holds a value that is not finite")
+    return values
+
+
+def read_run(path):
+    """A raw file of a block run, refused when missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"the block run {path} is missing")
+    try:
+        return rawfile.read(path)
+    except rawfile.RawFileError as error:
+        raise FitError(str(error)) from None
+
+
+def crossings(time, values, level, rising):
+    """Times at which a waveform crosses a level in one direction, interpolated."""
+    above = values > level
+    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+# Power path, firing every cycle
+
+def cycle_bounds(count):
+    """Start and end of each cycle, a quarter period before its clock edge, where the cell rests in Ph2."""
+    return [(FIRST_EDGE + (k - 0.25) * PERIOD, FIRST_EDGE + (k + 0.75) * PERIOD) for k in range(count)]
+
+
+def cycle_means(time, vout, count):
+    return numpy.array([measure.mean(time, vout, start, stop, "vout") for start, stop in cycle_bounds(count)])
+
+
+def steady_value(means, first=SETTLED_FROM):
+    """The value that cycle means approach, m_k = v + a rho^k, fitted over a grid of rho.
+
+    A run preset near its answer has almost no decay left, and then rho does not matter. A decay too
+    slow to tell from the run's length is refused."""
+    values = numpy.asarray(means[first:], dtype=float)
+    if len(values) < 6 or not numpy.all(numpy.isfinite(values)):
+        raise FitError("too few finite cycle means to find the settled output")
+    steps = numpy.arange(len(values))
+    best = None
+    for rho in numpy.linspace(0.3, 0.98, 137):
+        basis = numpy.column_stack([numpy.ones(len(values)), rho ** steps])
+        solution, *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+        error = float(numpy.sqrt(numpy.mean((basis @ solution - values) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, float(solution[0]), float(solution[1]), float(rho))
+    error, settled, amplitude, rho = best
+    if error > 0.2e-3:
+        raise FitError(f"the cycle means do not settle geometrically (rms misfit {1e3 * error:.3f} mV)")
+    left = abs(amplitude) * rho ** (len(values) - 1)
+    if left > 2e-3:
+        raise FitError(f"the open-loop run ends {1e3 * left:.2f} mV from its settled output; run it longer")
+    return settled
+
+
+def thevenin(points):
+    """v_open and R_out from settled outputs at two loads [(load A, vout V), ...]."""
+    (first_load, first_v), (second_load, second_v) = sorted(points)
+    if not second_load > first_load:
+        raise FitError("the open-loop loads must differ")
+    resistance = (first_v - second_v) / (second_load - first_load)
+    if not resistance > 0:
+        raise FitError(f"the output rises with load ({first_v:.4f} V at {1e6 * first_load:.0f} uA, "
+                       f"{second_v:.4f} V at {1e6 * second_load:.0f} uA)")
+    return first_v + first_load * resistance, resistance
+
+
+def charge_multipliers(ratio):
+    """Charge of each flying capacitor per unit of output charge, from the switch table: in the 1/2
+    ratio C1 carries half of each packet in each phase, in the 1/3 ratio C1 and C2 in series a third."""
+    return {"half": {"c1": 1 / 2}, "third": {"c1": 1 / 3, "c2": 1 / 3}}[ratio]
+
+
+def slow_switching_impedance(ratio, capacitors, frequency=F_CLK):
+    """R_SSL = sum of a_c^2 / (C f) over the flying capacitors."""
+    return sum(share ** 2 / (capacitors[name] * frequency) for name, share in charge_multipliers(ratio).items())
+
+
+def fast_switching_impedance(r_out, r_ssl):
+    """R_FSL = sqrt(R_out^2 - R_SSL^2); an output impedance under the slow-switching limit is refused,
+    because the capacitors then deliver more than their charge multipliers allow."""
+    if not r_out > 0 or not r_ssl > 0:
+        raise FitError(f"impedances must be positive (R_out {r_out:.4g}, R_SSL {r_ssl:.4g} ohm)")
+    if r_out < r_ssl:
+        raise FitError(f"R_out {r_out:.1f} ohm is under the slow-switching limit {r_ssl:.1f} ohm, "
+                       "so no R_FSL gives it")
+    return math.sqrt(r_out ** 2 - r_ssl ** 2)
+
+
+def supply_charge(time, current, bounds, name):
+    """Charge drawn from a supply (its branch current is negative when it delivers) in each cycle."""
+    return numpy.array([measure.integral(time, -current, start, stop, name) for start, stop in bounds])
+
+
+def drive_charge(time, vout, cell, drive, load, ratio, c_rest, count, last=CHARGE_CYCLES):
+    """Charge per fired cycle from the cell's and the drivers' supplies beyond M*q, over the last cycles
+    of an open-loop run; q counts the load's charge and the change of charge on the resting output."""
+    bounds = cycle_bounds(count)[-last:]
+    cell_charge = supply_charge(time, cell, bounds, "cell supply")
+    drive_charge_ = supply_charge(time, drive, bounds, "driver supply")
+    rest = numpy.array([[measure.value_at(time, vout, start), measure.value_at(time, vout, stop)] for start, stop in bounds])
+    delivered = load * PERIOD + c_rest * (rest[:, 1] - rest[:, 0])
+    return float(numpy.mean(cell_charge + drive_charge_ - RATIOS[ratio] * delivered))
+
+
+# Power path, one fired cycle
+
+@dataclass
+class Packet:
+    """Rest capacitance at vout, and each phase's rise of vout and length, of one fired cycle."""
+    load: float
+    c_rest: float
+    ph1_rise: float
+    ph1_time: float
+    ph2_rise: float
+    ph2_time: float
+    v_before: float        # vout as Ph1 starts
+
+    def charges(self, c_out):
+        """Charge of Ph1 and of Ph2: in Ph1 the output node is c_out alone, as the model has it, and in
+        Ph2 it is the rest capacitance, so each phase's charge is its capacitance times the rise plus
+        what the load took meanwhile."""
+        first = c_out * self.ph1_rise + self.load * self.ph1_time
+        second = self.c_rest * self.ph2_rise + self.load * self.ph2_time
+        if not (first > 0 and second > 0):
+            raise FitError(f"a phase of the fired cycle delivered no charge (Ph1 {first:.3g} C, Ph2 {second:.3g} C)")
+        return first, second
+
+    def ph1_share(self, c_out):
+        first, second = self.charges(c_out)
+        return first / (first + second)
+
+
+def packet(time, vout, p1, p2, load, vdd, slope_window=PACKET_SLOPE, fire_after=PACKET_SLOPE[1], after=PACKET_AFTER):
+    """One fired cycle from rest: the rest capacitance from the load's slope before the fire, then
+    the rise of vout over Ph1 (p1 rising to p2 rising) and over Ph2 until its charge sharing is over."""
+    time, vout = numpy.asarray(time, dtype=float), numpy.asarray(vout, dtype=float)
+    inside = (time >= slope_window[0]) & (time <= slope_window[1])
+    if inside.sum() < 3:
+        raise FitError("too few points before the fired cycle to read the rest slope")
+    slope = numpy.polyfit(time[inside], vout[inside], 1)[0]
+    if not slope < 0:
+        raise FitError(f"vout does not fall under its load at rest (slope {slope:.4g} V/s)")
+    starts = [moment for moment in crossings(time, p1, vdd / 2, True) if moment > fire_after]
+    if len(starts) != 1:
+        raise FitError(f"{len(starts)} Ph1 pulses after the rest, not one")
+    phase1 = starts[0]
+    phase2 = [moment for moment in crossings(time, p2, vdd / 2, True) if moment > phase1]
+    if not phase2:
+        raise FitError("Ph2 does not return after the fired cycle")
+    phase2 = phase2[0]
+    settled = phase2 + after
+    if settled > time[-1]:
+        raise FitError("the run ends before the fired cycle's Ph2 has settled")
+    before, middle, end = (measure.value_at(time, vout, moment) for moment in (phase1, phase2, settled))
+    return Packet(load, load / -slope, middle - before, phase2 - phase1, end - middle, settled - phase2, before)
+
+
+# Comparators
+
+def trip(sense, output, vdd, rising, name):
+    """Sense voltage at which a DC sweep's output crosses half the supply, exactly once."""
+    found = crossings(numpy.asarray(sense, dtype=float), numpy.asarray(output, dtype=float), vdd / 2, rising)
+    if len(found) != 1:
+        raise FitError(f"{name}: {len(found)} crossings of half the supply in the sweep, not one")
+    return float(found[0])
+
+
+def window_current(sense, current, low, high):
+    """Mean supply current over the sweep points inside the window (current of the supply's branch)."""
+    sense, current = numpy.asarray(sense, dtype=float), numpy.asarray(current, dtype=float)
+    inside = (sense > low) & (sense < high)
+    if inside.sum() < 3:
+        raise FitError("fewer than three sweep points inside the window")
+    value = float(numpy.mean(-current[inside]))
+    if not value > 0:
+        raise FitError(f"the bank draws {value:.3g} A inside its window")
+    return value
+
+
+def integrator(first, second):
+    """t0 and area of a delayed integrator from two steps [(overdrive V, answer s), ...]: t = t0 + area/V."""
+    (small, slow), (large, fast) = sorted([first, second])
+    if not large > small > 0:
+        raise FitError("two different positive overdrives are needed")
+    if not slow > fast:
+        raise FitError(f"the answer does not shorten with overdrive ({1e9 * slow:.2f} ns at {1e3 * small:.1f} mV, "
+                       f"{1e9 * fast:.2f} ns at {1e3 * large:.1f} mV)")
+    area = (slow - fast) / (1 / small - 1 / large)
+    t0 = slow - area / small
+    if t0 < 0:
+        raise FitError(f"the answers fit t0 + area/V only with a negative t0 ({1e9 * t0:.2f} ns)")
+    return t0, area
+
+
+def ramp_answer(t0, area, slope):
+    """Answer of the delayed integrator to a ramp through its trip."""
+    return t0 + math.sqrt(2 * area / slope)
+
+
+@dataclass
+class Schedule:
+    """A piecewise-linear sense waveform and the trip crossings to be timed in it."""
+    points: list = field(default_factory=list)
+    events: list = field(default_factory=list)   # (comparator, edge, overdrive or None, crossing time, output, rising)
+
+    def hold(self, volts, duration):
+        if not self.points:
+            self.points.append((0.0, volts))
+        elif self.points[-1][1] != volts:
+            self.points.append((self.points[-1][0] + EDGE, volts))
+        self.points.append((self.points[-1][0] + duration, volts))
+
+    def pwl(self):
+        return "pwl(" + " ".join(f"{moment:.6g} {volts:.6f}" for moment, volts in self.points) + ")"
+
+
+def step_schedule(low_name, high_name, low, high):
+    """Assert and release steps of both comparators of a pair at each overdrive, then a falling ramp
+    through each trip at the 300 uA skip slope. `below` asserts under the low trip and `above` over
+    the high one."""
+    schedule = Schedule()
+    for overdrive in OVERDRIVES:
+        for name, centre, output, asserting_up in ((high_name, high, "above", True), (low_name, low, "below", False)):
+            start, other = (centre - overdrive, centre + overdrive) if asserting_up else (centre + overdrive, centre - overdrive)
+            schedule.hold(start, HOLD)
+            for edge, target in (("assert", other), ("release", start)):
+                crossing = schedule.points[-1][0] + EDGE / 2
+                rising = edge == "assert"
+                schedule.events.append((name, edge, overdrive, crossing, output, rising))
+                schedule.hold(target, HOLD)
+    for name, centre, output, edge in ((high_name, high, "above", "release"), (low_name, low, "below", "assert")):
+        schedule.hold(centre + RAMP_SPAN, HOLD)
+        begin = schedule.points[-1][0]
+        schedule.points.append((begin + 2 * RAMP_SPAN / RAMP_SLOPE, centre - RAMP_SPAN))
+        schedule.events.append((name, edge, None, begin + RAMP_SPAN / RAMP_SLOPE, output, edge == "assert"))
+        schedule.hold(centre - RAMP_SPAN, HOLD)
+    return schedule
+
+
+def answers(time, outputs, schedule, vdd):
+    """Answer time of each timed crossing: from the crossing to the output's first change after it."""
+    found = {}
+    for name, edge, overdrive, crossing, output, rising in schedule.events:
+        changes = [moment for moment in crossings(time, outputs[output], vdd / 2, rising) if moment > crossing - EDGE]
+        if not changes or changes[0] > crossing + HOLD:
+            raise FitError(f"{name} did not {edge} within {1e9 * HOLD:.0f} ns of its crossing "
+                           f"({'ramp' if overdrive is None else f'{1e3 * overdrive:.1f} mV step'})")
+        found[(name, edge, overdrive)] = float(changes[0] - crossing)
+    return found
+
+
+# Sink
+
+def sink_conductance(volts, current, span=SINK_RANGE):
+    volts, current = numpy.asarray(volts, dtype=float), numpy.abs(numpy.asarray(current, dtype=float))
+    inside = (volts >= span[0] - 1e-6) & (volts <= span[1] + 1e-6)
+    if inside.sum() < 3:
+        raise FitError("fewer than three sink points in its range")
+    value = float(numpy.sum(current[inside] * volts[inside]) / numpy.sum(volts[inside] ** 2))
+    if not value > 0:
+        raise FitError("the sink draws no current")
+    return value
+
+
+# Parameter file
+
+def write_parameters(path, values, first_line):
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise FitError(f"parameters not fitted: {', '.join(missing)}")
+    bad = [name for name in PARAMETERS if not math.isfinite(values[name])]
+    if bad:
+        raise FitError(f"parameters not finite: {', '.join(bad)}")
+    lines = [f"# {first_line}"] + [f"{name} {values[name]:.9g}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """{name: value} of a parameter file; every name once, nothing else, every value a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no parameter file {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 2 or words[0] not in PARAMETERS or words[0] in values:
+            raise FitError(f"{path}:{number}: not a parameter line: {line!r}")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise FitError(f"{path}:{number}: {words[1]!r} is not a number") from None
+        if not math.isfinite(values[words[0]]):
+            raise FitError(f"{path}:{number}: {words[0]} is not finite")
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise FitError(f"{path}: parameters missing: {', '.join(missing)}")
+    return values
+
+
+# Block runs
+
+class Fit:
+    """The block runs of one corner in one folder, in turn, and the parameters they give."""
+
+    def __init__(self, header, cells, folder, vdd, codes, capacitors, log=print):
+        self.header, self.cells, self.folder = (Path(path).resolve() for path in (header, cells, folder))
+        self.vdd, self.codes, self.capacitors, self.log = vdd, codes, capacitors, log
+        self.values = {"vin": vdd, "f_clk": F_CLK}
+        self.notes = {}
+
+    def run(self, decks):
+        texts = {name: with_includes(text, [self.header, self.cells]) for name, text in decks.items()}
+        return simulate(texts, self.folder, SETTINGS)
+
+    # power path
+
+    def power_deck(self, what, ratio, load, preset, request, stop, step):
+        return fill("fit_power.sp", what=what, request=request, half_sel="{vdd}" if ratio == "half" else "0",
+                    load=f"{load:g}", preset=f"{preset:.6f}", stop=f"{stop:g}", step=step)
+
+    def open_loop(self, ratio, load, preset):
+        name = f"open_loop_{ratio}_{1e6 * load:.0f}ua"
+        request = f"pulse(0 {{vdd}} {FIRST_EDGE - 0.5e-9:g} 1n 1n {PERIOD / 2 - 1e-9:g} {PERIOD:g})"
+        stop = FIRST_EDGE + (OPEN_LOOP_CYCLES - 0.25) * PERIOD + 1e-9
+        deck = self.power_deck(f"firing every cycle, {ratio} ratio, {1e6 * load:.0f} uA", ratio, load, preset,
+                               request, stop, "1n")
+        data = self.run({name: deck})[name]
+        time, vout = vector(data, "time", name), vector(data, "v(vout)", name)
+        return data, steady_value(cycle_means(time, vout, OPEN_LOOP_CYCLES - 1))
+
+    def fire_once(self, ratio, load):
+        name = f"packet_{ratio}"
+        fire = FIRST_EDGE + PACKET_CYCLE * PERIOD
+        request = f"pulse(0 {{vdd}} {fire - 0.5e-9:g} 1n 1n {PERIOD / 2 - 1e-9:g} 10u)"
+        rest = self.capacitors["cout"] + self.capacitors["c1"] + (self.capacitors["c2"] if ratio == "third" else 0)
+        preset = CENTRES[ratio] + load * fire / rest
+        deck = self.power_deck(f"one fired cycle from rest, {ratio} ratio, {1e6 * load:.0f} uA", ratio, load, preset,
+                               request, PACKET_STOP, "0.2n")
+        data = self.run({name: deck})[name]
+        return packet(vector(data, "time", name), vector(data, "v(vout)", name), vector(data, "v(p1)", name),
+                      vector(data, "v(p2)", name), load, self.vdd, fire_after=fire - PERIOD / 4)
+
+    def power(self):
+        drawn = self.capacitors
+        shots = {ratio: self.fire_once(ratio, PACKET_LOADS[ratio]) for ratio in ("half", "third")}
+        # The MIM capacitors share one model, so the rest capacitance of the 1/2 ratio (Cout and C1)
+        # splits as the drawn ones do at any corner.
+        c_out = shots["half"].c_rest * drawn["cout"] / (drawn["cout"] + drawn["c1"])
+        self.values["c_out"] = c_out
+        for ratio, shot in shots.items():
+            self.values[f"c_fly_rest_{ratio}"] = shot.c_rest - c_out
+            self.values[f"ph1_share_{ratio}"] = shot.ph1_share(c_out)
+
+            points, drives = [], []
+            preset = RATIOS[ratio] * self.vdd - OPEN_LOOP_LOADS[ratio][0] * GUESS_OHM
+            for index, load in enumerate(OPEN_LOOP_LOADS[ratio]):
+                if index:
+                    preset = points[-1][1] - (load - points[-1][0]) * GUESS_OHM
+                data, settled = self.open_loop(ratio, load, preset)
+                points.append((load, settled))
+                name = f"open loop {ratio}"
+                drives.append(drive_charge(vector(data, "time", name), vector(data, "v(vout)", name),
+                                           vector(data, "i(vcell)", name), vector(data, "i(vdrive)", name),
+                                           load, ratio, shot.c_rest, OPEN_LOOP_CYCLES - 1))
+            v_open, r_out = thevenin(points)
+            r_ssl = slow_switching_impedance(ratio, drawn)
+            self.values.update({f"v_open_{ratio}": v_open, f"r_ssl_{ratio}": r_ssl,
+                                f"r_fsl_{ratio}": fast_switching_impedance(r_out, r_ssl),
+                                f"q_drive_{ratio}": float(numpy.mean(drives))})
+            first, second = shot.charges(c_out)
+            thevenin_charge = (v_open - shot.v_before) / (r_out * F_CLK)
+            self.notes[f"r_out_{ratio}_ohm"] = r_out
+            self.notes[f"packet_charge_ratio_{ratio}"] = (first + second) / thevenin_charge
+            for (load, settled), drive in zip(points, drives):
+                self.log(f"open loop {ratio} {1e6 * load:.0f} uA: settled {settled:.5f} V, "
+                         f"{1e12 * drive:.3f} pC a cycle beyond M*q")
+            self.log(f"packet {ratio}: rest {1e12 * shot.c_rest:.1f} pF, Ph1 {1e12 * first:.3f} pC, "
+                     f"Ph2 {1e12 * second:.3f} pC from {shot.v_before:.4f} V, "
+                     f"{(first + second) / thevenin_charge:.3f} of the Thevenin charge")
+
+    # comparator bank
+
+    def trim_lines(self):
+        return "\n".join(f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in trim_pins(self.codes).items())
+
+    def bank_sweep(self, name, pair, mode, start, stop, step):
+        deck = fill("fit_bank_dc.sp", pair=pair, mode=mode, trim=self.trim_lines(), pins=" ".join(pin_order()),
+                    start=f"{start:.5f}", stop=f"{stop:.5f}", step=f"{step:g}")
+        data = self.run({name: deck})[name]
+        return data, vector(data, "v(sense)", name)
+
+    def bank(self):
+        pairs = {"half": ("half_low", "half_high", "{vdd}"), "third": ("third_low", "third_high", "0")}
+        trips = {}
+        for pair, (low_name, high_name, mode) in pairs.items():
+            name = f"bank_dc_{pair}"
+            data, sense = self.bank_sweep(name, pair, mode, BOUNDS[low_name] - SWEEP_MARGIN,
+                                          BOUNDS[high_name] + SWEEP_MARGIN, SWEEP_STEP)
+            rough_low = trip(sense, vector(data, "v(below)", name), self.vdd, False, low_name)
+            rough_high = trip(sense, vector(data, "v(above)", name), self.vdd, True, high_name)
+            if not rough_high > rough_low:
+                raise FitError(f"the {pair} pair's trips are crossed ({rough_low:.4f} and {rough_high:.4f} V)")
+            self.values[f"i_bank_{pair}"] = window_current(sense, vector(data, "i(vbank)", name), rough_low, rough_high)
+            for comparator, rough, output, rising in ((low_name, rough_low, "v(below)", False),
+                                                      (high_name, rough_high, "v(above)", True)):
+                name = f"bank_dc_{comparator}"
+                data, sense = self.bank_sweep(name, pair, mode, rough - FINE_SPAN, rough + FINE_SPAN, FINE_STEP)
+                trips[comparator] = trip(sense, vector(data, output, name), self.vdd, rising, comparator)
+            low, high = trips[low_name], trips[high_name]
+
+            schedule = step_schedule(low_name, high_name, low, high)
+            name = f"bank_steps_{pair}"
+            deck = fill("fit_bank_steps.sp", pair=pair, mode=mode, trim=self.trim_lines(), pins=" ".join(pin_order()),
+                        sense=schedule.pwl(), stop=f"{schedule.points[-1][0]:g}")
+            data = self.run({name: deck})[name]
+            time = vector(data, "time", name)
+            outputs = {output: vector(data, f"v({output})", name) for output in ("below", "above")}
+            found = answers(time, outputs, schedule, self.vdd)
+            for comparator in (low_name, high_name):
+                self.values[f"{comparator}_trip_v"] = trips[comparator]
+                for edge in ("assert", "release"):
+                    t0, area = integrator(*[(overdrive, found[(comparator, edge, overdrive)]) for overdrive in OVERDRIVES])
+                    self.values[f"{comparator}_{edge}_t0_s"] = t0
+                    self.values[f"{comparator}_{edge}_area_vs"] = area
+                    self.log(f"{comparator} {edge}: " + ", ".join(
+                        f"{1e9 * found[(comparator, edge, overdrive)]:.1f} ns at {1e3 * overdrive:.0f} mV"
+                        for overdrive in OVERDRIVES) + f"; t0 {1e9 * t0:.2f} ns, area {1e12 * area:.1f} mV ns")
+                    ramp = found.get((comparator, edge, None))
+                    if ramp is not None:
+                        predicted = ramp_answer(t0, area, RAMP_SLOPE)
+                        self.notes[f"ramp_{comparator}_{edge}_ns"] = 1e9 * ramp
+                        self.notes[f"ramp_{comparator}_{edge}_fit_ns"] = 1e9 * predicted
+                        self.log(f"{comparator} {edge} on a 0.25 mV/ns ramp: {1e9 * ramp:.1f} ns, "
+                                 f"the fit gives {1e9 * predicted:.1f} ns")
+            self.log(f"{pair} pair: trips {low:.5f} and {high:.5f} V, "
+                     f"{1e6 * self.values[f'i_bank_{pair}']:.3f} uA inside the window")
+
+    # controller and sink
+
+    def controller(self, netlist_path):
+        first, last = CONTROLLER_FRAME
+        name = "controller"
+        deck = fill("fit_controller.sp", stop=f"{FIRST_EDGE + last * PERIOD + 1e-9:g}")
+        texts = {name: with_includes(deck, [self.header, self.cells, Path(netlist_path).resolve()])}
+        data = simulate(texts, self.folder, SETTINGS)[name]
+        time = vector(data, "time", name)
+        start, stop = FIRST_EDGE + first * PERIOD, FIRST_EDGE + last * PERIOD
+        charge = measure.integral(time, -vector(data, "i(vsupply)", name), start, stop, "controller supply")
+        fired = measure.count_pulses(time, vector(data, "v(ph1_req)", name), self.vdd / 2, start - PERIOD / 4,
+                                     stop - PERIOD / 4, "ph1_req")
+        if not charge > 0:
+            raise FitError("the controller drew no charge")
+        self.values["i_controller"] = charge / (stop - start)
+        self.log(f"controller: {1e6 * self.values['i_controller']:.3f} uA free running, {fired} of "
+                 f"{last - first} cycles fired")
+
+    def sink(self):
+        name = "sink"
+        data = self.run({name: fill("fit_sink.sp", start=f"{SINK_RANGE[0]:g}", stop=f"{SINK_RANGE[1]:g}")})[name]
+        self.values["g_sink"] = sink_conductance(vector(data, "v(vout)", name), vector(data, "i(vforce)", name))
+        self.log(f"sink: {1e6 * self.values['g_sink']:.2f} uS")

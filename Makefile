@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all venv build tables typ trim corners crossings layout gds model test check clean
+.PHONY: all venv build tables typ trim corners crossings layout gds model model-params test check clean
 
 all: build
 
@@ -81,9 +81,23 @@ crossings: build
 layout: $(EXTRACTED)
 	$(PYTHON) layout/plot_layout.py $(GDS) doc/comparator_bank_layout.png
 
-model:
-	@echo "make model: the real-number model is not written yet (listed in signoff/pending)" >&2
-	@exit 1
+# Records on the real-number model at tt: efficiency against load in both ratios, load steps,
+# a long idle and both ratio changes, from the committed parameter file that make model-params
+# writes. The table goes to the screen and build/model/records.csv.
+MODEL_PARAMS := model/params_typical.txt
+MODEL_SOURCES := model/run.sh model/model_run.sv model/jerrail_model.sv rtl/controller.sv
+
+model: $(VENV_READY) $(MODEL_PARAMS) $(MODEL_SOURCES)
+	$(PYTHON) -m jerrail.model_records --params $(MODEL_PARAMS) --out build/model
+
+# The parameter file again from the block runs at tt (the model_fit bench, about 3 minutes)
+MODEL_FIT_RUN := build/signoff/model_params
+
+model-params: build $(GDS)
+	signoff sim $(CONFIG) model_fit --corner tt --out $(MODEL_FIT_RUN)
+	{ sed -n 1p $(MODEL_FIT_RUN)/spec/model_fit/tt/params.txt; \
+	  echo "# copied to $(MODEL_PARAMS) by make model-params on $$(date -u +%F) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	  sed 1d $(MODEL_FIT_RUN)/spec/model_fit/tt/params.txt; } > $(MODEL_PARAMS)
 
 test: build
 	$(PYTHON) -m pytest -q tests

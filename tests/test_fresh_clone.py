@@ -32,6 +32,9 @@ NEEDS = {
     "layout": ([VENV, PIP, GDS, EXTRACT], "layout/plot_layout.py build/gds/comparator_bank.gds"),
     "tables": ([VENV, PIP], "-m jerrail.tables --out build/tables"),
     "check": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff run -j 6 signoff/jerrail.toml"),
+    # the model runs from the committed parameter file (make model-params writes it) and
+    # model/run.sh compiles the model and the controller's RTL itself
+    "model": ([VENV, PIP], "-m jerrail.model_records --params model/params_typical.txt"),
 }
 
 
@@ -74,7 +77,7 @@ def test_readme_commands_are_all_listed():
     readme = (ROOT / "README.md").read_text()
     named = set(re.findall(r"`make ([a-z]+)[^`]*`", readme))
     named |= set(re.findall(r"^make ([a-z]+)", readme, re.M))
-    known = {command.split()[0] for command in NEEDS} | {"model"}
+    known = {command.split()[0] for command in NEEDS}
     assert named, "no make command found in the README"
     assert named <= known, f"README commands with no fresh-clone case: {sorted(named - known)}"
 

@@ -21,12 +21,13 @@ BOUNDS = {"half_low": 0.765, "half_high": 0.795, "third_low": 0.505, "third_high
 
 # Open loop, firing every cycle, at no load and at each ratio's rated load: v_open is then the cell's
 # own output at no load, and the line through both is exact where the model is compared (300 uA in
-# the 1/2 ratio). The tangent at the rated load is no Thevenin impedance: between 200 and 400 uA it
-# read 268.8 ohm at tt, under the slow-switching limit of 275 ohm, because the charge that each cycle
-# loses to the plates' parasitics shrinks as vout falls (design notes, The model's fit).
+# the 1/2 ratio). The output bends over that range (at tt its slope is 310 ohm near no load and
+# 269 ohm between 200 and 400 uA), and the line through the ends keeps the model's idle level.
 OPEN_LOOP_LOADS = {"half": (0.0, 300e-6), "third": (0.0, 150e-6)}
 OPEN_LOOP_CYCLES = 20
 SETTLED_FROM = 5           # cycle means before this one still hold the flying capacitor's own start
+SETTLED_WITHIN = 2e-3      # a run ends this close to its extrapolated answer, or runs again from it
+OPEN_LOOP_ATTEMPTS = 3
 CHARGE_CYCLES = 10         # the last cycles of each open-loop run, for the supply charge
 GUESS_OHM = 300.0          # output impedance of the plan's budget, only for presets
 
@@ -38,10 +39,12 @@ PACKET_AFTER = 40e-9       # Ph2 charge sharing has ended this long after p2 ris
 PACKET_STOP = 260e-9
 
 # Comparators: two overdrives for each answer, holds long enough for the slowest answer (third_low
-# took 309 ns at 5 mV at tt), and a check ramp at the skip slope of 300 uA (0.25 mV/ns). The trips
+# took 309 ns at 5 mV at tt and 460 ns at ss_cold), and a check ramp at the skip slope of 300 uA (0.25 mV/ns). The trips
 # come from a coarse DC sweep over the bounds and 50 mV either side, then a fine one around each trip.
 OVERDRIVES = (5e-3, 15e-3)
-HOLD = 500e-9
+HOLD = 600e-9
+SETTLE_MARGIN = 100e-9     # an answer must leave this much of its hold for the comparator to settle
+ANSWER_RESOLUTION = 2e-9   # the largest step of the bank's transient (benches/fit_bank_steps.sp)
 EDGE = 1e-9
 RAMP_SLOPE = 0.25e6        # V/s
 RAMP_SPAN = 15e-3
@@ -134,10 +137,10 @@ def cycle_means(time, vout, count):
 
 
 def steady_value(means, first=SETTLED_FROM):
-    """The value that cycle means approach, m_k = v + a rho^k, fitted over a grid of rho.
+    """The value that cycle means approach, m_k = v + a rho^k, fitted over a grid of rho, and how far
+    the last mean still is from it.
 
-    A run preset near its answer has almost no decay left, and then rho does not matter. A decay too
-    slow to tell from the run's length is refused."""
+    A run preset near its answer has almost no decay left, and then rho does not matter."""
     values = numpy.asarray(means[first:], dtype=float)
     if len(values) < 6 or not numpy.all(numpy.isfinite(values)):
         raise FitError("too few finite cycle means to find the settled output")
@@ -152,10 +155,7 @@ def steady_value(means, first=SETTLED_FROM):
     error, settled, amplitude, rho = best
     if error > 0.2e-3:
         raise FitError(f"the cycle means do not settle geometrically (rms misfit {1e3 * error:.3f} mV)")
-    left = abs(amplitude) * rho ** (len(values) - 1)
-    if left > 2e-3:
-        raise FitError(f"the open-loop run ends {1e3 * left:.2f} mV from its settled output; run it longer")
-    return settled
+    return settled, abs(amplitude) * rho ** (len(values) - 1)
 
 
 def thevenin(points):
@@ -170,15 +170,55 @@ def thevenin(points):
     return first_v + first_load * resistance, resistance
 
 
-def charge_multipliers(ratio):
-    """Charge of each flying capacitor per unit of output charge, from the switch table: in the 1/2
-    ratio C1 carries half of each packet in each phase, in the 1/3 ratio C1 and C2 in series a third."""
-    return {"half": {"c1": 1 / 2}, "third": {"c1": 1 / 3, "c2": 1 / 3}}[ratio]
+def ideal_period(ratio, state, load, vin, capacitors, frequency=F_CLK):
+    """One clock period of the cell with ideal switches that settle completely at the start of each
+    phase, connected as the switch table has them, under a steady load. state holds the flying
+    capacitors' voltages and vout; the period's end state and vout at both ends of both phases.
+
+    In Ph1 the flying capacitors sit in series between vin and vout (C1 alone in the 1/2 ratio, C1
+    and C2 in the 1/3 ratio), so their voltages and vout's add up to vin; in Ph2 each sits across
+    the output. The load drains whatever capacitance vout sees in each phase."""
+    flying = ["c1"] if ratio == "half" else ["c1", "c2"]
+    c_out = capacitors["cout"]
+    series = 1 / sum(1 / capacitors[name] for name in flying)
+    rest = c_out + sum(capacitors[name] for name in flying)
+    half = 1 / (2 * frequency)
+    *volts, vout = state
+    # Ph1: one charge through the series chain and Cout closes the loop to vin
+    charge = (vin - vout - sum(volts)) / (1 / c_out + 1 / series)
+    vout += charge / c_out
+    volts = [volt + charge / capacitors[name] for volt, name in zip(volts, flying)]
+    levels = [vout]
+    drop = load * half / (c_out + series)
+    vout -= drop
+    volts = [volt + series * drop / capacitors[name] for volt, name in zip(volts, flying)]
+    levels.append(vout)
+    # Ph2: every capacitor across the output
+    vout = (c_out * vout + sum(capacitors[name] * volt for volt, name in zip(volts, flying))) / rest
+    levels.append(vout)
+    vout -= load * half / rest
+    levels.append(vout)
+    return numpy.array([vout] * len(flying) + [vout]), levels
 
 
-def slow_switching_impedance(ratio, capacitors, frequency=F_CLK):
-    """R_SSL = sum of a_c^2 / (C f) over the flying capacitors."""
-    return sum(share ** 2 / (capacitors[name] * frequency) for name, share in charge_multipliers(ratio).items())
+def ideal_cell_output(ratio, load, vin, capacitors, frequency=F_CLK):
+    """Mean output of the ideal cell in its periodic steady state. A period is an affine map of the
+    state, x' = A x + b, so the steady state solves (1 - A) x = b."""
+    size = 2 if ratio == "half" else 3
+    offset, _ = ideal_period(ratio, numpy.zeros(size), load, vin, capacitors, frequency)
+    matrix = numpy.column_stack([ideal_period(ratio, column, load, vin, capacitors, frequency)[0] - offset
+                                 for column in numpy.eye(size)])
+    steady = numpy.linalg.solve(numpy.eye(size) - matrix, offset)
+    _, levels = ideal_period(ratio, steady, load, vin, capacitors, frequency)
+    return sum(levels) / 4
+
+
+def slow_switching_impedance(ratio, capacitors, vin, frequency=F_CLK, load=100e-6):
+    """R_SSL: the ideal cell's fall of mean output with load. With Cout far larger than the flying
+    capacitors it is the charge-multiplier result, 1/(4 C1 f) in the 1/2 ratio and 2/(9 C f) with
+    C1 = C2 = C in the 1/3 ratio; the drawn Cout of 26 times C1 takes about 4% off either."""
+    return (ideal_cell_output(ratio, 0.0, vin, capacitors, frequency)
+            - ideal_cell_output(ratio, load, vin, capacitors, frequency)) / load
 
 
 def fast_switching_impedance(r_out, r_ssl):
@@ -283,19 +323,25 @@ def window_current(sense, current, low, high):
     return value
 
 
-def integrator(first, second):
-    """t0 and area of a delayed integrator from two steps [(overdrive V, answer s), ...]: t = t0 + area/V."""
+def integrator(first, second, resolution=0.0):
+    """t0 and area of a delayed integrator from two steps [(overdrive V, answer s), ...]: t = t0 + area/V.
+
+    Answers are read to `resolution` (the transient's largest step). Two answers closer than that
+    give no area, and the comparator answers in t0 whatever the overdrive; an answer that grows
+    with overdrive by more than that, or a t0 under zero by more than that, is refused."""
     (small, slow), (large, fast) = sorted([first, second])
     if not large > small > 0:
         raise FitError("two different positive overdrives are needed")
-    if not slow > fast:
+    if slow - fast < -resolution:
         raise FitError(f"the answer does not shorten with overdrive ({1e9 * slow:.2f} ns at {1e3 * small:.1f} mV, "
                        f"{1e9 * fast:.2f} ns at {1e3 * large:.1f} mV)")
+    if slow - fast <= resolution:
+        return (slow + fast) / 2, 0.0
     area = (slow - fast) / (1 / small - 1 / large)
     t0 = slow - area / small
-    if t0 < 0:
+    if t0 < -resolution:
         raise FitError(f"the answers fit t0 + area/V only with a negative t0 ({1e9 * t0:.2f} ns)")
-    return t0, area
+    return max(t0, 0.0), area
 
 
 def ramp_answer(t0, area, slope):
@@ -348,8 +394,8 @@ def answers(time, outputs, schedule, vdd):
     found = {}
     for name, edge, overdrive, crossing, output, rising in schedule.events:
         changes = [moment for moment in crossings(time, outputs[output], vdd / 2, rising) if moment > crossing - EDGE]
-        if not changes or changes[0] > crossing + HOLD:
-            raise FitError(f"{name} did not {edge} within {1e9 * HOLD:.0f} ns of its crossing "
+        if not changes or changes[0] > crossing + HOLD - SETTLE_MARGIN:
+            raise FitError(f"{name} did not {edge} within {1e9 * (HOLD - SETTLE_MARGIN):.0f} ns of its crossing "
                            f"({'ramp' if overdrive is None else f'{1e3 * overdrive:.1f} mV step'})")
         found[(name, edge, overdrive)] = float(changes[0] - crossing)
     return found
@@ -428,14 +474,24 @@ class Fit:
                     load=f"{load:g}", preset=f"{preset:.6f}", stop=f"{stop:g}", step=step)
 
     def open_loop(self, ratio, load, preset):
+        """A run firing every cycle, again from its own extrapolated answer while it ends more than
+        SETTLED_WITHIN from it (a preset far off, as a cell with an impedance far from the guess gives)."""
         name = f"open_loop_{ratio}_{1e6 * load:.0f}ua"
         request = f"pulse(0 {{vdd}} {FIRST_EDGE - 0.5e-9:g} 1n 1n {PERIOD / 2 - 1e-9:g} {PERIOD:g})"
         stop = FIRST_EDGE + (OPEN_LOOP_CYCLES - 0.25) * PERIOD + 1e-9
-        deck = self.power_deck(f"firing every cycle, {ratio} ratio, {1e6 * load:.0f} uA", ratio, load, preset,
-                               request, stop, "1n")
-        data = self.run({name: deck})[name]
-        time, vout = vector(data, "time", name), vector(data, "v(vout)", name)
-        return data, steady_value(cycle_means(time, vout, OPEN_LOOP_CYCLES - 1))
+        for attempt in range(OPEN_LOOP_ATTEMPTS):
+            deck = self.power_deck(f"firing every cycle, {ratio} ratio, {1e6 * load:.0f} uA", ratio, load, preset,
+                                   request, stop, "1n")
+            data = self.run({name: deck})[name]
+            time, vout = vector(data, "time", name), vector(data, "v(vout)", name)
+            settled, left = steady_value(cycle_means(time, vout, OPEN_LOOP_CYCLES - 1))
+            if left <= SETTLED_WITHIN:
+                return data, settled
+            self.log(f"open loop {ratio} {1e6 * load:.0f} uA from {preset:.4f} V ends {1e3 * left:.2f} mV from "
+                     f"{settled:.4f} V; again from there")
+            preset = settled
+        raise FitError(f"the open-loop run at {1e6 * load:.0f} uA in the {ratio} ratio did not settle in "
+                       f"{OPEN_LOOP_ATTEMPTS} runs")
 
     def fire_once(self, ratio, load):
         name = f"packet_{ratio}"
@@ -472,7 +528,7 @@ class Fit:
                                            vector(data, "i(vcell)", name), vector(data, "i(vdrive)", name),
                                            load, ratio, shot.c_rest, OPEN_LOOP_CYCLES - 1))
             v_open, r_out = thevenin(points)
-            r_ssl = slow_switching_impedance(ratio, drawn)
+            r_ssl = slow_switching_impedance(ratio, drawn, self.vdd)
             self.values.update({f"v_open_{ratio}": v_open, f"r_ssl_{ratio}": r_ssl,
                                 f"r_fsl_{ratio}": fast_switching_impedance(r_out, r_ssl),
                                 f"q_drive_{ratio}": float(numpy.mean(drives))})
@@ -528,7 +584,8 @@ class Fit:
             for comparator in (low_name, high_name):
                 self.values[f"{comparator}_trip_v"] = trips[comparator]
                 for edge in ("assert", "release"):
-                    t0, area = integrator(*[(overdrive, found[(comparator, edge, overdrive)]) for overdrive in OVERDRIVES])
+                    t0, area = integrator(*[(overdrive, found[(comparator, edge, overdrive)]) for overdrive in OVERDRIVES],
+                                          resolution=ANSWER_RESOLUTION)
                     self.values[f"{comparator}_{edge}_t0_s"] = t0
                     self.values[f"{comparator}_{edge}_area_vs"] = area
                     self.log(f"{comparator} {edge}: " + ", ".join(

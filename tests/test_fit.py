@@ -1,0 +1,275 @@
+import math
+
+import numpy
+import pytest
+
+from jerrail import fit, model
+from jerrail.converter import FIRST_EDGE, PERIOD
+from jerrail.fit import FitError
+
+VDD = 1.8
+
+
+def write_raw(path, vectors):
+    """A binary raw file as ngspice writes it, first vector the scale."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = numpy.column_stack([numpy.asarray(vectors[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body.tobytes())
+    return path
+
+
+def open_loop_waveform(settled, start, cycles=fit.OPEN_LOOP_CYCLES, rho=0.88, ripple=3e-3):
+    """vout firing every cycle: cycle means decaying geometrically to `settled`, with a sawtooth ripple."""
+    time = numpy.arange(0, FIRST_EDGE + cycles * PERIOD, 0.1e-9)
+    cycle = (time - FIRST_EDGE + PERIOD / 4) / PERIOD
+    level = settled + (start - settled) * rho ** numpy.clip(cycle, 0, None)
+    saw = ripple * ((cycle % 1) - 0.5)
+    return time, level + saw
+
+
+def test_open_loop_gives_v_open_and_r_out(tmp_path):
+    v_open, r_out = 0.8960, 282.0
+    points = []
+    for load, start in ((0.0, 0.900), (300e-6, 0.806)):
+        time, vout = open_loop_waveform(v_open - load * r_out, start)
+        data = fit.read_run(write_raw(tmp_path / f"open_{load:g}.raw", {"time": time, "v(vout)": vout}))
+        means = fit.cycle_means(fit.vector(data, "time"), fit.vector(data, "v(vout)"), fit.OPEN_LOOP_CYCLES - 1)
+        settled, left = fit.steady_value(means)
+        assert left < fit.SETTLED_WITHIN
+        points.append((load, settled))
+    found_open, found_r = fit.thevenin(points)
+    assert found_open == pytest.approx(v_open, rel=0.02)
+    assert found_r == pytest.approx(r_out, rel=0.02)
+    # the loads in either order
+    assert fit.thevenin(points[::-1]) == pytest.approx((found_open, found_r))
+
+
+def test_steady_value_of_a_run_still_far_from_settled():
+    settled, left = fit.steady_value(0.80 + 0.05 * 0.9 ** numpy.arange(19))
+    assert settled == pytest.approx(0.80, abs=1e-5)
+    assert left == pytest.approx(0.05 * 0.9 ** 18, rel=0.02)
+    with pytest.raises(FitError, match="geometrically"):
+        fit.steady_value(0.80 + 0.01 * (numpy.arange(19) % 2))
+
+
+def test_an_output_that_rises_with_load_is_refused():
+    with pytest.raises(FitError, match="rises with load"):
+        fit.thevenin([(0.0, 0.80), (300e-6, 0.85)])
+
+
+def test_slow_switching_limit():
+    # with a far larger output capacitor, the charge multipliers of the switch table: 1/(4 C f) and 2/(9 C f)
+    large = {"cout": 1e-5, "c1": 45e-12, "c2": 45e-12}
+    assert fit.slow_switching_impedance("half", large, 1.8) == pytest.approx(1 / (4 * 45e-12 * 20e6), rel=1e-3)
+    assert fit.slow_switching_impedance("third", large, 1.8) == pytest.approx(2 / (9 * 45e-12 * 20e6), rel=1e-3)
+    assert fit.ideal_cell_output("half", 0.0, 1.8, large) == pytest.approx(0.9)
+    assert fit.ideal_cell_output("third", 0.0, 1.8, large) == pytest.approx(0.6)
+    # the drawn cell: in the 1/2 ratio it comes to Cout/(Cout + C1) of the charge-multiplier result
+    drawn = {"cout": 1.189e-9, "c1": 45.45e-12, "c2": 45.45e-12}
+    expected = 1.189e-9 / (1.189e-9 + 45.45e-12) / (4 * 45.45e-12 * 20e6)
+    assert fit.slow_switching_impedance("half", drawn, 1.8) == pytest.approx(expected, rel=1e-3)
+    assert fit.ideal_cell_output("half", 300e-6, 1.8, drawn) == pytest.approx(0.9 - 300e-6 * expected, rel=1e-4)
+
+
+def test_impedance_split():
+    assert fit.fast_switching_impedance(500.0, 300.0) == pytest.approx(400.0)
+    with pytest.raises(FitError, match="slow-switching limit"):
+        fit.fast_switching_impedance(268.8, 275.0)
+
+
+def packet_waveform(c_rest=1.235e-9, c_out=1.19e-9, load=300e-6, first=10e-12, second=11e-12, start=0.805):
+    """One fired cycle from rest: the load's slope, Ph1 from 125 to 150 ns on c_out, Ph2 from 152.5 ns."""
+    time = numpy.arange(0, 260e-9, 0.1e-9)
+    phase1, phase2, settle = 125e-9, 152.5e-9, 155e-9
+    vout = numpy.empty_like(time)
+    level = start
+    for index, moment in enumerate(time):
+        if index:
+            step = moment - time[index - 1]
+            if phase1 <= moment < phase2:
+                level += (first / (phase2 - phase1) * step - load * step) / c_out
+            elif phase2 <= moment < settle:
+                level += (second / (settle - phase2) * step - load * step) / c_rest
+            else:
+                level -= load * step / c_rest
+        vout[index] = level
+    p1 = numpy.where((time > phase1) & (time < phase2 - 2.5e-9), VDD, 0.0)
+    p2 = numpy.where((time > phase1 - 2.5e-9) & (time < phase2), 0.0, VDD)
+    return time, vout, p1, p2
+
+
+def test_packet_reads_back_share_and_rest_capacitance():
+    time, vout, p1, p2 = packet_waveform()
+    shot = fit.packet(time, vout, p1, p2, 300e-6, VDD, fire_after=100e-9)
+    assert shot.c_rest == pytest.approx(1.235e-9, rel=0.02)
+    first, second = shot.charges(1.19e-9)
+    assert first == pytest.approx(10e-12, rel=0.02)
+    assert second == pytest.approx(11e-12, rel=0.02)
+    assert shot.ph1_share(1.19e-9) == pytest.approx(10 / 21, rel=0.02)
+
+
+def test_packet_with_the_phases_swapped_is_refused():
+    time, vout, p1, p2 = packet_waveform()
+    with pytest.raises(FitError):
+        fit.packet(time, vout, p2, p1, 300e-6, VDD, fire_after=100e-9)
+
+
+def test_packet_refuses_an_output_that_does_not_fall_at_rest():
+    time, vout, p1, p2 = packet_waveform(load=-300e-6)
+    with pytest.raises(FitError, match="does not fall"):
+        fit.packet(time, vout, p1, p2, -300e-6, VDD, fire_after=100e-9)
+
+
+def test_drive_charge_beyond_the_ratio():
+    cycles = fit.OPEN_LOOP_CYCLES - 1
+    time = numpy.arange(0, FIRST_EDGE + cycles * PERIOD, 0.1e-9)
+    vout = numpy.full_like(time, 0.81)
+    load, extra = 300e-6, 2e-12
+    # the cell draws M q a cycle and the drivers the extra charge, both as steady currents
+    cell = numpy.full_like(time, -0.5 * load)
+    drive = numpy.full_like(time, -extra / PERIOD)
+    found = fit.drive_charge(time, vout, cell, drive, load, "half", 1.235e-9, cycles)
+    assert found == pytest.approx(extra, rel=0.02)
+    assert fit.drive_charge(time, vout, cell, drive, load, "third", 1.235e-9, cycles) == pytest.approx(
+        extra + (0.5 - 1 / 3) * load * PERIOD, rel=0.02)
+
+
+def test_integrator_reads_back_t0_and_area():
+    t0, area = 50e-9, 0.7e-9
+    answers = [(volts, t0 + area / volts) for volts in fit.OVERDRIVES]
+    assert fit.integrator(*answers) == pytest.approx((t0, area), rel=0.02)
+    assert fit.integrator(*answers[::-1]) == pytest.approx((t0, area), rel=0.02)
+    assert fit.ramp_answer(t0, area, 0.25e6) == pytest.approx(t0 + math.sqrt(2 * area / 0.25e6))
+
+
+def test_integrator_refuses_an_answer_that_slows_with_overdrive():
+    with pytest.raises(FitError, match="shorten"):
+        fit.integrator((5e-3, 100e-9), (15e-3, 200e-9))
+    with pytest.raises(FitError, match="shorten"):
+        fit.integrator((5e-3, 100e-9), (15e-3, 103e-9), resolution=2e-9)
+    with pytest.raises(FitError, match="negative t0"):
+        fit.integrator((5e-3, 100e-9), (15e-3, 20e-9))
+
+
+def test_answers_within_the_resolution_give_no_area():
+    assert fit.integrator((5e-3, 200e-9), (15e-3, 198.5e-9), resolution=2e-9) == pytest.approx((199.25e-9, 0.0))
+
+
+def comparator_outputs(schedule, trips, delays, time):
+    """Pins that follow the sense waveform across each trip, after the delay given for a timed crossing
+    and 50 ns for any other."""
+    times, levels = zip(*schedule.points)
+    sense = numpy.interp(time, times, levels)
+    outputs = {}
+    for output, trip_v in trips.items():
+        level = numpy.where(sense < trip_v, VDD, 0.0) if output == "below" else numpy.where(sense > trip_v, VDD, 0.0)
+        pin = numpy.full_like(time, level[0])
+        for index in numpy.nonzero(numpy.diff(level))[0]:
+            crossing = time[index]
+            delay = next((delays[(name, edge, overdrive)] for name, edge, overdrive, moment, pin_name, _ in schedule.events
+                          if pin_name == output and abs(moment - crossing) < 1e-9), 50e-9)
+            pin[time >= crossing + delay] = level[index + 1]
+        outputs[output] = pin
+    return outputs
+
+
+def test_answers_of_a_pair():
+    schedule = fit.step_schedule("half_low", "half_high", 0.766, 0.792)
+    time = numpy.arange(0, schedule.points[-1][0], 0.05e-9)
+    delays = {}
+    for name, edge, overdrive, *_ in schedule.events:
+        t0, area = (60e-9, 0.7e-9) if name == "half_high" else (50e-9, 0.3e-9)
+        delays[(name, edge, overdrive)] = (t0 + area / overdrive) if overdrive else fit.ramp_answer(t0, area, fit.RAMP_SLOPE)
+    found = fit.answers(time, comparator_outputs(schedule, {"below": 0.766, "above": 0.792}, delays, time),
+                        schedule, VDD)
+    for key, value in delays.items():
+        assert found[key] == pytest.approx(value, abs=0.2e-9)
+    fitted = fit.integrator(*[(volts, found[("half_high", "assert", volts)]) for volts in fit.OVERDRIVES])
+    assert fitted == pytest.approx((60e-9, 0.7e-9), rel=0.02)
+
+
+def test_a_comparator_that_never_answers_is_refused():
+    schedule = fit.step_schedule("half_low", "half_high", 0.766, 0.792)
+    time = numpy.arange(0, schedule.points[-1][0], 0.5e-9)
+    outputs = {"below": numpy.zeros_like(time), "above": numpy.zeros_like(time)}
+    with pytest.raises(FitError, match="did not"):
+        fit.answers(time, outputs, schedule, VDD)
+
+
+def test_trip_and_window_current():
+    sense = numpy.arange(0.70, 0.86, 1e-4)
+    below = numpy.where(sense < 0.7663, VDD, 0.0)
+    above = numpy.where(sense > 0.7921, VDD, 0.0)
+    assert fit.trip(sense, below, VDD, False, "half_low") == pytest.approx(0.7663, abs=1e-4)
+    assert fit.trip(sense, above, VDD, True, "half_high") == pytest.approx(0.7921, abs=1e-4)
+    # the wrong direction finds no crossing
+    with pytest.raises(FitError, match="0 crossings"):
+        fit.trip(sense, below, VDD, True, "half_low")
+    current = numpy.where((sense > 0.7663) & (sense < 0.7921), -8e-6, -1e-6)
+    assert fit.window_current(sense, current, 0.7663, 0.7921) == pytest.approx(8e-6)
+    with pytest.raises(FitError):
+        fit.window_current(sense, -current, 0.7663, 0.7921)
+
+
+def test_sink_conductance():
+    volts = numpy.arange(0.50, 0.821, 0.01)
+    assert fit.sink_conductance(volts, -400e-6 * volts) == pytest.approx(400e-6, rel=0.02)
+
+
+def test_missing_or_garbled_runs_are_refused(tmp_path):
+    with pytest.raises(FitError, match="missing"):
+        fit.read_run(tmp_path / "absent.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(FitError):
+        fit.read_run(garbled)
+    data = fit.read_run(write_raw(tmp_path / "run.raw", {"time": [0.0, 1e-9, 2e-9], "v(vout)": [0.8, math.nan, 0.8]}))
+    with pytest.raises(FitError, match="v\\(p1\\)"):
+        fit.vector(data, "v(p1)")
+    with pytest.raises(FitError, match="not finite"):
+        fit.vector(data, "v(vout)")
+
+
+def test_parameter_file_round_trip_and_refusals(tmp_path):
+    values = {name: float(index + 1) for index, name in enumerate(fit.PARAMETERS)}
+    path = tmp_path / "params.txt"
+    fit.write_parameters(path, values, "generated by a test")
+    assert path.read_text().startswith("# generated by a test\n")
+    assert fit.read_parameters(path) == values
+    with pytest.raises(FitError, match="not fitted"):
+        fit.write_parameters(path, {name: 1.0 for name in fit.PARAMETERS[1:]}, "x")
+    with pytest.raises(FitError, match="not finite"):
+        fit.write_parameters(path, values | {"g_sink": math.nan}, "x")
+    path.write_text(path.read_text().replace("g_sink 19", "g_sink nineteen"))
+    with pytest.raises(FitError, match="not a number"):
+        fit.read_parameters(path)
+    path.write_text("vin 1.8\n")
+    with pytest.raises(FitError, match="missing"):
+        fit.read_parameters(path)
+
+
+def test_template_fields_must_all_be_filled():
+    with pytest.raises(FitError, match="unfilled"):
+        fit.fill("fit_sink.sp", start="0.52")
+    with pytest.raises(FitError, match="no field"):
+        fit.fill("fit_sink.sp", start="0.52", stop="0.8", nothing="1")
+    text = fit.fill("fit_sink.sp", start="0.52", stop="0.8")
+    assert ".dc vforce 0.52 0.8 0.01" in text
+    assert fit.with_includes(text, ["h.spice"]).splitlines()[1] == '.include "h.spice"'
+
+
+def test_the_model_printout():
+    text = "\n".join(f"{name} = {index}.5" for index, name in enumerate(model.PRINTED)) + "\nother = 3\n"
+    assert model.parse_printed(text)["ripple_mv"] == 3.5
+    with pytest.raises(model.ModelError, match="did not print"):
+        model.parse_printed(text.replace("ripple_mv", "ripple"))
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.parse_printed(text.replace("ripple_mv = 3.5", "ripple_mv = x"))
+    with pytest.raises(model.ModelError):
+        model.parse_printed(text.replace("ripple_mv = 3.5", "ripple_mv = nan"))
+    with pytest.raises(model.ModelError, match="twice"):
+        model.parse_printed(text + "ripple_mv = 1\n")

@@ -84,7 +84,7 @@ layout: $(EXTRACTED)
 # Records on the real-number model at tt: efficiency against load in both ratios, load steps,
 # a long idle and both ratio changes, from the committed parameter file that make model-params
 # writes. The table goes to the screen and build/model/records.csv.
-MODEL_PARAMS := model/params_typical.txt
+MODEL_PARAMS := model/params_fitted_tt.txt
 MODEL_SOURCES := model/run.sh model/model_run.sv model/jerrail_model.sv rtl/controller.sv
 
 model: $(VENV_READY) $(MODEL_PARAMS) $(MODEL_SOURCES)

@@ -442,3 +442,188 @@ line ends cut every parameter name at its first ``r`` (``c_fly_rest_half`` read 
 line ends are now compared as byte codes. A character of an element of a string array and a
 conditional between two formatted strings failed to compile or came out empty, so both are written
 with a plain string variable and an ``if``.
+
+
+The model's fit
+---------------
+
+The model's parameters come from block runs at the corner of the bench that uses them, and nothing
+is read from another bench's run. ``python/jerrail/fit.py`` fills the deck templates
+``benches/fit_*.sp`` (header and netlist of the bench first, the fields between at signs filled)
+and runs them in ngspice one after the other. The comparator bank is its capacitance-only
+extraction with the parallel unit devices merged, as in the converter runs, and its trim codes come
+from the trim at 27 C and 1.8 V on the corner's process. The parameter file's first line names the
+bench, the corner and the codes. Two benches use it: ``model`` fits, runs the model and the
+transistor converter from the same codes, preset (0.78 V) and reset at 300 uA in the 1/2 ratio, 40
+cycles of settling and 100 measured, and prints both means (row ``model_match``); ``model_fit``
+fits and runs the model alone, at tt (row ``model_full_rate_half``). ``make model`` runs the
+records on ``model/params_fitted_tt.txt``, which ``make model-params`` writes from a ``model_fit``
+run at tt. The logic bench still reads the hand-made ``model/params_typical.txt``: with the fitted
+set its check ``half_300ua_end_ripple`` fails (73.2 mV, N at 61 after the steps before it,
+``sh model/logic.sh`` on 2026-12-23), because the extracted bank's comparators answer later than
+that set has them (t0 of 53 to 63 ns and an area of 645 to 735 mV ns for the 1/2 pair at tt,
+against 40 ns and 300 mV ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Block run and reading
+   * - vin, f_clk
+     - the corner's supply, and the 20 MHz clock of the converter benches
+   * - v_open, R_out
+     - the power path as the top level wires it (non-overlap generator, drivers, cell, wire loads),
+       Ph1 requests every cycle through kit buffers, 20 cycles at no load and at the rated load
+       (300 uA in the 1/2 ratio, 150 uA in the 1/3 ratio) from a preset; the cycle means are
+       fitted to a geometric approach, and a run that ends more than 2 mV from its answer runs
+       again from it. v_open is the output at no load, R_out the fall to the rated load over it.
+   * - r_ssl, r_fsl
+     - r_ssl is the slow-switching limit: the cell with ideal switches that settle at once in each
+       phase, connected as the switch table has them (the reference paper's Table I, Section II),
+       with C1, C2 and Cout read from the netlist (their drawn values at every corner), solved for
+       its periodic steady state. With a far larger Cout this is the charge-multiplier result,
+       1/(4 C1 f) and 2/(9 C f); the drawn Cout takes 3.7% off. r_fsl = sqrt(R_out^2 - r_ssl^2),
+       and the fit stops with an error where R_out is under r_ssl. At ss_cold and ff_hot the MIM
+       capacitors sit 11.5% under their drawn values, and r_fsl there takes what that adds.
+   * - c_out, c_fly_rest
+     - one fired cycle from rest at the rated load: the rest capacitance is the load over the
+       slope of vout before the fire. c_out is the 1/2 ratio's rest capacitance split as the drawn
+       Cout and C1 are (every MIM device is the same unit, so the split holds at every corner),
+       and c_fly_rest is each ratio's rest capacitance less c_out.
+   * - ph1_share
+     - the same run: the Ph1 charge is c_out times the rise of vout from p1 rising to p2 rising,
+       plus the load's charge meanwhile, and the Ph2 charge the rest capacitance times the rise
+       over the next 40 ns, plus the load's charge
+   * - q_drive
+     - the open-loop runs: the charge of the cell's and the drivers' supplies over the last 10
+       cycles less M q, with q the load's charge plus the change of charge on the resting output;
+       the mean of both loads
+   * - trips
+     - DC sweeps of sense on the bank alone at the corner's supply and temperature, its outputs
+       loaded by the controller's receivers (kit buf_1), 2 mV steps over both bounds and 50 mV
+       either side, then 0.1 mV steps within 2 mV of each trip; the output's crossing of half the
+       supply
+   * - t0, area
+     - steps of sense of 5 and 15 mV either side of each trip, through 1 kohm with 1 ns edges,
+       held 600 ns; the answer runs from the middle of the edge to the output's crossing of half
+       the supply, and area = (t5 - t15)/(1/5 mV - 1/15 mV), t0 = t5 - area/5 mV. Answers within
+       the transient's largest step (2 ns) of each other give area 0.
+   * - i_bank
+     - the bank's supply current over the coarse sweep's points between the pair's two trips
+   * - i_controller
+     - the controller's transistors alone, free running at its reset density with neither
+       comparator high, averaged over one period of its accumulator (four cycles from edge 2,
+       three of them fired)
+   * - g_sink
+     - a DC sweep of vout from 0.52 to 0.80 V with sink_en high and every switch open; the
+       conductance through the origin by least squares
+
+Each bench runs four open-loop runs, two packets, six DC sweeps, two bank transients, a sink sweep
+and the controller, about three minutes of ngspice at tt.
+
+The ``model`` bench at each corner gave, on 2026-12-23 at commit dc25a40 (``signoff sim
+signoff/jerrail.toml model --corner ...``, the bank extracted, each run alone on one core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim codes (half_low, half_high, third_low, third_high)
+     - 0, 0, 0, 0
+     - +1, +1, -2, -2
+     - -1, +1, +2, +2
+   * - v_open, R_out, 1/2 ratio
+     - 0.8959 V, 281.9 ohm
+     - 0.8671 V, 342.9 ohm
+     - 0.9207 V, 309.7 ohm
+   * - r_ssl, r_fsl, 1/2 ratio
+     - 264.9, 96.4 ohm
+     - 264.9, 217.7 ohm
+     - 264.9, 160.4 ohm
+   * - v_open, R_out, 1/3 ratio
+     - 0.5959 V, 274.0 ohm
+     - 0.5792 V, 363.9 ohm
+     - 0.6116 V, 283.0 ohm
+   * - c_out, c_fly_rest (1/2), ph1_share (1/2)
+     - 1189.4 pF, 45.5 pF, 0.485
+     - 1052.3 pF, 40.2 pF, 0.473
+     - 1052.8 pF, 40.2 pF, 0.488
+   * - one fired cycle from rest against the Thevenin charge, 1/2 ratio
+     - 1.009
+     - 1.102
+     - 0.987
+   * - trips of the 1/2 pair
+     - 0.7663, 0.7922 V
+     - 0.7492, 0.7800 V
+     - 0.7810, 0.8132 V
+   * - half_high release on a 0.25 mV/ns ramp, bank and fit
+     - 112.0, 124.8 ns
+     - 138.0, 149.4 ns
+     - 92.0, 108.0 ns
+   * - q_drive (1/2), i_bank (1/2), i_controller, g_sink
+     - 2.06 pC, 8.30 uA, 7.70 uA, 397 uS
+     - 1.90 pC, 4.78 uA, 6.75 uA, 397 uS
+     - 2.38 pC, 13.89 uA, 10.75 uA, 355 uS
+   * - mean output at 300 uA, model and transistors
+     - 0.7895, 0.7908 V
+     - 0.7539, 0.7578 V
+     - 0.8018, 0.8016 V
+   * - vout_error_mv (row model_match, at most 10)
+     - 1.31
+     - 3.90
+     - 0.21
+   * - ripple, model and transistors
+     - 14.7, 16.3 mV
+     - 14.4, 15.7 mV
+     - 16.9, 20.2 mV
+   * - skipped share and final N, both
+     - 22%, 50
+     - 9%, 58
+     - 23%, 49
+   * - CPU time of the bench (fit, then the transistor run)
+     - 351 s (162 s, 174 s of ngspice)
+     - 385 s (177 s, 196 s)
+     - 271 s (120 s, 130 s)
+
+At ss_cold the cell fires 91% of the cycles, under the window, and an isolated fired cycle delivers
+10% more than the line from no load says, because it starts from a Ph2 that has settled for longer
+than the 25 ns of a run of fired cycles. The model, whose every fired cycle follows the line, sits
+3.9 mV low there. The delayed integrator fitted to steps answers a 0.25 mV/ns ramp 6 to 16 ns
+later than the bank (5 to 17%), so on the skip ramps the model's comparators are slightly slow.
+``model_fit`` took 128 s of CPU at tt for ``make model-params`` on the same day.
+
+**An output impedance under the slow-switching limit.** The first fit took v_open and R_out from
+loads of 200 and 400 uA and r_ssl from the charge-multiplier formula, 1/(4 C1 f) = 275.0 ohm with
+C1 = 45.45 pF. At tt it stopped: R_out was 268.8 ohm, so r_fsl had no value. The cell's output is
+not a straight line (at tt 895.95, 866.11, 838.29, 811.34 and 784.54 mV at 0, 100, 200, 300 and
+400 uA firing every cycle): its slope is 310 ohm near no load and 269 ohm over 200 to 400 uA. The
+formula holds for an output capacitor far larger than the flying one. The cell with ideal switches
+and the drawn Cout (26 times C1), solved exactly, gives 264.9 ohm, Cout/(Cout + C1) of the formula,
+because in Ph1 the load also draws on C1 through vin. The fit now takes r_ssl from that ideal cell, and v_open and R_out
+from no load and the rated load: v_open is the cell's own output at no load and the line is exact
+at the compared load, where the model's fired cycles happen. At tt R_out is 281.9 ohm and r_fsl
+96.4 ohm.
+
+**The planted fault stopped the fit.** With C1 built from 15 units (tests/faults/flying_units.patch)
+the open-loop run at 300 uA, preset from a 300 ohm guess, ended 7.1 mV from its answer, and the fit
+refused it; then R_out came to 452.6 ohm against the formula's 458.4 ohm. A run that ends far from
+its answer now runs again from its own extrapolated answer, and the ideal cell gives 448.1 ohm, so
+the patched fit completes and the row fails on its figure (0.758 V) rather than on a crash.
+
+**Block runs that took six minutes.** The first fit took 340 s at tt. The bank's DC sweeps at
+0.2 mV steps took 29 and 42 s a pair, and now take 2 to 3 s coarse and about 1 s fine; the bank's
+transients with a 0.5 ns largest step took 46 and 56 s, and a 2 ns step gave every answer within
+1.2 ns of them at tt (2026-12-23) in 16 s; the controller's frame of eight cycles took 65 s, and
+one accumulator period of four takes 37 s (7.70 against 7.81 uA, 0.05% of the input current at
+300 uA). 30 cycles of open loop became 20, which moved the extrapolated outputs by at most 0.12 mV.
+
+**Holds too short at ss_cold.** third_low took 460 ns to assert on a 5 mV step at ss_cold, where
+the holds were 500 ns, so its release step came while the first stage was still moving, and the
+release answered in 200 ns at 5 mV and 198 ns at 15 mV, which gives no area. With 600 ns holds it
+answers in 252 and 200 ns. An answer must now leave 100 ns of its hold, and two answers within the
+transient's step of each other give area 0 rather than a fit that fails on its rounding.

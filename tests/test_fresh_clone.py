@@ -34,7 +34,7 @@ NEEDS = {
     "check": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff run -j 6 signoff/jerrail.toml"),
     # the model runs from the committed parameter file (make model-params writes it) and
     # model/run.sh compiles the model and the controller's RTL itself
-    "model": ([VENV, PIP], "-m jerrail.model_records --params model/params_typical.txt"),
+    "model": ([VENV, PIP], "-m jerrail.model_records --params model/params_fitted_tt.txt"),
 }
 
 

@@ -21,8 +21,9 @@ WINDOWS = {"half": (0.765, 0.795), "third": (0.505, 0.535)}
 # The specification's output limits and ripple limit, which the table holds every record to
 LIMITS = {"half": (0.70, 0.86), "third": (0.45, 0.59)}
 RIPPLE_LIMIT_MV = 50.0
-# A record has settled once every clock edge's vout stays within this of its segment's final mean
-SETTLE_BAND = 15e-3
+# A record has settled once vout at every clock edge stays within the range that its segment's last
+# edges span, widened by this either side
+SETTLE_MARGIN = 5e-3
 FINAL_CYCLES = 100
 
 LOADS_UA = (10, 25, 50, 100, 150, 200, 250, 300, 350, 400)
@@ -74,19 +75,18 @@ def edge(cycle):
 
 
 def settle_time(trace, start, stop):
-    """Time from the edge `start` until vout stays within SETTLE_BAND of the mean of the segment's last
-    FINAL_CYCLES edges, up to the edge `stop`; NaN when the segment ends outside the band."""
+    """Time from the edge `start` until vout at every later edge up to `stop` stays within the range
+    that the segment's last FINAL_CYCLES edges span, widened by SETTLE_MARGIN either side; NaN when
+    the segment is too short to tell."""
     time, vout = trace[:, 0], trace[:, 1]
     inside = (time >= edge(start) - 1e-12) & (time < edge(stop) - 1e-12)
-    if inside.sum() < FINAL_CYCLES + 1:
+    if inside.sum() < 2 * FINAL_CYCLES:
         raise ModelError("a segment shorter than its settling measure")
     times, values = time[inside], vout[inside]
-    final = values[-FINAL_CYCLES:].mean()
-    outside = numpy.nonzero(numpy.abs(values - final) > SETTLE_BAND)[0]
+    final = values[-FINAL_CYCLES:]
+    outside = numpy.nonzero((values < final.min() - SETTLE_MARGIN) | (values > final.max() + SETTLE_MARGIN))[0]
     if not len(outside):
         return 0.0
-    if outside[-1] >= len(values) - FINAL_CYCLES:
-        return numpy.nan
     return float(times[outside[-1] + 1] - edge(start))
 
 
@@ -146,8 +146,9 @@ class Runner:
         figures, trace = self.run(name, start_ratio, load_ua, change, STEP_CYCLES, profile=profile, trace=True)
         figures["window_ns"] = 1e9 * window_time(trace, change, other)
         figures["settle_ns"] = 1e9 * settle_time(trace, change, change + STEP_CYCLES)
-        # the window's mean and ripple hold the way down, so they are not judged here
-        for name in ("vout_mean_v", "ripple_mv"):
+        # the window holds the way from one ratio's level to the other's, so its mean, ripple and
+        # efficiency say nothing of either ratio and are left out
+        for name in ("vout_mean_v", "ripple_mv", "efficiency_pct"):
             figures.pop(name)
         record = Record("ratio change", other, f"{load_ua}, from {start_ratio}", figures)
         if not figures["window_ns"] == figures["window_ns"]:
@@ -176,7 +177,7 @@ def table(records):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default=str(ROOT / "model/params_typical.txt"))
+    parser.add_argument("--params", default=str(ROOT / "model/params_fitted_tt.txt"))
     parser.add_argument("--out", default=str(ROOT / "build/model"))
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
@@ -207,8 +208,10 @@ def main(argv=None):
     print(f"Records on the real-number model with {args.params}")
     if first.startswith("#"):
         print(f"({first.lstrip('# ')})")
-    print(f"settle_ns: from the step or change until vout at each clock edge stays within {1e3 * SETTLE_BAND:g} mV "
-          f"of its last {FINAL_CYCLES} edges' mean; window_ns: until the first edge inside the new window")
+    print(f"settle_ns: from the step or change until vout at every clock edge stays within the range of the "
+          f"segment's last {FINAL_CYCLES} edges and {1e3 * SETTLE_MARGIN:g} mV either side; window_ns: until the "
+          f"first edge inside the new window. The idle record holds N where the load step's does (N does not "
+          f"move over frames of nothing but `above`).")
     print(text)
     failed = [record for record in records if record.failures]
     print(f"{len(records)} records, {len(failed)} failing (ripple over {RIPPLE_LIMIT_MV:g} mV or mean outside the "

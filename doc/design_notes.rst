@@ -591,10 +591,11 @@ signoff/jerrail.toml model --corner ...``, the bank extracted, each run alone on
      - 271 s (120 s, 130 s)
 
 At ss_cold the cell fires 91% of the cycles, under the window, and an isolated fired cycle delivers
-10% more than the line from no load says, because it starts from a Ph2 that has settled for longer
-than the 25 ns of a run of fired cycles. The model, whose every fired cycle follows the line, sits
-3.9 mV low there. The delayed integrator fitted to steps answers a 0.25 mV/ns ramp 6 to 16 ns
-later than the bank (5 to 17%), so on the skip ramps the model's comparators are slightly slow.
+10% more than the line from no load says. We take it that a cycle fired from rest starts from a
+Ph2 that has settled longer than the 25 ns between fired cycles, where the fast-switching share is
+largest; no run has separated it. The model, whose every fired cycle follows the line, sits 3.9 mV
+low there. The delayed integrator fitted to steps answers a 0.25 mV/ns ramp 6 to 16 ns later than
+the bank (4 to 17%), so on the skip ramps the model's comparators are slightly slow.
 ``model_fit`` took 128 s of CPU at tt for ``make model-params`` on the same day.
 
 **An output impedance under the slow-switching limit.** The first fit took v_open and R_out from

@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all venv build tables typ trim corners crossings layout gds flow model datasheet test check clean
+.PHONY: all venv build tables typ trim corners crossings layout gds flow model model-params datasheet test check clean
 
 all: build
 
@@ -91,9 +91,23 @@ flow: $(FLOW_SOURCES) flow/plot_layout.py | $(VENV_READY)
 	sh flow/run.sh
 	$(PYTHON) flow/plot_layout.py build/flow/results/sky130hd/controller/base/6_final.gds doc/controller_layout.png
 
-model:
-	@echo "make model: the real-number model is not written yet (listed in signoff/pending)" >&2
-	@exit 1
+# Records on the real-number model at tt: efficiency against load in both ratios, load steps,
+# a long idle and both ratio changes, from the committed parameter file that make model-params
+# writes. The table goes to the screen and build/model/records.csv.
+MODEL_PARAMS := model/params_fitted_tt.txt
+MODEL_SOURCES := model/run.sh model/model_run.sv model/jerrail_model.sv rtl/controller.sv
+
+model: $(VENV_READY) $(MODEL_PARAMS) $(MODEL_SOURCES)
+	$(PYTHON) -m jerrail.model_records --params $(MODEL_PARAMS) --out build/model
+
+# The parameter file again from the block runs at tt (the model_fit bench, about 3 minutes)
+MODEL_FIT_RUN := build/signoff/model_params
+
+model-params: build $(GDS)
+	signoff sim $(CONFIG) model_fit --corner tt --out $(MODEL_FIT_RUN)
+	{ sed -n 1p $(MODEL_FIT_RUN)/spec/model_fit/tt/params.txt; \
+	  echo "# copied to $(MODEL_PARAMS) by make model-params on $$(date -u +%F) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	  sed 1d $(MODEL_FIT_RUN)/spec/model_fit/tt/params.txt; } > $(MODEL_PARAMS)
 
 # The datasheet's curves from their own runs (python/jerrail/datasheet.py): the bank's trips against
 # temperature and supply, vout at 300 uA on transistors, and the layout picture. The electrical

@@ -35,6 +35,10 @@ NEEDS = {
     "flow": ([VENV, PIP], "sh flow/run.sh"),
     "datasheet": ([VENV, PIP, SYNTH, COSIM, GDS, EXTRACT], "-m jerrail.datasheet trips"),
     "check": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff run -j 6 signoff/jerrail.toml"),
+    # the model runs from the committed parameter file (make model-params writes it) and
+    # model/run.sh compiles the model and the controller's RTL itself
+    "model": ([VENV, PIP], "-m jerrail.model_records --params model/params_fitted_tt.txt"),
+    "model-params": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff sim signoff/jerrail.toml model_fit --corner tt"),
 }
 
 
@@ -75,9 +79,9 @@ def tree(tmp_path_factory):
 def test_readme_commands_are_all_listed():
     """A command added to the README must be added here too."""
     readme = (ROOT / "README.md").read_text()
-    named = set(re.findall(r"`make ([a-z]+)[^`]*`", readme))
-    named |= set(re.findall(r"^make ([a-z]+)", readme, re.M))
-    known = {command.split()[0] for command in NEEDS} | {"model"}
+    named = set(re.findall(r"`make ([a-z-]+)[^`]*`", readme))
+    named |= set(re.findall(r"^make ([a-z-]+)", readme, re.M))
+    known = {command.split()[0] for command in NEEDS}
     assert named, "no make command found in the README"
     assert named <= known, f"README commands with no fresh-clone case: {sorted(named - known)}"
 

@@ -316,8 +316,8 @@ Thevenin source that fires charge packets, the output node, the sink, and the co
 the ``mode`` pin powers. ``model/model_run.sv`` runs it under the RTL with the transistor benches'
 clock, reset and window (``sh model/run.sh +params=FILE ...``), and ``model/logic.sh`` runs the
 logic bench, the reset test and the model's unit test. The parameters come from a text file, one
-``name value`` a line, and ``model/params_typical.txt`` is a hand-made starting set that a fit from
-block runs replaces.
+``name value`` a line. A hand-made starting set served until the fit from block runs replaced it
+(``model/params_fitted_tt.txt``, see the model's fit below).
 
 Equations, per ratio (M = 1/2 or 1/3):
 
@@ -549,11 +549,12 @@ transistor converter from the same codes, preset (0.78 V) and reset at 300 uA in
 cycles of settling and 100 measured, and prints both means (row ``model_match``); ``model_fit``
 fits and runs the model alone, at tt (row ``model_full_rate_half``). ``make model`` runs the
 records on ``model/params_fitted_tt.txt``, which ``make model-params`` writes from a ``model_fit``
-run at tt. The logic bench still reads the hand-made ``model/params_typical.txt``: with the fitted
-set its check ``half_300ua_end_ripple`` fails (73.2 mV, N at 61 after the steps before it,
-``sh model/logic.sh`` on 2026-12-23), because the extracted bank's comparators answer later than
-that set has them (t0 of 53 to 63 ns and an area of 645 to 735 mV ns for the 1/2 pair at tt,
-against 40 ns and 300 mV ns).
+run at tt. The logic bench reads the same fitted file. With it the check ``half_300ua_end_ripple``
+fails (73.2 mV, N at 61 after the steps before it, ``sh model/logic.sh`` on 2026-12-23), because
+the extracted bank's comparators answer later than the hand-made starting set had them (t0 of 53
+to 63 ns and an area of 645 to 735 mV ns for the 1/2 pair at tt, against 40 ns and 300 mV ns), and
+N is held through frames of only ``above``. It stays in as a known miss of the logic bench
+(``model/logic_misses.txt``), the loop's case M6, and the hand-made set was removed.
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,7 @@ module jerrail_model (
 
   // The step is fixed: the comparators integrate their overdrive along vout and the phase
   // currents last half a period, so vout is needed all along the way, and the node's fastest time
-  // constant, c_out / g_sink (2.7 us with the starting set), is thousands of steps, so forward
+  // constant, c_out / g_sink (2.7 us with 1.2 nF and 446 uS), is thousands of steps, so forward
   // Euler errs far below a microvolt a cycle. The grid sits a quarter step off the clock edges
   // (multiples of 25 ns), so no comparator output moves at an edge where the controller samples it.
   localparam real STEP_NS = 0.5;

@@ -50,9 +50,9 @@ grep -qx "PASS unknown_before_reset.*" "$log" || die "the reset test saw no unkn
 unknown=$(figure unknown_outputs "$log") || exit 1
 echo "unknown_outputs = $unknown"
 
-# Controller and model, typical parameters
+# Controller and model, with the parameters fitted at tt (make model-params)
 log=$work/logic_tb.log
-vvp -n "$work/logic_tb.vvp" +params="$root/model/params_typical.txt" \
+vvp -n "$work/logic_tb.vvp" +params="$root/model/params_fitted_tt.txt" \
     +misses="$root/model/logic_misses.txt" >"$log" 2>&1 || die "logic_tb stopped, see $log"
 grep -E '^(PASS|FAIL|checks:|  )' "$log"
 bench_failed=$(figure failures "$log") || exit 1

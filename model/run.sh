@@ -1,7 +1,7 @@
 #!/bin/sh
 # Converter run on the model: compiles model_run into build/model once (again when a source
 # changes), then runs it with the arguments given, for example
-#   sh model/run.sh +params=model/params_typical.txt +mode=half +load_ua=300
+#   sh model/run.sh +params=model/params_fitted_tt.txt +mode=half +load_ua=300
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -3,6 +3,8 @@
     python -m jerrail.datasheet table RUN_LABEL [--values build/signoff/jerrail/spec/values.csv]
     python -m jerrail.datasheet vout            one converter run of `half` at tt (signoff sim, about 10 minutes)
     python -m jerrail.datasheet trips           the bank's trips at 0, 27 and 85 C and at 1.75, 1.8 and 1.85 V (tt)
+    python -m jerrail.datasheet model           efficiency against load and load steps, from make model's
+                                                records, with the transistor point of the vout run
 
 `table` replaces the part of doc/datasheet.md between its table markers with the electrical table:
 for each row of signoff/jerrail.toml and its limits, the least, typical (tt) and greatest figure
@@ -204,9 +206,87 @@ def trip_curve(label):
     print("doc/datasheet_trips.png")
 
 
+MODEL = ROOT / "build/model"
+
+
+def read_records(path):
+    """make model's records.csv as a list of dicts; a missing file or column is an error."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing; run make model first")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    needed = {"record", "ratio", "load uA", "efficiency_pct", "ripple_mv"}
+    if not rows or not needed <= set(rows[0]):
+        raise DatasheetError(f"{path} holds no records with the columns {sorted(needed)}")
+    return rows
+
+
+def efficiency_points(rows, ratio):
+    """(load uA, efficiency %) of the steady-load records of one ratio, by load."""
+    points = []
+    for row in rows:
+        if row["record"] == "load" and row["ratio"] == ratio:
+            try:
+                points.append((float(row["load uA"]), float(row["efficiency_pct"])))
+            except ValueError:
+                raise DatasheetError(f"record {row} holds a value that is not a number") from None
+    if len(points) < 2:
+        raise DatasheetError(f"fewer than two steady-load records in the {ratio} ratio")
+    return sorted(points)
+
+
+def transistor_efficiency(log):
+    """efficiency_pct that the half run at tt printed in its signoff sim log."""
+    found = []
+    for line in Path(log).read_text().splitlines():
+        if line.startswith("half tt: "):
+            for part in line[len("half tt: "):].split(", "):
+                name, _, value = part.partition("=")
+                if name == "efficiency_pct":
+                    found.append(float(value))
+    if len(found) != 1:
+        raise DatasheetError(f"{log} holds {len(found)} efficiency figures of half at tt, not one")
+    return found[0]
+
+
+def model_curves(label):
+    from jerrail.model_records import read_trace
+    rows = read_records(MODEL / "records.csv")
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5, 3))
+    for ratio, name in (("half", "1/2 ratio (model)"), ("third", "1/3 ratio (model)")):
+        loads, values = zip(*efficiency_points(rows, ratio))
+        axes.plot(loads, values, marker="o", ms=3, label=name)
+    point = transistor_efficiency(WORK / "half.log")
+    axes.plot([300], [point], "k^", label=f"1/2 ratio, transistors ({point:.1f}%)")
+    axes.set_xlabel("load (uA)")
+    axes.set_ylabel("efficiency (%)")
+    axes.grid(lw=0.3)
+    axes.legend(fontsize=6)
+    axes.set_title(f"efficiency against load, tt ({label})")
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_efficiency.png")
+    print(f"efficiency: transistors {point:.1f}% at 300 uA in the 1/2 ratio; doc/datasheet_efficiency.png")
+
+    figure, panes = plt.subplots(2, 1, figsize=(5.5, 4), sharex=True)
+    for axes, ratio in zip(panes, ("half", "third")):
+        trace = read_trace(MODEL / f"runs/step_{ratio}_800.trace")
+        axes.plot(1e6 * trace[:, 0], 1e3 * trace[:, 1], lw=0.6)
+        for bound in WINDOWS[ratio == "half"]:
+            axes.axhline(1e3 * bound, color="grey", lw=0.5, ls="--")
+        axes.set_ylabel(f"vout (mV), {'1/2' if ratio == 'half' else '1/3'}")
+        axes.grid(lw=0.3)
+    panes[-1].set_xlabel("time (us); 300 uA from 20 us to 40 us, no load before and after")
+    panes[0].set_title(f"load steps 0 -> 300 uA -> 0 on the model, tt ({label})")
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_load_step.png")
+    print("doc/datasheet_load_step.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("what", choices=("table", "vout", "trips"))
+    parser.add_argument("what", choices=("table", "vout", "trips", "model"))
     parser.add_argument("run", nargs="?", help="table: the run its figures come from, as the datasheet names it")
     parser.add_argument("--values", default=str(ROOT / "build/signoff/jerrail/spec/values.csv"))
     parser.add_argument("--config", default=str(ROOT / "signoff/jerrail.toml"))
@@ -219,7 +299,7 @@ def main(argv=None):
             write_table(args.run, args.values, args.config, args.sheet)
         else:
             label = f"make datasheet at {commit()}"
-            {"vout": vout_curve, "trips": trip_curve}[args.what](label)
+            {"vout": vout_curve, "trips": trip_curve, "model": model_curves}[args.what](label)
     except (DatasheetError, results.ResultsError) as error:
         sys.exit(f"datasheet: {error}")
     return 0

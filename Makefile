@@ -110,11 +110,13 @@ model-params: build $(GDS)
 	  sed 1d $(MODEL_FIT_RUN)/spec/model_fit/tt/params.txt; } > $(MODEL_PARAMS)
 
 # The datasheet's curves from their own runs (python/jerrail/datasheet.py): the bank's trips against
-# temperature and supply, vout at 300 uA on transistors, and the layout picture. The electrical
+# temperature and supply, vout at 300 uA on transistors, efficiency against load and load steps on
+# the model (make model's records), and the layout picture. The electrical
 # table is written from a sign-off run: build/venv/bin/python -m jerrail.datasheet table RUN
-datasheet: build $(GDS) layout
+datasheet: build $(GDS) layout model
 	$(PYTHON) -m jerrail.datasheet trips
 	$(PYTHON) -m jerrail.datasheet vout
+	$(PYTHON) -m jerrail.datasheet model
 
 test: build
 	$(PYTHON) -m pytest -q tests

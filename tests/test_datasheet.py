@@ -65,3 +65,30 @@ def test_table_needs_its_markers(tmp_path):
     text = sheet.read_text()
     assert "Figures of the run of a test." in text and "stale table line" not in text and text.endswith("tail\n")
     assert "| 0.79 | 0.79 | 0.79 | tt |" in text
+
+
+def test_efficiency_points_and_the_transistor_point(tmp_path):
+    rows = [{"record": "load", "ratio": "half", "load uA": "300", "efficiency_pct": "66.5", "ripple_mv": "14"},
+            {"record": "load", "ratio": "half", "load uA": "10", "efficiency_pct": "20.5", "ripple_mv": "40"},
+            {"record": "load", "ratio": "third", "load uA": "10", "efficiency_pct": "15.4", "ripple_mv": "24"},
+            {"record": "load step", "ratio": "half", "load uA": "0 -> 300", "efficiency_pct": "60", "ripple_mv": "96"}]
+    assert datasheet.efficiency_points(rows, "half") == [(10.0, 20.5), (300.0, 66.5)]
+    with pytest.raises(DatasheetError, match="fewer than two"):
+        datasheet.efficiency_points(rows, "third")
+    rows[0]["efficiency_pct"] = "n/a"
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.efficiency_points(rows, "half")
+    log = tmp_path / "half.log"
+    log.write_text("half tt: vout_mean_v=0.79081, ripple_mv=16.517, efficiency_pct=66.372\nrow efficiency_half, met\n")
+    assert datasheet.transistor_efficiency(log) == pytest.approx(66.372)
+    log.write_text("half ss_cold: efficiency_pct=60\n")
+    with pytest.raises(DatasheetError, match="0 efficiency figures"):
+        datasheet.transistor_efficiency(log)
+
+
+def test_records_need_their_file_and_columns(tmp_path):
+    with pytest.raises(DatasheetError, match="run make model"):
+        datasheet.read_records(tmp_path / "records.csv")
+    (tmp_path / "records.csv").write_text("record,ratio\nload,half\n")
+    with pytest.raises(DatasheetError, match="columns"):
+        datasheet.read_records(tmp_path / "records.csv")

@@ -85,12 +85,7 @@ def electrical_table(rows, corners, values):
 def write_table(label, values_path, config, sheet):
     rows, corners = results.rows_of(config)
     body = f"Figures of {label}.\n\n" + electrical_table(rows, corners, results.read_values(values_path))
-    text = Path(sheet).read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise DatasheetError(f"{sheet} must hold the electrical table markers once each, in order")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    Path(sheet).write_text(head + BEGIN + "\n" + body + "\n" + END + tail)
+    replace_between(sheet, BEGIN, END, body)
 
 
 # Runs
@@ -278,10 +273,37 @@ def model_curves(label):
         axes.set_ylabel(f"vout (mV), {'1/2' if ratio == 'half' else '1/3'}")
         axes.grid(lw=0.3)
     panes[-1].set_xlabel("time (us); 300 uA from 20 us to 40 us, no load before and after")
-    panes[0].set_title(f"load steps 0 -> 300 uA -> 0 on the model, tt ({label})")
+    panes[0].set_title(f"load steps 0 -> 300 uA -> 0 on the model, tt\n({label})")
     figure.tight_layout()
     figure.savefig(DOC / "datasheet_load_step.png")
     print("doc/datasheet_load_step.png")
+    replace_between(DOC / "datasheet.md", RECORDS_BEGIN, RECORDS_END,
+                    f"Records of {label}, from build/model/records.csv.\n\n" + records_table(rows))
+    print("doc/datasheet.md: records table")
+
+
+RECORDS_BEGIN = "<!-- model records: written by python -m jerrail.datasheet model; do not edit by hand -->"
+RECORDS_END = "<!-- end of model records -->"
+RECORD_COLUMNS = ("record", "ratio", "load uA", "vout_mean_v", "vout_min_v", "vout_max_v", "ripple_mv",
+                  "efficiency_pct", "iin_ua", "forced_pct", "density_end", "settle_ns", "window_ns", "verdict")
+
+
+def records_table(rows):
+    missing = [column for column in RECORD_COLUMNS if column not in rows[0]]
+    if missing:
+        raise DatasheetError(f"the records have no column {', '.join(missing)}")
+    lines = ["| " + " | ".join(RECORD_COLUMNS) + " |", "|---" * len(RECORD_COLUMNS) + "|"]
+    lines += ["| " + " | ".join(row[column] for column in RECORD_COLUMNS) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def replace_between(sheet, begin, end, body):
+    text = Path(sheet).read_text()
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"{sheet} must hold the markers {begin!r} and {end!r} once each, in order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    Path(sheet).write_text(head + begin + "\n" + body + "\n" + end + tail)
 
 
 def main(argv=None):

@@ -102,6 +102,18 @@ The untrimmed spread and the trip after trim at tt, ss_cold and ff_hot (8 sample
 kit's sf and fs corners are rows of the electrical table. At sf, both comparators of the 1/2 pair
 need code +15 on every sample (`trim_range_skewed` in `signoff/pending`).
 
+## Records on the model
+
+`make model` runs these at tt in about half a minute, on the model with the parameters fitted at
+tt: steady loads from 10 to 400 uA in each ratio, load steps from 0 to 300 uA and back, 300 uA
+after 200 us of idle, and both ratio changes at 10 and 150 uA. Each window is 200 cycles after the
+record's own settling; "FAIL" marks a ripple over 50 mV or a mean outside the ratio's limits.
+settle_ns runs from the step until vout stays within 5 mV of the range of the segment's last 100
+clock edges; window_ns until the first clock edge with vout inside the new window.
+
+<!-- model records: written by python -m jerrail.datasheet model; do not edit by hand -->
+<!-- end of model records -->
+
 ## Area
 
 | Part | Area | Source |
@@ -125,6 +137,19 @@ vout at 300 uA in the 1/2 ratio over the 200 measured cycles at tt (transistors,
 mean 790.8 mV and 16.5 mV peak to peak in that run (`make datasheet` at commit 7ea5ccf).
 
 ![vout at 300 uA](datasheet_vout_300ua.png)
+
+Efficiency against load in both ratios at tt, on the model with the parameters fitted at tt
+(`model/params_fitted_tt.txt`, `make model-params`), and the transistor figure of the vout run
+above at 300 uA in the 1/2 ratio. The model's mean at 300 uA matches the transistors within the
+specification's 10 mV at every corner (row model_match in the electrical table).
+
+![efficiency against load](datasheet_efficiency.png)
+
+Load steps 0 to 300 uA and back in both ratios at tt, on the model. The overshoot after each step
+and the limit cycle that the 1/2 ratio keeps at 300 uA come from the window's late answer and from
+N walking one step a frame; they are the loop's open case M6 (records below).
+
+![load steps](datasheet_load_step.png)
 
 Layout of the comparator bank (`make layout`).
 

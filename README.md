@@ -91,8 +91,8 @@ Figures of the clean-clone .ci/run of 2026-12-23 at commit 618c2a5.
 | Trip point before trim at the kit's fs corner, offset from its bound, each comparator | reported | 31.17 to 64.45 |  |  | schematic |
 <!-- end of results table -->
 
-The model match, the controller's logic bench and its OpenROAD timing are not built yet and stand
-in `signoff/pending`, with every other open item.
+Every row missed in the table stands in `signoff/pending`, with every other open item. The
+datasheet (`doc/datasheet.md`) gives the same run's figures as least, typical and greatest.
 
 ## Layout
 
@@ -124,8 +124,12 @@ prints the four signed codes and trip points with the netlist it trimmed. `make 
 converter benches at tt, ss_cold and ff_hot, `make layout` draws, extracts and pictures the
 comparator bank, `make crossings` runs each block's shortest bench at the crossings of the
 operating ranges (outside CI), and `make tables` writes the gm/ID, switch-resistance and
-inverter-delay tables under `build/tables/` that the device sizes cite. `make model` fails with a
-message for now, because the model is not built yet (see `signoff/pending`).
+inverter-delay tables under `build/tables/` that the device sizes cite. `make model` runs the
+records on the real-number model at tt in about half a minute (efficiency against load in both
+ratios, load steps, a long idle, both ratio changes; see Model), `make model-params` fits the
+model's parameter file again from block runs at tt (about 3 minutes), `make flow` places and routes
+the controller in the kit's stock OpenROAD flow and times it (about 4 minutes), and
+`make datasheet` draws the datasheet's curves from its own runs (about 12 minutes).
 `tests/test_fresh_clone.py` checks, in a copy of the tracked files, that each of these commands
 builds what it reads before its run.
 
@@ -142,7 +146,9 @@ The project needs these on the machine, and `.ci/run` checks for them:
 | Python 3 with `venv` (3.11 and 3.13 run here), and the packages of `python/requirements.txt`, which `make venv` installs in `build/venv` | measurements, trim, benches and their tests |
 | the SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, standard cells and their GDS |
 | gdstk (Python) | the comparator bank's layout script |
-| Magic, netgen and KLayout | DRC, LVS and extraction of the bank, run by `signoff`; KLayout's Python module draws the layout picture |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the bank, run by `signoff`; KLayout's Python module draws the layout pictures |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd) | the controller's place and route and its timing at the slow and fast corners |
+| matplotlib (Python) | the datasheet's curves |
 
 `signoff` is not part of this repository. Its last line is the verdict: only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
@@ -292,14 +298,54 @@ otherwise idle) 30 minutes and 182.6 CPU-minutes.
 CPU-minutes) is not met yet and stands in `signoff/pending` (ci_time). No run was made on a 2-core
 machine.
 
+## Model
+
+`model/jerrail_model.sv` is a real-number SystemVerilog converter, run in Icarus under the
+controller's own RTL (`model/model_run.sv`, `sh model/run.sh +params=FILE +mode=half +load_ua=300`).
+Firing every cycle the cell is a Thevenin source, v_open - I R_out with
+R_out = sqrt(R_SSL^2 + R_FSL^2); a fired cycle delivers (v_open - vout) / (R_out f) to the output,
+part in Ph1 and the rest in the following Ph2, the flying capacitors sit across the output in Ph2
+and in skipped cycles, the sink draws g vout while it is on, and the input current counts the
+packets, the gate drive of each fired cycle and the bank's and controller's static currents. Each
+comparator is a trip point with a delayed integrator of its overdrive, so that a step and a ramp
+each answer in their own time. `python/jerrail/fit.py` fits every parameter from block runs at
+the bench's corner (the power path open loop at no load and the rated load in each ratio and one
+fired cycle, the extracted bank after its trim with steps of two sizes, the sink, the controller):
+the bench `model` does this at every corner and runs the transistor converter beside the model
+from the same trim, preset and reset (row model_match), and `model_fit` does it at tt alone (row
+model_full_rate_half, which the planted `flying_units` fault fails). `make model` runs the records
+of the datasheet on `model/params_fitted_tt.txt`, which `make model-params` writes from a
+`model_fit` run.
+
+The logic bench (`model/logic_tb.sv`, bench `logic`, `sh model/logic.sh`) runs the controller's RTL
+around the model with the fitted parameters through 13,400 cycles of loads, steps, ratio changes
+and en and rst_n toggled, and checks the output's mean and ripple once settled, the forced fire and
+skip one sample at a time, N's frame rule, nothing fired with en or rst_n low, and the ratio select.
+Checks that fail with the present controller stay in as known misses (`model/logic_misses.txt`,
+listed in `signoff/pending`). The reset test (`model/reset_tb.sv`) starts the controller from all
+unknowns and counts unknown outputs after reset.
+
+## The controller's place and route
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) on
+`rtl/controller.sv` with `flow/config.mk` and `flow/controller.sdc` (20 MHz, the clock gate's
+enable timed, a 5% derate, `CORNERS = slow fast`), in `build/flow`, then times the routed block
+alone at the slow and at the fast Liberty corner and counts the final layout's routing violations.
+The bench `flow` prints the worst setup and hold slack and the violations. The routed controller
+is 206 cells in a core of 3,661 um2 (`signoff sim signoff/jerrail.toml flow`, 2026-12-23):
+
+![controller layout](doc/controller_layout.png)
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `jerrail` |
 | `rtl/` | the controller in SystemVerilog, its synthesis script and cell list |
-| `python/jerrail/` | measurements, converter benches, trim, device tables, gate-netlist converter |
+| `python/jerrail/` | measurements, converter benches, trim, device tables, gate-netlist converter, the model's fit and records, the datasheet's generator |
+| `model/` | the real-number model, its run top, the logic bench, reset test and unit test, the fitted parameter file |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints, run script and picture |
 | `benches/` | plain ngspice decks of the blocks, and of each converter case (`benches/converter/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, RTL test, and their cases |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, design review and design notes |

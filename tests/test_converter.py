@@ -248,7 +248,12 @@ CODES = {"half_low": 3, "half_high": -2, "third_low": 0, "third_high": 15}
 INCLUDES = ["/corner/header.spice", "/corner/cells.spice"]
 
 
-@pytest.mark.parametrize("case", [case for cases in converter.CASES.values() for case in cases], ids=lambda case: case.name)
+def _all_cases():
+    from jerrail import model
+    return [case for cases in converter.CASES.values() for case in cases] + [model.COMPARED]
+
+
+@pytest.mark.parametrize("case", _all_cases(), ids=lambda case: case.name)
 def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
     """The plain deck of each case presets, loads, selects and stops as its Case measures it."""
     text = converter.deck(case, CODES, INCLUDES, case.stop + 5e-9, ("xdut.xpower.a1", "vout", "g3") if case.stress else ())

@@ -1,0 +1,41 @@
+model: the transistor converter beside the model, 1/2 ratio at 300 uA from a 0.78 V preset: 40 cycles to settle, then 100 measured
+* Plain deck of the model bench's transistor run (python/jerrail/model.py fills in the includes and
+* the trim pins through converter.py, then runs and measures it).
+* the corner's header, the cells and the top level, and the controller's co-simulation
+*@include
+
+* supply, and clock, reset and enable through their source resistances
+vsupply vin 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 24.5n 1n 1n 24n 50n)
+rclock clock_source clk 100
+vreset reset_source 0 pwl(0 0 39.5n 0 40.5n {vdd})
+rreset reset_source rst_n 1k
+renable vin en 1k
+
+* ratio select: 1/2, mode tied high
+rmode mode vin 1k
+
+* trim pins: each tied to vin or ground through 10 kohm by the trim codes
+*@trim
+
+* load
+iload vout 0 300u
+
+* the macro
+xdut vin 0 vout clk rst_n en mode below above
++ trim_half_low_up0 trim_half_low_up1 trim_half_low_up2 trim_half_low_up3 trim_half_low_down0 trim_half_low_down1 trim_half_low_down2 trim_half_low_down3
++ trim_half_high_up0 trim_half_high_up1 trim_half_high_up2 trim_half_high_up3 trim_half_high_down0 trim_half_high_down1 trim_half_high_down2 trim_half_high_down3
++ trim_third_low_up0 trim_third_low_up1 trim_third_low_up2 trim_third_low_up3 trim_third_low_down0 trim_third_low_down1 trim_third_low_down2 trim_third_low_down3
++ trim_third_high_up0 trim_third_high_up1 trim_third_high_up2 trim_third_high_up3 trim_third_high_down0 trim_third_high_down1 trim_third_high_down2 trim_third_high_down3
++ jerrail
+
+* preset: the output and the flying capacitors' top plates at the preset, bottom plates at 0
+.ic v(vout)=0.78 v(xdut.xpower.a1)=0.78 v(xdut.xpower.b1)=0 v(xdut.xpower.a2)=0.78 v(xdut.xpower.b2)=0
+
+* saved: what the measures read
+.save v(vout) v(clk) v(below) v(above) v(xdut.ph1_req) v(xdut.density0) v(xdut.density1) v(xdut.density2) v(xdut.density3) v(xdut.density4) v(xdut.density5) v(xdut.xpower.a1) v(xdut.xpower.b1) v(xdut.xpower.a2) v(xdut.xpower.b2) v(vin) i(vsupply)
+
+* transient: see converter.transient for the solver settings and their recorded comparison
+.option klu bypass=1 reltol=2e-3
+.tran 1n 7.03u
+.end

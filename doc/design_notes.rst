@@ -275,6 +275,16 @@ again only the first comparator of a pair, and only when its partner ended at a 
 the partner's own trip was measured with the first one's code in place. At sf, sample 1, a die took
 138 reads in place of 152 with the same codes and every trip within 0.1 mV.
 
+**Converter decks written out.** The converter cases were decks that Python assembled line by line,
+so no deck could be read without running the code. Each case is now a plain deck under
+``benches/converter/`` (and the controller and the bank alone, and the model bench's transistor
+run), which ``converter.fill`` completes with the includes, the trim pins and the stress saves
+only. Before the generator went, every case's filled deck was compared card by card with the one it
+had made (numbers by value, the two ``.save`` lines of a stress case as one set): all twelve cases
+and both block decks agreed (2026-12-23). ``noload`` at tt then gave 0.82214 and 0.55434 V, as the
+clean-clone run of 618c2a5 had (822.13 and 554.34 mV). ``tests/test_converter.py`` holds each deck's
+preset, load, ratio, trim pins, saves and transient to its case.
+
 
 Crossings of the operating ranges
 ---------------------------------

@@ -95,7 +95,7 @@ flow: $(FLOW_SOURCES) flow/plot_layout.py | $(VENV_READY)
 # a long idle and both ratio changes, from the committed parameter file that make model-params
 # writes. The table goes to the screen and build/model/records.csv.
 MODEL_PARAMS := model/params_fitted_tt.txt
-MODEL_SOURCES := model/run.sh model/model_run.sv model/jerrail_model.sv rtl/controller.sv
+MODEL_SOURCES := model/run.sh model/model_run.sv model/jerrail_rn.sv model/jerrail_model.sv rtl/controller.sv
 
 model: $(VENV_READY) $(MODEL_PARAMS) $(MODEL_SOURCES)
 	$(PYTHON) -m jerrail.model_records --params $(MODEL_PARAMS) --out build/model

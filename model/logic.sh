@@ -34,7 +34,7 @@ unit_failed=$(echo "$summary" | cut -d' ' -f3)
 # Both benches compiled with the kit's clock gate, as the RTL test does
 for bench in logic_tb reset_tb; do
     case $bench in
-        logic_tb) sources="$root/model/logic_tb.sv $root/model/jerrail_model.sv" ;;
+        logic_tb) sources="$root/model/logic_tb.sv $root/model/jerrail_rn.sv $root/model/jerrail_model.sv" ;;
         reset_tb) sources="$root/model/reset_tb.sv" ;;
     esac
     iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -Wno-timescale -s $bench -o "$work/$bench.vvp" \

@@ -23,7 +23,7 @@ module logic_tb;
   localparam int WINDOW_CYCLES = 200;
   localparam int MISSES = 64;
 
-  logic       clk = 1'b0;
+  wire        clk;
   logic       rst_n;
   logic       en = 1'b1;
   logic       mode = 1'b1;
@@ -37,40 +37,24 @@ module logic_tb;
   real        vout;
   real        iin;
 
-  controller dut (
+  jerrail_rn #(
+      .PERIOD_NS(PERIOD_NS),
+      .FIRST_EDGE_NS(FIRST_EDGE_NS)
+  ) rn (
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
       .mode(mode),
-      .below(below),
-      .above(above),
-      .ph1_req(ph1_req),
-      .half_sel(half_sel),
-      .sink_en(sink_en),
-      .density(density)
-  );
-
-  jerrail_model model (
-      .ph1_req(ph1_req),
-      .half_sel(half_sel),
-      .sink_en(sink_en),
-      .mode(mode),
       .i_load(load_a),
       .below(below),
       .above(above),
+      .ph1_req(ph1_req),
+      .half_sel(half_sel),
+      .sink_en(sink_en),
+      .density(density),
       .vout(vout),
       .iin(iin)
   );
-
-  initial begin
-    #(FIRST_EDGE_NS);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2);
-      clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
 
   // Known misses: `name reason`, a line each
   string miss_name[MISSES];
@@ -87,7 +71,7 @@ module logic_tb;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "logic_tb: cannot open the list of known misses %s", path);
     while ($fgets(line, file)) begin
-      text = model.without_comment(line);
+      text = rn.model.without_comment(line);
       if ($sscanf(text, "%s", name) != 1) continue;
       if (miss_count == MISSES) $fatal(1, "logic_tb: more than %0d known misses", MISSES);
       miss_name[miss_count] = name;
@@ -294,7 +278,7 @@ module logic_tb;
   real vout_high;
   int  sink_cycles;
 
-  always @(model.stepped) begin
+  always @(rn.model.stepped) begin
     if (measuring) begin
       if (vout < vout_low) vout_low = vout;
       if (vout > vout_high) vout_high = vout;
@@ -319,7 +303,7 @@ module logic_tb;
     real high_limit;
     int  density_first;
     @(posedge clk);
-    integral = model.vout_time_integral;
+    integral = rn.model.vout_time_integral;
     vout_low = vout;
     vout_high = vout;
     sink_cycles = 0;
@@ -330,7 +314,7 @@ module logic_tb;
       sink_cycles += sink_en;
     end
     measuring = 1'b0;
-    mean = (model.vout_time_integral - integral) / (count * PERIOD_NS * 1.0e-9);
+    mean = (rn.model.vout_time_integral - integral) / (count * PERIOD_NS * 1.0e-9);
     ripple = 1.0e3 * (vout_high - vout_low);
     low_limit = half ? HALF_MEAN_MIN_V : THIRD_MEAN_MIN_V;
     high_limit = half ? HALF_MEAN_MAX_V : THIRD_MEAN_MAX_V;
@@ -412,7 +396,7 @@ module logic_tb;
     rst_n = 1'b1;
     #0.1;
     rst_n = 1'b0;
-    model.preset(0.78);
+    rn.model.preset(0.78);
     #(RESET_RELEASE_NS - $realtime);
     rst_n = 1'b1;
 

@@ -9,7 +9,7 @@ module model_run;
   localparam real RESET_RELEASE_NS = 40.0;
   localparam int PROFILE_LINES = 1024;
 
-  logic       clk = 1'b0;
+  wire        clk;
   logic       rst_n;
   logic       en = 1'b1;
   logic       mode = 1'b1;
@@ -23,41 +23,24 @@ module model_run;
   real        vout;
   real        iin;
 
-  controller dut (
+  jerrail_rn #(
+      .PERIOD_NS(PERIOD_NS),
+      .FIRST_EDGE_NS(FIRST_EDGE_NS)
+  ) rn (
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
       .mode(mode),
-      .below(below),
-      .above(above),
-      .ph1_req(ph1_req),
-      .half_sel(half_sel),
-      .sink_en(sink_en),
-      .density(density)
-  );
-
-  jerrail_model model (
-      .ph1_req(ph1_req),
-      .half_sel(half_sel),
-      .sink_en(sink_en),
-      .mode(mode),
       .i_load(load_a),
       .below(below),
       .above(above),
+      .ph1_req(ph1_req),
+      .half_sel(half_sel),
+      .sink_en(sink_en),
+      .density(density),
       .vout(vout),
       .iin(iin)
   );
-
-  // Clock: first rising edge at 25 ns
-  initial begin
-    #(FIRST_EDGE_NS);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2);
-      clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
 
   // Plusargs
   string params_path;
@@ -127,7 +110,7 @@ module model_run;
     line_number = 0;
     while ($fgets(line, file)) begin
       line_number++;
-      text = model.without_comment(line);
+      text = rn.model.without_comment(line);
       where = $sformatf("%s line %0d", path, line_number);
       fields = $sscanf(text, "%d %f %s %d %d %s", cycle, load_ua, ratio, enable, reset, extra);
       if (fields <= 0) continue;
@@ -182,7 +165,7 @@ module model_run;
   int  density_end;
   int  trace_file = 0;
 
-  always @(model.stepped) begin
+  always @(rn.model.stepped) begin
     if (measuring) begin
       if (vout < vout_low) vout_low = vout;
       if (vout > vout_high) vout_high = vout;
@@ -245,11 +228,11 @@ module model_run;
     // Reset from time 0 (a falling edge at 0.1 ns, so that every flop sees it), released at 40 ns
     #0.1;
     rst_n = 1'b0;
-    model.preset(preset_v);
+    rn.model.preset(preset_v);
     #1;
-    if (!model.params_loaded) $fatal(1, "model_run: the model holds no parameters");
-    if (model.f_clk < 0.999e9 / PERIOD_NS || model.f_clk > 1.001e9 / PERIOD_NS)
-      $fatal(1, "model_run: f_clk is %g Hz in %s, and this run clocks at %g Hz", model.f_clk,
+    if (!rn.model.params_loaded) $fatal(1, "model_run: the model holds no parameters");
+    if (rn.model.f_clk < 0.999e9 / PERIOD_NS || rn.model.f_clk > 1.001e9 / PERIOD_NS)
+      $fatal(1, "model_run: f_clk is %g Hz in %s, and this run clocks at %g Hz", rn.model.f_clk,
              params_path, 1.0e9 / PERIOD_NS);
 
     fork
@@ -272,9 +255,9 @@ module model_run;
         vout_start = vout;
         vout_low = vout;
         vout_high = vout;
-        integral_start = model.vout_time_integral;
-        charge_start = model.input_charge;
-        energy_start = model.load_energy;
+        integral_start = rn.model.vout_time_integral;
+        charge_start = rn.model.input_charge;
+        energy_start = rn.model.load_energy;
         measuring = 1'b1;
         #(stop_ns - $realtime);
         measuring = 1'b0;
@@ -283,13 +266,13 @@ module model_run;
         // Efficiency: energy to the load and the rise of energy stored on the output node (Ph2
         // capacitance, since both ends are clock edges), over energy from vin
         window_s = 1.0e-9 * (stop_ns - start_ns);
-        capacitance = model.c_out + (half_sel ? model.c_fly_rest_half : model.c_fly_rest_third);
-        energy_in = model.vin * (model.input_charge - charge_start);
-        energy_out = model.load_energy - energy_start + capacitance * (vout ** 2 - vout_start ** 2) / 2.0;
+        capacitance = rn.model.c_out + (half_sel ? rn.model.c_fly_rest_half : rn.model.c_fly_rest_third);
+        energy_in = rn.model.vin * (rn.model.input_charge - charge_start);
+        energy_out = rn.model.load_energy - energy_start + capacitance * (vout ** 2 - vout_start ** 2) / 2.0;
         if (!(energy_in > 0.0)) $fatal(1, "model_run: no energy came from vin over the window");
         efficiency = 100.0 * energy_out / energy_in;
-        mean = (model.vout_time_integral - integral_start) / window_s;
-        current = (model.input_charge - charge_start) / window_s;
+        mean = (rn.model.vout_time_integral - integral_start) / window_s;
+        current = (rn.model.input_charge - charge_start) / window_s;
         vout_end = vout;
 
         // the last cycle's trace line comes a quarter period after its edge

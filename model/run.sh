@@ -8,7 +8,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 work=$root/build/model
 image=$work/model_run.vvp
-sources="$root/model/model_run.sv $root/model/jerrail_model.sv $root/rtl/controller.sv"
+sources="$root/model/model_run.sv $root/model/jerrail_rn.sv $root/model/jerrail_model.sv $root/rtl/controller.sv"
 
 for source in $sources "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"; do
     [ -r "$source" ] || { echo "model/run.sh: $source is missing" >&2; exit 1; }

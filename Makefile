@@ -127,10 +127,12 @@ gds: $(GDS)
 
 # The bank's own sign-off (DRC, LVS, extraction, its row and the layout fault) runs beside the
 # converter's; each writes its own folder under build/signoff. Both must pass or be open.
-# Six converter runs at once beside the bank's two, one a core.
+# Seven runs of the macro at once beside the bank's one, one a core: a trim of the bank alone took
+# 15 s at tt (signoff sim bank_trim, 2 samples, 2026-12-23), so its 24 run in turn well inside the
+# macro's run.
 check: test gds
-	@signoff run -j 2 signoff/comparator_bank.toml > build/comparator_bank.signoff.log 2>&1 & bank=$$!; \
-	signoff run -j 6 $(CONFIG); macro=$$?; \
+	@signoff run -j 1 signoff/comparator_bank.toml > build/comparator_bank.signoff.log 2>&1 & bank=$$!; \
+	signoff run -j 7 $(CONFIG); macro=$$?; \
 	wait $$bank; drawn=$$?; \
 	echo "signoff run signoff/comparator_bank.toml:"; cat build/comparator_bank.signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \

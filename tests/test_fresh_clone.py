@@ -34,7 +34,7 @@ NEEDS = {
     "venv": ([VENV], PIP),
     "flow": ([VENV, PIP], "sh flow/run.sh"),
     "datasheet": ([VENV, PIP, SYNTH, COSIM, GDS, EXTRACT], "-m jerrail.datasheet trips"),
-    "check": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff run -j 6 signoff/jerrail.toml"),
+    "check": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff run -j 7 signoff/jerrail.toml"),
     # the model runs from the committed parameter file (make model-params writes it) and
     # model/run.sh compiles the model and the controller's RTL itself
     "model": ([VENV, PIP], "-m jerrail.model_records --params model/params_fitted_tt.txt"),

@@ -264,7 +264,12 @@ column says how each was run; "open loop" means `ph1_req` from a source, not fro
 | `startup` (signoff run of 2026-12-22) | time to reach the new window after a 1/3 to 1/2 change, ns | 644 | | | same |
 | `benches/power_startup.sp` | largest device voltage, worst of start-up in each ratio and both ratio changes, V | 1.875 | 1.831 | 1.932 | open loop (power path commit f1954fa) |
 
-The comparator delay figures are the present bank's, from its own bench at code 0.
+The comparator delay figures above are the bank's schematic at code 0 (2026-12-21). On the
+extracted bank, which every bench now takes, the same bench at tt (`signoff sim
+signoff/jerrail.toml comparator_delay --corner tt`, 2026-12-23 at commit 30dae14) answers the
+0.5 mV/ns ramp in 97.7 to 106.9 ns and 7.5 mV steps from its measured trips in 142.7 to 163.7 ns
+on the 1/2 pair, and in 75.0 to 172.9 ns and 108.6 to 217.5 ns on the 1/3 pair (third_low the
+slowest): the extraction's wires load the first stages' outputs.
 
 The same benches ran once outside CI at the crossings of the ranges (`make crossings`, 2026-12-22,
 schematic bank, power path at commit f1954fa): ss at 0 C and 1.85 V, ff at 85 C and 1.75 V, and

@@ -266,7 +266,7 @@ column says how each was run; "open loop" means `ph1_req` from a source, not fro
 
 The comparator delay figures above are the bank's schematic at code 0 (2026-12-21). On the
 extracted bank, which every bench now takes, the same bench at tt (`signoff sim
-signoff/jerrail.toml comparator_delay --corner tt`, 2026-12-23 at commit 30dae14) answers the
+signoff/jerrail.toml comparator_delay --corner tt`, 2026-12-23 at commit 222a249) answers the
 0.5 mV/ns ramp in 97.7 to 106.9 ns and 7.5 mV steps from its measured trips in 142.7 to 163.7 ns
 on the 1/2 pair, and in 75.0 to 172.9 ns and 108.6 to 217.5 ns on the 1/3 pair (third_low the
 slowest): the extraction's wires load the first stages' outputs.

@@ -285,6 +285,18 @@ and both block decks agreed (2026-12-23). ``noload`` at tt then gave 0.82214 and
 clean-clone run of 618c2a5 had (822.13 and 554.34 mV). ``tests/test_converter.py`` holds each deck's
 preset, load, ratio, trim pins, saves and transient to its case.
 
+**Figures that moved with the way a time is written.** The first clean-clone run with the plain
+decks (commit 4413a0a, 2026-12-23) read ``light_half_100``'s ripple at 47.51 mV, where three runs
+with the generated decks had read 50.24 mV, and the no-load input current at 15.70 to 18.08 uA
+against 15.31 to 17.70 uA. Nothing in the circuits had changed; the decks write their times as
+``24.5n`` where the generator wrote ``2.45e-08``, and the two parse to doubles a last digit apart.
+The light-load case limit-cycles while N walks, so its trajectory moves with any such change. The
+no-load change came from the controller-alone run: at its 0.5 ns step cap it read 506.0 fC a
+skipping cycle with the new deck and 486.9 fC with the old, and at a 0.1 ns cap both read 468.6 fC
+(398.5, 393.9 and 382.8 fC free-running). The 0.5 ns cap therefore reads the controller's charge 3
+to 8% high rather than within the 0.5% recorded before; the error is on the side of more input
+current. It stays, for CI's time, and is listed (controller_charge_step).
+
 
 Crossings of the operating ranges
 ---------------------------------

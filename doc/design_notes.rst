@@ -292,9 +292,9 @@ against 15.31 to 17.70 uA. Nothing in the circuits had changed; the decks write 
 ``24.5n`` where the generator wrote ``2.45e-08``, and the two parse to doubles a last digit apart.
 The light-load case limit-cycles while N walks, so its trajectory moves with any such change. The
 no-load change came from the controller-alone run: at its 0.5 ns step cap it read 506.0 fC a
-skipping cycle with the new deck and 486.9 fC with the old, and at a 0.1 ns cap both read 468.6 fC
-(398.5, 393.9 and 382.8 fC free-running). The 0.5 ns cap therefore reads the controller's charge 3
-to 8% high rather than within the 0.5% recorded before; the error is on the side of more input
+skipping cycle with the new deck and 486.9 fC with the old, at a 0.1 ns cap both read 468.6 fC,
+and at 0.05 ns 465.3 fC (398.5, 393.9, 382.8 and 378.9 fC free-running). The 0.5 ns cap therefore
+reads the controller's charge 3 to 9% high rather than within the 0.5% recorded before; the error is on the side of more input
 current. It stays, for CI's time, and is listed (controller_charge_step).
 
 

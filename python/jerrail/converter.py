@@ -139,8 +139,9 @@ def transistor_transient(stop):
     same fired shares (393.9 against 392.7 fC free-running, 486.9 against 489.5 fC skipping, at tt
     with the merged bank, 2026-12-23) in 145 s against 186 s, and is used. That agreement does not
     hold in general: with the source times written as 24.5n in place of 2.45e-08 (the plain deck),
-    the same 0.5 ns run read 398.5 and 506.0 fC, and a 0.1 ns cap read 382.8 and 468.6 fC with
-    either way of writing them (340 s a run), so at 0.5 ns the charge reads 3 to 8% high. The error
+    the same 0.5 ns run read 398.5 and 506.0 fC, a 0.1 ns cap read 382.8 and 468.6 fC with either
+    way of writing them (340 s a run), and a 0.05 ns cap 378.9 and 465.3 fC, so at 0.5 ns the
+    charge reads 3 to 9% high. The error
     overstates the no-load current and understates the efficiency (by about 0.75 and 0.3 uA at
     tt), and is listed as controller_charge_step in signoff/pending."""
     return [".option chgtol=1e-16 klu", f".tran 0.5n {stop:g} 0 0.5n"]

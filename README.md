@@ -33,25 +33,25 @@ then stands in `signoff/pending`. `build/venv/bin/python -m jerrail.results RUN`
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-Figures of the clean-clone .ci/run of 2026-12-23 at commit 618c2a5.
+Figures of the clean-clone .ci/run of 2026-12-23 at commit 1bf421e (the same figures as the one at 4413a0a).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.7908 |  |  | schematic |
-| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7908 | 0.7578 | 0.8016 | schematic |
-| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5322 | 0.506 | 0.551 | schematic |
-| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.34 | 15.83 | 20.24 | schematic |
-| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.4 | 66.23 | 60.76 | schematic |
-| Input current at no load, each ratio | at most 30 uA | 15.31 to 17.7 |  |  | schematic |
+| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7908 | 0.7578 | 0.8015 | schematic |
+| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5326 | 0.506 | 0.5514 | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.52 | 15.76 | 20.1 | schematic |
+| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.37 | 66.24 | 60.79 | schematic |
+| Input current at no load, each ratio | at most 30 uA | 15.7 to 18.08 |  |  | schematic |
 | Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0.083 to 2.997 | 0.139 to 2.634 | 0 to 2.156 | schematic |
-| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | not measured | not measured | not measured | |
-| Controller self-checking bench around the model, failures | at most 0 | not measured |  |  | |
-| Controller reset test in Icarus, unknown outputs | at most 0 | not measured |  |  | |
-| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  |  | |
-| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured |  |  | |
-| Controller routing violations | at most 0 | not measured |  |  | |
-| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.34 |  |  | schematic |
-| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.4 |  |  | schematic |
+| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 1.295 | 3.88 | 0.2589 | schematic |
+| Controller self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
+| Controller reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.9606 |  |  | configured |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1122 |  |  | configured |
+| Controller routing violations | at most 0 | 0 |  |  | configured |
+| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.52 |  |  | schematic |
+| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.37 |  |  | schematic |
 | Comparator input-referred noise, an estimate from .noise | reported | 83.36 |  |  | schematic |
 | Trip point before trim, offset from its bound, each comparator | reported | -3.656 to 1.622 | -5.391 to 11.95 | -13.36 to 5.391 | schematic |
 | MIM capacitor area, flying and output | reported | 6.336e+05 |  |  | schematic |
@@ -59,31 +59,32 @@ Figures of the clean-clone .ci/run of 2026-12-23 at commit 618c2a5.
 | Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 |  |  | schematic |
 | Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8221 |  |  | schematic |
 | Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5543 |  |  | schematic |
-| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06746 | -0.07111 | -0.07176 | schematic |
-| Largest voltage across a power device during start-up, 1/2 ratio, 300 uA | at most 1.95 V | 1.867 | 1.827 | 1.922 | schematic |
-| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.02109 | 0.02084 | 0.03467 | schematic |
-| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06731 | -0.07241 | -0.07071 | schematic |
-| Largest voltage across a power device across a 1/3 to 1/2 ratio change, 300 uA | at most 1.95 V | 1.883 | 1.826 | 1.939 | schematic |
-| Highest switch node above vin across a 1/3 to 1/2 ratio change, 300 uA | at most 0.3 V | 0.08462 | 0.07752 | 0.09052 | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06757 | -0.07099 | -0.07176 | schematic |
+| Largest voltage across a power device during start-up, 1/2 ratio, 300 uA | at most 1.95 V | 1.868 | 1.824 | 1.922 | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.0205 | 0.0209 | 0.03089 | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06749 | -0.07145 | -0.07011 | schematic |
+| Largest voltage across a power device across a 1/3 to 1/2 ratio change, 300 uA | at most 1.95 V | 1.882 | 1.828 | 1.938 | schematic |
+| Highest switch node above vin across a 1/3 to 1/2 ratio change, 300 uA | at most 0.3 V | 0.0842 | 0.07749 | 0.09016 | schematic |
 | Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 2 (missed) |  |  | schematic |
-| Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8024 |  |  | schematic |
-| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.65 |  |  | schematic |
-| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7913 |  |  | schematic |
-| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 50.24 (missed) |  |  | schematic |
+| Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.801 |  |  | schematic |
+| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 37.46 |  |  | schematic |
+| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7911 |  |  | schematic |
+| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 47.51 |  |  | schematic |
 | Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5347 |  |  | schematic |
-| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 27.02 |  |  | schematic |
-| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.786 | 0.7507 | 0.8005 | schematic |
-| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.55 (missed) | 69.72 (missed) | 69.57 (missed) | schematic |
+| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 26.98 |  |  | schematic |
+| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.786 | 0.7507 | 0.8007 | schematic |
+| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.56 (missed) | 69.72 (missed) | 69.58 (missed) | schematic |
 | Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1550 | 1300 | 1500 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.558 | 0.5416 | 0.5688 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.06815 | -0.05651 | -0.07058 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08448 | 0.07813 | 0.08981 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.882 | 1.826 | 1.938 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.558 | 0.5415 | 0.5688 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.06791 | -0.0566 | -0.0713 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08504 | 0.07687 | 0.09046 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.883 | 1.825 | 1.939 | schematic |
 | Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1450 | 1350 | 1400 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5526 | 0.5304 | 0.5521 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.06797 | -0.07498 | -0.07113 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08441 | 0.07666 | 0.09063 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.883 | 1.827 | 1.939 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5525 | 0.5305 | 0.5521 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.06797 | -0.07492 | -0.07114 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08555 | 0.07605 | 0.08972 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.883 | 1.835 | 1.938 | schematic |
+| Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8113 |  |  | schematic |
 | Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 232 | 235.4 | 204.1 | schematic |
 | Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.237 to 8.73 |  |  | schematic |
 | Trip point after trim at the kit's fs corner, distance from its bound, each comparator | at most 10 mV | 0.469 to 4.043 |  |  | schematic |
@@ -298,7 +299,11 @@ codes alone; each change was kept on a recorded comparison (`python/jerrail/conv
 notes, Benches). The clean-clone `.ci/run` at commit 1d9ff35 (2026-12-22) took 72 minutes and 293.6
 CPU-minutes, the one at fea7438 (2026-12-23) 35 minutes on 8 cores and 205.0 CPU-minutes with a
 helper's block runs on two more cores beside it, and the one at 618c2a5 (2026-12-23, the machine
-otherwise idle) 30 minutes and 182.6 CPU-minutes.
+otherwise idle) 30 minutes and 182.6 CPU-minutes. With the model benches, the logic bench and the
+OpenROAD flow added, the one at 4413a0a (2026-12-23, Debian's Python first on PATH, the machine
+otherwise idle) took 29 minutes on 8 cores and 189.3 CPU-minutes, and the one at 1bf421e (the
+usual PATH, its Python 3.11 first, with one ngspice run of 20 minutes beside it) 36 minutes and
+232.1 CPU-minutes; both gave the same figures to the last digit.
 `.ci/run` prints its wall and CPU time at its end; the budget (30 minutes on 8 cores, 150
 CPU-minutes) is not met yet and stands in `signoff/pending` (ci_time). No run was made on a 2-core
 machine.

@@ -79,6 +79,35 @@ module model_unit_tb;
   endtask
 
   // Firing every cycle: vout at each cycle's start settles at v_open - I R_out
+  // One fired cycle from a preset at no load: the static current before it, the step of vout over
+  // Ph1 and over Ph2, and the charge from vin beyond the static current, each against its
+  // hand-worked answer. The packet checks keep their names: packet_ph1 and packet_ph1_third.
+  task automatic fired_cycle(input string ratio, input string suffix, input bit half, input real preset_v,
+                             input real static_a, input real ph1_v, input real ph2_v, input real charge_c);
+    real charge;
+    real level;
+    half_sel = half;
+    mode = half;
+    model.preset(preset_v);
+    to_edge();
+    periods(2, 1'b0);
+    report({"static_current_", ratio}, magnitude(iin - static_a) <= 1.0e-9,
+           $sformatf("(%.3f uA, expected %.0f)", 1.0e6 * iin, 1.0e6 * static_a));
+    charge = model.input_charge;
+    ph1_req = 1'b1;
+    #(PERIOD_NS / 2);
+    ph1_req = 1'b0;
+    level = vout;
+    report({"packet_ph1", suffix}, magnitude(level - preset_v - ph1_v) <= 1.0e-5,
+           $sformatf("(%.3f mV, expected %.3f)", 1.0e3 * (level - preset_v), 1.0e3 * ph1_v));
+    #(PERIOD_NS / 2);
+    report({"packet_ph2", suffix}, magnitude(vout - level - ph2_v) <= 1.0e-5,
+           $sformatf("(%.3f mV, expected %.3f)", 1.0e3 * (vout - level), 1.0e3 * ph2_v));
+    charge = model.input_charge - charge - static_a * PERIOD_NS * 1.0e-9;
+    report({"input_charge_", ratio}, magnitude(charge - charge_c) <= 0.01e-12,
+           $sformatf("(%.3f pC, expected %.3f)", 1.0e12 * charge, 1.0e12 * charge_c));
+  endtask
+
   task automatic thevenin(input string name, input bit half, input real load_ua, input real expected_v);
     real settled;
     half_sel = half;
@@ -136,47 +165,13 @@ module model_unit_tb;
     // a quarter in Ph1 onto c_out (2.5 mV) and the rest in Ph2 onto c_out + c_fly_rest_half
     // (7.5 pC / 1.05 nF = 7.143 mV). From vin it takes q / 2 + q_drive = 7 pC over the static
     // 16 uA of the 1/2 pair and the controller.
-    half_sel = 1'b1;
-    mode = 1'b1;
     load_a = 0.0;
-    model.preset(0.8);
-    to_edge();
-    periods(2, 1'b0);
-    report("static_current_half", magnitude(iin - 16.0e-6) <= 1.0e-9, $sformatf("(%.3f uA, expected 16)", 1.0e6 * iin));
-    charge = model.input_charge;
-    ph1_req = 1'b1;
-    #(PERIOD_NS / 2);
-    ph1_req = 1'b0;
-    level = vout;
-    report("packet_ph1", magnitude(level - 0.8025) <= 1.0e-5, $sformatf("(%.3f mV, expected 2.500)", 1.0e3 * (level - 0.8)));
-    #(PERIOD_NS / 2);
-    report("packet_ph2", magnitude(vout - level - 7.5e-12 / 1.05e-9) <= 1.0e-5,
-           $sformatf("(%.3f mV, expected 7.143)", 1.0e3 * (vout - level)));
-    charge = model.input_charge - charge - 16.0e-6 * PERIOD_NS * 1.0e-9;
-    report("input_charge_half", magnitude(charge - 7.0e-12) <= 0.01e-12,
-           $sformatf("(%.3f pC, expected 7.000)", 1.0e12 * charge));
+    fired_cycle("half", "", 1'b1, 0.8, 16.0e-6, 2.5e-3, 7.5e-12 / 1.05e-9, 7.0e-12);
 
     // The same in the 1/3 ratio from 0.5 V: q = 0.1 V / (250 ohm 20 MHz) = 20 pC, three quarters in
     // Ph1 onto c_out (15 mV) and 5 pC in Ph2 onto 1.1 nF (4.545 mV); from vin q / 3 + q_drive =
     // 9.667 pC over the static 10 uA
-    half_sel = 1'b0;
-    mode = 1'b0;
-    model.preset(0.5);
-    to_edge();
-    periods(2, 1'b0);
-    report("static_current_third", magnitude(iin - 10.0e-6) <= 1.0e-9, $sformatf("(%.3f uA, expected 10)", 1.0e6 * iin));
-    charge = model.input_charge;
-    ph1_req = 1'b1;
-    #(PERIOD_NS / 2);
-    ph1_req = 1'b0;
-    level = vout;
-    report("packet_ph1_third", magnitude(level - 0.515) <= 1.0e-5, $sformatf("(%.3f mV, expected 15.000)", 1.0e3 * (level - 0.5)));
-    #(PERIOD_NS / 2);
-    report("packet_ph2_third", magnitude(vout - level - 5.0e-12 / 1.1e-9) <= 1.0e-5,
-           $sformatf("(%.3f mV, expected 4.545)", 1.0e3 * (vout - level)));
-    charge = model.input_charge - charge - 10.0e-6 * PERIOD_NS * 1.0e-9;
-    report("input_charge_third", magnitude(charge - 9.6667e-12) <= 0.01e-12,
-           $sformatf("(%.3f pC, expected 9.667)", 1.0e12 * charge));
+    fired_cycle("third", "_third", 1'b0, 0.5, 10.0e-6, 15.0e-3, 5.0e-12 / 1.1e-9, 9.6667e-12);
 
     // Skipped cycles at 100 uA: the flying capacitors sit across the output, 1.05 nF in the 1/2
     // ratio (4.762 mV a cycle) and 1.1 nF in the 1/3 ratio (4.545 mV)

@@ -26,8 +26,8 @@ vcontrol control 0 {1 - rest_ph2}
 .control
 set num_threads=1
 
-* on current from 0.50 to 0.82 V, every switch open
-dc vforce 0.50 0.82 0.01
+* on current from 0.50 to 0.86 V, every switch open
+dc vforce 0.50 0.86 0.01
 meas dc sink_052_ua find i(vforce) at=0.52
 meas dc sink_078_ua find i(vforce) at=0.78
 meas dc sink_080_ua find i(vforce) at=0.80
@@ -40,12 +40,15 @@ print sink_current_052_ua sink_current_078_ua sink_current_080_ua
 * The figure is all that leaves vout, the open switches' leakage included.
 alterparam sink_on=0
 reset
-dc vforce 0.50 0.82 0.01
+dc vforce 0.50 0.86 0.01
 meas dc off_080 find i(vforce) at=0.80
 meas dc off_052 find i(vforce) at=0.52
+meas dc off_086 find i(vforce) at=0.86
 let vout_leakage_off_080_pa = abs(off_080)*1e12
 let vout_leakage_off_052_pa = abs(off_052)*1e12
-print vout_leakage_off_080_pa vout_leakage_off_052_pa
+* at 0.86 V, the top of the 1/2 ratio's output limits, in uA for the row sink_leakage_off
+let vout_leakage_off_086_ua = abs(off_086)*1e6
+print vout_leakage_off_080_pa vout_leakage_off_052_pa vout_leakage_off_086_ua
 
 * way down after a change to 1/3 at no load, the cell resting in Ph2 with C1 and C2 across Cout
 alterparam sink_on=1

@@ -36,9 +36,19 @@ module jerrail_rn #(
       .density(density)
   );
 
+  // The ratio flop has no reset (review case M2), so in Icarus it is unknown until the first clock
+  // edge, where the reset has already set the mode sample to the 1/2 ratio. On the die it holds its
+  // power-up state there; the model takes the 1/2 level until that edge, as the converter benches'
+  // bridge does (spice/controller_cosim.spice). An unknown select after it still stops the model.
+  logic edge_seen = 1'b0;
+  logic cell_select;
+
+  always @(posedge clk) edge_seen <= 1'b1;
+  assign cell_select = (!edge_seen && half_sel === 1'bx) ? 1'b1 : half_sel;
+
   jerrail_model model (
       .ph1_req(ph1_req),
-      .half_sel(half_sel),
+      .half_sel(cell_select),
       .sink_en(sink_en),
       .mode(mode),
       .i_load(i_load),

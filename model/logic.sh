@@ -1,8 +1,9 @@
 #!/bin/sh
 # Logic bench: the model's unit test, the controller's self-checking bench around the model and
 # the controller's reset test, in Icarus. Prints `failures = N` (the bench's and the unit test's
-# failed checks; known misses in model/logic_misses.txt are printed and not counted) and
-# `unknown_outputs = N`. Exits 1 when a run does not finish or a line cannot be read.
+# failed checks; known misses in model/logic_misses.txt are printed and not counted),
+# `unknown_outputs = N` and `sink_cycles_settled = N` (cycles with the sink on where it must be
+# off: the bench's measured windows and the last 1 us of its ratio change). Exits 1 when a run does not finish or a line cannot be read.
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -56,6 +57,8 @@ vvp -n "$work/logic_tb.vvp" +params="$root/model/params_fitted_tt.txt" \
     +misses="$root/model/logic_misses.txt" >"$log" 2>&1 || die "logic_tb stopped, see $log"
 grep -E '^(PASS|FAIL|checks:|  )' "$log"
 bench_failed=$(figure failures "$log") || exit 1
+sink_settled=$(figure sink_cycles_settled "$log") || exit 1
 
 echo "unit test: $unit_failed failed; logic bench: $bench_failed failed"
 echo "failures = $((unit_failed + bench_failed))"
+echo "sink_cycles_settled = $sink_settled"

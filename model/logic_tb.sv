@@ -120,8 +120,13 @@ module logic_tb;
   int  frame_position[HISTORY];
   int  since_release = 0;
   bit  reset_fell = 1'b0;
+  // The mode pin as the controller samples it: set to the 1/2 ratio by the reset, at once
+  bit  mode_sampled = 1'b1;
 
-  always @(negedge rst_n) reset_fell = 1'b1;
+  always @(negedge rst_n) begin
+    reset_fell = 1'b1;
+    mode_sampled = 1'b1;
+  end
 
   // Rule monitors, with how often each was exercised
   int below_checked = 0;
@@ -161,8 +166,11 @@ module logic_tb;
     bit  all_below;
     bit  all_above;
     bit  expected_select;
+    bit  select_at_edge;
+    bit  select_moved;
 
     index = edge_count;
+    select_at_edge = half_sel;
     edge_count++;
     sample_below[slot(index)] = below;
     sample_above[slot(index)] = above;
@@ -173,10 +181,13 @@ module logic_tb;
     reset_fell = 1'b0;
     frame_position[slot(index)] = since_release;
     density_was = density;
-    expected_select = rst_n ? mode : 1'b0;
+    // The select takes the mode sample of the edge before (review case M2)
+    expected_select = mode_sampled;
+    mode_sampled = rst_n ? mode : 1'b1;
     if (!rst_n || !en) disabled_edges++;
 
     #1;
+    select_moved = half_sel !== select_at_edge;
     density_now = density;
     change = density_now - density_was;
     select_checked++;
@@ -226,10 +237,11 @@ module logic_tb;
                               since_release));
 
     // A sample decides the cycle after the next edge: `below` fires it, `above` alone skips it,
-    // whenever en and rst_n stay high over both edges
+    // whenever en and rst_n stay high over both edges, except in the cycle where the ratio select
+    // moves, which fires nothing (ratio_select_in_ph2)
     #(PERIOD_NS / 4 - 1);
     if (index >= 1 && level_en[slot(index - 1)] && level_rst_n[slot(index - 1)]
-        && level_en[slot(index)] && level_rst_n[slot(index)]) begin
+        && level_en[slot(index)] && level_rst_n[slot(index)] && !select_moved) begin
       if (sample_below[slot(index - 1)]) begin
         below_checked++;
         if (ph1_req !== 1'b1) begin
@@ -263,12 +275,17 @@ module logic_tb;
     end
   end
 
-  // The ratio select moves only while the cell rests in Ph2: never inside a Ph1 pulse. A change at
-  // the edge that starts a pulse is in time, because the non-overlap generator opens Ph1 later.
+  // The ratio select moves only while the cell rests in Ph2 (review case M2): never inside a Ph1
+  // pulse, and never at the edge that starts one (the clock gate's output follows 1 ns later here)
   always @(half_sel) begin
-    if (ph1_req === 1'b1 && $realtime > ph1_rise_ns) begin
+    if (ph1_req === 1'b1) begin
       select_in_ph1++;
       if (select_in_ph1 <= 5) $display("  half_sel moved to %b inside a Ph1 pulse at %0t", half_sel, $realtime);
+    end
+    #2;
+    if (ph1_req === 1'b1 && $realtime - ph1_rise_ns < 2.5) begin
+      select_in_ph1++;
+      if (select_in_ph1 <= 5) $display("  half_sel moved to %b at the edge of a Ph1 pulse at %0t", half_sel, $realtime);
     end
   end
 
@@ -277,6 +294,9 @@ module logic_tb;
   real vout_low;
   real vout_high;
   int  sink_cycles;
+  // Cycles with sink_en high where the sink must be off: every measured window (600 cycles or more
+  // after any entry to the 1/3 ratio) and the last 1 us of each ratio_down case (review case M3)
+  int  sink_cycles_settled = 0;
 
   always @(rn.model.stepped) begin
     if (measuring) begin
@@ -314,6 +334,7 @@ module logic_tb;
       sink_cycles += sink_en;
     end
     measuring = 1'b0;
+    sink_cycles_settled += sink_cycles;
     mean = (rn.model.vout_time_integral - integral) / (count * PERIOD_NS * 1.0e-9);
     ripple = 1.0e3 * (vout_high - vout_low);
     low_limit = half ? HALF_MEAN_MIN_V : THIRD_MEAN_MIN_V;
@@ -358,30 +379,40 @@ module logic_tb;
     report({name, "_enters"}, taken > 0 && taken <= ENTRY_CYCLES, detail);
   endtask
 
-  // 1/2 to 1/3 with the mode pin: the sink starts, vout enters the 1/3 window, and the sink stops
-  // no sooner than vout enters it
+  // 1/2 to 1/3 with the mode pin: the sink starts once the 1/3 pair's samples count (the mode
+  // sample, the select and PAIR_SETTLE edges: by cycle 8), vout enters the 1/3 window, the sink
+  // stops no sooner than vout enters it, and it is off over the last 1 us (20 cycles)
+  localparam int SINK_START_CYCLES = 3 + 5;
+  localparam int LAST_US_CYCLES = 20;
+
   task automatic ratio_down(input string name, input real load_ua);
     int taken;
     int sink_first;
     int sink_last;
+    int sink_end;
     int cycle;
     quarter();
     load_a = 1.0e-6 * load_ua;
     mode = 1'b0;
     sink_first = -1;
     sink_last = -1;
+    sink_end = 0;
     taken = -1;
     for (cycle = 1; cycle <= 2 * ENTRY_CYCLES; cycle++) begin
       @(posedge clk);
       #1;
       if (sink_en && sink_first < 0) sink_first = cycle;
       if (sink_en) sink_last = cycle;
+      if (sink_en && cycle > 2 * ENTRY_CYCLES - LAST_US_CYCLES) sink_end++;
       if (taken < 0 && vout <= THIRD_HIGH_V) taken = cycle;
     end
+    sink_cycles_settled += sink_end;
     report({name, "_enters"}, taken > 0 && taken <= ENTRY_CYCLES,
            $sformatf("(%.2f us, vout %.4f V at the end)", taken * PERIOD_NS / 1000.0, vout));
-    report({name, "_sink"}, sink_first > 0 && sink_first <= 2 && taken > 0 && sink_last >= taken - 1,
+    report({name, "_sink"}, sink_first > 0 && sink_first <= SINK_START_CYCLES && taken > 0 && sink_last >= taken - 1,
            $sformatf("(sink_en from cycle %0d to %0d, window entered at %0d)", sink_first, sink_last, taken));
+    report({name, "_sink_off_end"}, sink_end == 0,
+           $sformatf("(sink_en high in %0d of the last %0d cycles)", sink_end, LAST_US_CYCLES));
   endtask
 
   initial begin
@@ -466,6 +497,34 @@ module logic_tb;
     entry("third_entry_by_en", 1'b0, taken);
     steady("third_150ua_after_en", 150.0);
 
+    // Entry by the mode pin with a reset pulse three cycles after it, at no load from the 1/2
+    // ratio's idle level: the reset must not lose the way down (review case M1)
+    quarter();
+    mode = 1'b1;
+    steady("half_idle_before_reset_pulse", 0.0);
+    quarter();
+    mode = 1'b0;
+    cycles(3);
+    quarter();
+    rst_n = 1'b0;
+    cycles(2);
+    quarter();
+    rst_n = 1'b1;
+    entry("third_entry_by_mode_then_reset", 1'b0, taken);
+
+    // rst_n low for 3 cycles at 150 uA in the 1/3 ratio, falling inside a Ph1 pulse: the reset
+    // sets the mode sample to the 1/2 ratio, and the select follows only at the next edge, after
+    // the pulse (ratio_select_in_ph2, review case M2), then returns to 1/3 after the release
+    quarter();
+    load_a = 150.0e-6;
+    cycles(40);
+    while (ph1_req !== 1'b1) quarter();
+    rst_n = 1'b0;
+    cycles(3);
+    quarter();
+    rst_n = 1'b1;
+    steady("third_after_reset_in_ph1_150ua", 150.0);
+
     // Back to the 1/2 ratio at full load
     quarter();
     mode = 1'b1;
@@ -509,6 +568,7 @@ module logic_tb;
         $display("FAIL known_miss_unused %s (it names no check of this bench)", miss_name[index]);
       end
     $display("checks: %0d passed, %0d failed, %0d known misses", passed, failures, known);
+    $display("sink_cycles_settled = %0d", sink_cycles_settled);
     $display("failures = %0d", failures);
     $finish;
   end

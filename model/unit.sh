@@ -112,10 +112,10 @@ refused_run run_profile_order "cycle 5 does not come after" +params="$params" +p
 refused_run run_missing_profile "cannot open the profile" +params="$params" +profile="$work/no_such_profile.txt"
 
 # en low from the start at 100 uA, window of 20 cycles from cycle 10: nothing fires and every
-# sample is below. vout falls from 0.78 V on 1.1 nF until the first edge after the reset (half_sel
-# resets low, 75 ns, 6.818 mV) and on 1.05 nF after it (4.7619 mV a cycle), so it is 0.730325 V at
-# the window's start (525 ns) and its mean is 0.730325 - 10 x 4.7619 mV = 0.682706 V, its ripple
-# 95.238 mV. The input is the static 16 uA, and the load's energy all comes from the output
+# sample is below. The select is at 1/2 from the start (the reset sets the mode sample to 1/2 and
+# the select takes it at the first edge), so vout falls from 0.78 V on 1.05 nF by 4.7619 mV a
+# cycle: it is 0.78 - 100 uA x 525 ns / 1.05 nF = 0.730000 V at the window's start (525 ns) and
+# its mean is 0.730000 - 10 x 4.7619 mV = 0.682381 V, its ripple 95.238 mV. The input is the static 16 uA, and the load's energy all comes from the output
 # node, so the efficiency is 0.
 log=$work/model_run_disabled.log
 sh "$run" +params="$params" +profile="$cases/profile_disabled.txt" +preset_v=0.78 +settle=10 +cycles=20 >"$log" 2>&1
@@ -136,7 +136,7 @@ expect below_count 20 0
 expect above_count 0 0
 expect iin_ua 16 0.001
 expect ripple_mv 95.238 0.01
-expect vout_mean_v 0.682706 0.000002
+expect vout_mean_v 0.682381 0.000002
 expect efficiency_pct 0 0.01
 expect density_start 48 0
 expect density_change 0 0

@@ -5,10 +5,17 @@
 // frame N moves by one towards the side that held more samples, by eight after a frame of nothing
 // but `below`, and not at all after a frame of nothing but `above`.
 // A fired cycle leaves the kit clock gate as one Ph1 pulse in the high half of the following
-// clock period. sink_en turns on the output sink after a change from the 1/2 to the 1/3 ratio
-// and holds it until vout has come down into the 1/3 window.
+// clock period. The ratio select follows the registered mode pin one edge later, at an edge that
+// starts no pulse (review case M2). sink_en turns on the output sink on every entry to the 1/3
+// ratio while the 1/3 pair's samples say `above`, and stops for good at its first other answer
+// (review case M1).
 module controller #(
-    parameter int DENSITY_RESET = 48
+    parameter int DENSITY_RESET = 48,
+    // Edges after a change of the pair before its samples count for the sink: the pair follows the
+    // mode pin at once, but its outputs answer one to four clock periods later (extracted bank at
+    // tt, ratio_down runs of 2026-12-23), so the first samples after a change still come from the
+    // other pair. With 5, a sample counts from 6 to 7 periods after the pin moved.
+    parameter int PAIR_SETTLE = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,8 +35,10 @@ module controller #(
   logic [5:0] phase;
   logic [2:0] frame_count;
   logic [3:0] balance;
+  logic       mode_sample;
+  logic [2:0] pair_wait;
+  logic       sink_pending;
   logic       sink_on;
-  logic       sink_armed;
 
   logic [5:0] step;
   logic [6:0] phase_sum;
@@ -43,32 +52,47 @@ module controller #(
   logic       step_down;
   logic [6:0] raised;
   logic [5:0] density_next;
-  logic       sink_start;
+  logic       select_change;
+  logic       answer_valid;
+  logic       third_answer;
 
-  // Comparator samples
+  // Samples of the comparators and of the en and mode pins. Under reset the mode sample takes the
+  // 1/2 ratio, in which C2 floats, so that the select is known from the first clock edge; the
+  // select itself has no reset (below).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       below_sample <= 1'b0;
       above_sample <= 1'b0;
       enabled      <= 1'b0;
-      half_sel     <= 1'b0;
+      mode_sample  <= 1'b1;
     end else begin
       below_sample <= below;
       above_sample <= above;
       enabled      <= en;
-      half_sel     <= mode;
+      mode_sample  <= mode;
     end
   end
 
-  // Fire decision. A forced or disabled cycle adds nothing to the accumulator, so its carry is
-  // clear and the density pattern resumes where it stopped. At N = 0 it holds by itself.
-  assign step      = (below_sample | above_sample | ~enabled) ? 6'd0 : density;
+  // Ratio select (review case M2). Sw4, Sw6 and Sw8 take the select in Ph1, so it may change only
+  // while the cell rests in Ph2. A change of the mode sample first forces a skip: the gate is low
+  // over the clock's low half before the next edge, so the clock gate starts no pulse there, and
+  // the select moves at that edge, half a period after the last pulse ended and with none in the
+  // period it starts. No reset acts on the select: a reset that falls inside a Ph1 pulse moves
+  // the mode sample at once and the select only at the next edge, after the pulse.
+  assign select_change = mode_sample ^ half_sel;
+
+  always_ff @(posedge clk) half_sel <= mode_sample;
+
+  // Fire decision. A forced or disabled cycle, or the skip of a select change, adds nothing to the
+  // accumulator, so its carry is clear and the density pattern resumes where it stopped. At N = 0
+  // it holds by itself.
+  assign step      = (below_sample | above_sample | ~enabled | select_change) ? 6'd0 : density;
   assign phase_sum = {1'b0, phase} + {1'b0, step};
   assign fire      = below_sample | phase_sum[6];
 
   // The raw en pin joins the gate so that a falling en stops the next pulse without waiting
   // for its own sample. The latch in the clock gate keeps the pulse whole.
-  assign gate = rst_n & en & enabled & fire;
+  assign gate = rst_n & en & enabled & fire & ~select_change;
 
   sky130_fd_sc_hd__dlclkp_1 ph1_gate (
       .CLK (clk),
@@ -121,23 +145,29 @@ module controller #(
     end
   end
 
-  // Output sink after a change from the 1/2 to the 1/3 ratio (design review, case L4).
-  // Only the load takes charge off vout, so at light load the rail would stay near 0.78 V in the
-  // 1/3 ratio. The sink starts at the edge where the ratio select falls (half_sel high, mode low)
-  // and stops at the first sample that is not `above` once an `above` sample has been seen:
-  // the comparator pair follows the mode pin at once, but its output reaches the sample one to
-  // four clock periods later, so the samples just after the change still come from the 1/2 pair
-  // and say nothing about the 1/3 window. A `below` sample stops it at any time. It is off under
-  // reset, and the raw en pin gates it so that it is off with en low even with the clock held.
-  assign sink_start = enabled & half_sel & ~mode;
+  // Output sink on every entry to the 1/3 ratio (design review, cases L4 and M1). Only the load
+  // takes charge off vout, so at light load the rail would stay near 0.78 V in the 1/3 ratio.
+  // sink_pending is set while the select is at 1/2, while en is low and under reset, so each way
+  // into the 1/3 ratio (the mode pin, the rise of en, the release of rst_n) finds it set, whatever
+  // vout did meanwhile. In the 1/3 ratio the sink runs while the 1/3 pair's samples say `above`,
+  // and the first of its samples that does not clears sink_pending, after which the loop alone
+  // holds the window. A sample counts as the 1/3 pair's once the pair has stood PAIR_SETTLE edges
+  // on the select (pair_wait), so the 1/2 pair's late answers after a change neither start nor
+  // stop the sink. Only registered samples enter, so every register reads one value of an input
+  // at an edge. The sink is off under reset, and the raw en pin gates it so that it is off with
+  // en low even with the clock held.
+  assign answer_valid = (pair_wait == 3'd0) & ~select_change;
+  assign third_answer = enabled & ~half_sel & answer_valid;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sink_on    <= 1'b0;
-      sink_armed <= 1'b0;
+      pair_wait    <= 3'(PAIR_SETTLE);
+      sink_pending <= 1'b1;
+      sink_on      <= 1'b0;
     end else begin
-      sink_on    <= en & (sink_start | (sink_on & ~below & (above | ~sink_armed)));
-      sink_armed <= en & ~sink_start & sink_on & (sink_armed | above);
+      pair_wait    <= select_change ? 3'(PAIR_SETTLE) : pair_wait - {2'b0, pair_wait != 3'd0};
+      sink_pending <= half_sel | ~enabled | (sink_pending & ~(third_answer & ~above_sample));
+      sink_on      <= sink_pending & third_answer & above_sample;
     end
   end
 

@@ -32,9 +32,16 @@ alogic [d_clk d_rst_n d_en d_mode d_below d_above]
 + [d_ph1_req d_half_sel d_sink_en d_density5 d_density4 d_density3 d_density2 d_density1 d_density0] null controller_logic
 .model controller_logic d_cosim simulation="ivlng" sim_args=["controller.vvp"] delay=2e-11
 
-aout [d_ph1_req d_half_sel d_sink_en d_density5 d_density4 d_density3 d_density2 d_density1 d_density0]
-+ [ph1_req_l half_sel_l sink_en_l density5 density4 density3 density2 density1 density0] controller_out
+aout [d_ph1_req d_sink_en d_density5 d_density4 d_density3 d_density2 d_density1 d_density0]
++ [ph1_req_l sink_en_l density5 density4 density3 density2 density1 density0] controller_out
 .model controller_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+
+* The ratio flop has no reset (rtl/controller.sv, review case M2), so in Icarus it is unknown until
+* the first clock edge, where the reset has already set the mode sample to the 1/2 ratio. On the
+* die it holds its power-up state there; the bridge gives the unknown the 1/2 level, the value
+* that the first edge sets, in place of a level halfway up the supply, which no flop output has.
+aselect [d_half_sel] [half_sel_l] controller_select
+.model controller_select dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.1n t_fall=0.1n
 
 * drivers: buf_1 like the output stages of the clock gate, the ratio flop and the sink gate
 xout_ph1_req ph1_req_l vss vss vin vin ph1_req sky130_fd_sc_hd__buf_1

@@ -1,8 +1,8 @@
 * Controller parked for the trim session: rst_n and en low, clock held
 *
 * The trim reads the bank with the controller disabled, and then the controller only holds its
-* reset outputs: ph1_req low (the clock gate is shut), half_sel low (the reset value of the ratio
-* flop), sink_en low (its flop is reset and en gates it) and the density word at 48. Its
+* reset outputs: ph1_req low (the clock gate is shut), half_sel low (the ratio flop has no reset
+* and keeps, with the clock held, the value it had; low is one of the two it can hold), sink_en low (its flop is reset and en gates it) and the density word at 48. Its
 * transistors held that way made each operating point of the session ten to twenty times
 * dearer (0.6 to 2.5 s against 0.07 s), and the master latches of its flops, which no reset
 * reaches while the clock is held, left ngspice's Newton iteration

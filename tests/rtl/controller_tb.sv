@@ -34,7 +34,7 @@ module controller_tb;
   localparam int RATIO_DOWN_CYCLES = 100;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'bx;
   logic       en = 1'b0;
   logic       mode = 1'b0;
   logic       below = 1'b0;
@@ -87,8 +87,13 @@ module controller_tb;
   // - after each 8-cycle frame N rises by one when it held more `below` than `above` samples, by
   //   eight after a frame of 8 `below`, up to 63, falls by one when it held more `above`, down to
   //   0, and holds after a frame of 8 `above`;
-  // - the sink starts where the registered mode falls, and stops at a `below` sample or at the
-  //   first sample that is not `above` after one that was.
+  // - the mode pin is sampled at each edge, and set to the 1/2 ratio by the reset; the ratio
+  //   select takes the sample of the edge before, and the cycle between a change of the sample and
+  //   the select's move is skipped (review case M2);
+  // - the sink is pending on every entry to the 1/3 ratio (with the select at 1/2, with en low,
+  //   under reset); a sample counts as the 1/3 pair's once the select has stood 5 edges on the
+  //   sample; the sink runs in the cycle after each such sample that says `above` while pending,
+  //   and the first such sample that does not clears the pending (review case M1).
   int  model_density;
   int  model_phase;
   int  model_count;
@@ -97,9 +102,11 @@ module controller_tb;
   bit  model_below;
   bit  model_above;
   bit  model_enabled;
-  bit  model_half;
+  bit  model_mode;
+  bit  model_select;
+  int  model_wait;
+  bit  model_pending;
   bit  model_sink;
-  bit  model_armed;
   bit  expected_pulse = 1'b0;
   int  model_errors = 0;
   bit  model_check = 1'b0;
@@ -113,12 +120,16 @@ module controller_tb;
     model_below = 1'b0;
     model_above = 1'b0;
     model_enabled = 1'b0;
-    model_half = 1'b0;
+    model_mode = 1'b1;
+    model_wait = 5;
+    model_pending = 1'b1;
     model_sink = 1'b0;
-    model_armed = 1'b0;
   endtask
 
-  initial model_reset();
+  initial begin
+    model_reset();
+    model_select = 1'b1;
+  end
 
   always @(negedge rst_n) model_reset();
 
@@ -129,7 +140,9 @@ module controller_tb;
 
   always @(posedge clk) begin
     bit carry;
-    bit start;
+    bit change;
+    bit counted;
+    bit select_before;
     int balance;
 
     // Period that just ended
@@ -139,16 +152,23 @@ module controller_tb;
       model_mismatch($sformatf("N %0d, expected %0d", density, model_density));
     if (model_check && sink_en !== (model_sink && en))
       model_mismatch($sformatf("sink_en %b, expected %b", sink_en, model_sink && en));
+    if (model_check && half_sel !== model_select)
+      model_mismatch($sformatf("half_sel %b, expected %b", half_sel, model_select));
     pulses_in_period = 0;
 
     // Period that starts now
+    change = model_mode != model_select;
     carry = (model_phase + model_density) >= 64;
-    expected_pulse = rst_n && en && model_enabled && (model_below || (!model_above && carry));
+    expected_pulse = rst_n && en && model_enabled && !change && (model_below || (!model_above && carry));
+
+    // The select moves at every edge, reset or not
+    select_before = model_select;
+    model_select = model_mode;
 
     // State after this edge
     if (rst_n) begin
       if (model_enabled) begin
-        if (!model_below && !model_above) model_phase = (model_phase + model_density) % 64;
+        if (!model_below && !model_above && !change) model_phase = (model_phase + model_density) % 64;
         model_below_count += model_below;
         model_above_count += model_above;
       end else begin
@@ -169,23 +189,16 @@ module controller_tb;
         model_below_count = 0;
         model_above_count = 0;
       end
-      start = model_enabled && model_half && !mode;
-      if (!en) begin
-        model_sink = 1'b0;
-        model_armed = 1'b0;
-      end else if (start) begin
-        model_sink = 1'b1;
-        model_armed = 1'b0;
-      end else if (model_sink) begin
-        if (below || (model_armed && !above)) begin
-          model_sink = 1'b0;
-          model_armed = 1'b0;
-        end else if (above) model_armed = 1'b1;
-      end
+      counted = model_enabled && !select_before && model_wait == 0 && !change;
+      model_sink = model_pending && counted && model_above;
+      if (!select_before && model_enabled) begin
+        if (counted && !model_above) model_pending = 1'b0;
+      end else model_pending = 1'b1;
+      model_wait = change ? 5 : (model_wait > 0 ? model_wait - 1 : 0);
       model_below = below;
       model_above = above;
       model_enabled = en;
-      model_half = mode;
+      model_mode = mode;
     end
   end
 
@@ -472,7 +485,11 @@ module controller_tb;
 
     $timeformat(-9, 0, " ns", 0);
 
-    // Reset with unknown comparator inputs
+    // Reset with unknown comparator inputs. rst_n starts unknown and falls at once: a variable's
+    // initial value makes no event, so with `rst_n = 0` from time 0 Icarus would apply the
+    // asynchronous resets only at the first clock edge, where the die's flops take the reset on
+    // its level
+    rst_n = 1'b0;
     below = 1'bx;
     above = 1'bx;
     en = 1'bx;
@@ -529,39 +546,93 @@ module controller_tb;
     cycles(2);
     report("mode_low", half_sel === 1'b0, $sformatf("(half_sel %b)", half_sel));
 
-    // Sink: starts where the ratio select falls, waits for the 1/3 pair's `above`, stops at the
-    // first sample after it that is not `above`; en low or reset stop it at once
+    // Sink (review cases L4 and M1): pending on every entry to the 1/3 ratio; it runs in the cycle
+    // after each sample of the 1/3 pair that says `above` while pending, a sample counting from the
+    // fifth edge after the select moved, and the first counted sample that does not say `above`
+    // clears the pending for good; en low or reset stop it at once. Edges after a change of the
+    // mode pin: 1 the mode sample, 2 the select, 3 to 7 the pair's wait, 8 the first sink cycle.
     en = 1'b1;
+    above = 1'b0;
     mode = 1'b1;
     cycles(3);
     mode = 1'b0;
-    cycles(2);
-    report("sink_starts", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
-    cycles(3);
-    report("sink_waits_for_above", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
     above = 1'b1;
+    cycles(6);
+    report("sink_waits_for_pair", sink_en === 1'b0, $sformatf("(sink_en %b six edges after the change)", sink_en));
+    cycles(3);
+    report("sink_starts_on_above", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
     cycles(4);
     report("sink_holds_above", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
     above = 1'b0;
     cycles(2);
     report("sink_stops_in_window", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
-    mode = 1'b1;
+    above = 1'b1;
+    cycles(4);
+    report("sink_stays_off", sink_en === 1'b0, $sformatf("(sink_en %b after `above` returned)", sink_en));
+
+    // Entry by the rise of en, vout above the 1/3 window
+    en = 1'b0;
     cycles(3);
-    mode = 1'b0;
-    cycles(2);
+    en = 1'b1;
+    cycles(3);
+    report("sink_restarts_after_en", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
     en = 1'b0;
     #1;
     report("sink_stops_en_low", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
     en = 1'b1;
-    mode = 1'b1;
     cycles(3);
-    mode = 1'b0;
-    above = 1'b1;
-    cycles(3);
+
+    // Entry by the release of rst_n: the reset sets the mode sample to 1/2, so the select moves
+    // back to 1/3 after the release and the pair's wait runs again
     rst_n = 1'b0;
     #1;
     report("sink_stops_reset", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
+    cycles(2);
+    report("reset_select_half", half_sel === 1'b1, $sformatf("(half_sel %b under reset)", half_sel));
+    rst_n = 1'b1;
+    cycles(6);
+    report("sink_waits_after_reset", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
+    cycles(3);
+    report("sink_restarts_after_reset", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
+
+    // Entry by the mode pin with en low across it: the sink starts once en rises
+    en = 1'b0;
+    mode = 1'b1;
+    cycles(4);
+    mode = 1'b0;
+    cycles(10);
+    report("sink_off_en_low_change", sink_en === 1'b0, $sformatf("(sink_en %b)", sink_en));
+    en = 1'b1;
+    cycles(3);
+    report("sink_starts_after_en_change", sink_en === 1'b1, $sformatf("(sink_en %b)", sink_en));
     above = 1'b0;
+    cycles(2);
+
+    // Reset inside a Ph1 pulse in the 1/3 ratio (review case M2): the pulse stays whole with the
+    // select where it was, and the select takes the 1/2 level at the next edge, with no pulse
+    below = 1'b1;
+    cycles(3);
+    @(posedge clk);
+    #(PERIOD_NS / 4);
+    begin
+      bit in_pulse;
+      bit held;
+      bit after;
+      in_pulse = ph1_req === 1'b1 && half_sel === 1'b0;
+      rst_n = 1'b0;
+      #1;
+      held = ph1_req === 1'b1 && half_sel === 1'b0;
+      @(negedge clk);
+      #2;
+      held &= ph1_req === 1'b0 && half_sel === 1'b0;
+      @(posedge clk);
+      #2;
+      after = half_sel === 1'b1 && ph1_req === 1'b0;
+      report("reset_in_ph1_select_after_pulse", in_pulse && held && after,
+             $sformatf("(in a pulse at the fall %b, pulse whole with the select held %b, select 1/2 at the next edge with no pulse %b)",
+                       in_pulse, held, after));
+    end
+    below = 1'b0;
     mode = 1'b0;
     cycles(2);
 

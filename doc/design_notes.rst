@@ -176,6 +176,30 @@ limits but never under 0.535 V. The row now times the moment the comparators see
 under their window (1.35 to 1.55 us at every corner), and a second row holds the output at the end
 of the change inside the 1/3 output limits.
 
+**Sink lost on an entry to the 1/3 ratio** (design review, M1). The sink started only at the edge
+where the registered select fell while the registered en was high, so a change made with en low, or
+a reset after it (which cleared the select), started no sink, and at no load vout stayed at the 1/2
+ratio's idle level (logic bench: 0.814 to 0.832 V 10 us after each such entry). The mode pin is now
+sampled, and a pending flag is set while the select is at 1/2, while en is low and under reset, so
+every way into the 1/3 ratio finds it set; it clears only on the first sample of the 1/3 pair that
+does not say ``above``, and the sink runs only on that pair's ``above`` samples. A sample counts as
+the 1/3 pair's from the fifth edge after the select moved (the pair follows the mode pin at once,
+and its outputs answer one to four periods later), so the sink now starts eight edges after the
+pin in place of two. With the same rule the sink never takes a raw comparator output, which two
+registers could have read differently at one edge. Logic bench and RTL test (2026-12-23): each
+entry enters the 1/3 window in 1.60 to 1.90 us at no load.
+
+**Ratio select moving inside Ph1** (design review, M2). The select's flop had an asynchronous reset
+to the 1/3 ratio while the clock gate kept a running Ph1 pulse whole, so a reset inside a pulse
+moved Sw4, Sw6 and Sw8's select in the middle of it (5 such moves in the logic bench before the
+change). The select now has no reset and takes the mode sample one edge later, and a change of the
+mode sample forces a skip, so the select moves at an edge that starts no pulse, half a period after
+the last pulse ended. The reset sets the mode sample to the 1/2 ratio at once, so under reset the
+select takes the 1/2 level at the next edge (C2 floats), and it is known from the first edge. The
+skip also overrides a ``below`` sample in that one cycle. In Icarus the select is unknown until the
+first edge; the co-simulation bridge and the model's harness give it the 1/2 level there, the value
+that the first edge sets.
+
 Power path
 ----------
 
@@ -531,6 +555,14 @@ setup and 0.1105 ns of hold slack.
 
 The detailed router went from 39 violations after its first iteration to 0 after the fourth, and the final layout's check
 found none. The run has 206 logic cells, no slew or load violation and a core of 3,661 um2.
+
+**Planted bar counting a clock net.** After the controller change for review cases M1 and M2 (212
+cells, core 4,086 um2) the clock tree ran a met4 wire through the band where the bar is planted,
+and the check found five shorts against the four power stripes it crosses, so the bench stopped.
+The flow's figures now count only the bar's shorts with VDD and VSS against the stripes, and the
+check's report must hold as many violations as the markers counted; the rerun
+(``signoff sim signoff/jerrail.toml flow``, 2026-12-23) found 4 of 4, with setup slack 0.944 ns,
+hold slack 0.213 ns and no routing violation.
 ``doc/controller_layout.png`` is drawn from that run's ``6_final.gds`` by ``flow/plot_layout.py``.
 About one CPU-minute of the run goes to each of the router's two pin-access passes, in global and
 in detailed routing. A profile showed the time in allocation inside the router's rule checker, and

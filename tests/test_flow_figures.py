@@ -92,7 +92,8 @@ def test_garbled_corner_fails(tmp_path, old, new, message):
         flow_figures.collect(folder, folder / "router_drc.rpt")
 
 
-@pytest.mark.parametrize("name", ["slow.txt", "fast.txt", "design.txt", "final_drc.rpt", "router_drc.rpt"])
+@pytest.mark.parametrize("name", ["slow.txt", "fast.txt", "design.txt", "final_drc.rpt", "router_drc.rpt",
+                                  "canary_drc.rpt"])
 def test_missing_file_fails(tmp_path, name):
     folder = copy_cases(tmp_path)
     (folder / name).unlink()
@@ -101,9 +102,9 @@ def test_missing_file_fails(tmp_path, name):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("canary_markers 4", "canary_markers 3", "found 3 of the 4 shorts"),
-    ("canary_markers 4", "canary_markers 0", "found 0 of the 4 shorts"),
-    ("canary_expected 4\ncanary_markers 4", "canary_expected 0\ncanary_markers 0", "of the 0 shorts"),
+    ("canary_markers 5", "canary_markers 4", "reports 5 violations and holds 4 markers"),
+    ("canary_expected 4", "canary_expected 5", "found 4 of the 5 shorts"),
+    ("canary_expected 4", "canary_expected 0", "of the 0 shorts"),
     ("final_drc_markers 1", "final_drc_markers 0", "reports 1 violations and holds 0 markers"),
     ("cell_count 206", "cell_count 0", "no logic cell"),
 ])
@@ -114,6 +115,28 @@ def test_inconsistent_layout_check_fails(tmp_path, old, new, message):
     (folder / "design.txt").write_text(text.replace(old, new))
     with pytest.raises(FlowError, match=message):
         flow_figures.collect(folder, folder / "router_drc.rpt")
+
+
+# The planted bar's shorts in the check's report (tests/cases/flow/canary_drc.rpt): four with the grid's
+# VDD and VSS stripes and one with a clock net routed on met4, which does not count
+@pytest.mark.parametrize("old, new, message", [
+    ("net:VDD net:drc_canary\n\tbbox = (28.64", "net:clknet_1 net:drc_canary\n\tbbox = (28.64", "found 3 of the 4 shorts"),
+    ("violation type: Short\n\tsrcs: net:VSS net:drc_canary\n\tbbox = (15.07",
+     "violation type: Spacing\n\tsrcs: net:VSS net:drc_canary\n\tbbox = (15.07", "found 3 of the 4 shorts"),
+    ("net:VDD net:drc_canary\n\tbbox = (28.64", "net:VDD net:other\n\tbbox = (28.64", "found 3 of the 4 shorts"),
+    ("violation type: Short\n\tsrcs: net:clknet_0", "Short\n\tsrcs: net:clknet_0", "not a violation"),
+])
+def test_planted_bar_counts_grid_shorts_only(tmp_path, old, new, message):
+    folder = copy_cases(tmp_path)
+    text = (folder / "canary_drc.rpt").read_text()
+    assert old in text
+    (folder / "canary_drc.rpt").write_text(text.replace(old, new, 1))
+    with pytest.raises(FlowError, match=message):
+        flow_figures.collect(folder, folder / "router_drc.rpt")
+
+
+def test_grid_shorts_of_the_case_report():
+    assert flow_figures.grid_shorts(CASES / "canary_drc.rpt") == 4
 
 
 def test_main_prints_figures_or_exits_with_the_reason(tmp_path, capsys):

@@ -86,6 +86,29 @@ def worst(corners):
     return {name: pick(values[name] for values in corners.values()) for name, pick in CORNER_FIGURES.items()}
 
 
+# The nets of the kit flow's power grid, which the planted bar crosses on met4
+GRID_NETS = ("VDD", "VSS")
+
+
+def grid_shorts(path):
+    """Shorts between the planted bar (net drc_canary) and a net of the power grid, in the check's
+    report. The bar can also cross a signal routed on met4 (a clock net, in the run of 2026-12-23
+    after the controller change for review cases M1 and M2); those shorts are found too, but do
+    not count against the stripes that the bar crosses."""
+    path = Path(path)
+    count_violations(path)
+    found = 0
+    kind = None
+    for line in path.read_text().splitlines():
+        if line.startswith("violation type:"):
+            kind = line.split(":", 1)[1].strip()
+        elif line.strip().startswith("srcs:") and kind == "Short":
+            nets = {word[4:] for word in line.split() if word.startswith("net:")}
+            if "drc_canary" in nets and nets & set(GRID_NETS):
+                found += 1
+    return found
+
+
 def collect(figures, router_report):
     """The printed lines: one a corner, the routing, then the figures."""
     corners = {corner: read_corner(figures, corner) for corner in CORNERS}
@@ -95,8 +118,13 @@ def collect(figures, router_report):
     if final != design["final_drc_markers"]:
         raise FlowError(f"the final layout's check reports {final} violations and holds "
                         f"{design['final_drc_markers']} markers")
-    if design["canary_expected"] < 1 or design["canary_markers"] != design["canary_expected"]:
-        raise FlowError(f"the final layout's check found {design['canary_markers']} of the "
+    canary_report = Path(figures) / "canary_drc.rpt"
+    if count_violations(canary_report) != design["canary_markers"]:
+        raise FlowError(f"the planted bar's check reports {count_violations(canary_report)} violations and "
+                        f"holds {design['canary_markers']} markers")
+    on_grid = grid_shorts(canary_report)
+    if design["canary_expected"] < 1 or on_grid != design["canary_expected"]:
+        raise FlowError(f"the final layout's check found {on_grid} of the "
                         f"{design['canary_expected']} shorts of a bar planted across the power grid")
     if design["cell_count"] < 1:
         raise FlowError("the final layout holds no logic cell")
@@ -108,7 +136,7 @@ def collect(figures, router_report):
                      f"and hold {values['clock_gate_hold_slack_ns']:.3f} ns, "
                      f"{values['electrical_violations']} slew or load violations")
     lines.append(f"routing: {routed} violations in the detailed router's report, {final} in the final layout's "
-                 f"check, which found {design['canary_markers']} of {design['canary_expected']} planted shorts")
+                 f"check, which found {on_grid} of {design['canary_expected']} planted shorts")
     figures_out = worst(corners)
     figures_out["route_violations"] = max(routed, final)
     figures_out["core_area_um2"] = design["core_area_um2"]

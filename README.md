@@ -328,9 +328,14 @@ of the datasheet on `model/params_fitted_tt.txt`, which `make model-params` writ
 `model_fit` run.
 
 The logic bench (`model/logic_tb.sv`, bench `logic`, `sh model/logic.sh`) runs the controller's RTL
-around the model with the fitted parameters through 13,400 cycles of loads, steps, ratio changes
-and en and rst_n toggled, and checks the output's mean and ripple once settled, the forced fire and
-skip one sample at a time, N's frame rule, nothing fired with en or rst_n low, and the ratio select.
+around the model with the fitted parameters through 14,780 clock edges of loads, steps, ratio
+changes and en and rst_n toggled (`sh model/logic.sh`, 2026-12-23), and checks the output's mean
+and ripple once settled, the forced fire and skip one sample at a time, N's frame rule, nothing
+fired with en or rst_n low, the ratio select (it takes the mode sample one edge later and never
+moves inside or at the start of a Ph1 pulse, a reset inside a pulse included: review case M2), the
+way down into the 1/3 window on each entry (the mode pin, the release of rst_n, the rise of en, and
+a reset after the mode pin: M1), and the sink off in every settled window and over the last 1 us
+of the ratio change (`sink_cycles_settled`, row logic_sink_settled: M3).
 Checks that fail with the present controller stay in as known misses (`model/logic_misses.txt`,
 listed in `signoff/pending`). The reset test (`model/reset_tb.sv`) starts the controller from all
 unknowns and counts unknown outputs after reset.
@@ -342,7 +347,7 @@ unknowns and counts unknown outputs after reset.
 enable timed, a 5% derate, `CORNERS = slow fast`), in `build/flow`, then times the routed block
 alone at the slow and at the fast Liberty corner and counts the final layout's routing violations.
 The bench `flow` prints the worst setup and hold slack and the violations. The routed controller
-is 206 cells in a core of 3,661 um2 (`signoff sim signoff/jerrail.toml flow`, 2026-12-23):
+is 212 cells in a core of 4,086 um2 (`signoff sim signoff/jerrail.toml flow`, 2026-12-23, after the controller change for review cases M1 and M2):
 
 ![controller layout](doc/controller_layout.png)
 

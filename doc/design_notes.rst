@@ -198,7 +198,9 @@ the last pulse ended. The reset sets the mode sample to the 1/2 ratio at once, s
 select takes the 1/2 level at the next edge (C2 floats), and it is known from the first edge. The
 skip also overrides a ``below`` sample in that one cycle. In Icarus the select is unknown until the
 first edge; the co-simulation bridge and the model's harness give it the 1/2 level there, the value
-that the first edge sets.
+that the first edge sets. The change costs three flops (29 in place of 26): the controller's current
+in the model's fit at tt rose from 7.70 to 9.49 uA (``make model-params``, 2026-12-23), most of it
+their clock pins, which toggle every cycle.
 
 Power path
 ----------

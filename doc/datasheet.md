@@ -47,6 +47,25 @@ vout -> comparator_bank -> below, above -> controller -> ph1_req -> nocg -> p1, 
 | trim_{half,third}_{low,high}_{up,down}[3:0] | input | trim legs; a signed code k sets up = k or down = -k |
 | below, above | output | the selected comparator pair, for the tester and the SoC |
 
+## Control sequences
+
+The controller samples `mode`, `en`, `below` and `above` at each rising clock edge.
+
+- **Ratio change.** The ratio select follows `mode` two clock edges after the pin moves. The cycle
+  between those edges fires nothing, so the select moves while the cell rests in Ph2, at least half
+  a period after the last Ph1 pulse and with none in the period it starts.
+- **Entry to the 1/3 ratio.** On every way into the 1/3 ratio (the `mode` pin falling, `en` rising,
+  `rst_n` released) the output sink is armed. It runs in each cycle after a sample of the 1/3 pair
+  that says `above`, the first sample counted being the one taken five edges after the select moved
+  (so the sink starts at the eighth edge after the pin at the earliest), and stops for good at the
+  first counted sample that does not say `above`. At no load vout enters the 1/3 window in under 2 us (logic
+  bench, 2026-12-23; transistor rows in the electrical table).
+- **en low.** Nothing fires and the sink is off at once (the pin gates both without waiting for a
+  clock edge); a Ph1 pulse already running finishes whole.
+- **rst_n low.** As en low, and the controller's registers reset: N to 48, the mode sample to the
+  1/2 ratio, so the select takes the 1/2 level (C2 floating) at the next clock edge, never inside a
+  Ph1 pulse. After the release the select follows `mode` again two edges later.
+
 ## Operating conditions
 
 | Condition | Min | Typ | Max | Unit |
@@ -177,39 +196,39 @@ settle_ns runs from the step until vout stays within 5 mV of the range of the se
 clock edges; window_ns until the first clock edge with vout inside the new window.
 
 <!-- model records: written by python -m jerrail.datasheet model; do not edit by hand -->
-Records of make datasheet at 30dae14, from build/model/records.csv.
+Records of make datasheet at 45356af with changes, from build/model/records.csv.
 
 | record | ratio | load uA | vout_mean_v | vout_min_v | vout_max_v | ripple_mv | efficiency_pct | iin_ua | forced_pct | density_end | settle_ns | window_ns | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| load | half | 10 | 0.8074 | 0.7874 | 0.8271 | 39.68 | 20.51 | 22.23 | 95 | 35 |  |  | ok |
-| load | half | 25 | 0.7964 | 0.777 | 0.8209 | 43.88 | 34.31 | 29.87 | 72.75 | 4 |  |  | ok |
-| load | half | 50 | 0.7799 | 0.7681 | 0.8008 | 32.69 | 47.64 | 44.74 | 2.75 | 7 |  |  | ok |
-| load | half | 100 | 0.7839 | 0.7752 | 0.7921 | 16.94 | 58.12 | 75.13 | 0 | 15 |  |  | ok |
-| load | half | 150 | 0.7935 | 0.7857 | 0.8008 | 15.11 | 62.19 | 106.1 | 0 | 25 |  |  | ok |
-| load | half | 200 | 0.7912 | 0.7848 | 0.7998 | 14.9 | 64.44 | 136.3 | 0 | 33 |  |  | ok |
-| load | half | 250 | 0.7792 | 0.7479 | 0.8047 | 56.82 | 65.68 | 163.8 | 57.75 | 47 |  |  | FAIL: ripple 56.8 mV over 50 mV |
-| load | half | 300 | 0.7896 | 0.7819 | 0.7966 | 14.63 | 66.55 | 197.4 | 0 | 50 |  |  | ok |
-| load | half | 350 | 0.7718 | 0.7629 | 0.78 | 17.07 | 67.43 | 223 | 0 | 50 |  |  | ok |
-| load | half | 400 | 0.7702 | 0.7605 | 0.7777 | 17.13 | 67.8 | 252.2 | 0 | 57 |  |  | ok |
-| load | third | 10 | 0.5414 | 0.5301 | 0.5539 | 23.79 | 15.44 | 19.95 | 89.25 | 21 |  |  | ok |
-| load | third | 25 | 0.5309 | 0.5238 | 0.5443 | 20.5 | 26.13 | 27.63 | 16.75 | 6 |  |  | ok |
-| load | third | 50 | 0.528 | 0.5232 | 0.5333 | 10.1 | 34.99 | 41.9 | 0 | 12 |  |  | ok |
-| load | third | 100 | 0.5336 | 0.5293 | 0.5383 | 8.967 | 40.35 | 73.59 | 0 | 27 |  |  | ok |
-| load | third | 150 | 0.5353 | 0.5322 | 0.5406 | 8.463 | 41.94 | 106.5 | 0 | 43 |  |  | ok |
-| load | third | 200 | 0.5254 | 0.5204 | 0.5307 | 10.26 | 44.79 | 130.1 | 0 | 50 |  |  | ok |
-| load | third | 250 | 0.5175 | 0.5112 | 0.523 | 11.84 | 46.57 | 154.7 | 0 | 57 |  |  | ok |
-| load | third | 300 | 0.5097 | 0.4986 | 0.5124 | 13.74 | 47.88 | 177.4 | 0 | 63 |  |  | ok |
-| load | third | 350 | 0.497 | 0.4955 | 0.4985 | 2.978 | 49.43 | 195.5 | 100 | 63 |  |  | ok |
-| load | third | 400 | 0.4829 | 0.4812 | 0.4846 | 3.403 | 50.51 | 212.4 | 100 | 63 |  |  | ok |
-| load step | half | 0 -> 300 | 0.7852 | 0.7385 | 0.8343 | 95.88 | 66.62 | 194.4 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
-| load step | half | 300 -> 0 | 0.8362 | 0.7879 | 0.8366 | 48.69 | 8.002 | 17.98 | 99 | 47 | 250 |  | ok |
-| load step | third | 0 -> 300 | 0.5092 | 0.4788 | 0.5555 | 76.63 | 47.92 | 175.3 | 9 | 63 | 650 |  | FAIL: ripple 76.6 mV over 50 mV |
-| load step | third | 300 -> 0 | 0.5618 | 0.5095 | 0.5623 | 52.82 | 6.436 | 15.64 | 98.5 | 62 | 350 |  | FAIL: ripple 52.8 mV over 50 mV |
-| after idle | half | 0 for 200 us -> 300 | 0.7852 | 0.7385 | 0.8343 | 95.88 | 66.62 | 194.4 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
-| ratio change | third | 10, from half |  | 0.5129 | 0.8066 |  |  | 20.3 | 91.75 | 34 | 1650 | 1350 | ok |
-| ratio change | third | 150, from half |  | 0.4801 | 0.79 |  |  | 88.46 | 9.25 | 28 | 8750 | 750 | ok |
-| ratio change | half | 10, from third |  | 0.5405 | 0.8403 |  |  | 31.14 | 95.5 | 35 | 1800 | 500 | ok |
-| ratio change | half | 150, from third |  | 0.5268 | 0.8179 |  |  | 114.2 | 22 | 25 | 1.415e+04 | 600 | ok |
+| load | half | 10 | 0.8074 | 0.7874 | 0.8271 | 39.68 | 18.98 | 24.02 | 95 | 35 |  |  | ok |
+| load | half | 25 | 0.7964 | 0.777 | 0.8209 | 43.88 | 32.37 | 31.66 | 72.75 | 4 |  |  | ok |
+| load | half | 50 | 0.7799 | 0.7681 | 0.8008 | 32.69 | 45.8 | 46.53 | 2.75 | 7 |  |  | ok |
+| load | half | 100 | 0.7839 | 0.7752 | 0.7921 | 16.94 | 56.76 | 76.92 | 0 | 15 |  |  | ok |
+| load | half | 150 | 0.7894 | 0.7823 | 0.7964 | 14.15 | 61.24 | 107.4 | 0 | 24 |  |  | ok |
+| load | half | 200 | 0.7912 | 0.7848 | 0.7998 | 14.9 | 63.6 | 138.1 | 0 | 33 |  |  | ok |
+| load | half | 250 | 0.7792 | 0.7479 | 0.8047 | 56.82 | 64.97 | 165.6 | 57.75 | 47 |  |  | FAIL: ripple 56.8 mV over 50 mV |
+| load | half | 300 | 0.7896 | 0.7819 | 0.7966 | 14.63 | 65.95 | 199.2 | 0 | 50 |  |  | ok |
+| load | half | 350 | 0.7718 | 0.7629 | 0.78 | 17.07 | 66.89 | 224.8 | 0 | 50 |  |  | ok |
+| load | half | 400 | 0.7702 | 0.7605 | 0.7777 | 17.13 | 67.32 | 254 | 0 | 57 |  |  | ok |
+| load | third | 10 | 0.5418 | 0.5302 | 0.5537 | 23.52 | 13 | 21.05 | 90.75 | 24 |  |  | ok |
+| load | third | 25 | 0.5305 | 0.5238 | 0.5431 | 19.26 | 24.97 | 29.84 | 12.25 | 6 |  |  | ok |
+| load | third | 50 | 0.533 | 0.5286 | 0.5381 | 9.47 | 33.09 | 44.61 | 0 | 13 |  |  | ok |
+| load | third | 100 | 0.5336 | 0.5293 | 0.5383 | 8.967 | 39.39 | 75.37 | 0 | 27 |  |  | ok |
+| load | third | 150 | 0.5353 | 0.5322 | 0.5406 | 8.463 | 41.23 | 108.2 | 0 | 43 |  |  | ok |
+| load | third | 200 | 0.5254 | 0.5204 | 0.5307 | 10.26 | 44.19 | 132.3 | 0 | 50 |  |  | ok |
+| load | third | 250 | 0.5175 | 0.5112 | 0.523 | 11.84 | 46.02 | 156.1 | 0 | 57 |  |  | ok |
+| load | third | 300 | 0.5099 | 0.4986 | 0.5124 | 13.74 | 47.38 | 179.4 | 0 | 63 |  |  | ok |
+| load | third | 350 | 0.497 | 0.4955 | 0.4985 | 2.978 | 48.98 | 197.3 | 100 | 63 |  |  | ok |
+| load | third | 400 | 0.4829 | 0.4812 | 0.4846 | 3.403 | 50.09 | 214.2 | 100 | 63 |  |  | ok |
+| load step | half | 0 -> 300 | 0.7852 | 0.7385 | 0.8343 | 95.88 | 66.01 | 196.2 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
+| load step | half | 300 -> 0 | 0.8362 | 0.7879 | 0.8366 | 48.69 | 7.276 | 19.77 | 99 | 47 | 250 |  | ok |
+| load step | third | 0 -> 300 | 0.507 | 0.4817 | 0.5555 | 73.74 | 47.72 | 174.8 | 11.25 | 61 | 650 |  | FAIL: ripple 73.7 mV over 50 mV |
+| load step | third | 300 -> 0 | 0.563 | 0.5009 | 0.5634 | 62.55 | 6.825 | 17.84 | 98.5 | 60 | 350 |  | FAIL: ripple 62.6 mV over 50 mV |
+| after idle | half | 0 for 200 us -> 300 | 0.7852 | 0.7385 | 0.8343 | 95.88 | 66.01 | 196.2 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
+| ratio change | third | 10, from half |  | 0.5032 | 0.8066 |  |  | 22.5 | 91.5 | 33 | 2000 | 1700 | ok |
+| ratio change | third | 150, from half |  | 0.4862 | 0.7908 |  |  | 91.11 | 10.5 | 29 | 8450 | 1100 | ok |
+| ratio change | half | 10, from third |  | 0.5472 | 0.8421 |  |  | 32.92 | 95.5 | 36 | 2000 | 500 | ok |
+| ratio change | half | 150, from third |  | 0.5322 | 0.8142 |  |  | 116 | 20.75 | 25 | 1.265e+04 | 600 | ok |
 <!-- end of model records -->
 
 ## Area

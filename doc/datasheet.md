@@ -196,7 +196,7 @@ settle_ns runs from the step until vout stays within 5 mV of the range of the se
 clock edges; window_ns until the first clock edge with vout inside the new window.
 
 <!-- model records: written by python -m jerrail.datasheet model; do not edit by hand -->
-Records of make datasheet at 45356af with changes, from build/model/records.csv.
+Records of make datasheet at 6f19fb8, from build/model/records.csv.
 
 | record | ratio | load uA | vout_mean_v | vout_min_v | vout_max_v | ripple_mv | efficiency_pct | iin_ua | forced_pct | density_end | settle_ns | window_ns | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -280,6 +280,16 @@ def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
         assert (words[1], words[-1]) == (("{vdd}", "0") if case.half else ("0", "{vdd}"))
     else:
         assert _card(text, "rmode")[2] == ("vin" if case.half else "0")
+    # enable: tied high, or low from a quarter period after one edge to a quarter period after another
+    if case.en_low:
+        assert _card(text, "renable")[1:3] == ["enable_source", "en"]
+        words = " ".join(_card(text, "venable")[3:]).replace("pwl(", "").replace(")", "").split()
+        fall, rise = (converter.FIRST_EDGE + edge * PERIOD + PERIOD / 4 for edge in case.en_low)
+        assert [_value(word) for word in words[2::2]] == pytest.approx([fall, fall + 1e-9, rise, rise + 1e-9])
+        assert words[1::2] == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+        assert case.en_low[0] < case.mode_change < case.en_low[1]
+    else:
+        assert _card(text, "renable")[1:3] == ["vin", "en"]
     # the trim pins follow the codes: half_low +3 sets up0 and up1, half_high -2 sets down1
     assert _card(text, "rtrim_half_low_up1")[2] == "vin" and _card(text, "rtrim_half_low_up2")[2] == "0"
     assert _card(text, "rtrim_half_high_down1")[2] == "vin" and _card(text, "rtrim_third_high_up3")[2] == "vin"
@@ -287,6 +297,10 @@ def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
     assert _same_cards(_cards(text)[-3:], [*converter.transient(case.stop + 5e-9), ".end"])
     saved = {word for card in _cards(text) if card.startswith(".save") for word in card.split()[1:]}
     assert set(converter.STANDARD_SAVES) <= saved
+    if case.name.startswith("ratio_down"):
+        # the sink gate, which the tail figures read, saved once although it is a stress node too
+        text = converter.deck(case, CODES, INCLUDES, case.stop + 5e-9, ("xdut.xpower.a1", "xdut.sink_en", "g3"))
+        assert text.count("v(xdut.sink_en)") == 1
     if case.stress:
         assert {"v(g3)", "v(xdut.xpower.a1)"} <= saved
         assert sum(card.startswith(".save") for card in _cards(text)) == 2
@@ -327,3 +341,60 @@ def test_release_time_waits_for_above_and_then_its_fall():
     assert numpy.isnan(converter.release_time(data, down, 1.8))
     # above never rises: the old pair's low samples do not count
     assert numpy.isnan(converter.release_time(synthetic(down, []), down, 1.8))
+
+
+def tail_run(case):
+    """A ratio_down run for the tail figures: sink_en high inside cycles 45, 50 to 52 and 59 of the
+    last twenty (40 to 59), and in the second half of cycle 39 just before them; 500 uA from vin
+    before the last 1 us and 200 uA inside it; below sampled at edges 41 and 42, above at 50."""
+    data = synthetic(case, [], below_cycles=[38, 41, 42], above_cycles=[50])
+    time = data["time"]
+    edge = lambda k: converter.FIRST_EDGE + k * PERIOD
+    spans = [(edge(39) + 30e-9, edge(39) + 40e-9), (edge(45) + 10e-9, edge(45) + 12e-9),
+             (edge(50) + 25e-9, edge(52) + 25e-9), (edge(59) + 45e-9, edge(59) + 48e-9)]
+    data["v(xdut.sink_en)"] = numpy.where(numpy.any([(time > first) & (time < last) for first, last in spans], axis=0),
+                                          1.8, 0.0)
+    data["i(vsupply)"] = numpy.where(time < case.stop - 20 * PERIOD, -500e-6, -200e-6)
+    return data
+
+
+TAIL_CASE = Case("down", True, 0.0, 0.78, settle=0, cycles=60, mode_change=20, stress=True)
+TAIL_CHARGE = {"free": (250e-15, 0.0, 0.75), "skip": (400e-15, 1.0, 0.0)}
+
+
+def test_tail_counts_sink_cycles_and_the_input_current_of_the_last_microsecond():
+    result = converter.tail(TAIL_CASE, tail_run(TAIL_CASE), 1.8, TAIL_CHARGE)
+    # cycles 45, 50, 51, 52 and 59 of twenty; cycle 39's pulse lies before the tail
+    assert result["sink_share_pct"] == pytest.approx(25)
+    # 200 uA of blocks, and the controller at 3 of 20 samples forced: (250 + 0.15 * 150) fC a period
+    assert result["iin_ua"] == pytest.approx(200 + 272.5e-15 / PERIOD * 1e6, rel=1e-6)
+    # a sink that stays on is every cycle
+    data = tail_run(TAIL_CASE)
+    data["v(xdut.sink_en)"] = numpy.where(data["time"] > TAIL_CASE.stop - 30 * PERIOD, 1.8, 0.0)
+    assert converter.tail(TAIL_CASE, data, 1.8, TAIL_CHARGE)["sink_share_pct"] == pytest.approx(100)
+    # a sink that is never on is no cycle
+    data["v(xdut.sink_en)"] = numpy.zeros_like(data["time"])
+    assert converter.tail(TAIL_CASE, data, 1.8, TAIL_CHARGE)["sink_share_pct"] == 0
+
+
+def test_tail_fails_on_missing_or_garbled_input():
+    data = tail_run(TAIL_CASE)
+    del data["v(xdut.sink_en)"]
+    with pytest.raises(KeyError):
+        converter.tail(TAIL_CASE, data, 1.8, TAIL_CHARGE)
+    flat = tail_run(TAIL_CASE)
+    flat["v(clk)"] = numpy.zeros_like(flat["time"])
+    with pytest.raises(BenchError, match="clock edges"):
+        converter.tail(TAIL_CASE, flat, 1.8, TAIL_CHARGE)
+    # a run that stops 10 cycles short of the case
+    short = tail_run(TAIL_CASE)
+    keep = short["time"] < TAIL_CASE.stop - 10 * PERIOD
+    short = {name: values[keep] for name, values in short.items()}
+    with pytest.raises((BenchError, MeasureError)):
+        converter.tail(TAIL_CASE, short, 1.8, TAIL_CHARGE)
+    garbled = tail_run(TAIL_CASE)
+    garbled["v(xdut.sink_en)"] = garbled["v(xdut.sink_en)"][:-3]
+    with pytest.raises(MeasureError, match="shape"):
+        converter.tail(TAIL_CASE, garbled, 1.8, TAIL_CHARGE)
+    with pytest.raises(BenchError, match="too close"):
+        converter.tail(TAIL_CASE, tail_run(TAIL_CASE), 1.8, {"free": (250e-15, 0.4, 0.7), "skip": (400e-15, 0.6, 0.0)})

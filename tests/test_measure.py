@@ -96,3 +96,17 @@ def test_word_puts_bit_zero_first():
 def test_missing_or_garbled_input_fails(call):
     with pytest.raises(MeasureError):
         call()
+
+
+def test_peak_sees_a_short_pulse_and_only_inside_its_window():
+    time = numpy.linspace(0, 100e-9, 1001)
+    values = numpy.where((time > 40e-9) & (time < 41e-9), 1.8, 0.0)
+    assert measure.peak(time, values, 30e-9, 50e-9) == pytest.approx(1.8)
+    assert measure.peak(time, values, 42e-9, 60e-9) == 0
+    # the ends are interpolated: a ramp's peak is its value at the window's end
+    assert measure.peak(time, time * 1e9, 10e-9, 20.05e-9) == pytest.approx(20.05)
+    assert measure.peak(time, -values, 30e-9, 50e-9) == 0
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.peak(time, values, 50e-9, 150e-9)
+    with pytest.raises(measure.MeasureError, match="shape"):
+        measure.peak(time, values[:-1], 30e-9, 50e-9)

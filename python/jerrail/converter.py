@@ -23,6 +23,7 @@ SHORT_SETTLE_CYCLES = 40  # half and no-load, where N settles within 30 cycles (
 MEASURE_CYCLES = 200
 WAKE_IDLE_CYCLES = 60
 RATIO_DOWN_CYCLES = 130  # 20 before the change and 5.5 us after it, past the 5 us limit
+TAIL_CYCLES = 20  # the last 1 us of a ratio_down case, where the sink must be off and the input at no-load level
 COMPARATORS = ("half_low", "half_high", "third_low", "third_high")
 TRIM_AT = {"temp": 27, "vdd": 1.8}
 
@@ -47,6 +48,7 @@ class Case:
     stress: bool = False
     resistor: float = 0.0
     idle_load: float | None = None  # load before the window, which then steps to `load`
+    en_low: tuple[int, int] | None = None  # en falls a quarter period after the first edge, rises after the second
 
     @property
     def start(self):
@@ -80,10 +82,14 @@ CASES = {
     "light_third_50": [Case("light_third_50", False, 50e-6, 0.52)],
     # no load until the idle state is reached, then 300 uA for the 200 measured cycles
     "wake": [Case("wake", True, 300e-6, 0.78, settle=WAKE_IDLE_CYCLES, idle_load=0.0)],
-    # 1/2 to 1/3 at light load: the rail must come down into the 1/3 window
+    # 1/2 to 1/3 at light load: the rail must come down into the 1/3 window, and the sink that brings
+    # it down must be off again by the last 1 us; ratio_down_en changes the ratio while en is low
+    # (design review, Review of the corners and the drawn bank, cases M1 and M3)
     "ratio_down": [Case("ratio_down_0", True, 0.0, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20, stress=True),
                    Case("ratio_down_10", True, 10e-6, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20,
-                        stress=True)],
+                        stress=True),
+                   Case("ratio_down_en", True, 0.0, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20,
+                        stress=True, en_low=(19, 40))],
 }
 
 
@@ -190,9 +196,25 @@ def tran_stop(text):
     return _spice_number(found[0][1])
 
 
+def deck_saves(name):
+    """The vectors that the deck benches/converter/NAME.sp saves on its own .save lines."""
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise BenchError(f"there is no deck {path.relative_to(ROOT)}")
+    cards = []
+    for line in path.read_text().splitlines()[1:]:
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line)
+    return {word.lower() for card in cards if card.split()[0].lower() == ".save" for word in card.split()[1:]}
+
+
 def deck(case, codes, includes, stop, stress_nodes=()):
-    """The case's deck, filled; its transient must stop where the case's window asks."""
-    nodes = [node for node in stress_nodes if node not in ("0", "vin") and f"v({node})" not in STANDARD_SAVES]
+    """The case's deck, filled; its transient must stop where the case's window asks. A stress node
+    that the deck saves already is not saved twice."""
+    own = deck_saves(case.name)
+    nodes = [node for node in stress_nodes if node not in ("0", "vin") and f"v({node})" not in own]
     text = fill(case.name, includes, codes, nodes if case.stress else ())
     if abs(tran_stop(text) - stop) > 1e-12:
         raise BenchError(f"benches/converter/{case.name}.sp stops at {tran_stop(text):g} s, and the case at {stop:g} s")
@@ -400,6 +422,27 @@ def figures(case, data, vdd, capacitors, charge=None):
     return result
 
 
+def tail(case, data, vdd, charge):
+    """Figures of the last TAIL_CYCLES cycles of a case (its last 1 us): the share of those cycles in
+    which the sink gate was high at any time inside the cycle, and the mean input current, the
+    blocks' from the vin source plus the controller's at the tail's share of forced samples (charge,
+    from controller_charge)."""
+    time = data["time"]
+    start = case.stop - TAIL_CYCLES * PERIOD
+    edges = measure.rising_edges(time, data["v(clk)"], vdd / 2, start - PERIOD / 4, case.stop - PERIOD / 4)
+    if len(edges) != TAIL_CYCLES:
+        raise BenchError(f"{len(edges)} clock edges in the last {TAIL_CYCLES} cycles, not {TAIL_CYCLES}")
+    sink = data["v(xdut.sink_en)"]
+    # each cycle runs from its edge to the next, the last one for a period (the decks run 5 ns on)
+    bounds = list(edges[1:]) + [edges[-1] + PERIOD]
+    on = sum(measure.peak(time, sink, first, last, "sink_en") > vdd / 2 for first, last in zip(edges, bounds))
+    below = measure.sample(time, data["v(below)"], edges, vdd / 2, "below")
+    above = measure.sample(time, data["v(above)"], edges, vdd / 2, "above")
+    blocks = measure.mean(time, -data["i(vsupply)"], start, case.stop, "input current")
+    controller = controller_current(charge, float((below | above).sum()) / TAIL_CYCLES)
+    return {"sink_share_pct": 100 * on / TAIL_CYCLES, "iin_ua": 1e6 * (blocks + controller)}
+
+
 def settle_time(data, case):
     """Time from the start, or from the ratio change, until vout first enters the new ratio's window,
     from below or from above, whichever side it starts on."""
@@ -505,8 +548,9 @@ def main(argv=None):
 
     started = clock.time()
     decks = {}
-    # the efficiency (1/2 ratio) and the no-load current need the controller's own current
-    needs_charge = args.bench in ("half", "noload")
+    # the efficiency (1/2 ratio), the no-load current and the input current after a ratio change
+    # down need the controller's own current
+    needs_charge = args.bench in ("half", "noload", "ratio_down")
     if needs_charge:
         decks["controller"] = controller_deck([header, cells, controller])
     cosim = [header, cells, top, ROOT / "spice/controller_cosim.spice"]
@@ -537,6 +581,8 @@ def main(argv=None):
                                               "forced_pct": result["forced_pct"]}
             if case.mode_change and case.half:
                 result["window_ns"] = 1e9 * release_time(data, case, vdd)
+        if args.bench == "ratio_down":
+            result |= tail(case, data, vdd, charge)
         if args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
             print(f"controller_ua = {result['controller_ua']:.4g}")

@@ -55,6 +55,13 @@ def ripple(time, values, start, stop, name="signal"):
     return float(values.max() - values.min())
 
 
+def peak(time, values, start, stop, name="signal"):
+    """Highest value inside the window, its ends interpolated."""
+    time, values = _window(time, values, start, stop, name)
+    time, values = _clip(time, values, start, stop)
+    return float(values.max())
+
+
 def value_at(time, values, when, name="signal"):
     time, values = _check(time, values, name)
     if not time[0] <= when <= time[-1]:

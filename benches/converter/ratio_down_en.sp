@@ -1,0 +1,45 @@
+ratio_down_en: 1/2 to 1/3 change after clock edge 20 at no load from a 0.78 V preset, with en low
+* across it (from a quarter period after edge 19 to a quarter period after edge 40), 130 cycles
+* Plain deck of the converter bench (python/jerrail/converter.py fills in the includes, the trim
+* pins and, for the stress cases, the saved power-device nodes; then runs and measures it).
+* the corner's header, the cells and the top level, and the controller's co-simulation
+*@include
+
+* supply, and clock and reset through their source resistances
+vsupply vin 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 24.5n 1n 1n 24n 50n)
+rclock clock_source clk 100
+vreset reset_source 0 pwl(0 0 39.5n 0 40.5n {vdd})
+rreset reset_source rst_n 1k
+
+* enable: falls a quarter period after edge 19, before the mode change, and rises 1 us after it,
+* a quarter period after edge 40, so that the controller sees the change only while disabled
+venable enable_source 0 pwl(0 {vdd} 0.9875u {vdd} 0.9885u 0 2.0375u 0 2.0385u {vdd})
+renable enable_source en 1k
+
+* ratio select: mode changes a quarter period after the clock edge
+vmode mode_source 0 pwl(0 {vdd} 1.0375u {vdd} 1.0385u 0)
+rmode mode_source mode 1k
+
+* trim pins: each tied to vin or ground through 10 kohm by the trim codes
+*@trim
+
+* the macro
+xdut vin 0 vout clk rst_n en mode below above
++ trim_half_low_up0 trim_half_low_up1 trim_half_low_up2 trim_half_low_up3 trim_half_low_down0 trim_half_low_down1 trim_half_low_down2 trim_half_low_down3
++ trim_half_high_up0 trim_half_high_up1 trim_half_high_up2 trim_half_high_up3 trim_half_high_down0 trim_half_high_down1 trim_half_high_down2 trim_half_high_down3
++ trim_third_low_up0 trim_third_low_up1 trim_third_low_up2 trim_third_low_up3 trim_third_low_down0 trim_third_low_down1 trim_third_low_down2 trim_third_low_down3
++ trim_third_high_up0 trim_third_high_up1 trim_third_high_up2 trim_third_high_up3 trim_third_high_down0 trim_third_high_down1 trim_third_high_down2 trim_third_high_down3
++ jerrail
+
+* preset: the output and the flying capacitors' top plates at the preset, bottom plates at 0
+.ic v(vout)=0.78 v(xdut.xpower.a1)=0.78 v(xdut.xpower.b1)=0 v(xdut.xpower.a2)=0.78 v(xdut.xpower.b2)=0
+
+* saved: what the measures read
+.save v(vout) v(clk) v(below) v(above) v(xdut.ph1_req) v(xdut.sink_en) v(xdut.density0) v(xdut.density1) v(xdut.density2) v(xdut.density3) v(xdut.density4) v(xdut.density5) v(xdut.xpower.a1) v(xdut.xpower.b1) v(xdut.xpower.a2) v(xdut.xpower.b2) v(vin) i(vsupply)
+*@stress
+
+* transient: see converter.transient for the solver settings and their recorded comparison
+.option klu bypass=1 reltol=2e-3
+.tran 1n 6.53u
+.end

@@ -298,6 +298,35 @@ reads the controller's charge 3 to 9% high rather than within the 0.5% recorded 
 current. It stays, for CI's time, and is listed (controller_charge_step).
 
 
+**A sink that no row saw, and a change down that en hides.** No row ran after a 1/2 to 1/3 change
+for long enough to see the output sink stay on (design review, Review of the corners and the drawn
+bank, case M3). ``ratio_down`` now reads, over each case's last 1 us (20 cycles), the share of
+cycles in which the sink's gate ``xdut.sink_en`` was high at any time (at most 0%) and the input
+current with the controller's at that stretch's share of forced samples (at most the
+specification's no-load 30 uA, at every corner); a sink left on would take about 230 uA at 0.52 V.
+A third case, ``ratio_down_en``, holds ``en`` low from a quarter period before the change to 1 us
+after it (case M1). Its first runs (``signoff sim ratio_down`` at tt, ff_hot and ss_cold,
+2026-12-23, the controller of commit 748ff94) showed M1: the sink never started, vout stayed at
+0.8208, 0.8435 and 0.7800 V to the end, and neither the enter time nor the end row was met; the fix
+is the controller's (a sink start on every entry to the 1/3 ratio). At ss_cold that case fired no
+cycle, so no plate reached vin and its highest node over vin read -0.936 V, a right value that the
+bench lists as printed (``as_printed``).
+
+**Input current of a light load after a change down.** In the run at tt ``ratio_down_10`` read 35.75
+uA over its last 1 us against the 30 uA row: 26.06 uA of blocks and 9.69 uA of controller. At 10 uA
+in the 1/3 ratio the loop fires in bursts (vout falls about 7.7 mV a microsecond on the 1.29 nF of
+Cout, C1 and C2 between them), and three fired cycles fell in that microsecond; each drew about 6.7
+pC from vin beyond the blocks' 6 uA of standing current, while 10 uA for 1 us is 10 pC at the
+output (3.3 pC from the input in an ideal 1/3 cell). The 20-cycle windows from cycles 70 and 90
+read 5.9 and 6.2 uA of blocks with none fired. At ff_hot (same bench, same day) no cycle fired in
+the last 1 us and the standing current alone read 30.70 uA (17.10 uA of blocks, 13.60 uA of
+controller), where ``noload`` reads 29.33 and 29.67 uA, and ``ratio_down_0`` met the row at 29.83
+uA; at ss_cold the three cases read 11.26, 28.05 and 8.67 uA. The row holds the specification's
+no-load limit, which it states at typical, on a loaded case at every corner, so a window that
+catches a burst, or the hot corner's standing current, misses it; it is listed as open
+(ratio_down_10_input_current). The controller-alone run reads its charge 3 to 9% high
+(controller_charge_step), up to about 1 uA of these figures at ff_hot.
+
 Crossings of the operating ranges
 ---------------------------------
 

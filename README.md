@@ -236,7 +236,7 @@ come through a source resistance with 1 ns edges. The cases:
 | `noload` | no load in each ratio, with the controller's and the bank's current |
 | `wake` | no load for 60 cycles (the idle state that the product reaches: vout above the window, N held), then 300 uA for the 200 measured cycles |
 | `startup` | start-up from 0 V, and a 1/3 to 1/2 change at cycle 20, into 2.6 kohm, 60 cycles each |
-| `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 and at 10 uA, 130 cycles each, with the time to reach the 1/3 window |
+| `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 and at 10 uA, and at 0 uA with `en` low from a quarter period before the change to 1 us after it, 130 cycles each, with the time to reach the 1/3 window, and over the last 1 us (20 cycles) the share of cycles in which the sink gate was high and the input current with the controller's |
 
 Every analog block is transistors in these runs. The controller is its own gate netlist run as
 events in Icarus through ngspice's d_cosim (`spice/controller_cosim.spice`), with a kit `buf_1` at
@@ -244,8 +244,8 @@ each pin so that the blocks around it see real gates: its 1285 transistors made 
 a run, which took about 75 minutes on one core with them and takes about 11 without. Its supply
 current comes from a run of its transistors alone at the same corner, a free-running window and a
 skipping window, placed on the line through both at the run's share of forced samples (a forced
-sample moves the frame balance, which costs more than a free cycle); `half` and `noload`
-add it to the input current, and `third`, which no efficiency row reads, prints the blocks' current
+sample moves the frame balance, which costs more than a free cycle); `half`, `noload` and
+`ratio_down` (its last 1 us) add it to the input current, and `third`, which no efficiency row reads, prints the blocks' current
 alone (`iin_blocks_ua`). Over its first 20 cycles the co-simulated `half` stayed within 0.5 mV of
 an all-transistor run at tt and fired the same cycles.
 

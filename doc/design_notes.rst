@@ -176,6 +176,20 @@ limits but never under 0.535 V. The row now times the moment the comparators see
 under their window (1.35 to 1.55 us at every corner), and a second row holds the output at the end
 of the change inside the 1/3 output limits.
 
+**Reset inside Ph1.** ``rst_n`` clears the ratio select at once, while the clock gate's latch keeps
+a Ph1 pulse whole, so a reset that falls inside a pulse changes ``half_sel`` inside Ph1 with no
+order against the phase paths (design review, case M2). The ``startup`` bench's ``reset_ph1`` case
+(the start-up deck with ``rst_n`` falling 11 ns after the clock edge at 1.025 us, low across two
+edges, released a quarter period after the second) shows it at every corner (``signoff sim
+startup``, 2026-12-23, the RTL of this branch): ``rst_n`` fell 10.43, 10.66 and 10.78 ns after
+``ph1_req`` rose at tt, ss_cold and ff_hot, and ``half_sel`` changed once inside Ph1, at 1036.7 to
+1036.9 ns. The power-cell switches read 1.872, 1.826 and 1.9285 V across their terminals, against
+1.868, 1.824 and 1.922 V in ``startup`` without the reset, and the highest switch node rose 72, 65
+and 78.5 mV over vin, against 20, 21 and 31 mV. The fix goes into the RTL on main, not in these runs: the select changes only at a
+clock edge that starts no Ph1 pulse. The row ``reset_ph1_select_in_ph1`` (no change inside Ph1, the
+edge that starts a pulse included) holds it at every corner, and ``reset_ph1_into_pulse`` holds the
+case to a fall inside the pulse.
+
 Power path
 ----------
 
@@ -235,6 +249,42 @@ a1 higher, and a slower main ramp left it at 1.944 V. Sw3 went to 130 um (1.923 
 change, so at no load vout stays in the 1/2 window. A 2.4/1 um NMOS from vout to vss, gated by the
 controller's sink_en through a kit buffer, takes 204 to 288 uA from 0.52 to 0.80 V at every corner
 and brings vout from 0.78 V to 0.535 V in 1.05 to 1.19 us with C1 and C2 across Cout.
+
+**Driver delay stages over their rails.** Found when the stress search first reached the switch
+drivers (Benches, "Stress search short of the power path"). The L = 1 and 2 um inverters that delay
+p2 (``lead_a``, ``main_a``, ``main_b``) and the select (``sel_lead_a``, ``sel_late_a``), and the nodes
+they drive (``p2_lead``, ``sel_late``, ``third_lead``, ``nand2_s0``), swing up to 0.41 V under ground
+and 0.39 V over vin (``startup`` at tt), so ``xmain1`` to ``xmain3`` carry 2.21 V drain to source
+at tt, 2.19 V at ss_cold and 2.29 V at ff_hot, and 26 driver devices pass 1.95 V at tt
+(``signoff sim startup``, 2026-12-23). The drivers alone at ff_hot, p2 from the non-overlap cell and
+the switches' gates as capacitors, put ``main_a`` at -0.35 and 2.14 V with the converter's solver
+settings and at -0.45 and 2.31 V with a 10 ps step and reltol 1e-4 (runs in /tmp), so this is the
+models' answer and not a step error. Cause: a long device in its linear region couples about half of
+its channel capacitance from a fast input edge onto its own output, whose load is the next long
+stage's gate, while the opposite device, long and narrow, turns on slowly. Not fixed on this branch;
+a fix keeps each delay node's own gate-drain charge small beside its load (short stages with a
+capacitor load, or a capacitor on each long stage's output) and must keep the 0.6, 0.8, 2 and 2.3 ns
+delays. The device-voltage rows of ``startup`` and ``ratio_down`` fail until then, and stand in
+``signoff/pending``.
+
+**Bottom plates from an estimate.** The kit's ``cap_mim_m3_1`` model is a capacitor between the two
+plates (area and perimeter terms) in series with the metal3 and via3 resistance, and has no
+capacitance from either plate to the substrate, so the schematic carries the bottom plates of C1
+and C2 as ``cbottom1`` and ``cbottom2``: 0.45 pF each, 20 aF/um2 over 22,500 um2. The kit's Magic
+extraction rules (technology file, ngspice extraction style, taken from the kit's capacitance
+models) give metal3 over the substrate 12.37 aF/um2 and 40.99 aF/um of edge at nominal, 10.2 and
+36.05 at the minimum corner and 16.3 and 47.38 at the maximum. C1 as 25 separate 30 um plates (3,000
+um of edge) then has 0.40 pF nominal and 0.51 pF at the maximum corner, and as one 150 um plate
+(600 um of edge) 0.30 and 0.39 pF; metal2 or metal1 under the plates would add 86.19 or 34.54
+aF/um2 of overlap, which the layout keeps out or counts. The estimate therefore lies between the
+nominal and the maximum figure of separate plates with nothing routed under them, until the drawn
+cell's extraction replaces it. The ``ratio_change`` case at ff_hot (vin 1.85 V), with the stress
+search over every terminal pair of the switches (2026-12-23, runs of this branch's bench), read
+1.9402 V with 0.45 pF and 1.9284 V with 0.585 pF (30% larger, a copy in /tmp), both a1 to ground on
+the Sw2 lead in the 1/3 ratio before the change (854.7 and 504.7 ns), and 1.9398 and 1.9280 V over
+the change itself; a1 rose at most 90 and 78 mV over vin and b1 fell to -0.070 and -0.065 V. The
+larger bottom plate damps the plates' swing and lowers the peak by 12 mV, so the 1.94 V does not
+rest on the estimate being low.
 
 Benches
 -------
@@ -297,6 +347,18 @@ and at 0.05 ns 465.3 fC (398.5, 393.9, 382.8 and 378.9 fC free-running). The 0.5
 reads the controller's charge 3 to 9% high rather than within the 0.5% recorded before; the error is on the side of more input
 current. It stays, for CI's time, and is listed (controller_charge_step).
 
+
+**Stress search short of the power path.** The stress rows read drain, gate and source of the
+power cell's MOSFETs only (design review, case M5): not the bulk, where a node of an nfet with its
+bulk on ground or a pfet with its bulk on vin meets the largest voltage, nor the switch drivers,
+nor the output sink's gate at vin. ``converter.stress`` now reads every pair of drain, gate, source
+and bulk of every device of the power cell (switches and sink) and of the switch drivers, and
+prints one figure, since every one of them is a 1.8 V device under the same 1.95 V limit; the log
+names, for the switches, the sink and the drivers apart, the device, the terminals and the time of
+the largest voltage. In the first runs (``signoff sim startup``, 2026-12-23) the bulk raised the
+switches' figure by at most 2 mV (a1 to ground on the Sw2 lead, 1.9402 V in ``ratio_change`` at
+ff_hot against 1.9382 V between drain, gate and source), the sink read at most 0.82 V, and the
+drivers failed (Power path, "Driver delay stages over their rails").
 
 Crossings of the operating ranges
 ---------------------------------

@@ -72,9 +72,11 @@ xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=654
 * Cout 1.20 nF, 588,600 um2, total MIM area 633,600 um2
 
 * Bottom plates, estimated
-* The kit MIM model has no bottom-plate capacitance. We estimate metal3 to substrate with fringe
-* and lower routing at 20 aF/um2, about 1% of the MIM capacitance. The bottom plates sit on b1 and b2,
-* which swing least in either ratio. Cout's bottom plate is on vss and needs none.
+* The kit MIM model has no bottom-plate capacitance. Metal3 to substrate with fringe is estimated at
+* 20 aF/um2, about 1% of the MIM capacitance: the kit's extraction figures give 0.40 pF nominal and
+* 0.51 pF at the maximum corner for 25 separate plates (design notes, Power path, "Bottom plates from
+* an estimate"). The bottom plates sit on b1 and b2, which swing least in either ratio. Cout's bottom
+* plate is on vss and needs none.
 cbottom1 b1 vss 0.45p
 cbottom2 b2 vss 0.45p
 

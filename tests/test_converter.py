@@ -256,7 +256,7 @@ def _all_cases():
 @pytest.mark.parametrize("case", _all_cases(), ids=lambda case: case.name)
 def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
     """The plain deck of each case presets, loads, selects and stops as its Case measures it."""
-    text = converter.deck(case, CODES, INCLUDES, case.stop + 5e-9, ("xdut.xpower.a1", "vout", "g3") if case.stress else ())
+    text = converter.deck(case, CODES, INCLUDES, case.stop + 5e-9, ("xdut.xpower.a1", "vout", "g3", "xdut.half_sel") if case.stress else ())
     ic = dict(word.split("=") for word in _card(text, ".ic")[1:])
     assert _value(ic["v(vout)"]) == pytest.approx(case.preset)
     assert _value(ic["v(xdut.xpower.a1)"]) == pytest.approx(case.preset) and _value(ic["v(xdut.xpower.b1)"]) == 0
@@ -280,6 +280,20 @@ def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
         assert (words[1], words[-1]) == (("{vdd}", "0") if case.half else ("0", "{vdd}"))
     else:
         assert _card(text, "rmode")[2] == ("vin" if case.half else "0")
+    # the reset: released between edges at start-up, and for a reset case falling into the Ph1
+    # pulse of its edge and released a quarter period after an edge
+    words = " ".join(_card(text, "vreset")[3:]).replace("pwl(", "").replace(")", "").split()
+    times, levels = [_value(word) for word in words[0::2]], words[1::2]
+    release = [0, 39.5e-9, 40.5e-9]
+    if case.reset_edge:
+        assert times == pytest.approx(release + [case.reset_fall - 0.5e-9, case.reset_fall + 0.5e-9,
+                                                 case.reset_release - 0.5e-9, case.reset_release + 0.5e-9])
+        assert levels == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
+        assert case.reset_fall - converter.FIRST_EDGE - case.reset_edge * PERIOD == pytest.approx(11e-9)
+        assert (case.reset_release - converter.FIRST_EDGE) % PERIOD == pytest.approx(PERIOD / 4)
+        assert case.reset_release - case.reset_fall == pytest.approx(2 * PERIOD + PERIOD / 4 - 11e-9)
+    else:
+        assert times == pytest.approx(release) and levels == ["0", "0", "{vdd}"]
     # the trim pins follow the codes: half_low +3 sets up0 and up1, half_high -2 sets down1
     assert _card(text, "rtrim_half_low_up1")[2] == "vin" and _card(text, "rtrim_half_low_up2")[2] == "0"
     assert _card(text, "rtrim_half_high_down1")[2] == "vin" and _card(text, "rtrim_third_high_up3")[2] == "vin"
@@ -290,6 +304,11 @@ def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
     if case.stress:
         assert {"v(g3)", "v(xdut.xpower.a1)"} <= saved
         assert sum(card.startswith(".save") for card in _cards(text)) == 2
+    if case.reset_edge:
+        assert {"v(rst_n)", "v(xdut.half_sel)"} <= saved
+    # no vector is saved twice, the stress nodes included
+    words = [word for card in _cards(text) if card.startswith(".save") for word in card.split()[1:]]
+    assert len(words) == len(set(words))
     assert "*@" not in text
 
 
@@ -327,3 +346,132 @@ def test_release_time_waits_for_above_and_then_its_fall():
     assert numpy.isnan(converter.release_time(data, down, 1.8))
     # above never rises: the old pair's low samples do not count
     assert numpy.isnan(converter.release_time(synthetic(down, []), down, 1.8))
+
+
+def _stress_data(time, **nodes):
+    """A run's vectors for the stress search: the plates and vout at rest, vin at 1.8 V, and the
+    named nodes as given."""
+    data = {"time": time, "v(vin)": numpy.full_like(time, 1.8), "v(vout)": numpy.full_like(time, 0.78)}
+    for plate in ("a1", "b1", "a2", "b2"):
+        data[f"v(xdut.xpower.{plate})"] = numpy.full_like(time, 0.78 if plate[0] == "a" else 0.0)
+    data.update({f"v({node})": values for node, values in nodes.items()})
+    return data
+
+
+def test_stress_judges_every_terminal_pair_and_names_the_device():
+    time = numpy.linspace(0, 100e-9, 1001)
+    # a pfet switch with its bulk on vin: drain-source and gate-source stay near 1 V, but its gate
+    # dips to -0.12 V at 40 ns, 1.92 V below the bulk
+    gate = numpy.where(numpy.abs(time - 40e-9) < 1e-9, -0.12, 0.8)
+    # a driver output that overshoots vin by 0.05 V at 70 ns, 1.85 V across its nfet (source on 0)
+    driver = numpy.where(numpy.abs(time - 70e-9) < 1e-9, 1.85, 1.8)
+    devices = [("xpower.xsw4_p", ("xdut.xpower.b1", "xdut.g4_n", "xdut.xpower.a2", "vin")),
+               ("xdrivers.xdrv4_2_n", ("xdut.g4_n2", "xdut.xdrivers.drv4_1", "0", "0")),
+               ("xpower.xsink", ("vout", "xdut.sink_en", "0", "0"))]
+    data = _stress_data(time, **{"xdut.g4_n": gate, "xdut.g4_n2": driver,
+                                 "xdut.xdrivers.drv4_1": numpy.full_like(time, 0.02), "xdut.sink_en": numpy.full_like(time, 1.8)})
+    peaks, worst = converter.stress(data, devices)
+    assert peaks["device_vmax_v"] == pytest.approx(1.92)
+    assert worst["switches"][:3] == (pytest.approx(1.92), "xpower.xsw4_p", "gate-bulk")
+    assert worst["switches"][3] == pytest.approx(40e-9, abs=1.1e-9)
+    assert worst["drivers"][:3] == (pytest.approx(1.85), "xdrivers.xdrv4_2_n", "drain-source")
+    # the sink held on: its gate at vin over a grounded source
+    assert worst["sink"][:3] == (pytest.approx(1.8), "xpower.xsink", "gate-source")
+    assert peaks["node_min_v"] == pytest.approx(0.0) and peaks["node_over_vin_v"] == pytest.approx(0.78 - 1.8)
+    # the switch's peak is gate minus bulk, a negative difference, and the driver's drain minus
+    # source a positive one: both read as distances. Without the bulk the switch would read 0.90 V (a2 to gate).
+    assert converter.stress(data, [(name, terminals[:3] + ("xdut.g4_n",)) if name == "xpower.xsw4_p" else (name, terminals)
+                                   for name, terminals in devices])[1]["switches"][0] == pytest.approx(0.90)
+
+
+def test_stress_fails_on_a_missing_or_garbled_vector():
+    time = numpy.linspace(0, 100e-9, 1001)
+    devices = [("xpower.xsink", ("vout", "xdut.sink_en", "0", "0"))]
+    with pytest.raises(BenchError, match="saved no v\\(xdut.sink_en\\)"):
+        converter.stress(_stress_data(time), devices)
+    with pytest.raises(BenchError, match="garbled"):
+        converter.stress(_stress_data(time, **{"xdut.sink_en": numpy.zeros(10)}), devices)
+    broken = numpy.zeros_like(time)
+    broken[5] = numpy.nan
+    with pytest.raises(BenchError, match="garbled"):
+        converter.stress(_stress_data(time, **{"xdut.sink_en": broken}), devices)
+    with pytest.raises(BenchError, match="terminals"):
+        converter.stress(_stress_data(time, **{"xdut.sink_en": broken}), [("xpower.xsink", ("vout", "0", "0"))])
+    with pytest.raises(BenchError, match="no power-path device"):
+        converter.stress(_stress_data(time), [])
+
+
+def test_power_devices_reach_bulks_drivers_and_the_sink():
+    from pathlib import Path
+    root = Path(converter.__file__).resolve().parents[2]
+    cells = (root / "spice/power_cell.spice").read_text() + (root / "spice/switch_drivers.spice").read_text()
+    top = (root / "spice/jerrail.spice").read_text()
+    devices = dict(converter.power_devices(cells, top))
+    count = sum(1 for path in ("power_cell", "switch_drivers") for line in (root / f"spice/{path}.spice").read_text().splitlines()
+                if line.startswith("x") and "fet_01v8" in line)
+    assert len(devices) == count and count > 100
+    # the sink, its gate on the controller's sink_en, its bulk on ground
+    assert devices["xpower.xsink"] == ("vout", "xdut.sink_en", "0", "0")
+    # a switch with its bulk on vin, and a driver stage inside switch_drivers
+    assert devices["xpower.xsw4_p"] == ("xdut.xpower.b1", "xdut.g4_n", "xdut.xpower.a2", "vin")
+    assert devices["xdrivers.xdrv3_3_p"] == ("xdut.g3", "xdut.xdrivers.g3_n", "vin", "vin")
+    assert devices["xdrivers.xthird_n"] == ("xdut.xdrivers.third_sel", "xdut.half_sel", "0", "0")
+    assert {converter.device_group(name) for name in devices} == {"switches", "sink", "drivers"}
+    # a power path without its sink is refused
+    with pytest.raises(BenchError, match="sink"):
+        converter.power_devices(cells.replace("xsink vout", "* xsink vout"), top)
+    # a drivers instance that lost a port is refused
+    with pytest.raises(BenchError, match="port count"):
+        converter.power_devices(cells, top.replace("xdrivers vin vss p1 p2 half_sel", "xdrivers vin vss p1 p2"))
+
+
+def _reset_data(case, fall, pulse_cycles, select_changes):
+    """rst_n released at 40 ns and falling at `fall`, ph1_req pulses from 1 to 24 ns after the clock
+    edges listed, and half_sel changing at the times listed."""
+    time = numpy.arange(0, case.stop + 5e-9, 0.1e-9)
+    phase = (time - converter.FIRST_EDGE) % PERIOD
+    cycle = numpy.floor((time - converter.FIRST_EDGE) / PERIOD).astype(int)
+    request = numpy.where(numpy.isin(cycle, pulse_cycles) & (phase > 1e-9) & (phase < 24e-9), 1.8, 0.0)
+    reset = numpy.where((time > 40e-9) & ((time < fall) | (time > case.reset_release)), 1.8, 0.0)
+    select = numpy.zeros_like(time)
+    for change in select_changes:
+        select = numpy.where(time > change, 1.8 - select, select)
+    return {"time": time, "v(rst_n)": reset, "v(xdut.ph1_req)": request, "v(xdut.half_sel)": select}
+
+
+def test_reset_into_pulse_reads_from_the_last_rise_of_ph1_req():
+    case = converter.CASES["startup"][2]
+    assert case.name == "reset_ph1" and case.reset_edge == 20
+    edge = converter.FIRST_EDGE + 20 * PERIOD
+    data = _reset_data(case, case.reset_fall, range(1, 60), [])
+    # the pulse rises 1 ns after the edge, and rst_n falls 11 ns after it: 10 ns into the pulse
+    assert converter.reset_into_pulse(data, case, 1.8) == pytest.approx(10e-9, abs=0.2e-9)
+    # with no pulse at edge 20 the last rise is edge 19's, 60 ns before the fall
+    data = _reset_data(case, case.reset_fall, [cycle for cycle in range(1, 60) if cycle != 20], [])
+    assert converter.reset_into_pulse(data, case, 1.8) == pytest.approx(60e-9, abs=0.2e-9)
+    # a reset that falls elsewhere than the case says, or never, or no pulse before it, fails
+    with pytest.raises(BenchError, match="the case has it"):
+        converter.reset_into_pulse(_reset_data(case, edge + 30e-9, range(1, 60), []), case, 1.8)
+    with pytest.raises(BenchError, match="not once"):
+        converter.reset_into_pulse(_reset_data(case, case.stop + 10e-9, range(1, 60), []), case, 1.8)
+    with pytest.raises(BenchError, match="never rose"):
+        converter.reset_into_pulse(_reset_data(case, case.reset_fall, [], []), case, 1.8)
+    with pytest.raises(KeyError):
+        converter.reset_into_pulse({"time": data["time"], "v(xdut.ph1_req)": data["v(xdut.ph1_req)"]}, case, 1.8)
+
+
+def test_select_changes_count_inside_ph1_and_at_the_edge_that_starts_it():
+    case = converter.CASES["startup"][2]
+    edge = lambda k: converter.FIRST_EDGE + k * PERIOD
+    # pulses at edges 2 to 19 and from 24 on; half_sel rises at edge 1 (no pulse), falls 11 ns into
+    # the pulse of edge 19, rises 0.5 ns after edge 22 (no pulse), falls 0.5 ns after edge 24, whose
+    # pulse starts 1 ns after it, and rises 30 ns after edge 30, in Ph2
+    pulses = [*range(2, 20), *range(24, 60)]
+    changes = [edge(1) + 0.5e-9, edge(19) + 11e-9, edge(22) + 0.5e-9, edge(24) + 0.5e-9, edge(30) + 30e-9]
+    data = _reset_data(case, case.reset_fall, pulses, changes)
+    found = converter.select_changes_in_ph1(data, 1.8)
+    assert found == pytest.approx([edge(19) + 11e-9, edge(24) + 0.5e-9], abs=0.2e-9)
+    # a select that never moves counts none
+    assert converter.select_changes_in_ph1(_reset_data(case, case.reset_fall, pulses, []), 1.8) == []
+    with pytest.raises(MeasureError):
+        converter.select_changes_in_ph1(data | {"v(xdut.half_sel)": data["v(xdut.half_sel)"][:-3]}, 1.8)

@@ -72,6 +72,18 @@ def test_rising_edges_find_rises_not_falls():
     assert edges == pytest.approx([50e-9, 100e-9, 150e-9], abs=2e-11)
 
 
+def test_falling_edges_find_falls_not_rises():
+    time = numpy.linspace(0, 200e-9, 20001)
+    clock = numpy.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    edges = measure.falling_edges(time, clock, 0.9, 1e-9, 199e-9)
+    assert edges == pytest.approx([25e-9, 75e-9, 125e-9, 175e-9], abs=2e-11)
+    # a ramp falls through the threshold where it crosses it, interpolated between points
+    ramp = 1.8 - 1.8 * time / 200e-9
+    assert measure.falling_edges(time, ramp, 0.45, 0, 200e-9) == pytest.approx([150e-9], abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.falling_edges(time, clock[:-1], 0.9, 0, 100e-9)
+
+
 def test_sample_reads_levels_at_the_moments():
     time = numpy.linspace(0, 100e-9, 1001)
     signal = numpy.where(time > 40e-9, 1.8, 0.0)

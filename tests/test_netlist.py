@@ -48,6 +48,7 @@ def test_garbled_netlist_fails(text):
 
 def test_mosfets_and_instances():
     assert netlist.mosfets(CELL, "cell") == [("vout", "a1", "vss", "vss")]
+    assert netlist.mosfets(CELL, "cell", named=True) == [("xn", ("vout", "a1", "vss", "vss"))]
     top = ".subckt top x y\nxcell x y n1\n+ n2 n3 cell\n.ends\n"
     assert netlist.instance(top, "top", "xcell") == ["x", "y", "n1", "n2", "n3"]
     with pytest.raises(NetlistError):

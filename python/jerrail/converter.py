@@ -24,6 +24,11 @@ MEASURE_CYCLES = 200
 WAKE_IDLE_CYCLES = 60
 RATIO_DOWN_CYCLES = 130  # 20 before the change and 5.5 us after it, past the 5 us limit
 COMPARATORS = ("half_low", "half_high", "third_low", "third_high")
+# reset_ph1: rst_n falls 11 ns after a clock edge, inside the Ph1 pulse that the edge starts while
+# vout climbs and every cycle fires, stays low for two clock edges and is released a quarter
+# period after the second, as the start-up reset is released between edges
+RESET_INTO = 11e-9
+RESET_CYCLES = 2
 TRIM_AT = {"temp": 27, "vdd": 1.8}
 
 
@@ -47,6 +52,15 @@ class Case:
     stress: bool = False
     resistor: float = 0.0
     idle_load: float | None = None  # load before the window, which then steps to `load`
+    reset_edge: int = 0     # clock edge whose Ph1 pulse rst_n falls into (RESET_INTO after it), 0 for none
+
+    @property
+    def reset_fall(self):
+        return FIRST_EDGE + self.reset_edge * PERIOD + RESET_INTO
+
+    @property
+    def reset_release(self):
+        return FIRST_EDGE + (self.reset_edge + RESET_CYCLES) * PERIOD + PERIOD / 4
 
     @property
     def start(self):
@@ -68,11 +82,14 @@ CASES = {
     # (7.961 and 5.575 uA, 822.13 and 554.34 mV, no cycle fired), so no-load settles for 40 cycles
     "noload": [Case("noload_half", True, 0.0, 0.78, settle=SHORT_SETTLE_CYCLES),
                Case("noload_third", False, 0.0, 0.52, settle=SHORT_SETTLE_CYCLES)],
-    # start-up from an empty output, and a 1/3 to 1/2 ratio change after 20 cycles
+    # start-up from an empty output, a 1/3 to 1/2 ratio change after 20 cycles, and the start-up
+    # with rst_n falling inside the Ph1 pulse of edge 20 (design review, case M2)
     # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V; at ss_cold, the
-    # slowest corner, vout reached the window by cycle 37 from 0 V and by cycle 52 after the change
+    # slowest corner, vout reached the window by cycle 37 from 0 V and by cycle 52 after the change,
+    # so at edge 20 of the start-up every cycle still fires
     "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3),
-                Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=60, mode_change=20, stress=True, resistor=2.6e3)],
+                Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=60, mode_change=20, stress=True, resistor=2.6e3),
+                Case("reset_ph1", True, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3, reset_edge=20)],
     # light loads, where the loop must walk N away from its reset value of 48; a bench each, so
     # that no bench runs much longer than half
     "light_half_30": [Case("light_half_30", True, 30e-6, 0.78)],
@@ -167,7 +184,9 @@ def fill(name, includes, codes=None, stress_nodes=()):
     if codes is not None:
         fills["*@trim"] = [f"r{pin} {pin} {'vin' if level else '0'} 10k" for pin, level in trim_pins(codes).items()]
     if stress_nodes:
-        fills["*@stress"] = [".save " + " ".join(f"v({node})" for node in stress_nodes)]
+        vectors = [f"v({node})" for node in stress_nodes]
+        fills["*@stress"] = [".save " + " ".join(vectors[:6])] + ["+ " + " ".join(vectors[index:index + 6])
+                                                                  for index in range(6, len(vectors), 6)]
     lines = text.splitlines()
     marks = [line.strip() for line in lines if line.startswith("*@")]
     for mark in marks:
@@ -190,9 +209,17 @@ def tran_stop(text):
     return _spice_number(found[0][1])
 
 
+def _saved(text):
+    """The vectors that a deck's .save cards name."""
+    cards = re.findall(r"(?im)^\.save\b(.*(?:\n\+.*)*)", text)
+    return {word.lower() for card in cards for word in card.replace("\n+", " ").split()}
+
+
 def deck(case, codes, includes, stop, stress_nodes=()):
     """The case's deck, filled; its transient must stop where the case's window asks."""
-    nodes = [node for node in stress_nodes if node not in ("0", "vin") and f"v({node})" not in STANDARD_SAVES]
+    path = DECKS / f"{case.name}.sp"
+    own = _saved(path.read_text()) if path.is_file() else set()
+    nodes = [node for node in stress_nodes if node not in ("0", "vin") and f"v({node})" not in own]
     text = fill(case.name, includes, codes, nodes if case.stress else ())
     if abs(tran_stop(text) - stop) > 1e-12:
         raise BenchError(f"benches/converter/{case.name}.sp stops at {tran_stop(text):g} s, and the case at {stop:g} s")
@@ -433,31 +460,120 @@ def release_time(data, case, vdd):
     return numpy.nan
 
 
+# The power path: the power cell (its eight switches and the output sink) and the switch drivers
+# that swing the switches' gates, each as (subcircuit, its instance in jerrail). Every device is a
+# 1.8 V device with the same 1.95 V limit across any two of its terminals, so one figure judges them
+# all, and the run's log names the device, the terminals and the time of the largest voltage of
+# each group (switches, sink, drivers).
+POWER_PATH = (("power_cell", "xpower"), ("switch_drivers", "xdrivers"))
+SINK = "xpower.xsink"
+TERMINALS = ("drain", "gate", "source", "bulk")
+TERMINAL_PAIRS = ((0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3))
+
+
+def device_group(name):
+    """The group of a power-path device, by its name from power_devices."""
+    if name == SINK:
+        return "sink"
+    return "switches" if name.startswith("xpower.") else "drivers"
+
+
 def stress(data, devices):
-    """Lowest and highest switch node, and the largest voltage across any power device."""
+    """Lowest and highest switch node, and the largest voltage across any two terminals (drain,
+    gate, source, bulk) of any device of the power path; with it, for each group of devices, the
+    largest voltage as (volts, device, terminals, time)."""
+    time = numpy.asarray(data["time"], dtype=float)
+    cache = {}
+
     def volts(node):
-        return numpy.zeros_like(data["time"]) if node == "0" else data[f"v({node})"]
+        if node == "0":
+            return numpy.zeros_like(time)
+        if node not in cache:
+            if f"v({node})" not in data:
+                raise BenchError(f"the run saved no v({node}), which the stress search reads")
+            values = numpy.asarray(data[f"v({node})"], dtype=float)
+            if values.shape != time.shape or not numpy.all(numpy.isfinite(values)):
+                raise BenchError(f"v({node}) is garbled: another length than time, or a value that is not finite")
+            cache[node] = values
+        return cache[node]
 
     plates = ["xdut.xpower.a1", "xdut.xpower.b1", "xdut.xpower.a2", "xdut.xpower.b2", "vout"]
     lowest = min(float(volts(node).min()) for node in plates)
     over = max(float((volts(node) - volts("vin")).max()) for node in plates)
-    largest = 0.0
-    for terminals in devices:
-        for first, second in ((0, 1), (1, 2), (0, 2)):
-            largest = max(largest, float(numpy.abs(volts(terminals[first]) - volts(terminals[second])).max()))
-    return {"node_min_v": lowest, "node_over_vin_v": over, "device_vmax_v": largest}
+    if not devices:
+        raise BenchError("no power-path device to judge")
+    worst = {}
+    for name, terminals in devices:
+        if len(terminals) != 4:
+            raise BenchError(f"{name} has {len(terminals)} terminals, not drain, gate, source and bulk")
+        for first, second in TERMINAL_PAIRS:
+            across = numpy.abs(volts(terminals[first]) - volts(terminals[second]))
+            index = int(across.argmax())
+            group = device_group(name)
+            if group not in worst or across[index] > worst[group][0]:
+                worst[group] = (float(across[index]), name, f"{TERMINALS[first]}-{TERMINALS[second]}", float(time[index]))
+    largest = max(found[0] for found in worst.values())
+    return {"node_min_v": lowest, "node_over_vin_v": over, "device_vmax_v": largest}, worst
 
 
 def power_devices(cells_text, top_text):
-    """Drain, gate and source nodes of every power-cell MOSFET, as vectors of the bench."""
-    ports, _ = netlist.subcircuit(cells_text, "power_cell")
-    instance = netlist.instance(top_text, "jerrail", "xpower")
-    if len(instance) != len(ports):
-        raise BenchError("the power_cell instance in jerrail has another port count than its subcircuit")
+    """Every MOSFET of the power path as (name, (drain, gate, source, bulk)), its terminals named as
+    the bench's vectors: vin, 0, vout, xdut.NET for another net of jerrail, xdut.INSTANCE.NODE inside
+    a cell."""
     outside = {"vin": "vin", "vss": "0", "vout": "vout"}
-    mapping = {port: outside.get(net, f"xdut.{net}") for port, net in zip(ports, instance)}
-    return [tuple(mapping.get(node, f"xdut.xpower.{node}") for node in terminals[:3])
-            for terminals in netlist.mosfets(cells_text, "power_cell")]
+    devices = []
+    for cell, name in POWER_PATH:
+        ports, _ = netlist.subcircuit(cells_text, cell)
+        nets = netlist.instance(top_text, "jerrail", name)
+        if len(nets) != len(ports):
+            raise BenchError(f"the {cell} instance in jerrail has another port count than its subcircuit")
+        mapping = {port: outside.get(net, f"xdut.{net}") for port, net in zip(ports, nets)}
+        found = netlist.mosfets(cells_text, cell, named=True)
+        if not found:
+            raise BenchError(f"{cell} holds no MOSFET")
+        devices += [(f"{name}.{device}", tuple(mapping.get(node, f"xdut.{name}.{node}") for node in terminals))
+                    for device, terminals in found]
+    if SINK not in [name for name, _ in devices]:
+        raise BenchError(f"there is no output sink {SINK} in the power path")
+    return devices
+
+
+def reset_into_pulse(data, case, vdd):
+    """Time from the last rise of ph1_req before rst_n falls to that fall, for a case whose reset
+    falls inside a Ph1 pulse; the fall must be the case's one, within a nanosecond."""
+    time = data["time"]
+    falls = measure.falling_edges(time, data["v(rst_n)"], vdd / 2, RESET_RELEASE + PERIOD / 4, time[-1], "rst_n")
+    if len(falls) != 1:
+        raise BenchError(f"rst_n fell {len(falls)} times after its release at start-up, not once")
+    if abs(falls[0] - case.reset_fall) > 1e-9:
+        raise BenchError(f"rst_n fell at {1e9 * falls[0]:.2f} ns, and the case has it at {1e9 * case.reset_fall:.2f} ns")
+    rises = measure.rising_edges(time, data["v(xdut.ph1_req)"], vdd / 2, time[0], falls[0], "ph1_req")
+    if not len(rises):
+        raise BenchError("ph1_req never rose before rst_n fell")
+    return float(falls[0] - rises[-1])
+
+
+def select_changes_in_ph1(data, vdd):
+    """Times at which half_sel changed while ph1_req was high, over the whole run. A pulse counts from
+    a quarter period before its rise, so that a change made by the clock edge that starts the pulse
+    counts even where it leads the pulse; a change at an edge that starts no pulse lies half a
+    period or more from any pulse and does not count."""
+    time = data["time"]
+    select, request = data["v(xdut.half_sel)"], data["v(xdut.ph1_req)"]
+    threshold = vdd / 2
+    changes = numpy.sort(numpy.concatenate([
+        measure.rising_edges(time, select, threshold, time[0], time[-1], "half_sel"),
+        measure.falling_edges(time, select, threshold, time[0], time[-1], "half_sel")]))
+    rises = measure.rising_edges(time, request, threshold, time[0], time[-1], "ph1_req")
+    falls = measure.falling_edges(time, request, threshold, time[0], time[-1], "ph1_req")
+    pulses = []
+    for rise in rises:
+        after = falls[falls > rise]
+        pulses.append((rise - PERIOD / 4, after[0] if len(after) else time[-1]))
+    # a pulse already high at the start of the run
+    if len(falls) and (not len(rises) or falls[0] < rises[0]):
+        pulses.append((time[0], falls[0]))
+    return [float(change) for change in changes if any(low <= change <= high for low, high in pulses)]
 
 
 def capacitors_of(text):
@@ -511,7 +627,7 @@ def main(argv=None):
         decks["controller"] = controller_deck([header, cells, controller])
     cosim = [header, cells, top, ROOT / "spice/controller_cosim.spice"]
     for case in CASES[args.bench]:
-        nodes = sorted({node for terminals in devices for node in terminals}) if case.stress else ()
+        nodes = sorted({node for _, terminals in devices for node in terminals}) if case.stress else ()
         decks[case.name] = deck(case, codes, cosim, case.stop + 5e-9, nodes)
     if args.bench == "noload":
         decks["bank"] = bank_deck(CASES["noload"][0], codes, [header, cells])
@@ -532,11 +648,21 @@ def main(argv=None):
         data = runs[case.name]
         result = figures(case, data, vdd, capacitors, charge)
         if case.stress:
-            result = stress(data, devices) | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.stop),
-                                              "settle_ns": 1e9 * settle_time(data, case),
-                                              "forced_pct": result["forced_pct"]}
+            peaks, worst = stress(data, devices)
+            print(f"{case.name}: largest device voltage by group: " + "; ".join(
+                f"{group} {volts:.4f} V ({name} {pair} at {1e9 * moment:.2f} ns)"
+                for group, (volts, name, pair, moment) in sorted(worst.items())))
+            result = peaks | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.stop),
+                              "settle_ns": 1e9 * settle_time(data, case),
+                              "forced_pct": result["forced_pct"]}
             if case.mode_change and case.half:
                 result["window_ns"] = 1e9 * release_time(data, case, vdd)
+            if case.reset_edge:
+                changes = select_changes_in_ph1(data, vdd)
+                print(f"{case.name}: half_sel changed inside Ph1 at "
+                      + (", ".join(f"{1e9 * moment:.2f} ns" for moment in changes) or "no time"))
+                result["into_pulse_ns"] = 1e9 * reset_into_pulse(data, case, vdd)
+                result["select_in_ph1"] = len(changes)
         if args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
             print(f"controller_ua = {result['controller_ua']:.4g}")

@@ -90,6 +90,12 @@ def rising_edges(time, clock, threshold, start, stop, name="clock"):
     return crossings[(crossings >= start) & (crossings < stop)]
 
 
+def falling_edges(time, signal, threshold, start, stop, name="signal"):
+    """Times at which a signal falls through the threshold inside the window."""
+    time, signal = _window(time, signal, start, stop, name)
+    return rising_edges(time, -signal, -threshold, start, stop, name)
+
+
 def sample(time, signal, moments, threshold, name="signal"):
     """Logic levels of a signal at the given moments."""
     time, signal = _check(time, signal, name)

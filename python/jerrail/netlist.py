@@ -96,8 +96,9 @@ def instance(text, cell, name):
     raise NetlistError(f"no instance {name} in {cell}")
 
 
-def mosfets(text, cell):
-    """(drain, gate, source, body) of every kit MOSFET directly inside a cell."""
+def mosfets(text, cell, named=False):
+    """(drain, gate, source, body) of every kit MOSFET directly inside a cell; with named, each as
+    (instance name, (drain, gate, source, body))."""
     _, body = subcircuit(text, cell)
     found = []
     for card in body:
@@ -107,7 +108,7 @@ def mosfets(text, cell):
             nodes = words[1:words.index(model)]
             if len(nodes) != 4:
                 raise NetlistError(f"MOSFET card without four terminals: {card!r}")
-            found.append(tuple(nodes))
+            found.append((words[0], tuple(nodes)) if named else tuple(nodes))
     return found
 
 

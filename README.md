@@ -235,7 +235,7 @@ come through a source resistance with 1 ns edges. The cases:
 | `light_half_30`, `light_half_100`, `light_third_50` | light loads, where the loop must walk N away from 48 |
 | `noload` | no load in each ratio, with the controller's and the bank's current |
 | `wake` | no load for 60 cycles (the idle state that the product reaches: vout above the window, N held), then 300 uA for the 200 measured cycles |
-| `startup` | start-up from 0 V, and a 1/3 to 1/2 change at cycle 20, into 2.6 kohm, 60 cycles each |
+| `startup` | start-up from 0 V, a 1/3 to 1/2 change at cycle 20, and start-up with `rst_n` falling inside the Ph1 pulse of edge 20, into 2.6 kohm, 60 cycles each |
 | `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 and at 10 uA, 130 cycles each, with the time to reach the 1/3 window |
 
 Every analog block is transistors in these runs. The controller is its own gate netlist run as

@@ -654,6 +654,16 @@ The flow's figures now count only the bar's shorts with VDD and VSS against the 
 check's report must hold as many violations as the markers counted; the rerun
 (``signoff sim signoff/jerrail.toml flow``, 2026-12-23) found 4 of 4, with setup slack 0.944 ns,
 hold slack 0.213 ns and no routing violation.
+
+**N's flops behind their own clock gate.** The three flops of the M1 and M2 change cost 1.79 uA at
+tt, their clock pins toggling every cycle. N changes at most once a frame, so its six flops now
+take the clock through a second kit clock gate enabled by the frame's step: the controller's
+current in the model's fit at tt went from 9.49 to 8.37 uA (``make model-params``, 2026-12-23).
+The clock tree's latency balancing then put nine delay buffers ahead of ``ph1_gate`` to match N's
+gated branch, and ph1_req's fall at the slow Liberty corner (ss, 100 C, 1.60 V) came 2.40 ns after
+``clk``'s, 0.10 ns inside its 2.5 ns budget (``signoff sim signoff/jerrail.toml flow``: setup 0.100
+ns, hold 0.153 ns, no routing violation, 232 cells). ``-delay_buffer_derate 0`` in the tree's
+arguments left the nine buffers in place; the slack is met, and thin.
 ``doc/controller_layout.png`` is drawn from that run's ``6_final.gds`` by ``flow/plot_layout.py``.
 About one CPU-minute of the run goes to each of the router's two pin-access passes, in global and
 in detailed routing. A profile showed the time in allocation inside the router's rule checker, and

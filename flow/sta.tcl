@@ -57,29 +57,36 @@ report_checks -path_delay min_max -group_path_count 5 -format end
 report_clock_latency
 report_check_types -max_slew -max_capacitance -min_pulse_width -violators
 
-# The kit clock gate (a latch-based cell): OpenSTA times its GATE pin against CLK through the
-# Liberty's setup_rising and hold_rising arcs, as a clock-gating check end point. Its setup and hold
-# checks must both be found.
+# The kit clock gates (latch-based cells): ph1_gate makes ph1_req and density_gate clocks N's
+# flops. OpenSTA times each GATE pin against CLK through the Liberty's setup_rising and hold_rising
+# arcs, as a clock-gating check end point. Both checks must be found on each gate, and the figures
+# are the worst over the two.
 set gates [get_cells -quiet -filter "ref_name == sky130_fd_sc_hd__dlclkp_1" *]
-if {[llength $gates] != 1} {
-    error "sta: [llength $gates] kit clock gates in the layout, where the RTL has one"
+if {[llength $gates] != 2} {
+    error "sta: [llength $gates] kit clock gates in the layout, where the RTL has two"
 }
-set gate_pin [get_pins -of_objects $gates -filter "lib_pin_name == GATE"]
-puts "== $corner: the clock gate [get_full_name $gates], GATE against CLK"
-report_checks -to $gate_pin -path_delay min_max -format full_clock_expanded
 set gate_slack(max) ""
 set gate_slack(min) ""
-foreach end [find_timing_paths -to $gate_pin -path_delay min_max] {
-    set side [$end min_max]
-    set role [$end check_role]
-    if {($side eq "max" && $role ne "setup") || ($side eq "min" && $role ne "hold")} {
-        error "sta: the clock gate's $side check is a $role check"
+foreach gate $gates {
+    set gate_pin [get_pins -of_objects $gate -filter "lib_pin_name == GATE"]
+    puts "== $corner: the clock gate [get_full_name $gate], GATE against CLK"
+    report_checks -to $gate_pin -path_delay min_max -format full_clock_expanded
+    set found(max) 0
+    set found(min) 0
+    foreach end [find_timing_paths -to $gate_pin -path_delay min_max] {
+        set side [$end min_max]
+        set role [$end check_role]
+        if {($side eq "max" && $role ne "setup") || ($side eq "min" && $role ne "hold")} {
+            error "sta: the clock gate's $side check is a $role check"
+        }
+        set found($side) 1
+        set slack [get_property $end slack]
+        if {$gate_slack($side) eq "" || $slack < $gate_slack($side)} { set gate_slack($side) $slack }
     }
-    set gate_slack($side) [get_property $end slack]
-}
-foreach side {max min} {
-    if {$gate_slack($side) eq ""} {
-        error "sta: no [expr {$side eq "max" ? "setup" : "hold"}] check on [get_full_name $gate_pin] at $corner"
+    foreach side {max min} {
+        if {!$found($side)} {
+            error "sta: no [expr {$side eq "max" ? "setup" : "hold"}] check on [get_full_name $gate_pin] at $corner"
+        }
     }
 }
 

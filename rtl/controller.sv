@@ -52,6 +52,8 @@ module controller #(
   logic       step_down;
   logic [6:0] raised;
   logic [5:0] density_next;
+  logic       density_load;
+  logic       density_clk;
   logic       select_change;
   logic       answer_valid;
   logic       third_answer;
@@ -137,12 +139,27 @@ module controller #(
     if (!rst_n) begin
       frame_count <= '0;
       balance     <= '0;
-      density     <= 6'(DENSITY_RESET);
     end else begin
       frame_count <= frame_count + 3'd1;
       balance     <= (frame_end | ~enabled) ? 4'd0 : frame_balance[3:0];
-      density     <= density_next;
     end
+  end
+
+  // N changes at most once a frame, so its six flops take the clock only at an edge where it
+  // steps, through a second kit clock gate: each flop's clock pin costs about 0.6 uA at tt
+  // (three flops added 1.79 uA to the controller's current in the model's fit, 2026-12-23). The
+  // gate's enable comes from registers alone.
+  assign density_load = step_up | step_down;
+
+  sky130_fd_sc_hd__dlclkp_1 density_gate (
+      .CLK (clk),
+      .GATE(density_load),
+      .GCLK(density_clk)
+  );
+
+  always_ff @(posedge density_clk or negedge rst_n) begin
+    if (!rst_n) density <= 6'(DENSITY_RESET);
+    else density <= density_next;
   end
 
   // Output sink on every entry to the 1/3 ratio (design review, cases L4 and M1). Only the load

@@ -237,7 +237,7 @@ Records of make datasheet at 6f19fb8, from build/model/records.csv.
 |---|---|---|
 | MIM capacitors (C1, C2, Cout) | see the capacitor area row of the electrical table | schematic, `signoff run` |
 | Comparator bank, drawn | 310.4 x 57.3 um = 17,794 um2 | `make layout`, 2026-12-23 |
-| Controller, placed and routed (212 cells on sky130_fd_sc_hd, 40% utilisation) | core 4,086 um2 | `signoff sim signoff/jerrail.toml flow`, 2026-12-23, after the controller change for review cases M1 and M2 (commit 56427a8 and the flow figures' fix after it) |
+| Controller, placed and routed (232 cells on sky130_fd_sc_hd, 40% utilisation) | core 4,029 um2 | `make flow`, 2026-12-23 at commit a302f84 |
 
 ## Curves
 

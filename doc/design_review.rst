@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading and hand calculation. Each row below is
 a case that broke the plan, the fix that is now in the design, and the run or test that covers it.
-Status says what the clean-clone sign-off runs of 2026-12-22 and, for the cases L1 to L4, of 2026-12-23 at commit 618c2a5, and the block benches named in the README showed. A case that is not covered yet is also listed in
+Status says what the clean-clone sign-off runs of 2026-12-22, for the cases L1 to L4 those of 2026-12-23 at commit 618c2a5, for the cases M1 to M5 the runs named in each row, and the block benches named in the README showed. A case that is not covered yet is also listed in
 ``signoff/pending``.
 
 First review
@@ -171,3 +171,83 @@ a converter bench and rows of ours, and the RTL test's plant has cases for it.
      - Met at every corner (clean-clone run of 2026-12-23 at commit 618c2a5): the comparators see vout
        inside or under the 1/3 window 1.30 to 1.55 us after the change, the output ends at 0.530 to
        0.569 V, and no device sees more than 1.939 V. At ff_hot their window sits above 0.535 V, so vout stops there short of that bound.
+
+Review of the corners and the drawn bank
+----------------------------------------
+
+The review of commit 5ecbce2 found sequences that no row covered. Status gives the runs of
+2026-12-23 named in each row; the clean-clone run that closes the sequences issue is named in the
+README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - The sink started only at the edge where the registered select fell with the registered en
+       high, so a change to the 1/3 ratio made with en low, or a reset after it, started no sink,
+       and at no load vout stayed near 0.78 V in the 1/3 ratio.
+     - major
+     - ``mode`` is sampled, and the select takes the sample one edge later; a sink-pending flag is
+       set while the select is at 1/2, while en is low and under reset, and cleared only by the
+       first sample of the 1/3 pair that does not say ``above``; the sink runs only on that pair's
+       ``above`` samples, counted from five edges after the select moved.
+     - logic bench cases third_entry_by_reset, third_entry_by_en, third_entry_by_mode_then_reset and
+       ratio_down_10ua; RTL test cases sink_restarts_after_en, sink_restarts_after_reset,
+       sink_starts_after_en_change; ``ratio_down_en`` rows at every corner
+     - Met. Logic bench: each entry reaches the 1/3 window in 1.60 to 1.90 us at no load (0.81 to
+       0.83 V after 10 us with the old controller). ``signoff sim ratio_down`` at tt, ss_cold and
+       ff_hot with the controller of 56427a8: ``ratio_down_en`` enters in 2.35 to 2.60 us and ends
+       at 0.542 to 0.571 V.
+   * - M2
+     - The select's asynchronous reset moved it inside a Ph1 pulse that the clock gate kept whole.
+     - minor
+     - The select has no reset and moves one edge after the mode sample, at an edge whose cycle a
+       pending change forces to skip, so never inside or at the start of a pulse; the reset sets
+       the mode sample to 1/2 at once and the select follows at the next edge.
+     - logic bench check ratio_select_in_ph2 (with a reset inside a pulse in each ratio); RTL test
+       case reset_in_ph1_select_after_pulse; ``startup`` case ``reset_ph1`` at every corner (rows
+       reset_ph1_into_pulse, reset_ph1_select_in_ph1, node and device rows)
+     - Met in the logic bench (0 moves inside a pulse; 5 with the old controller) and the RTL test.
+       ``signoff sim startup`` at tt (2026-12-23, a302f84): rst_n fell 10.5 ns into the pulse, the
+       select moved 0 times inside Ph1 (1 at every corner with the old controller), nodes -0.066 to
+       +0.024 V over vin; its device row waits on the driver stages (M5).
+   * - M3
+     - Every row passed with the sink stuck on: the 1/3 cell holds 0.50 to 0.52 V against 232 uA.
+     - major
+     - Rows over the last 1 us of each ``ratio_down`` case on the share of cycles with the sink gate
+       high and on the input current with the controller's; the sink's leakage with sink_en low;
+       the logic bench counts sink cycles where the sink must be off.
+     - rows ratio_down_{0,10,en}_sink_share and _input_current at every corner; sink_leakage_off at
+       ff_hot (``power_sink``); logic_sink_settled; planted fault sink_held_on
+     - Sink share 0 in every case at every corner (``signoff sim ratio_down``, 56427a8). Leakage out
+       of vout at 0.86 V with the sink off 0.009 uA at ff_hot. The fault is caught by
+       logic_sink_settled (2020 sink cycles on a patched copy, 0 clean). Input current over the last
+       1 us: met at tt and ss_cold at no load; over 30 uA at ff_hot and in the 10 uA case (listed in
+       ``signoff/pending`` with the figures).
+   * - M4
+     - The no-load output rows ran at tt only; at ff_hot idle parks 14 to 16 mV inside the limits.
+     - minor
+     - ``noload`` at every corner, its input current printed at each.
+     - rows noload_vout_half and noload_vout_third at every corner; noload_current (tt)
+     - Met: 0.8221 and 0.5543 V at tt with 17.52 uA (a302f84), 0.8011 and 0.5389 V at ss_cold and
+       0.8456 and 0.5740 V at ff_hot with 29.67 and 29.33 uA (748ff94's controller); the
+       specification's 30 uA binds at typical.
+   * - M5
+     - Stress rows named a 300 uA load that is a 2.6 kOhm resistor, read no bulk, drivers or sink,
+       and rested on an estimated 0.45 pF bottom plate.
+     - minor
+     - Rows name the load as built; the stress search reads every terminal pair of every device of
+       the power cell, the sink and the switch drivers; the bottom plate's source is in the design
+       notes, with a run at 30% more.
+     - every node and device row of ``startup`` and ``ratio_down``
+     - The wider search found the switch drivers' long-channel delay stages at 2.19 to 2.29 V
+       (startup, every corner), over the 1.95 V limit; the power switches stay at or under 1.940 V
+       and the sink under 0.82 V. The kit's MIM model has no bottom plate; Magic's metal3 figures
+       give 0.40 to 0.51 pF, and the change at ff_hot with 0.585 pF read 1.928 V against 1.940 V.

@@ -286,11 +286,37 @@ the switches' gates as capacitors, put ``main_a`` at -0.35 and 2.14 V with the c
 settings and at -0.45 and 2.31 V with a 10 ps step and reltol 1e-4 (runs in /tmp), so this is the
 models' answer and not a step error. Cause: a long device in its linear region couples about half of
 its channel capacitance from a fast input edge onto its own output, whose load is the next long
-stage's gate, while the opposite device, long and narrow, turns on slowly. Not fixed on this branch;
-a fix keeps each delay node's own gate-drain charge small beside its load (short stages with a
-capacitor load, or a capacitor on each long stage's output) and must keep the 0.6, 0.8, 2 and 2.3 ns
-delays. The device-voltage rows of ``startup`` and ``ratio_down`` fail until then, and stand in
-``signoff/pending``.
+stage's gate, while the opposite device, long and narrow, turns on slowly.
+Fix (attempt 1, branch drivers): each delay is now a current-starved inverter and a squaring
+inverter. Short 0.42/0.15 um switches take the fast edge; between each switch and its rail a long
+device with its gate tied to the other rail sets the current (0.42/2 and 0.42/4 um nfets, 0.84/0.7
+and 0.84/1 um pfets), and an nfet and a pfet MOS capacitor (1/1 to 1.6/1.6 um) load the delay node.
+With the long devices at the delay node instead of the rails their channel charge still threw the
+node 0.1 to 0.3 V past the rails (stage sweeps, 2026-12-23). The drivers alone (non-overlap cell,
+drivers, power cell, 10 ps step, reltol 1e-4, runs in /tmp) keep the delay nodes within 26 mV of
+their rails and the stages' inner nodes within 41 mV, at tt and ff_hot, with p2 to the lead enable
+0.70 ns (0.82 before), to the main enable 2.03 ns (2.06), third_sel to the Sw5 lead 0.78 and 0.88 ns
+on its two edges (0.75 and 0.93) and to the Sw5 main select 2.34 ns (2.25), all at tt; 0.89, 2.52,
+0.99 and 2.88 ns at ss_cold, 0.63, 1.90, 0.72 and 2.19 ns at ff_hot, in the same order. The drivers
+and non-overlap cell draw 46.9 uA over two fired cycles at tt against 45.9 uA before.
+The fix exposed three smaller kicks that the long stages' slow edges had hidden, each fixed: a NAND's
+stack node cut off from both rails when its lower gate fell (``nand2_s0``, ``nand5_s0``,
+``sel_main_s0``: 0.14 to 0.21 V under vss), so the input that falls last is now the top device, and
+the Ph1 NANDs, whose select can fall while p1 is low in either order, and ``nand5_s1`` carry a 1/1 um
+pfet capacitor on the stack node (``nand8_s0`` from -0.205 to -0.071 V at tt); the top gates so
+driven (``p2_lead``, ``p2_main``, ``sel_late``) were pulled up to 0.16 V over vin by the stack under
+them, and their squaring inverters went to 1.68/0.84 um (0.083 V); and the sharper lead enable's NAND
+output kicked ``drv2_lead_1`` and ``drv5_lead_1`` 75 and 83 mV over vin at tt, so the stages they
+drive doubled (60 and 70 mV). ``signoff sim startup`` at tt (2026-12-23) then reads the largest
+device voltage at 1.8886 V at start-up, 1.9146 V across the ratio change and 1.8748 V in
+``reset_ph1`` (2.0310, 2.0259 and 2.0361 V with the new delay stages alone, ``xnand2_n0`` over its
+cut-off stack node), the switches 1.8703 to 1.8844 V. At ff_hot it reads 1.9565, 1.9768 and 1.9534 V,
+still over 1.95 V, on ``xdrv2_1_p`` and ``xdrv5_1_p`` drain to gate: ``drv5_1`` rose to 1.948 V
+(vin 1.85 V) as the main NAND's output fell when ``p2_main`` rose, with 0.1 ns between the solver's
+points across a 0.25 ns edge. The drivers-alone run at ff_hot keeps ``drv5_1`` and ``drv2_1`` within
+40 mV of vin and their NAND outputs within 7 mV of ground, so this may be the converter's step
+(trtol 1, reltol 2e-3) more than the models; that is not yet shown by a reference run of the same
+deck at a tighter step, nor tried against a larger first driver stage. ss_cold was not run here.
 
 **Bottom plates from an estimate.** The kit's ``cap_mim_m3_1`` model is a capacitor between the two
 plates (area and perimeter terms) in series with the metal3 and via3 resistance, and has no

@@ -10,31 +10,67 @@
 
 * ratio select
 * 0.84/0.42 um: the unit inverter (Wp = 2 Wn for equal edges), 1.2 fF of input on the registered half_sel;
-* third_sel drives four NANDs (7.5 fF) and the L = 1 and 2 um delay inputs (22.7 fF)
+* third_sel drives four NANDs (7.5 fF), the Sw5 main NAND's third_sel input and the two delay stages'
+* 0.42 um switches (about 2 fF)
 xthird_p third_sel half_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xthird_n third_sel half_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Delay stages
+* Each delay is a current-starved inverter and a unit inverter that squares its edge. The stage's
+* switches are short (0.42/0.15 um) and alone see the fast input edge; in series, between each switch
+* and its rail, a long device with its gate tied to the other rail sets the current, and MOS capacitors
+* (an nfet to vss and a pfet to vin, so that one is inverted over each half swing) set the delay node's
+* load. No long device has a moving gate, and no long device's channel lies between the fast edge and
+* the delay node, so that node stays within 26 mV of its rails and the stage's inner nodes within 41 mV
+* (the drivers alone at tt and ff_hot, 2026-12-23): a long inverter driven by a fast edge (the stages
+* before this design) coupled half its channel onto its output and swung that node 0.4 V past vss and
+* vin (design notes, Power path, "Driver delay stages over their rails").
+* The long devices sit at the rails: placed at the delay node instead, their channel charge moved with
+* the switch's fast edge and threw the node 0.1 to 0.3 V past the rails (stage sweeps, 2026-12-23).
+* The long nfet sets the delay node's fall (the output's rise), the long pfet its rise. Lengths are
+* kept to 4 um or less, since the long device's drain side, near ground while the switch is open,
+* shares its channel charge with the delay node when the switch closes.
 
 * Sw5 select, ordered as the Ph2 path
 * A ratio change lands in Ph2, when the controller's select moves with its Ph1 request. Sw7 follows
 * third_sel at once, the Sw5 lead about 0.8 ns later on either edge, and the Sw5 main device closes
 * about 2.3 ns after third_sel rises and opens with it (tt). On a 1/3 to 1/2 change the lead then holds a2
 * to vout while Sw7 opens, so that Sw7's channel charge is not left on a floating b2.
-* L = 1 um at unit width: two stages give the 0.8 ns lead (5.8 and 6.2 fF/um of gate at L = 1 um,
-* gmid_pfet_01v8_27C and gmid_nfet_01v8_27C), with no current spent on a longer chain
-xsel_lead1_p sel_lead_a third_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsel_lead1_n sel_lead_a third_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsel_lead2_p third_lead sel_lead_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsel_lead2_n third_lead sel_lead_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L = 2 um at unit width: two stages give most of the 2.3 ns that the Sw5 main device waits
-xsel_late1_p sel_late_a third_sel vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsel_late1_n sel_late_a third_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsel_late2_p sel_late sel_late_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsel_late2_n sel_late sel_late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAND of third_sel and its late copy, 1/1 um: a unit input (1.9 fF) on each
+* Sw5 lead select: as the Ph2 lead stage, about 0.8 ns on either edge
+* 0.84/0.7 um pull-up, gate on vss: with the pfet's lower mobility and higher threshold it about matches
+* the nfet's rise time, so the select's two edges are delayed alike
+xsel_lead_pl sel_lead_pu vss vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.42/0.15 um switches: a small gate on third_sel and little charge onto sel_lead_a
+xsel_lead_ps sel_lead_a third_sel sel_lead_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_lead_ns sel_lead_a third_sel sel_lead_pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/2 um pull-down, gate on vin: about 0.6 ns onto the capacitors below
+xsel_lead_nl sel_lead_pd vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.15/1.15 um MOS capacitors, about 11 fF each when inverted (a 4.1 nm oxide): the lead's 0.8 ns
+xsel_lead_cn vss sel_lead_a vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xsel_lead_cp vin sel_lead_a vin vin sky130_fd_pr__pfet_01v8 w=1.15 l=1.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+* unit inverter squares the slow edge and drives the Sw5 lead NAND (1.9 fF)
+xsel_lead_p third_lead sel_lead_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_lead_n third_lead sel_lead_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Sw5 main select: about 2.1 ns on the rise of third_sel, then the NAND and inverter below
+* 0.84/1 um pull-up: the late select's fall, which only has to end before the next ratio change
+xsel_late_pl sel_late_pu vss vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_late_ps sel_late_a third_sel sel_late_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_late_ns sel_late_a third_sel sel_late_pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/4 um pull-down onto 1.6/1.6 um capacitors (about 22 fF each inverted): about 2.1 ns
+xsel_late_nl sel_late_pd vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_late_cn vss sel_late_a vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsel_late_cp vin sel_late_a vin vin sky130_fd_pr__pfet_01v8 w=1.6 l=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* 1.68/0.84 um inverter squares the slow edge and holds sel_late, the top gate of the NAND below, when
+* the stack under it rises
+xsel_late_p sel_late sel_late_a vin vin sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsel_late_n sel_late sel_late_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND of third_sel and its late copy, 1/1 um: a unit input (1.9 fF) on each. The late copy, which falls
+* last, is the top device, so that the stack node is never cut off from both rails when a gate falls
+* (a falling gate on the lower device of a cut-off stack threw it 0.15 V under vss, runs of 2026-12-23)
 xsel_main_p0 sel_main_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsel_main_p1 sel_main_n sel_late vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_main_n0 sel_main_n third_sel sel_main_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_main_n1 sel_main_s0 sel_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_main_n0 sel_main_n sel_late sel_main_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_main_n1 sel_main_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * unit inverter, drives the third input of the Sw5 main NAND (1.9 fF) and its wire
 xsel_main_p third_main sel_main_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsel_main_n third_main sel_main_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,23 +78,35 @@ xsel_main_n third_main sel_main_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * Ph2 lead enable, about 0.6 ns after p2
 * Sw2 and Sw5 leads close after Sw3 and Sw7 and also open last, so that the charge of the large
 * devices opening is taken by the lead rather than left on the floating capacitor plates.
-* L = 1 um at unit width: two stages give the 0.6 ns lead of the Sw2 and Sw5 leads after p2
-xlead1_p lead_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlead1_n lead_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlead2_p p2_lead lead_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlead2_n p2_lead lead_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.84/0.7 um pull-up, gate on vss: about matches the nfet's time, for the lead's late opening
+xlead_pl lead_pu vss vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.42/0.15 um switches: about 1 fF more on p2, and little charge onto lead_a
+xlead_ps lead_a p2 lead_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlead_ns lead_a p2 lead_pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/2 um pull-down, gate on vin: about 0.6 ns onto the capacitors below
+xlead_nl lead_pd vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1/1 um MOS capacitors, about 8.5 fF each when inverted
+xlead_cn vss lead_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlead_cp vin lead_a vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.68/0.84 um inverter squares the slow edge and drives the Sw2 and Sw5 lead NANDs' top gates (3.8 fF),
+* which the stack under them pulls up when it rises
+xlead_p p2_lead lead_a vin vin sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xlead_n p2_lead lead_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Ph2 main enable, about 2 ns after p2 at tt
 * The delay lets the lead carry the first charge of a start-up Ph2 through Sw3 (b1 about -I*8 ohm).
-* L = 2 um at unit width, then two short stages that square the slow edge: about 2 ns after p2
-xmain1_p main_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmain1_n main_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain2_p main_b main_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmain2_n main_b main_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain3_p main_c main_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmain3_n main_c main_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain4_p p2_main main_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmain4_n p2_main main_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.84/1 um pull-up: main_a's rise, which only has to end before the next Ph2
+xmain_pl main_pu vss vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmain_ps main_a p2 main_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain_ns main_a p2 main_pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/4 um pull-down onto 1.5/1.5 um capacitors (about 19 fF each inverted): about 1.9 ns
+xmain_nl main_pd vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain_cn vss main_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmain_cp vin main_a vin vin sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.68/0.84 um inverter squares the slow edge and drives the Sw2 and Sw5 main NANDs' top gates (3.8 fF),
+* which the stack under them pulls up when p2 falls
+xmain_p p2_main main_a vin vin sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmain_n p2_main main_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Sw1, PMOS, Ph1 in both ratios
 * Switches used in both ratios keep a NAND with its select tied to vin so that every path has the same delay.
@@ -82,13 +130,14 @@ xnand2_lead_p0 on2_lead_n p2_lead vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=
 xnand2_lead_p1 on2_lead_n vin vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand2_lead_n0 on2_lead_n p2_lead nand2_lead_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand2_lead_n1 nand2_lead_s0 vin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit inverter: fanout 1.6, its output is only drv2_lead_2's input
+* unit inverter: fanout 3.2, its output is only drv2_lead_2's input; that load holds drv2_lead_1 within
+* about 60 mV of vin (tt) when the sharp NAND output rises into it (1.34/0.67 um put it 75 mV over)
 xdrv2_lead_1_p drv2_lead_1 on2_lead_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv2_lead_1_n drv2_lead_1 on2_lead_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1.34/0.67 um drives g2_lead_n: the lead's 1 um pfet (1.0 fF), drv2_lead_3 (5.8 fF) and 10 fF of wire;
-* the wire makes most of its fanout of 8.7, about 90 ps (delay_inv_27C), small beside the 0.6 ns lead
-xdrv2_lead_2_p g2_lead_n drv2_lead_1 vin vin sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
-xdrv2_lead_2_n g2_lead_n drv2_lead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+* 2.68/1.34 um drives g2_lead_n: the lead's 1 um pfet (1.0 fF), drv2_lead_3 (5.8 fF) and 10 fF of wire,
+* fanout 4.4; sized up from 1.34/0.67 um as the load of drv2_lead_1 above
+xdrv2_lead_2_p g2_lead_n drv2_lead_1 vin vin sky130_fd_pr__pfet_01v8 w=2.68 l=0.15 ad=0.7772 as=0.7772 pd=5.94 ps=5.94
+xdrv2_lead_2_n g2_lead_n drv2_lead_1 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
 * 4/2 um drives the 20 um lead nfet, 17.2 fF at 0.86 fF/um (gmid_nfet_01v8_27C) plus 10 fF of wire: fanout 4.7
 xdrv2_lead_3_p g2_lead g2_lead_n vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv2_lead_3_n g2_lead g2_lead_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,11 +145,12 @@ xdrv2_lead_3_n g2_lead g2_lead_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0
 * Sw2 main, Ph2 in both ratios
 * The last stage pulls up through a weak pfet (0.42/0.7) so that the main device turns on over about 3 ns,
 * and pulls down hard so that it opens with Sw3.
-* NAND 1/1 um of p2 and the delayed main enable
+* NAND 1/1 um of p2 and the delayed main enable; the enable, which falls last, is the top device, as in
+* the Sw5 main select's NAND
 xnand2_p0 on2_n p2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand2_p1 on2_n p2_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand2_n0 on2_n p2 nand2_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand2_n1 nand2_s0 p2_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_n0 on2_n p2_main nand2_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand2_n1 nand2_s0 p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1.22/0.61 um: fanout 3.0 onto drv2_2
 xdrv2_1_p drv2_1 on2_n vin vin sky130_fd_pr__pfet_01v8 w=1.22 l=0.15 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
 xdrv2_1_n drv2_1 on2_n vss vss sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
@@ -136,6 +186,10 @@ xnand4_p0 on4_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xnand4_p1 on4_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand4_n0 on4_n p1 nand4_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand4_n1 nand4_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1 um pfet capacitor on the stack node, about 8.5 fF inverted near vss: the select falls at a ratio
+* change while p1 is low and cuts the node off from both rails, and its gate's charge alone put the
+* node 0.2 V under vss (runs of 2026-12-23); beside 1.5 fF of junction the kick is about 30 mV
+xnand4_cs vin nand4_s0 vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1.66/0.83 um: fanout 3.0 onto drv4_2
 xdrv4_1_p drv4_1 on4_n vin vin sky130_fd_pr__pfet_01v8 w=1.66 l=0.15 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
 xdrv4_1_n drv4_1 on4_n vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
@@ -154,25 +208,31 @@ xnand5_lead_p0 on5_lead_n p2_lead vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=
 xnand5_lead_p1 on5_lead_n third_lead vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_lead_n0 on5_lead_n p2_lead nand5_lead_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_lead_n1 nand5_lead_s0 third_lead vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit inverter, only drv5_lead_2's input
+* unit inverter, only drv5_lead_2's input: fanout 2, which holds drv5_lead_1 within about 70 mV of vin
+* (tt) when the sharp NAND output rises into it (a unit load put it 83 mV over)
 xdrv5_lead_1_p drv5_lead_1 on5_lead_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv5_lead_1_n drv5_lead_1 on5_lead_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* unit inverter drives g5_lead_n: the lead's 1 um pfet, drv5_lead_3 (4.4 fF) and 10 fF of wire; the wire
-* makes most of its fanout of 12.6, about 130 ps (delay_inv_27C), small beside the 0.6 ns lead
-xdrv5_lead_2_p g5_lead_n drv5_lead_1 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdrv5_lead_2_n g5_lead_n drv5_lead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.68/0.84 um drives g5_lead_n: the lead's 1 um pfet, drv5_lead_3 (4.4 fF) and 10 fF of wire, fanout 6.3;
+* sized up from the unit inverter as the load of drv5_lead_1 above
+xdrv5_lead_2_p g5_lead_n drv5_lead_1 vin vin sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdrv5_lead_2_n g5_lead_n drv5_lead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 3/1.5 um drives the 15 um lead nfet, 12.9 fF plus 10 fF of wire: fanout 5.3
 xdrv5_lead_3_p g5_lead g5_lead_n vin vin sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdrv5_lead_3_n g5_lead g5_lead_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Sw5 main, Ph2 in 1/3, with the same slow turn-on
-* three-input NAND 1/1 um: p2, the main enable and the late third select
+* three-input NAND 1/1 um: p2, the main enable and the late third select; top to bottom the main enable,
+* p2 and the select, so that each gate that falls finds the devices on one side of it on (the select
+* falls in Ph2 with both others on)
 xnand5_p0 on5_n p2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_p1 on5_n p2_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_p2 on5_n third_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand5_n0 on5_n p2 nand5_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand5_n1 nand5_s0 p2_main nand5_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_n0 on5_n p2_main nand5_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand5_n1 nand5_s0 p2 nand5_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand5_n2 nand5_s1 third_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1 um pfet capacitor on the lower stack node, as on the Ph1 NANDs: a select that falls before the main
+* enable rises cuts both stack nodes off, and put them 0.12 V under vss at ff_hot (runs of 2026-12-23)
+xnand5_cs vin nand5_s1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * unit inverter: fanout 2.0 onto drv5_2
 xdrv5_1_p drv5_1 on5_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv5_1_n drv5_1 on5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -190,6 +250,10 @@ xnand6_p0 on6_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xnand6_p1 on6_n third_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand6_n0 on6_n p1 nand6_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand6_n1 nand6_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1 um pfet capacitor on the stack node, about 8.5 fF inverted near vss: the select falls at a ratio
+* change while p1 is low and cuts the node off from both rails, and its gate's charge alone put the
+* node 0.2 V under vss (runs of 2026-12-23); beside 1.5 fF of junction the kick is about 30 mV
+xnand6_cs vin nand6_s0 vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * unit inverter: fanout 2.0 onto drv6_2
 xdrv6_1_p drv6_1 on6_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv6_1_n drv6_1 on6_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -223,6 +287,10 @@ xnand8_p0 on8_n p1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xnand8_p1 on8_n half_sel vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand8_n0 on8_n p1 nand8_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand8_n1 nand8_s0 half_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1 um pfet capacitor on the stack node, about 8.5 fF inverted near vss: the select falls at a ratio
+* change while p1 is low and cuts the node off from both rails, and its gate's charge alone put the
+* node 0.2 V under vss (runs of 2026-12-23); beside 1.5 fF of junction the kick is about 30 mV
+xnand8_cs vin nand8_s0 vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1.34/0.67 um: fanout 3.0 onto drv8_2
 xdrv8_1_p drv8_1 on8_n vin vin sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
 xdrv8_1_n drv8_1 on8_n vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92

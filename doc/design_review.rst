@@ -217,7 +217,7 @@ README's results table.
      - Met in the logic bench (0 moves inside a pulse; 5 with the old controller) and the RTL test.
        ``signoff sim startup`` at tt (2026-12-23, a302f84): rst_n fell 10.5 ns into the pulse, the
        select moved 0 times inside Ph1 (1 at every corner with the old controller), nodes -0.066 to
-       +0.024 V over vin; its device row waits on the driver stages (M5).
+       +0.024 V over vin; its device row: M5.
    * - M3
      - Every row passed with the sink stuck on: the 1/3 cell holds 0.50 to 0.52 V against 232 uA.
      - major
@@ -249,5 +249,8 @@ README's results table.
      - every node and device row of ``startup`` and ``ratio_down``
      - The wider search found the switch drivers' long-channel delay stages at 2.19 to 2.29 V
        (startup, every corner), over the 1.95 V limit; the power switches stay at or under 1.940 V
-       and the sink under 0.82 V. The kit's MIM model has no bottom plate; Magic's metal3 figures
+       and the sink under 0.82 V. With current-starved delay stages (attempt 1, design notes) the
+       startup cases read 1.875 to 1.915 V at tt and 1.953 to 1.977 V at ff_hot (``signoff sim
+       startup``, 2026-12-23), the worst now the first inverter after the Sw2 and Sw5 main NANDs:
+       open at ff_hot, in ``signoff/pending``. The kit's MIM model has no bottom plate; Magic's metal3 figures
        give 0.40 to 0.51 pF, and the change at ff_hot with 0.585 pF read 1.928 V against 1.940 V.

@@ -316,7 +316,12 @@ still over 1.95 V, on ``xdrv2_1_p`` and ``xdrv5_1_p`` drain to gate: ``drv5_1`` 
 points across a 0.25 ns edge. The drivers-alone run at ff_hot keeps ``drv5_1`` and ``drv2_1`` within
 40 mV of vin and their NAND outputs within 7 mV of ground, so this may be the converter's step
 (trtol 1, reltol 2e-3) more than the models; that is not yet shown by a reference run of the same
-deck at a tighter step, nor tried against a larger first driver stage. ss_cold was not run here.
+deck at a tighter step, nor tried against a larger first driver stage. At ss_cold (b259675) the
+three cases read 1.8403, 1.8556 and 1.8414 V. In ``ratio_down`` at ff_hot (b259675) the 0 and 10 uA
+cases read 2.0291 and 2.0304 V on ``xnand5_p2`` drain to gate at 1127.7 ns, 2.5 ns after the select
+moved to 1/3, when the Sw5 main NAND's third input (``third_main``) rises, and the case with en low
+across the change 1.9407 V; 1.914 and 1.910 V at tt and 1.850 and 1.862 V at ss_cold. Both stay open
+(``signoff/pending``) after this first attempt.
 
 **Bottom plates from an estimate.** The kit's ``cap_mim_m3_1`` model is a capacitor between the two
 plates (area and perimeter terms) in series with the metal3 and via3 resistance, and has no

@@ -33,58 +33,76 @@ then stands in `signoff/pending`. `build/venv/bin/python -m jerrail.results RUN`
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-Figures of the clean-clone .ci/run of 2026-12-23 at commit 1bf421e (the same figures as the one at 4413a0a).
+Figures of clean-clone .ci/run at commit bd309c4 (2026-12-23).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.7908 |  |  | schematic |
-| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7908 | 0.7578 | 0.8015 | schematic |
-| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5326 | 0.506 | 0.5514 | schematic |
-| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.52 | 15.76 | 20.1 | schematic |
-| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.37 | 66.24 | 60.79 | schematic |
-| Input current at no load, each ratio | at most 30 uA | 15.7 to 18.08 |  |  | schematic |
+| Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.7899 |  |  | schematic |
+| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7899 | 0.7499 | 0.8006 | schematic |
+| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5319 | 0.5065 | 0.5511 | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.55 | 21.8 | 19.8 | schematic |
+| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.21 | 66.43 | 60.32 | schematic |
+| Input current at no load, each ratio | at most 30 uA | 15.13 to 17.52 |  |  | schematic |
 | Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0.083 to 2.997 | 0.139 to 2.634 | 0 to 2.156 | schematic |
-| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 1.295 | 3.88 | 0.2589 | schematic |
+| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 0.2024 | 3.682 | 1.186 | schematic |
 | Controller self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
 | Controller reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
-| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.9606 |  |  | configured |
-| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1122 |  |  | configured |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.1002 |  |  | configured |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1528 |  |  | configured |
 | Controller routing violations | at most 0 | 0 |  |  | configured |
-| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.52 |  |  | schematic |
-| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.37 |  |  | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.55 |  |  | schematic |
+| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.21 |  |  | schematic |
 | Comparator input-referred noise, an estimate from .noise | reported | 83.36 |  |  | schematic |
 | Trip point before trim, offset from its bound, each comparator | reported | -3.656 to 1.622 | -5.391 to 11.95 | -13.36 to 5.391 | schematic |
 | MIM capacitor area, flying and output | reported | 6.336e+05 |  |  | schematic |
 | Share of skipped cycles, 1/2 ratio, 300 uA, so that the loop is shown closed | at least 1 % | 21.5 |  |  | schematic |
 | Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 |  |  | schematic |
-| Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8221 |  |  | schematic |
-| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5543 |  |  | schematic |
-| Lowest switch node during start-up from an empty output, 1/2 ratio, 300 uA | at least -0.3 V | -0.06757 | -0.07099 | -0.07176 | schematic |
-| Largest voltage across a power device during start-up, 1/2 ratio, 300 uA | at most 1.95 V | 1.868 | 1.824 | 1.922 | schematic |
-| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 300 uA | at most 0.3 V | 0.0205 | 0.0209 | 0.03089 | schematic |
-| Lowest switch node across a 1/3 to 1/2 ratio change, 300 uA | at least -0.3 V | -0.06749 | -0.07145 | -0.07011 | schematic |
-| Largest voltage across a power device across a 1/3 to 1/2 ratio change, 300 uA | at most 1.95 V | 1.882 | 1.828 | 1.938 | schematic |
-| Highest switch node above vin across a 1/3 to 1/2 ratio change, 300 uA | at most 0.3 V | 0.0842 | 0.07749 | 0.09016 | schematic |
-| Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 2 (missed) |  |  | schematic |
-| Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.801 |  |  | schematic |
-| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 37.46 |  |  | schematic |
-| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7911 |  |  | schematic |
-| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 47.51 |  |  | schematic |
-| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5347 |  |  | schematic |
-| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 26.98 |  |  | schematic |
-| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.786 | 0.7507 | 0.8007 | schematic |
-| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.56 (missed) | 69.72 (missed) | 69.58 (missed) | schematic |
-| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1550 | 1300 | 1500 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.558 | 0.5415 | 0.5688 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.06791 | -0.0566 | -0.0713 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08504 | 0.07687 | 0.09046 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.883 | 1.825 | 1.939 | schematic |
-| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1450 | 1350 | 1400 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5525 | 0.5305 | 0.5521 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.06797 | -0.07492 | -0.07114 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08555 | 0.07605 | 0.08972 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.883 | 1.835 | 1.938 | schematic |
-| Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8113 |  |  | schematic |
+| Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8219 | 0.8011 | 0.8454 | schematic |
+| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5543 | 0.5424 | 0.5739 | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07029 | -0.07682 | -0.07435 | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) during start-up, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.889 | 1.84 | 1.957 (missed) | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.0242 | 0.02106 | 0.02966 | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.0703 | -0.07777 | -0.07342 | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.915 | 1.856 | 1.977 (missed) | schematic |
+| Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.08438 | 0.07717 | 0.09117 | schematic |
+| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 1 to 24 ns | 10.5 | 10.35 | 10.78 | schematic |
+| Changes of the ratio select while ph1_req is high, the edge that starts a pulse included, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 0 to 0 | 0 | 0 | 0 | schematic |
+| Lowest switch node, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.0708 | -0.07701 | -0.07337 | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.875 | 1.841 | 1.953 (missed) | schematic |
+| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02489 | 0.02068 | 0.03042 | schematic |
+| Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 (missed) |  |  | schematic |
+| Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8027 |  |  | schematic |
+| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.6 |  |  | schematic |
+| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7903 |  |  | schematic |
+| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 48.46 |  |  | schematic |
+| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5352 |  |  | schematic |
+| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 28.48 |  |  | schematic |
+| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7851 | 0.7503 | 0.7998 | schematic |
+| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.5 (missed) | 83.26 (missed) | 69.49 (missed) | schematic |
+| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1900 | 1700 | 1850 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.5537 | 0.5418 | 0.5775 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.07081 | -0.07338 | -0.07368 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08507 | 0.07699 | 0.08935 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.914 | 1.85 | 2.029 (missed) | schematic |
+| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1800 | 1700 | 1750 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5498 | 0.5335 | 0.5632 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.07033 | -0.07937 | -0.07365 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08519 | 0.0776 | 0.09116 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.91 | 1.862 | 2.03 (missed) | schematic |
+| Time from a 1/2 to 1/3 change with en low across it (low a quarter period before the change to 1 us after it) until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 2600 | 2350 | 2550 | schematic |
+| Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.5537 | 0.542 | 0.5707 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change with en low across it, 0 uA | at least -0.3 V | -0.07095 | -0.05852 | -0.07365 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.08447 | 0.07762 | 0.09068 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change with en low across it, 0 uA | at most 1.95 V | 1.916 | 1.851 | 1.941 | schematic |
+| Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA | at most 0 % | 0 | 0 | 0 | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 15.21 | 11.12 | 29.13 | schematic |
+| Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 10 uA | at most 0 % | 0 | 0 | 0 | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 10 uA, held to the specification's no-load limit | at most 30 uA | 35.15 (missed) | 28.07 | 44.47 (missed) | schematic |
+| Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA, en low across the change | at most 0 % | 0 | 0 | 0 | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 15.21 | 11.12 | 29.54 | schematic |
+| Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8115 |  |  | schematic |
+| Cycles with sink_en high in the logic bench's measured windows and over the last 1 us of its 1/2 to 1/3 change | at most 0 | 0 |  |  | configured |
+| Current out of vout at 0.86 V with sink_en low and every power switch open (the sink's leakage, the open switches' included) | at most 0.3 uA |  |  | 0.009054 | schematic |
 | Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 232 | 235.4 | 204.1 | schematic |
 | Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.237 to 8.73 |  |  | schematic |
 | Trip point after trim at the kit's fs corner, distance from its bound, each comparator | at most 10 mV | 0.469 to 4.043 |  |  | schematic |
@@ -303,7 +321,10 @@ otherwise idle) 30 minutes and 182.6 CPU-minutes. With the model benches, the lo
 OpenROAD flow added, the one at 4413a0a (2026-12-23, Debian's Python first on PATH, the machine
 otherwise idle) took 29 minutes on 8 cores and 189.3 CPU-minutes, and the one at 1bf421e (the
 usual PATH, its Python 3.11 first, with one ngspice run of 20 minutes beside it) 36 minutes and
-232.1 CPU-minutes; both gave the same figures to the last digit.
+232.1 CPU-minutes; both gave the same figures to the last digit. With the sequences' cases added
+(ratio_down_en and the controller's own run in ratio_down, reset_ph1 in startup, noload at every
+corner) and the stress search over every device, the one at bd309c4 (2026-12-23, usual PATH, the
+machine otherwise idle) took 51 minutes on 8 cores and 339.4 CPU-minutes.
 `.ci/run` prints its wall and CPU time at its end; the budget (30 minutes on 8 cores, 150
 CPU-minutes) is not met yet and stands in `signoff/pending` (ci_time). No run was made on a 2-core
 machine.

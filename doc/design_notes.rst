@@ -323,6 +323,22 @@ moved to 1/3, when the Sw5 main NAND's third input (``third_main``) rises, and t
 across the change 1.9407 V; 1.914 and 1.910 V at tt and 1.850 and 1.862 V at ss_cold. Both stay open
 (``signoff/pending``) after this first attempt.
 
+**Driver peaks at ff_hot, a step error and one real kick.** Attempt 2 ran the worst spans of the
+ff_hot cases again at a 20 ps largest step and reltol 1e-4 (the first 1.57, 0.47 and 1.2 us of
+``startup``, ``ratio_change`` and ``ratio_down_0``, decks copied to /tmp, 2026-12-23). The peaks on
+``xdrv2_1_p`` and ``xdrv5_1_p`` were the trapezoidal rule ringing on NAND outputs whose 50 ps edges
+fell between two solver points (1.954 V at the bench's step, 1.914 V in the reference). The one in
+``ratio_down`` was real: when ``third_main`` rose in 60 ps, the Sw5 main NAND's three pfets were all
+off before its nfet stack conducted, and the last pfet's channel charge put ``on5_n`` 0.12 V over
+vin (1.981 V across ``xnand5_n0`` in the reference, 2.029 V at the bench's step). Fix: 1/1 um MOS
+capacitors on ``third_main`` slow its edge, and a 1/1 um nfet capacitor on ``on5_n`` takes the
+charge. The stress cases now run with ``xmu=0.4``, which damps the ringing at the same cost
+(``converter.stress_transient`` has the comparison). ``signoff sim startup`` and ``ratio_down`` at
+every corner (2026-12-23) then read the largest device voltage at 1.9315 to 1.9399 V at ff_hot,
+1.868 to 1.884 V at tt and 1.820 to 1.838 V at ss_cold. At the bench's step the 1/3 to 1/2 change
+reads Sw2's lead 7.6 mV lower than the reference (1.9379 against 1.9455 V over the first 0.47 us),
+an edge that the step does not resolve, so that row's margin at ff_hot is about 4 mV.
+
 **Bottom plates from an estimate.** The kit's ``cap_mim_m3_1`` model is a capacitor between the two
 plates (area and perimeter terms) in series with the metal3 and via3 resistance, and has no
 capacitance from either plate to the substrate, so the schematic carries the bottom plates of C1

@@ -74,6 +74,12 @@ xsel_main_n1 sel_main_s0 third_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad
 * unit inverter, drives the third input of the Sw5 main NAND (1.9 fF) and its wire
 xsel_main_p third_main sel_main_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsel_main_n third_main sel_main_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1/1 um MOS capacitors, about 8.5 fF each when inverted: third_main rose in 60 ps at ff_hot onto its
+* 2 fF of gates, and the Sw5 main NAND's pfet, turning off with both others off, put its channel
+* charge on on5_n, 0.12 V over vin (a 20 ps reference run, 2026-12-23); the slower edge lets the
+* nfet stack conduct first
+xsel_main_cn vss third_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_main_cp vin third_main vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ph2 lead enable, about 0.6 ns after p2
 * Sw2 and Sw5 leads close after Sw3 and Sw7 and also open last, so that the charge of the large
@@ -233,6 +239,10 @@ xnand5_n2 nand5_s1 third_main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 * 1/1 um pfet capacitor on the lower stack node, as on the Ph1 NANDs: a select that falls before the main
 * enable rises cuts both stack nodes off, and put them 0.12 V under vss at ff_hot (runs of 2026-12-23)
 xnand5_cs vin nand5_s1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1 um nfet capacitor on the output, about 8.5 fF inverted while it is high: when the select rises in
+* Ph2 all three pfets turn off before the stack pulls the node down, so nothing holds it, and the
+* charge the last pfet lets go of is shared over this in place of the node's 4 fF
+xnand5_co vss on5_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * unit inverter: fanout 2.0 onto drv5_2
 xdrv5_1_p drv5_1 on5_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv5_1_n drv5_1 on5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

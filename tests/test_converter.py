@@ -308,7 +308,8 @@ def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
     assert _card(text, "rtrim_half_low_up1")[2] == "vin" and _card(text, "rtrim_half_low_up2")[2] == "0"
     assert _card(text, "rtrim_half_high_down1")[2] == "vin" and _card(text, "rtrim_third_high_up3")[2] == "vin"
     assert [card for card in _cards(text) if card.startswith(".include")] == [f'.include "{path}"' for path in INCLUDES]
-    assert _same_cards(_cards(text)[-3:], [*converter.transient(case.stop + 5e-9), ".end"])
+    solver = converter.stress_transient if case.stress else converter.transient
+    assert _same_cards(_cards(text)[-3:], [*solver(case.stop + 5e-9), ".end"])
     saved = {word for card in _cards(text) if card.startswith(".save") for word in card.split()[1:]}
     assert set(converter.STANDARD_SAVES) <= saved
     if case.name.startswith("ratio_down"):

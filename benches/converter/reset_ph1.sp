@@ -40,7 +40,7 @@ xdut vin 0 vout clk rst_n en mode below above
 + v(rst_n) v(xdut.half_sel)
 *@stress
 
-* transient: see converter.transient for the solver settings and their recorded comparison
-.option klu bypass=1 reltol=2e-3
+* transient: see converter.stress_transient for the solver settings and their recorded comparison
+.option klu bypass=1 reltol=2e-3 xmu=0.4
 .tran 1n 3.03u
 .end

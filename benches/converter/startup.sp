@@ -36,7 +36,7 @@ xdut vin 0 vout clk rst_n en mode below above
 .save v(vout) v(clk) v(below) v(above) v(xdut.ph1_req) v(xdut.density0) v(xdut.density1) v(xdut.density2) v(xdut.density3) v(xdut.density4) v(xdut.density5) v(xdut.xpower.a1) v(xdut.xpower.b1) v(xdut.xpower.a2) v(xdut.xpower.b2) v(vin) i(vsupply)
 *@stress
 
-* transient: see converter.transient for the solver settings and their recorded comparison
-.option klu bypass=1 reltol=2e-3
+* transient: see converter.stress_transient for the solver settings and their recorded comparison
+.option klu bypass=1 reltol=2e-3 xmu=0.4
 .tran 1n 3.03u
 .end

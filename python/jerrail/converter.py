@@ -151,6 +151,19 @@ def transient(stop):
     return [".option klu bypass=1 reltol=2e-3", f".tran 1n {stop:g}"]
 
 
+def stress_transient(stop):
+    """The same for the cases with stress rows, which judge the peak voltage of any time point. The
+    trapezoidal rule rings on a driver node whose edge is shorter than the step: at ff_hot a NAND
+    output of the switch drivers read 40 to 60 mV past its rail for one point after another, where
+    a run at a 20 ps largest step and reltol 1e-4 had it smooth (2026-12-23). xmu=0.4 damps that
+    ringing. On the first 0.47, 1.2 and 1.57 us of ratio_change, ratio_down_0 and startup at ff_hot
+    the largest device voltage read 1.9379, 1.9254 and 1.9315 V against 1.9455, 1.9254 and 1.9243 V
+    in that reference, where xmu=0.5 read 1.9388, 1.9357 and 1.9539 V, at the same cost. The peak
+    that it reads low (ratio_change, Sw2's lead) is an edge that the step does not resolve, not
+    ringing."""
+    return [".option klu bypass=1 reltol=2e-3 xmu=0.4", f".tran 1n {stop:g}"]
+
+
 def transistor_transient(stop):
     """The controller alone on its transistors (benches/converter/controller_alone.sp). A kit flop's
     internal nodes hold less charge than the

@@ -251,6 +251,10 @@ README's results table.
        (startup, every corner), over the 1.95 V limit; the power switches stay at or under 1.940 V
        and the sink under 0.82 V. With current-starved delay stages (attempt 1, design notes) the
        startup cases read 1.875 to 1.915 V at tt and 1.953 to 1.977 V at ff_hot (``signoff sim
-       startup``, 2026-12-23), the worst now the first inverter after the Sw2 and Sw5 main NANDs:
-       open at ff_hot, in ``signoff/pending``. The kit's MIM model has no bottom plate; Magic's metal3 figures
+       startup``, 2026-12-23), the worst now the first inverter after the Sw2 and Sw5 main NANDs.
+       A 20 ps reference run showed those as the solver's ringing, and one real kick on the Sw5 main
+       NAND's output; with that NAND's select edge slowed and its output loaded, and the stress
+       cases' solver damped (attempt 2, design notes), ``signoff sim startup`` and ``ratio_down``
+       at 638f252 read 1.9315 to 1.9399 V at ff_hot, 1.868 to 1.884 V at tt and 1.820 to 1.838 V
+       at ss_cold: met at every corner. The kit's MIM model has no bottom plate; Magic's metal3 figures
        give 0.40 to 0.51 pF, and the change at ff_hot with 0.585 pF read 1.928 V against 1.940 V.

@@ -54,6 +54,8 @@ module controller #(
   logic [5:0] density_next;
   logic       density_load;
   logic       density_clk;
+  logic       phase_load;
+  logic       phase_clk;
   logic       select_change;
   logic       answer_valid;
   logic       third_answer;
@@ -102,8 +104,19 @@ module controller #(
       .GCLK(ph1_req)
   );
 
-  // Accumulator
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Accumulator. Its flops take the clock only after a cycle whose step is not zero, through a
+  // third kit clock gate: a forced, disabled or select-change cycle, or N = 0, leaves the phase as it
+  // was, and at no load every sample is `above`, so the six flops would otherwise draw their clock
+  // current for nothing. The gate's enable comes from registers alone.
+  assign phase_load = step != 6'd0;
+
+  sky130_fd_sc_hd__dlclkp_1 phase_gate (
+      .CLK (clk),
+      .GATE(phase_load),
+      .GCLK(phase_clk)
+  );
+
+  always_ff @(posedge phase_clk or negedge rst_n) begin
     if (!rst_n) phase <= '0;
     else phase <= phase_sum[5:0];
   end

@@ -339,6 +339,19 @@ every corner (2026-12-23) then read the largest device voltage at 1.9315 to 1.93
 reads Sw2's lead 7.6 mV lower than the reference (1.9379 against 1.9455 V over the first 0.47 us),
 an edge that the step does not resolve, so that row's margin at ff_hot is about 4 mV.
 
+**Input current after a ratio change at 10 uA.** The row holds the input over the last 1 us of
+``ratio_down_10`` to the specification's no-load 30 uA. In the 1/3 ratio a 10 uA load needs at least
+3.3 uA from vin through an ideal converter, and the 1/3 ratio's own draw at no load is 27.47 uA at
+ff_hot (``ratio_down_0`` over the same microsecond, after the accumulator's clock gate), so the row
+can be met there only if that draw falls under 26.7 uA. At light load a fired cycle in the 1/3 ratio
+takes about 6.8 pC from vin over the no-load draw and lifts vout by about 7.4 mV, 8.7 pC into the
+1.19 nF output, where an ideal 1/3 cell would deliver three times what it takes (the split of the
+rest between gate drive, the bottom plates of C1 and C2 and the switches was not measured). The loop fires the cycles in pairs about 0.55 us apart at ff_hot,
+and the microsecond holds two or three of them: 43.11 uA at ff_hot, 34.72 uA at tt and 28.10 uA at
+ss_cold (``signoff sim ratio_down``, 2026-12-23, at cfd1707). Three attempts are recorded: the
+controller of review cases M1 and M2, N's flops behind a clock gate, and the accumulator behind a
+clock gate (each in ``signoff/pending``). The row stays open with these figures.
+
 **Bottom plates from an estimate.** The kit's ``cap_mim_m3_1`` model is a capacitor between the two
 plates (area and perimeter terms) in series with the metal3 and via3 resistance, and has no
 capacitance from either plate to the substrate, so the schematic carries the bottom plates of C1
@@ -711,6 +724,19 @@ gated branch, and ph1_req's fall at the slow Liberty corner (ss, 100 C, 1.60 V) 
 ``clk``'s, 0.10 ns inside its 2.5 ns budget (``signoff sim signoff/jerrail.toml flow``: setup 0.100
 ns, hold 0.153 ns, no routing violation, 232 cells). ``-delay_buffer_derate 0`` in the tree's
 arguments left the nine buffers in place; the slack is met, and thin.
+
+**The accumulator's flops behind a third clock gate.** At no load every sample is ``above``, so the
+accumulator's step is zero and its six flops hold their value, yet they took the clock every cycle.
+They now take it through a third kit clock gate, enabled after a cycle whose step is not zero; the
+phase they hold is the same at every edge (RTL test 600 passed with the same 24 listed misses, and
+the logic bench unchanged but for the figure of one listed miss). The controller alone on its
+transistors (2026-12-23, ``signoff sim noload`` and ``ratio_down``) draws 437.5 fC a cycle with every
+sample forced at tt, against 477.7 fC before, and 584.4 against 668.2 fC at ff_hot; free-running at
+N = 48 it draws 418.9 against 401.6 fC at tt, the gate's own clock pin. The no-load input went from
+17.52 to 16.72 uA at tt and from 29.67 to 27.88 uA at ff_hot, and the efficiency of ``half`` at tt
+from 66.21 to 66.09%. The flow (``sh flow/run.sh``) met timing with 244 cells: setup 0.141 ns (0.100
+before) and hold 0.142 ns; the model's fitted controller current, free-running, is now 8.72 uA
+(``make model-params`` at cfd1707).
 ``doc/controller_layout.png`` is drawn from that run's ``6_final.gds`` by ``flow/plot_layout.py``.
 About one CPU-minute of the run goes to each of the router's two pin-access passes, in global and
 in detailed routing. A profile showed the time in allocation inside the router's rule checker, and

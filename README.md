@@ -368,7 +368,7 @@ unknowns and counts unknown outputs after reset.
 enable timed, a 5% derate, `CORNERS = slow fast`), in `build/flow`, then times the routed block
 alone at the slow and at the fast Liberty corner and counts the final layout's routing violations.
 The bench `flow` prints the worst setup and hold slack and the violations. The routed controller
-is 232 cells in a core of 4,029 um2 (`make flow`, 2026-12-23 at commit a302f84, after the controller change for review cases M1 and M2 and N's clock gate):
+is 244 cells in a core of 4,086 um2 (`sh flow/run.sh` and `flow/plot_layout.py`, 2026-12-23 at commit cfd1707, after the accumulator's clock gate):
 
 ![controller layout](doc/controller_layout.png)
 

@@ -214,39 +214,39 @@ settle_ns runs from the step until vout stays within 5 mV of the range of the se
 clock edges; window_ns until the first clock edge with vout inside the new window.
 
 <!-- model records: written by python -m jerrail.datasheet model; do not edit by hand -->
-Records of make datasheet at 80349ef, from build/model/records.csv.
+Records of make datasheet at 57d16db with changes, from build/model/records.csv.
 
 | record | ratio | load uA | vout_mean_v | vout_min_v | vout_max_v | ripple_mv | efficiency_pct | iin_ua | forced_pct | density_end | settle_ns | window_ns | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| load | half | 10 | 0.8074 | 0.7873 | 0.8272 | 39.88 | 19.95 | 22.9 | 94.75 | 34 |  |  | ok |
-| load | half | 25 | 0.7939 | 0.7684 | 0.82 | 51.68 | 33.89 | 30.74 | 62.5 | 3 |  |  | FAIL: ripple 51.7 mV over 50 mV |
-| load | half | 50 | 0.7831 | 0.757 | 0.8149 | 57.97 | 46.76 | 45.17 | 11 | 6 |  |  | FAIL: ripple 58.0 mV over 50 mV |
-| load | half | 100 | 0.7909 | 0.7848 | 0.797 | 12.16 | 57.63 | 76.25 | 0 | 16 |  |  | ok |
-| load | half | 150 | 0.7937 | 0.7858 | 0.8009 | 15.11 | 61.87 | 106.7 | 0 | 25 |  |  | ok |
-| load | half | 200 | 0.7913 | 0.785 | 0.7999 | 14.9 | 64.19 | 136.9 | 0 | 33 |  |  | ok |
-| load | half | 250 | 0.7797 | 0.7398 | 0.8069 | 67.05 | 65.54 | 166 | 56 | 46 |  |  | FAIL: ripple 67.1 mV over 50 mV |
-| load | half | 300 | 0.7897 | 0.7821 | 0.7967 | 14.63 | 66.4 | 197.8 | 0 | 50 |  |  | ok |
-| load | half | 350 | 0.772 | 0.7631 | 0.7802 | 17.07 | 67.29 | 223.5 | 0 | 50 |  |  | ok |
-| load | half | 400 | 0.7704 | 0.7607 | 0.7778 | 17.13 | 67.69 | 252.7 | 0 | 57 |  |  | ok |
-| load | third | 10 | 0.5409 | 0.5305 | 0.5537 | 23.24 | 13.91 | 20.02 | 90.5 | 23 |  |  | ok |
-| load | third | 25 | 0.5238 | 0.5101 | 0.5422 | 32.14 | 25.71 | 27.98 | 9.75 | 5 |  |  | ok |
-| load | third | 50 | 0.5328 | 0.528 | 0.5379 | 9.912 | 33.81 | 43.7 | 0 | 13 |  |  | ok |
-| load | third | 100 | 0.5334 | 0.5292 | 0.5382 | 8.967 | 39.72 | 74.27 | 0 | 27 |  |  | ok |
-| load | third | 150 | 0.5351 | 0.532 | 0.5405 | 8.483 | 41.42 | 107.8 | 0 | 43 |  |  | ok |
-| load | third | 200 | 0.5252 | 0.5202 | 0.5305 | 10.28 | 44.31 | 131.9 | 0 | 50 |  |  | ok |
-| load | third | 250 | 0.5173 | 0.5109 | 0.5228 | 11.87 | 46.09 | 155.8 | 0 | 57 |  |  | ok |
-| load | third | 300 | 0.5097 | 0.4984 | 0.5122 | 13.77 | 47.41 | 179.2 | 0 | 63 |  |  | ok |
-| load | third | 350 | 0.4967 | 0.4952 | 0.4982 | 3.005 | 49 | 197.1 | 100 | 63 |  |  | ok |
-| load | third | 400 | 0.4825 | 0.4808 | 0.4843 | 3.434 | 50.1 | 214 | 100 | 63 |  |  | ok |
-| load step | half | 0 -> 300 | 0.7854 | 0.7385 | 0.8344 | 95.86 | 66.46 | 194.9 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
-| load step | half | 300 -> 0 | 0.8364 | 0.788 | 0.8367 | 48.68 | 7.714 | 18.65 | 99 | 47 | 250 |  | ok |
-| load step | third | 0 -> 300 | 0.5067 | 0.4815 | 0.5554 | 73.84 | 47.77 | 174.6 | 11.25 | 61 | 650 |  | FAIL: ripple 73.8 mV over 50 mV |
-| load step | third | 300 -> 0 | 0.5628 | 0.5007 | 0.5633 | 62.63 | 7.28 | 16.74 | 98.5 | 60 | 350 |  | FAIL: ripple 62.6 mV over 50 mV |
-| after idle | half | 0 for 200 us -> 300 | 0.7854 | 0.7385 | 0.8344 | 95.86 | 66.46 | 194.9 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
-| ratio change | third | 10, from half |  | 0.5033 | 0.8067 |  |  | 21.42 | 91.25 | 32 | 2000 | 1700 | ok |
-| ratio change | third | 150, from half |  | 0.4759 | 0.7943 |  |  | 89.22 | 9.75 | 28 | 5700 | 1150 | ok |
-| ratio change | half | 10, from third |  | 0.547 | 0.8423 |  |  | 31.8 | 95.5 | 37 | 2050 | 500 | ok |
-| ratio change | half | 150, from third |  | 0.5294 | 0.8132 |  |  | 114 | 23.75 | 25 | 2550 | 600 | ok |
+| load | half | 10 | 0.8074 | 0.7873 | 0.8272 | 39.88 | 19.64 | 23.25 | 94.75 | 34 |  |  | ok |
+| load | half | 25 | 0.7939 | 0.7684 | 0.82 | 51.69 | 33.5 | 31.1 | 62.5 | 3 |  |  | FAIL: ripple 51.7 mV over 50 mV |
+| load | half | 50 | 0.7831 | 0.757 | 0.8149 | 57.97 | 46.4 | 45.53 | 11 | 6 |  |  | FAIL: ripple 58.0 mV over 50 mV |
+| load | half | 100 | 0.7909 | 0.7848 | 0.797 | 12.16 | 57.35 | 76.61 | 0 | 16 |  |  | ok |
+| load | half | 150 | 0.7937 | 0.7858 | 0.8009 | 15.11 | 61.65 | 107.1 | 0 | 25 |  |  | ok |
+| load | half | 200 | 0.7913 | 0.785 | 0.7999 | 14.9 | 64.02 | 137.2 | 0 | 33 |  |  | ok |
+| load | half | 250 | 0.7797 | 0.7398 | 0.8069 | 67.05 | 65.39 | 166.4 | 56 | 46 |  |  | FAIL: ripple 67.1 mV over 50 mV |
+| load | half | 300 | 0.7897 | 0.7821 | 0.7967 | 14.63 | 66.27 | 198.2 | 0 | 50 |  |  | ok |
+| load | half | 350 | 0.7719 | 0.7631 | 0.7802 | 17.07 | 67.18 | 223.8 | 0 | 50 |  |  | ok |
+| load | half | 400 | 0.7704 | 0.7607 | 0.7778 | 17.13 | 67.58 | 253.1 | 0 | 57 |  |  | ok |
+| load | third | 10 | 0.5423 | 0.5301 | 0.5539 | 23.87 | 13.97 | 20.65 | 91 | 28 |  |  | ok |
+| load | third | 25 | 0.5254 | 0.5108 | 0.5432 | 32.35 | 25.11 | 28.19 | 12.75 | 5 |  |  | ok |
+| load | third | 50 | 0.5331 | 0.5287 | 0.5383 | 9.535 | 33.65 | 44.44 | 0 | 13 |  |  | ok |
+| load | third | 100 | 0.5337 | 0.5295 | 0.5385 | 8.967 | 39.55 | 75.08 | 0 | 27 |  |  | ok |
+| load | third | 150 | 0.5327 | 0.5286 | 0.5374 | 8.877 | 41.84 | 106 | 0 | 41 |  |  | ok |
+| load | third | 200 | 0.5256 | 0.5206 | 0.5309 | 10.28 | 44.16 | 132.4 | 0 | 50 |  |  | ok |
+| load | third | 250 | 0.5177 | 0.5113 | 0.5232 | 11.86 | 45.96 | 156.3 | 0 | 57 |  |  | ok |
+| load | third | 300 | 0.5101 | 0.4988 | 0.5126 | 13.77 | 47.3 | 179.7 | 0 | 63 |  |  | ok |
+| load | third | 350 | 0.4971 | 0.4956 | 0.4986 | 3.006 | 48.9 | 197.7 | 100 | 63 |  |  | ok |
+| load | third | 400 | 0.483 | 0.4813 | 0.4847 | 3.435 | 50.01 | 214.6 | 100 | 63 |  |  | ok |
+| load step | half | 0 -> 300 | 0.7854 | 0.7385 | 0.8344 | 95.87 | 66.33 | 195.3 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
+| load step | half | 300 -> 0 | 0.8364 | 0.788 | 0.8367 | 48.68 | 7.571 | 19 | 99 | 47 | 250 |  | ok |
+| load step | third | 0 -> 300 | 0.5093 | 0.4818 | 0.5555 | 73.75 | 47.37 | 177.1 | 8.5 | 63 | 650 |  | FAIL: ripple 73.8 mV over 50 mV |
+| load step | third | 300 -> 0 | 0.5649 | 0.5061 | 0.5653 | 59.27 | 6.821 | 17.02 | 98.5 | 62 | 350 |  | FAIL: ripple 59.3 mV over 50 mV |
+| after idle | half | 0 for 200 us -> 300 | 0.7854 | 0.7385 | 0.8344 | 95.87 | 66.33 | 195.3 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
+| ratio change | third | 10, from half |  | 0.5033 | 0.8067 |  |  | 21.8 | 91.5 | 33 | 2000 | 1700 | ok |
+| ratio change | third | 150, from half |  | 0.4759 | 0.7942 |  |  | 89.67 | 9.75 | 28 | 5700 | 1150 | ok |
+| ratio change | half | 10, from third |  | 0.5473 | 0.8333 |  |  | 31.75 | 95.5 | 36 | 850 | 500 | ok |
+| ratio change | half | 150, from third |  | 0.5274 | 0.8174 |  |  | 114.6 | 24.5 | 24 | 1.21e+04 | 600 | ok |
 <!-- end of model records -->
 
 ## Area
@@ -255,7 +255,7 @@ Records of make datasheet at 80349ef, from build/model/records.csv.
 |---|---|---|
 | MIM capacitors (C1, C2, Cout) | see the capacitor area row of the electrical table | schematic, `signoff run` |
 | Comparator bank, drawn | 310.4 x 57.3 um = 17,794 um2 | `make layout`, 2026-12-23 |
-| Controller, placed and routed (232 cells on sky130_fd_sc_hd, 40% utilisation) | core 4,029 um2 | `make flow`, 2026-12-23 at commit a302f84 |
+| Controller, placed and routed (244 cells on sky130_fd_sc_hd, 40% utilisation) | core 4,086 um2 | `sh flow/run.sh`, 2026-12-23 at commit cfd1707 |
 
 ## Curves
 

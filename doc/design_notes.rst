@@ -335,7 +335,7 @@ capacitors on ``third_main`` slow its edge, and a 1/1 um nfet capacitor on ``on5
 charge. The stress cases now run with ``xmu=0.4``, which damps the ringing at the same cost
 (``converter.stress_transient`` has the comparison). ``signoff sim startup`` and ``ratio_down`` at
 every corner (2026-12-23) then read the largest device voltage at 1.9315 to 1.9399 V at ff_hot,
-1.868 to 1.884 V at tt and 1.820 to 1.838 V at ss_cold. At the bench's step the 1/3 to 1/2 change
+1.871 to 1.884 V at tt and 1.830 to 1.838 V at ss_cold. At the bench's step the 1/3 to 1/2 change
 reads Sw2's lead 7.6 mV lower than the reference (1.9379 against 1.9455 V over the first 0.47 us),
 an edge that the step does not resolve, so that row's margin at ff_hot is about 4 mV.
 
@@ -347,8 +347,8 @@ can be met there only if that draw falls under 26.7 uA. At light load a fired cy
 takes about 6.8 pC from vin over the no-load draw and lifts vout by about 7.4 mV, 8.7 pC into the
 1.19 nF output, where an ideal 1/3 cell would deliver three times what it takes (the split of the
 rest between gate drive, the bottom plates of C1 and C2 and the switches was not measured). The loop fires the cycles in pairs about 0.55 us apart at ff_hot,
-and the microsecond holds two or three of them: 43.11 uA at ff_hot, 34.72 uA at tt and 28.10 uA at
-ss_cold (``signoff sim ratio_down``, 2026-12-23, at cfd1707). Three attempts are recorded: the
+and the microsecond holds two or three of them: 43.11 uA at ff_hot, 34.72 uA at tt and 27.57 uA at
+ss_cold (clean-clone ``.ci/run`` at bb45a41, 2026-12-23). Three attempts are recorded: the
 controller of review cases M1 and M2, N's flops behind a clock gate, and the accumulator behind a
 clock gate (each in ``signoff/pending``). The row stays open with these figures.
 

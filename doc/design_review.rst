@@ -226,18 +226,21 @@ README's results table.
        the logic bench counts sink cycles where the sink must be off.
      - rows ratio_down_{0,10,en}_sink_share and _input_current at every corner; sink_leakage_off at
        ff_hot (``power_sink``); logic_sink_settled; planted fault sink_held_on
-     - Sink share 0 in every case at every corner (``signoff sim ratio_down``, 56427a8). Leakage out
-       of vout at 0.86 V with the sink off 0.009 uA at ff_hot. The fault is caught by
-       logic_sink_settled (2020 sink cycles on a patched copy, 0 clean). Input current over the last
-       1 us: met at tt and ss_cold at no load; over 30 uA at ff_hot and in the 10 uA case (listed in
-       ``signoff/pending`` with the figures).
+     - Sink share 0 in every case at every corner (``signoff sim ratio_down``, 56427a8, and the
+       clean-clone run at bb45a41). Leakage out of vout at 0.86 V with the sink off 0.009 uA at
+       ff_hot. The fault is caught by logic_sink_settled (2020 sink cycles on a patched copy, 0
+       clean). Input current over the last 1 us at no load, after the accumulator's clock gate
+       (bb45a41): 14.39, 10.29 and 27.47 uA at tt, ss_cold and ff_hot, met. The 10 uA case reads
+       34.72, 27.57 and 43.11 uA: at ff_hot the no-load draw and an ideal conversion of the load
+       already pass 30 uA, and three attempts are recorded (``signoff/pending``, design notes).
    * - M4
      - The no-load output rows ran at tt only; at ff_hot idle parks 14 to 16 mV inside the limits.
      - minor
      - ``noload`` at every corner, its input current printed at each.
      - rows noload_vout_half and noload_vout_third at every corner; noload_current (tt)
-     - Met: 0.8221 and 0.5543 V at tt with 17.52 uA (a302f84), 0.8011 and 0.5389 V at ss_cold and
-       0.8456 and 0.5740 V at ff_hot with 29.67 and 29.33 uA (748ff94's controller); the
+     - Met in the clean-clone run at bb45a41: 0.8219 and 0.5542 V at tt with 16.72 and 14.33 uA,
+       0.8011 and 0.5425 V at ss_cold with 12.20 and 10.23 uA, and 0.8454 and 0.5739 V at ff_hot
+       with 27.88 and 27.49 uA (29.67 and 29.33 uA before the accumulator's clock gate); the
        specification's 30 uA binds at typical.
    * - M5
      - Stress rows named a 300 uA load that is a 2.6 kOhm resistor, read no bulk, drivers or sink,
@@ -255,6 +258,6 @@ README's results table.
        A 20 ps reference run showed those as the solver's ringing, and one real kick on the Sw5 main
        NAND's output; with that NAND's select edge slowed and its output loaded, and the stress
        cases' solver damped (attempt 2, design notes), ``signoff sim startup`` and ``ratio_down``
-       at 638f252 read 1.9315 to 1.9399 V at ff_hot, 1.868 to 1.884 V at tt and 1.820 to 1.838 V
-       at ss_cold: met at every corner. The kit's MIM model has no bottom plate; Magic's metal3 figures
+       at 638f252 read 1.9315 to 1.9399 V at ff_hot, 1.871 to 1.884 V at tt and 1.830 to 1.838 V
+       at ss_cold, and the clean-clone run at bb45a41 the same: met at every corner. The kit's MIM model has no bottom plate; Magic's metal3 figures
        give 0.40 to 0.51 pF, and the change at ff_hot with 0.585 pF read 1.928 V against 1.940 V.

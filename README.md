@@ -33,73 +33,73 @@ then stands in `signoff/pending`. `build/venv/bin/python -m jerrail.results RUN`
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-Figures of clean-clone .ci/run at commit bd309c4 (2026-12-23).
+Figures of clean-clone .ci/run at commit bb45a41 (2026-12-23).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.7899 |  |  | schematic |
 | Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7899 | 0.7499 | 0.8006 | schematic |
-| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5319 | 0.5065 | 0.5511 | schematic |
-| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.55 | 21.8 | 19.8 | schematic |
-| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.21 | 66.43 | 60.32 | schematic |
-| Input current at no load, each ratio | at most 30 uA | 15.13 to 17.52 |  |  | schematic |
+| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5318 | 0.5065 | 0.5511 | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.23 | 22.61 | 19.81 | schematic |
+| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 66.09 | 66.28 | 60.43 | schematic |
+| Input current at no load, each ratio | at most 30 uA | 14.33 to 16.72 |  |  | schematic |
 | Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0.083 to 2.997 | 0.139 to 2.634 | 0 to 2.156 | schematic |
-| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 0.2024 | 3.682 | 1.186 | schematic |
+| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 0.2035 | 3.605 | 1.168 | schematic |
 | Controller self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
 | Controller reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
-| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.1002 |  |  | configured |
-| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1528 |  |  | configured |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.1413 |  |  | configured |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1422 |  |  | configured |
 | Controller routing violations | at most 0 | 0 |  |  | configured |
-| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.55 |  |  | schematic |
-| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.21 |  |  | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.23 |  |  | schematic |
+| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.09 |  |  | schematic |
 | Comparator input-referred noise, an estimate from .noise | reported | 83.36 |  |  | schematic |
 | Trip point before trim, offset from its bound, each comparator | reported | -3.656 to 1.622 | -5.391 to 11.95 | -13.36 to 5.391 | schematic |
 | MIM capacitor area, flying and output | reported | 6.336e+05 |  |  | schematic |
 | Share of skipped cycles, 1/2 ratio, 300 uA, so that the loop is shown closed | at least 1 % | 21.5 |  |  | schematic |
 | Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 |  |  | schematic |
 | Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8219 | 0.8011 | 0.8454 | schematic |
-| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5543 | 0.5424 | 0.5739 | schematic |
-| Lowest switch node during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07029 | -0.07682 | -0.07435 | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) during start-up, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.889 | 1.84 | 1.957 (missed) | schematic |
-| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.0242 | 0.02106 | 0.02966 | schematic |
-| Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.0703 | -0.07777 | -0.07342 | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.915 | 1.856 | 1.977 (missed) | schematic |
-| Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.08438 | 0.07717 | 0.09117 | schematic |
-| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 1 to 24 ns | 10.5 | 10.35 | 10.78 | schematic |
+| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5542 | 0.5425 | 0.5739 | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07214 | -0.07732 | -0.0744 | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) during start-up, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.872 | 1.838 | 1.936 | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02662 | 0.02022 | 0.03541 | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07206 | -0.07718 | -0.07496 | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.884 | 1.838 | 1.938 | schematic |
+| Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.08422 | 0.07235 | 0.08809 | schematic |
+| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 1 to 24 ns | 10.76 | 10.41 | 10.61 | schematic |
 | Changes of the ratio select while ph1_req is high, the edge that starts a pulse included, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 0 to 0 | 0 | 0 | 0 | schematic |
-| Lowest switch node, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.0708 | -0.07701 | -0.07337 | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.875 | 1.841 | 1.953 (missed) | schematic |
-| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02489 | 0.02068 | 0.03042 | schematic |
+| Lowest switch node, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07132 | -0.07752 | -0.07512 | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.871 | 1.836 | 1.932 | schematic |
+| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02588 | 0.02043 | 0.03496 | schematic |
 | Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 (missed) |  |  | schematic |
 | Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8027 |  |  | schematic |
 | Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.6 |  |  | schematic |
 | Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7903 |  |  | schematic |
 | Ripple, 1/2 ratio, 100 uA | at most 50 mV | 48.46 |  |  | schematic |
-| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5352 |  |  | schematic |
-| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 28.48 |  |  | schematic |
-| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7851 | 0.7503 | 0.7998 | schematic |
-| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.5 (missed) | 83.26 (missed) | 69.49 (missed) | schematic |
-| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1900 | 1700 | 1850 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.5537 | 0.5418 | 0.5775 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.07081 | -0.07338 | -0.07368 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08507 | 0.07699 | 0.08935 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.914 | 1.85 | 2.029 (missed) | schematic |
+| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5353 |  |  | schematic |
+| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 28.45 |  |  | schematic |
+| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7852 | 0.7508 | 0.7998 | schematic |
+| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 73.51 (missed) | 83.26 (missed) | 69.49 (missed) | schematic |
+| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1900 | 1750 | 1850 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.5536 | 0.5404 | 0.5774 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.07285 | -0.08004 | -0.07534 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.08409 | 0.07247 | 0.08989 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.884 | 1.83 | 1.94 | schematic |
 | Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1800 | 1700 | 1750 | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5498 | 0.5335 | 0.5632 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.07033 | -0.07937 | -0.07365 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08519 | 0.0776 | 0.09116 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.91 | 1.862 | 2.03 (missed) | schematic |
-| Time from a 1/2 to 1/3 change with en low across it (low a quarter period before the change to 1 us after it) until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 2600 | 2350 | 2550 | schematic |
-| Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.5537 | 0.542 | 0.5707 | schematic |
-| Lowest switch node across a 1/2 to 1/3 change with en low across it, 0 uA | at least -0.3 V | -0.07095 | -0.05852 | -0.07365 | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.08447 | 0.07762 | 0.09068 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change with en low across it, 0 uA | at most 1.95 V | 1.916 | 1.851 | 1.941 | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5498 | 0.5332 | 0.563 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.07226 | -0.08071 | -0.07519 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08426 | 0.07244 | 0.08992 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.884 | 1.831 | 1.94 | schematic |
+| Time from a 1/2 to 1/3 change with en low across it (low a quarter period before the change to 1 us after it) until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 2600 | 2450 | 2550 | schematic |
+| Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.5536 | 0.5403 | 0.5706 | schematic |
+| Lowest switch node across a 1/2 to 1/3 change with en low across it, 0 uA | at least -0.3 V | -0.07285 | -0.08004 | -0.07534 | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.08365 | 0.07246 | 0.08974 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change with en low across it, 0 uA | at most 1.95 V | 1.884 | 1.83 | 1.94 | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA | at most 0 % | 0 | 0 | 0 | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 15.21 | 11.12 | 29.13 | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 14.39 | 10.29 | 27.47 | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 10 uA | at most 0 % | 0 | 0 | 0 | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 10 uA, held to the specification's no-load limit | at most 30 uA | 35.15 (missed) | 28.07 | 44.47 (missed) | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 10 uA, held to the specification's no-load limit | at most 30 uA | 34.72 (missed) | 27.57 | 43.11 (missed) | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA, en low across the change | at most 0 % | 0 | 0 | 0 | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 15.21 | 11.12 | 29.54 | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 14.4 | 10.29 | 27.87 | schematic |
 | Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8115 |  |  | schematic |
 | Cycles with sink_en high in the logic bench's measured windows and over the last 1 us of its 1/2 to 1/3 change | at most 0 | 0 |  |  | configured |
 | Current out of vout at 0.86 V with sink_en low and every power switch open (the sink's leakage, the open switches' included) | at most 0.3 uA |  |  | 0.009054 | schematic |
@@ -324,10 +324,14 @@ usual PATH, its Python 3.11 first, with one ngspice run of 20 minutes beside it)
 232.1 CPU-minutes; both gave the same figures to the last digit. With the sequences' cases added
 (ratio_down_en and the controller's own run in ratio_down, reset_ph1 in startup, noload at every
 corner) and the stress search over every device, the one at bd309c4 (2026-12-23, usual PATH, the
-machine otherwise idle) took 51 minutes on 8 cores and 339.4 CPU-minutes.
-`.ci/run` prints its wall and CPU time at its end; the budget (30 minutes on 8 cores, 150
-CPU-minutes) is not met yet and stands in `signoff/pending` (ci_time). No run was made on a 2-core
-machine.
+machine otherwise idle) took 51 minutes on 8 cores and 339.4 CPU-minutes. The benches ran
+alone about 2.3 times faster on the machine of the next runs (`half` at tt 4.3 minutes at 638f252,
+10 to 12 minutes in the session of bd309c4): the one at 638f252 (2026-12-23, the switch drivers' fix and the stress cases'
+damped solver, the machine otherwise idle) took 18 minutes on 8 cores and 109.4 CPU-minutes, and
+the one at bb45a41 (the accumulator's clock gate added) 19 minutes and 117.2 CPU-minutes.
+`.ci/run` prints its wall and CPU time at its end, against the budget of 30 minutes on 8 cores and
+150 CPU-minutes; on a machine as slow as that of bd309c4 the same work would take about 2.3 times as
+long, past both. No run was made on a 2-core machine.
 
 ## Model
 

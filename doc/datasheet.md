@@ -96,73 +96,73 @@ sign-off run. "(missed)" marks a figure outside its limit, which then stands in
 `signoff/pending`. Rows on 8 mismatch samples give the range over the samples.
 
 <!-- electrical table: written by python -m jerrail.datasheet table; do not edit by hand -->
-Figures of clean-clone .ci/run at commit bd309c4 (2026-12-23).
+Figures of clean-clone .ci/run at commit bb45a41 (2026-12-23).
 
 | Parameter | Limit | Min | Typ (tt) | Max | Corners | Source |
 |---|---|---|---|---|---|---|
 | Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.7899 | 0.7899 | 0.7899 | tt | schematic |
 | Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7499 | 0.7899 | 0.8006 | tt, ss_cold, ff_hot | schematic |
-| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5065 | 0.5319 | 0.5511 | tt, ss_cold, ff_hot | schematic |
-| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.55 | 16.55 | 21.8 | tt, ss_cold, ff_hot | schematic |
-| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 60.32 | 66.21 | 66.43 | tt, ss_cold, ff_hot | schematic |
-| Input current at no load, each ratio | at most 30 uA | 15.13 | 15.13 to 17.52 | 17.52 | tt | schematic |
+| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5065 | 0.5318 | 0.5511 | tt, ss_cold, ff_hot | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.23 | 16.23 | 22.61 | tt, ss_cold, ff_hot | schematic |
+| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 60.43 | 66.09 | 66.28 | tt, ss_cold, ff_hot | schematic |
+| Input current at no load, each ratio | at most 30 uA | 14.33 | 14.33 to 16.72 | 16.72 | tt | schematic |
 | Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0 | 0.083 to 2.997 | 2.997 | tt, ss_cold, ff_hot | schematic |
-| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 0.2024 | 0.2024 | 3.682 | tt, ss_cold, ff_hot | schematic |
+| Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 0.2035 | 0.2035 | 3.605 | tt, ss_cold, ff_hot | schematic |
 | Controller self-checking bench around the model, failures | at most 0 | 0 | 0 | 0 | tt | configured |
 | Controller reset test in Icarus, unknown outputs | at most 0 | 0 | 0 | 0 | tt | configured |
-| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.1002 | 0.1002 | 0.1002 | tt | configured |
-| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1528 | 0.1528 | 0.1528 | tt | configured |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.1413 | 0.1413 | 0.1413 | tt | configured |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1422 | 0.1422 | 0.1422 | tt | configured |
 | Controller routing violations | at most 0 | 0 | 0 | 0 | tt | configured |
-| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.55 | 16.55 | 16.55 | tt | schematic |
-| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.21 | 66.21 | 66.21 | tt | schematic |
+| Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.23 | 16.23 | 16.23 | tt | schematic |
+| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.09 | 66.09 | 66.09 | tt | schematic |
 | Comparator input-referred noise, an estimate from .noise | reported | 83.36 | 83.36 | 83.36 | tt | schematic |
 | Trip point before trim, offset from its bound, each comparator | reported | -13.36 | -3.656 to 1.622 | 11.95 | tt, ss_cold, ff_hot | schematic |
 | MIM capacitor area, flying and output | reported | 6.336e+05 | 6.336e+05 | 6.336e+05 | tt | schematic |
 | Share of skipped cycles, 1/2 ratio, 300 uA, so that the loop is shown closed | at least 1 % | 21.5 | 21.5 | 21.5 | tt | schematic |
 | Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 | 0 | 0 | tt | schematic |
 | Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8011 | 0.8219 | 0.8454 | tt, ss_cold, ff_hot | schematic |
-| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5424 | 0.5543 | 0.5739 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07682 | -0.07029 | -0.07029 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) during start-up, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.84 | 1.889 | 1.957 (missed) | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02106 | 0.0242 | 0.02966 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07777 | -0.0703 | -0.0703 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.856 | 1.915 | 1.977 (missed) | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.07717 | 0.08438 | 0.09117 | tt, ss_cold, ff_hot | schematic |
-| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 1 to 24 ns | 10.35 | 10.5 | 10.78 | tt, ss_cold, ff_hot | schematic |
+| Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5425 | 0.5542 | 0.5739 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07732 | -0.07214 | -0.07214 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) during start-up, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.838 | 1.872 | 1.936 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02022 | 0.02662 | 0.03541 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07718 | -0.07206 | -0.07206 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.838 | 1.884 | 1.938 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.07235 | 0.08422 | 0.08809 | tt, ss_cold, ff_hot | schematic |
+| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 1 to 24 ns | 10.41 | 10.76 | 10.76 | tt, ss_cold, ff_hot | schematic |
 | Changes of the ratio select while ph1_req is high, the edge that starts a pulse included, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 0 to 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07701 | -0.0708 | -0.0708 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.841 | 1.875 | 1.953 (missed) | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02068 | 0.02489 | 0.03042 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07752 | -0.07132 | -0.07132 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.836 | 1.871 | 1.932 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02043 | 0.02588 | 0.03496 | tt, ss_cold, ff_hot | schematic |
 | Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 | 3 | 3 (missed) | tt | schematic |
 | Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8027 | 0.8027 | 0.8027 | tt | schematic |
 | Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.6 | 38.6 | 38.6 | tt | schematic |
 | Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7903 | 0.7903 | 0.7903 | tt | schematic |
 | Ripple, 1/2 ratio, 100 uA | at most 50 mV | 48.46 | 48.46 | 48.46 | tt | schematic |
-| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5352 | 0.5352 | 0.5352 | tt | schematic |
-| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 28.48 | 28.48 | 28.48 | tt | schematic |
-| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7503 | 0.7851 | 0.7998 | tt, ss_cold, ff_hot | schematic |
-| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 69.49 | 73.5 | 83.26 (missed) | tt, ss_cold, ff_hot | schematic |
-| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1700 | 1900 | 1900 | tt, ss_cold, ff_hot | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.5418 | 0.5537 | 0.5775 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.07368 | -0.07081 | -0.07081 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.07699 | 0.08507 | 0.08935 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.85 | 1.914 | 2.029 (missed) | tt, ss_cold, ff_hot | schematic |
+| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5353 | 0.5353 | 0.5353 | tt | schematic |
+| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 28.45 | 28.45 | 28.45 | tt | schematic |
+| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7508 | 0.7852 | 0.7998 | tt, ss_cold, ff_hot | schematic |
+| Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 69.49 | 73.51 | 83.26 (missed) | tt, ss_cold, ff_hot | schematic |
+| Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1750 | 1900 | 1900 | tt, ss_cold, ff_hot | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.5404 | 0.5536 | 0.5774 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.08004 | -0.07285 | -0.07285 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.07247 | 0.08409 | 0.08989 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.83 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
 | Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1700 | 1800 | 1800 | tt, ss_cold, ff_hot | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5335 | 0.5498 | 0.5632 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.07937 | -0.07033 | -0.07033 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.0776 | 0.08519 | 0.09116 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.862 | 1.91 | 2.03 (missed) | tt, ss_cold, ff_hot | schematic |
-| Time from a 1/2 to 1/3 change with en low across it (low a quarter period before the change to 1 us after it) until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 2350 | 2600 | 2600 | tt, ss_cold, ff_hot | schematic |
-| Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.542 | 0.5537 | 0.5707 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node across a 1/2 to 1/3 change with en low across it, 0 uA | at least -0.3 V | -0.07365 | -0.07095 | -0.05852 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.07762 | 0.08447 | 0.09068 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change with en low across it, 0 uA | at most 1.95 V | 1.851 | 1.916 | 1.941 | tt, ss_cold, ff_hot | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5332 | 0.5498 | 0.563 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.08071 | -0.07226 | -0.07226 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.07244 | 0.08426 | 0.08992 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.831 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
+| Time from a 1/2 to 1/3 change with en low across it (low a quarter period before the change to 1 us after it) until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 2450 | 2600 | 2600 | tt, ss_cold, ff_hot | schematic |
+| Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.5403 | 0.5536 | 0.5706 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node across a 1/2 to 1/3 change with en low across it, 0 uA | at least -0.3 V | -0.08004 | -0.07285 | -0.07285 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.07246 | 0.08365 | 0.08974 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change with en low across it, 0 uA | at most 1.95 V | 1.83 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA | at most 0 % | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 11.12 | 15.21 | 29.13 | tt, ss_cold, ff_hot | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 10.29 | 14.39 | 27.47 | tt, ss_cold, ff_hot | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 10 uA | at most 0 % | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 10 uA, held to the specification's no-load limit | at most 30 uA | 28.07 | 35.15 | 44.47 (missed) | tt, ss_cold, ff_hot | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 10 uA, held to the specification's no-load limit | at most 30 uA | 27.57 | 34.72 | 43.11 (missed) | tt, ss_cold, ff_hot | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA, en low across the change | at most 0 % | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 11.12 | 15.21 | 29.54 | tt, ss_cold, ff_hot | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 10.29 | 14.4 | 27.87 | tt, ss_cold, ff_hot | schematic |
 | Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8115 | 0.8115 | 0.8115 | tt | schematic |
 | Cycles with sink_en high in the logic bench's measured windows and over the last 1 us of its 1/2 to 1/3 change | at most 0 | 0 | 0 | 0 | tt | configured |
 | Current out of vout at 0.86 V with sink_en low and every power switch open (the sink's leakage, the open switches' included) | at most 0.3 uA | 0.009054 |  | 0.009054 | ff_hot | schematic |

@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SAMPLE ?= 3
 CONFIG := signoff/jerrail.toml
 
-.PHONY: all venv build tables typ trim corners crossings layout gds flow model model-params datasheet test check clean
+.PHONY: all venv build tables typ trim corners crossings layout gds flow model model-params sweep datasheet test check clean
 
 all: build
 
@@ -100,14 +100,29 @@ MODEL_SOURCES := model/run.sh model/model_run.sv model/jerrail_rn.sv model/jerra
 model: $(VENV_READY) $(MODEL_PARAMS) $(MODEL_SOURCES)
 	$(PYTHON) -m jerrail.model_records --params $(MODEL_PARAMS) --out build/model
 
-# The parameter file again from the block runs at tt (the model_fit bench, about 3 minutes)
-MODEL_FIT_RUN := build/signoff/model_params
+# The parameter file again from the block runs at a corner (the model_fit bench, about 3 minutes):
+# make model-params writes model/params_fitted_tt.txt, make model-params CORNER=ff_hot the ff_hot one
+CORNER ?= tt
+MODEL_FIT_RUN := build/signoff/model_params/$(CORNER)
 
 model-params: build $(GDS)
-	signoff sim $(CONFIG) model_fit --corner tt --out $(MODEL_FIT_RUN)
-	{ sed -n 1p $(MODEL_FIT_RUN)/spec/model_fit/tt/params.txt; \
-	  echo "# copied to $(MODEL_PARAMS) by make model-params on $$(date -u +%F) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
-	  sed 1d $(MODEL_FIT_RUN)/spec/model_fit/tt/params.txt; } > $(MODEL_PARAMS)
+	signoff sim $(CONFIG) model_fit --corner $(CORNER) --out $(MODEL_FIT_RUN)
+	{ sed -n 1p $(MODEL_FIT_RUN)/spec/model_fit/$(CORNER)/params.txt; \
+	  echo "# copied to model/params_fitted_$(CORNER).txt by make model-params on $$(date -u +%F) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	  sed 1d $(MODEL_FIT_RUN)/spec/model_fit/$(CORNER)/params.txt; } > model/params_fitted_$(CORNER).txt
+
+# The loop's load sweep on the model with each corner's committed parameters, steady loads from N
+# at either end and load steps (python/jerrail/model_sweep.py, under a minute a corner), and its
+# tables in the datasheet
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: $(VENV_READY) $(MODEL_SOURCES) python/jerrail/model_sweep.py
+	for corner in $(SWEEP_CORNERS); do \
+	  $(PYTHON) -m jerrail.model_sweep --params model/params_fitted_$$corner.txt --out build/sweep/$$corner \
+	    --jobs 2 > build/sweep.$$corner.log || { cat build/sweep.$$corner.log; exit 1; }; \
+	  tail -n 5 build/sweep.$$corner.log; \
+	done
+	$(PYTHON) -m jerrail.datasheet sweep
 
 # The datasheet's curves from their own runs (python/jerrail/datasheet.py): the bank's trips against
 # temperature and supply, vout at 300 uA on transistors, efficiency against load and load steps on

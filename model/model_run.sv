@@ -49,6 +49,7 @@ module model_run;
   real   preset_v;
   int    settle;
   int    cycles;
+  int    density_preset;
 
   function automatic real real_arg(input string name, input real fallback);
     string text;
@@ -216,6 +217,10 @@ module model_run;
     preset_v = real_arg("preset_v", mode ? 0.78 : 0.52);
     settle = count_arg("settle", 100);
     cycles = count_arg("cycles", 200);
+    // N deposited into the controller's register after the reset's release, so that the load sweep
+    // can start the loop from either end of N's range; without it N starts at its reset value
+    density_preset = count_arg("density_preset", -1);
+    if (density_preset > 63) $fatal(1, "model_run: +density_preset=%0d is outside 0 to 63", density_preset);
     if (cycles < 1) $fatal(1, "model_run: +cycles must be 1 or more");
     if ($value$plusargs("profile=%s", profile_path)) read_profile(profile_path);
     if ($value$plusargs("trace=%s", trace_path)) begin
@@ -239,6 +244,8 @@ module model_run;
       begin
         #(RESET_RELEASE_NS - $realtime);
         if (!reset_held) rst_n = 1'b1;
+        #1;
+        if (density_preset >= 0) rn.dut.density = 6'(density_preset);
       end
       begin
         for (line = 0; line < profile_count; line++) begin

@@ -39,6 +39,8 @@ NEEDS = {
     # model/run.sh compiles the model and the controller's RTL itself
     "model": ([VENV, PIP], "-m jerrail.model_records --params model/params_fitted_tt.txt"),
     "model-params": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff sim signoff/jerrail.toml model_fit --corner tt"),
+    # the sweep runs the model from the three committed parameter files
+    "sweep": ([VENV, PIP], "-m jerrail.model_sweep --params model/params_fitted_"),
 }
 
 

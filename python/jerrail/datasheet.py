@@ -282,6 +282,30 @@ def model_curves(label):
     print("doc/datasheet.md: records table")
 
 
+SWEEP_BEGIN = "<!-- load sweep: written by python -m jerrail.datasheet sweep; do not edit by hand -->"
+SWEEP_END = "<!-- end of load sweep -->"
+SWEEP_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def sweep_tables(label):
+    """The load sweep's table of each corner, from make sweep's build/sweep/CORNER/sweep.csv."""
+    from jerrail.model_sweep import HEADS
+    parts = [f"Tables of {label}, from build/sweep/CORNER/sweep.csv."]
+    for corner in SWEEP_CORNERS:
+        path = ROOT / "build/sweep" / corner / "sweep.csv"
+        if not path.exists():
+            raise DatasheetError(f"{path} is missing; run make sweep first")
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+        if not rows or set(HEADS) - set(rows[0]):
+            raise DatasheetError(f"{path} holds no points with the columns {', '.join(HEADS)}")
+        lines = [f"### {corner}", "", "| " + " | ".join(HEADS) + " |", "|---" * len(HEADS) + "|"]
+        lines += ["| " + " | ".join(row[column] for column in HEADS) + " |" for row in rows]
+        parts.append("\n".join(lines))
+    replace_between(DOC / "datasheet.md", SWEEP_BEGIN, SWEEP_END, "\n\n".join(parts))
+    print("doc/datasheet.md: load sweep tables")
+
+
 RECORDS_BEGIN = "<!-- model records: written by python -m jerrail.datasheet model; do not edit by hand -->"
 RECORDS_END = "<!-- end of model records -->"
 RECORD_COLUMNS = ("record", "ratio", "load uA", "vout_mean_v", "vout_min_v", "vout_max_v", "ripple_mv",
@@ -308,7 +332,7 @@ def replace_between(sheet, begin, end, body):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("what", choices=("table", "vout", "trips", "model"))
+    parser.add_argument("what", choices=("table", "vout", "trips", "model", "sweep"))
     parser.add_argument("run", nargs="?", help="table: the run its figures come from, as the datasheet names it")
     parser.add_argument("--values", default=str(ROOT / "build/signoff/jerrail/spec/values.csv"))
     parser.add_argument("--config", default=str(ROOT / "signoff/jerrail.toml"))
@@ -321,7 +345,7 @@ def main(argv=None):
             write_table(args.run, args.values, args.config, args.sheet)
         else:
             label = f"make datasheet at {commit()}"
-            {"vout": vout_curve, "trips": trip_curve, "model": model_curves}[args.what](label)
+            {"vout": vout_curve, "trips": trip_curve, "model": model_curves, "sweep": sweep_tables}[args.what](label)
     except (DatasheetError, results.ResultsError) as error:
         sys.exit(f"datasheet: {error}")
     return 0

@@ -50,8 +50,9 @@ def parse_printed(text, names=PRINTED):
     return found
 
 
-def run_model(params, mode, load_ua, preset, settle, cycles, profile=None, trace=None, log=None):
-    """One run of the model through model/run.sh; its printed figures."""
+def run_model(params, mode, load_ua, preset, settle, cycles, profile=None, trace=None, log=None, density_preset=None):
+    """One run of the model through model/run.sh; its printed figures. density_preset, where given,
+    is deposited as N after the reset's release."""
     if not RUN_SCRIPT.is_file():
         raise ModelError(f"{RUN_SCRIPT} is missing, so the model cannot run")
     arguments = ["sh", str(RUN_SCRIPT), f"+params={params}", f"+mode={mode}", f"+load_ua={load_ua:g}",
@@ -60,6 +61,8 @@ def run_model(params, mode, load_ua, preset, settle, cycles, profile=None, trace
         arguments.append(f"+profile={profile}")
     if trace:
         arguments.append(f"+trace={trace}")
+    if density_preset is not None:
+        arguments.append(f"+density_preset={density_preset}")
     result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
     if log:
         Path(log).write_text(" ".join(arguments) + "\n" + result.stdout + result.stderr)

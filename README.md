@@ -146,7 +146,9 @@ operating ranges (outside CI), and `make tables` writes the gm/ID, switch-resist
 inverter-delay tables under `build/tables/` that the device sizes cite. `make model` runs the
 records on the real-number model at tt in about half a minute (efficiency against load in both
 ratios, load steps, a long idle, both ratio changes; see Model), `make model-params` fits the
-model's parameter file again from block runs at tt (about 3 minutes), `make flow` places and routes
+model's parameter file again from block runs at tt (about 3 minutes; `CORNER=ss_cold` or
+`CORNER=ff_hot` for those corners' files), `make sweep` runs the loop's load sweep on the model at
+the three corners' files and writes its tables into the datasheet (about 2 minutes), `make flow` places and routes
 the controller in the kit's stock OpenROAD flow and times it (about 4 minutes), and
 `make datasheet` draws the datasheet's curves from its own runs (about 12 minutes).
 `tests/test_fresh_clone.py` checks, in a copy of the tracked files, that each of these commands

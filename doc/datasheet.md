@@ -249,6 +249,21 @@ Records of make datasheet at 57d16db with changes, from build/model/records.csv.
 | ratio change | half | 150, from third |  | 0.5274 | 0.8174 |  |  | 114.6 | 24.5 | 24 | 1.21e+04 | 600 | ok |
 <!-- end of model records -->
 
+## Load sweep on the model
+
+`make sweep` runs the loop on the model with the parameters fitted at tt, ss_cold and ff_hot
+(`model/params_fitted_CORNER.txt`, from `make model-params CORNER=...`), in each ratio: steady loads
+from 0 to 300 uA with N started at either end of its range (0 and 63), and steps between idle
+(0 uA), light (30 uA) and full load (300 uA) in both directions from N's reset value. A steady
+point runs 800 cycles and is measured over the next 200; a step comes after 800 cycles at the first
+load and is measured over the 200 cycles after it. density_settle_us runs from the start (the step)
+until N stays within one step of where it ends, over 1000 cycles (the 800 after the step); "moving"
+marks an N still outside that band within the last 200 cycles. The bench `sweep` runs the tt sweep
+in CI and holds its worst ripple to 50 mV.
+
+<!-- load sweep: written by python -m jerrail.datasheet sweep; do not edit by hand -->
+<!-- end of load sweep -->
+
 ## Area
 
 | Part | Area | Source |

@@ -640,6 +640,37 @@ line ends are now compared as byte codes. A character of an element of a string 
 conditional between two formatted strings failed to compile or came out empty, so both are written
 with a plain string variable and an ``if``.
 
+**The loop's load sweep.** ``make sweep`` (``python/jerrail/model_sweep.py``) runs the loop on the
+model with each corner's fitted parameters: 9 loads from 0 to 300 uA in each ratio with N deposited
+at 0 and at 63 after the reset, and six steps between 0, 30 and 300 uA in each ratio, 48 points a
+corner (the datasheet's tables). With the present controller (2026-12-23, parameters fitted at
+cfd1707 for tt and at f8ce4c0 and c6a8296 for ff_hot and ss_cold) 23, 19 and 23 points fail at tt,
+ss_cold and ff_hot, the worst ripple 95.9, 106.7 and 82.2 mV. Two causes show. After a step up
+from idle or light load vout falls through the window before ``above`` lets go, the comparators'
+lag of review case M6, so every step to 300 uA ripples 71 to 107 mV. At steady light loads N stays
+where it started: from N = 0 at 10 to 150 uA in the 1/2 ratio a forced fire lifts vout over the
+window and the many ``above`` samples that follow outweigh the ``below`` ones, so N steps down or
+holds and the window's forced fires carry the load at 62 to 79 mV; from N = 63 it walks down one
+step a frame and is still moving 40 us later. Three density rules were tried on the model alone
+(``model/run.sh`` with the RTL changed in a scratch tree, 2026-12-23), none of them in the
+controller yet:
+
+- Correction counting: a ``below`` sample counts only where the accumulator would not have fired,
+  an ``above`` sample only where it would have. N = 0 starts now settle at light load (18 to 21 mV),
+  but the accumulator's phase is frozen through forced cycles, so the counterfactual repeats one
+  answer for a whole forced run, and the 1/2 ratio at 150 uA from N = 0 still limit-cycles at 79 mV
+  with N at 8. 19 of 48 points fail at tt.
+- N follows eight times the frame's fire count, a quarter of the distance a frame: from either end
+  N finds 100 to 300 uA in 4 to 9 us and steady ripple is 8 to 25 mV at most loads (worst 51.6 mV),
+  but a change of one fire in a frame's count moves N by two steps, against the one step that the
+  density rows of ``half`` and ``third`` allow. 18 of 48 fail at tt.
+- The same beyond one fire of the count, an eighth of the distance, and the one-step balance rule
+  within it: worst steady ripple 59.1, 22.9 and 54.5 mV at tt, ss_cold and ff_hot, 10, 14 and 14
+  points failing, every step up still 76 to 104 mV.
+
+The density rule therefore mends the steady points, and the steps need the faster comparators of
+case M6 first.
+
 
 The controller's place and route
 --------------------------------

@@ -344,7 +344,7 @@ def main(argv=None):
                 raise DatasheetError("table needs the name of the run its figures come from")
             write_table(args.run, args.values, args.config, args.sheet)
         else:
-            label = f"make datasheet at {commit()}"
+            label = f"make {'sweep' if args.what == 'sweep' else 'datasheet'} at {commit()}"
             {"vout": vout_curve, "trips": trip_curve, "model": model_curves, "sweep": sweep_tables}[args.what](label)
     except (DatasheetError, results.ResultsError) as error:
         sys.exit(f"datasheet: {error}")

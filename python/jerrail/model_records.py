@@ -109,10 +109,10 @@ class Runner:
         self.params, self.folder = Path(params).resolve(), Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def run(self, name, ratio, load_ua, settle, cycles, profile=None, trace=False):
+    def run(self, name, ratio, load_ua, settle, cycles, profile=None, trace=False, density_preset=None):
         trace_path = self.folder / f"{name}.trace" if trace else None
         figures = run_model(self.params, ratio, load_ua, CENTRES[ratio], settle, cycles, profile=profile,
-                            trace=trace_path, log=self.folder / f"{name}.log")
+                            trace=trace_path, log=self.folder / f"{name}.log", density_preset=density_preset)
         return figures, (read_trace(trace_path) if trace else None)
 
     def sweep(self, ratio, load_ua):

@@ -15,8 +15,8 @@ import numpy
 
 from jerrail import fit
 from jerrail.converter import FIRST_EDGE, PERIOD
-from jerrail.model import ModelError, run_model
-from jerrail.model_records import CENTRES, LIMITS, RATIOS, RIPPLE_LIMIT_MV, read_trace, write_profile
+from jerrail.model import ModelError
+from jerrail.model_records import LIMITS, RATIOS, RIPPLE_LIMIT_MV, Runner, write_profile
 
 ROOT = Path(__file__).resolve().parents[2]
 LOADS_UA = (0, 10, 30, 50, 100, 150, 200, 250, 300)
@@ -88,16 +88,9 @@ def worst(points):
     return found
 
 
-class Sweep:
-    def __init__(self, params, folder):
-        self.params, self.folder = Path(params).resolve(), Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-
+class Sweep(Runner):
     def run(self, name, ratio, load_ua, settle, cycles, profile=None, preset=None):
-        trace = self.folder / f"{name}.trace"
-        figures = run_model(self.params, ratio, load_ua, CENTRES[ratio], settle, cycles, profile=profile,
-                            trace=trace, log=self.folder / f"{name}.log", density_preset=preset)
-        return figures, read_trace(trace)
+        return super().run(name, ratio, load_ua, settle, cycles, profile=profile, trace=True, density_preset=preset)
 
     def steady(self, ratio, load_ua, preset):
         figures, trace = self.run(f"steady_{ratio}_{load_ua}_n{preset}", ratio, load_ua, SETTLE_CYCLES,

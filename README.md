@@ -33,7 +33,7 @@ then stands in `signoff/pending`. `build/venv/bin/python -m jerrail.results RUN`
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-Figures of clean-clone .ci/run at commit bb45a41 (2026-12-23).
+Figures of clean-clone .ci/run at commit a0087fa (2026-12-23).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -102,6 +102,7 @@ Figures of clean-clone .ci/run at commit bb45a41 (2026-12-23).
 | Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 14.4 | 10.29 | 27.87 | schematic |
 | Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8115 |  |  | schematic |
 | Cycles with sink_en high in the logic bench's measured windows and over the last 1 us of its 1/2 to 1/3 change | at most 0 | 0 |  |  | configured |
+| Worst ripple over the model's load sweep at tt: steady loads from 0 to 300 uA in each ratio from N at either end, and steps between idle, light and full load | at most 50 mV | 95.87 (missed) |  |  | configured |
 | Current out of vout at 0.86 V with sink_en low and every power switch open (the sink's leakage, the open switches' included) | at most 0.3 uA |  |  | 0.009054 | schematic |
 | Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 232 | 235.4 | 204.1 | schematic |
 | Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.237 to 8.73 |  |  | schematic |
@@ -330,7 +331,8 @@ machine otherwise idle) took 51 minutes on 8 cores and 339.4 CPU-minutes. The be
 alone about 2.3 times faster on the machine of the next runs (`half` at tt 4.3 minutes at 638f252,
 10 to 12 minutes in the session of bd309c4): the one at 638f252 (2026-12-23, the switch drivers' fix and the stress cases'
 damped solver, the machine otherwise idle) took 18 minutes on 8 cores and 109.4 CPU-minutes, and
-the one at bb45a41 (the accumulator's clock gate added) 19 minutes and 117.2 CPU-minutes.
+the one at bb45a41 (the accumulator's clock gate added) 19 minutes and 117.2 CPU-minutes, and
+the one at a0087fa (the model's load sweep added) 18 minutes and 113.2 CPU-minutes.
 `.ci/run` prints its wall and CPU time at its end, against the budget of 30 minutes on 8 cores and
 150 CPU-minutes; on a machine as slow as that of bd309c4 the same work would take about 2.3 times as
 long, past both. No run was made on a 2-core machine.
@@ -366,6 +368,15 @@ of the ratio change (`sink_cycles_settled`, row logic_sink_settled: M3).
 Checks that fail with the present controller stay in as known misses (`model/logic_misses.txt`,
 listed in `signoff/pending`). The reset test (`model/reset_tb.sv`) starts the controller from all
 unknowns and counts unknown outputs after reset.
+
+The load sweep (`python/jerrail/model_sweep.py`, `make sweep`, bench `sweep`) runs the loop on the
+model at 9 loads from 0 to 300 uA in each ratio, with N deposited at 0 and at 63 after the reset
+(`+density_preset`), and through steps between 0, 30 and 300 uA in both directions. `make sweep`
+takes the parameters fitted at tt, ss_cold and ff_hot (`model/params_fitted_CORNER.txt`) and writes
+the datasheet's tables, and the bench runs the tt sweep in CI against the ripple limit (row
+model_sweep_ripple). At 2026-12-23 (make sweep at 05b105c) 23, 19 and 23 of the 48 points a corner
+fail, the worst ripple 95.9, 106.7 and 82.2 mV at tt, ss_cold and ff_hot, after the steps to full
+load and at light steady loads from N = 0 (review case M6, still open in `signoff/pending`).
 
 ## The controller's place and route
 

@@ -96,7 +96,7 @@ sign-off run. "(missed)" marks a figure outside its limit, which then stands in
 `signoff/pending`. Rows on 8 mismatch samples give the range over the samples.
 
 <!-- electrical table: written by python -m jerrail.datasheet table; do not edit by hand -->
-Figures of clean-clone .ci/run at commit bb45a41 (2026-12-23).
+Figures of clean-clone .ci/run at commit a0087fa (2026-12-23).
 
 | Parameter | Limit | Min | Typ (tt) | Max | Corners | Source |
 |---|---|---|---|---|---|---|
@@ -165,6 +165,7 @@ Figures of clean-clone .ci/run at commit bb45a41 (2026-12-23).
 | Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 10.29 | 14.4 | 27.87 | tt, ss_cold, ff_hot | schematic |
 | Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8115 | 0.8115 | 0.8115 | tt | schematic |
 | Cycles with sink_en high in the logic bench's measured windows and over the last 1 us of its 1/2 to 1/3 change | at most 0 | 0 | 0 | 0 | tt | configured |
+| Worst ripple over the model's load sweep at tt: steady loads from 0 to 300 uA in each ratio from N at either end, and steps between idle, light and full load | at most 50 mV | 95.87 | 95.87 | 95.87 (missed) | tt | configured |
 | Current out of vout at 0.86 V with sink_en low and every power switch open (the sink's leakage, the open switches' included) | at most 0.3 uA | 0.009054 |  | 0.009054 | ff_hot | schematic |
 | Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 204.1 | 232 | 235.4 | tt, ss_cold, ff_hot | schematic |
 | Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.237 | 0.237 to 8.73 | 8.73 | tt | schematic |

@@ -507,7 +507,7 @@ test above).
 **Debian's Python first, and Debian's Icarus with it.** A clean-clone ``.ci/run`` of 292f4c3 with
 ``/usr/bin`` put first on PATH (2026-12-23) took Debian's Icarus 12 from ``/usr/bin`` before the Icarus
 13 that the project builds with: ``model/model_run.sv`` failed to compile (a syntax error at a
-string function), the co-simulated converter runs stopped, and the sign-off failed. With only
+``continue`` in a loop), the co-simulated converter runs stopped, and the sign-off failed. With only
 ``python3`` put first (a folder holding a link to ``/usr/bin/python3``) the same commit passed: exit
 0, SIGNOFF OPEN with the same figures as the usual PATH's run at a0087fa, 17 minutes on 8 cores and
 106.1 CPU-minutes. The project needs Icarus 13 first on PATH; ``.ci/run`` does not yet check the

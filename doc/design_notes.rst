@@ -510,8 +510,8 @@ test above).
 ``continue`` in a loop), the co-simulated converter runs stopped, and the sign-off failed. With only
 ``python3`` put first (a folder holding a link to ``/usr/bin/python3``) the same commit passed: exit
 0, SIGNOFF OPEN with the same figures as the usual PATH's run at a0087fa, 17 minutes on 8 cores and
-106.1 CPU-minutes. The project needs Icarus 13 first on PATH; ``.ci/run`` does not yet check the
-version.
+106.1 CPU-minutes. The project needs Icarus 13 first on PATH, and ``.ci/run`` now stops with a
+message where ``iverilog -V`` names an older version.
 
 
 The real-number model

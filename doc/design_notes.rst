@@ -680,6 +680,11 @@ controller yet:
 The density rule therefore mends the steady points, and the steps need the faster comparators of
 case M6 first.
 
+**A worst point that could be no number.** The sweep's pick of the worst ripple checked each point
+after the first for a number, so a first point without one would have been taken as the worst and
+every comparison with it would have failed quietly. Every point is now checked before the pick, and
+the test puts such a point first and last.
+
 
 The controller's place and route
 --------------------------------

@@ -60,6 +60,8 @@ def test_worst_in_both_orders():
         sweep.worst([])
     with pytest.raises(ModelError, match="not a number"):
         sweep.worst([small, point(float("nan"))])
+    with pytest.raises(ModelError, match="not a number"):
+        sweep.worst([point(float("nan")), large])
 
 
 def test_failures_of_a_point():

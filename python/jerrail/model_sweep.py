@@ -79,10 +79,11 @@ def worst(points):
     """The point with the largest ripple, the first of equal ones."""
     if not points:
         raise ModelError("no sweep point to judge")
-    found = points[0]
-    for point in points[1:]:
+    for point in points:
         if not math.isfinite(point.ripple_mv):
             raise ModelError(f"{point.ratio} {point.case}: the ripple is not a number")
+    found = points[0]
+    for point in points[1:]:
         if point.ripple_mv > found.ripple_mv:
             found = point
     return found

@@ -473,6 +473,28 @@ switches' figure by at most 2 mV (a1 to ground on the Sw2 lead, 1.9402 V in ``ra
 ff_hot against 1.9382 V between drain, gate and source), the sink read at most 0.82 V, and the
 drivers failed (Power path, "Driver delay stages over their rails").
 
+**CI time over the commits.** The clean-clone ``.ci/run`` at commit 1d9ff35 (2026-12-22) took 72 minutes and 293.6
+CPU-minutes, the one at fea7438 (2026-12-23) 35 minutes on 8 cores and 205.0 CPU-minutes with
+block runs on two more cores beside it, and the one at 618c2a5 (2026-12-23, the machine
+otherwise idle) 30 minutes and 182.6 CPU-minutes. With the model benches, the logic bench and the
+OpenROAD flow added, the one at 4413a0a (2026-12-23, Debian's Python first on PATH, the machine
+otherwise idle) took 29 minutes on 8 cores and 189.3 CPU-minutes, and the one at 1bf421e (the
+usual PATH, its Python 3.11 first, with one ngspice run of 20 minutes beside it) 36 minutes and
+232.1 CPU-minutes; both gave the same figures to the last digit. With the sequences' cases added
+(ratio_down_en and the controller's own run in ratio_down, reset_ph1 in startup, noload at every
+corner) and the stress search over every device, the one at bd309c4 (2026-12-23, usual PATH, the
+machine otherwise idle) took 51 minutes on 8 cores and 339.4 CPU-minutes. The benches ran
+alone about 2.3 times faster on the machine of the next runs (``half`` at tt 4.3 minutes at 638f252,
+10 to 12 minutes in the session of bd309c4): the one at 638f252 (2026-12-23, the switch drivers' fix and the stress cases'
+damped solver, the machine otherwise idle) took 18 minutes on 8 cores and 109.4 CPU-minutes, and
+the one at bb45a41 (the accumulator's clock gate added) 19 minutes and 117.2 CPU-minutes, and
+the one at a0087fa (the model's load sweep added) 18 minutes and 113.2 CPU-minutes.
+``.ci/run`` prints its wall and CPU time at its end, against the budget of 30 minutes on 8 cores and
+150 CPU-minutes; on a machine as slow as that of bd309c4 the same work would take about 2.3 times as
+long, past both. The clean-clone run of 28f6c67 (2026-12-24, the load sweep's ripple figure
+checked before the worst is picked) was green in 18 minutes on 8 cores and 112.3 CPU-minutes. No
+run was made on a 2-core machine.
+
 Crossings of the operating ranges
 ---------------------------------
 

@@ -35,7 +35,7 @@ module jerrail_model (
 
   // Parameter file
   localparam int CELL_PARAMS = 19;
-  localparam int COMPARATOR_PARAMS = 5;
+  localparam int COMPARATOR_PARAMS = 7;
   localparam int PARAMS = CELL_PARAMS + 4 * COMPARATOR_PARAMS;
 
   real vin;
@@ -62,6 +62,8 @@ module jerrail_model (
   real assert_area_vs[4];
   real release_t0_s[4];
   real release_area_vs[4];
+  real assert_exponent[4];
+  real release_exponent[4];
 
   real r_out_half;
   real r_out_third;
@@ -83,7 +85,8 @@ module jerrail_model (
              "v_open_third", "r_ssl_half", "r_fsl_half", "r_ssl_third", "r_fsl_third",
              "ph1_share_half", "ph1_share_third", "q_drive_half", "q_drive_third", "i_bank_half",
              "i_bank_third", "i_controller", "g_sink"};
-    field = '{"trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs"};
+    field = '{"trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs",
+              "assert_exponent", "release_exponent"};
     if (index < CELL_PARAMS) return cell_names[index];
     index -= CELL_PARAMS;
     return {comparator_name(index / COMPARATOR_PARAMS), "_", field[index % COMPARATOR_PARAMS]};
@@ -179,6 +182,8 @@ module jerrail_model (
       assert_area_vs[comparator] = value[index + 2];
       release_t0_s[comparator] = value[index + 3];
       release_area_vs[comparator] = value[index + 4];
+      assert_exponent[comparator] = value[index + 5];
+      release_exponent[comparator] = value[index + 6];
     end
 
     // Ranges
@@ -187,7 +192,8 @@ module jerrail_model (
       if (index == 11 || index == 12)
         need(value[index] >= 0.0 && value[index] <= 1.0, name, value[index], "from 0 to 1");
       else if (index <= 2 || index == 5 || index == 6 || (index >= CELL_PARAMS
-               && (index - CELL_PARAMS) % COMPARATOR_PARAMS == 0))
+               && ((index - CELL_PARAMS) % COMPARATOR_PARAMS == 0
+                   || (index - CELL_PARAMS) % COMPARATOR_PARAMS >= 5)))
         need(value[index] > 0.0, name, value[index], "above 0");
       else need(value[index] >= 0.0, name, value[index], "0 or more");
     end
@@ -290,11 +296,12 @@ module jerrail_model (
   endtask
 
   // Delayed integrator. After vout crosses the trip away from the decided answer,
-  //   integral = ∫ |vout - trip| dt   from the crossing, restarting if vout crosses back;
+  //   integral = ∫ |vout - trip|^p dt   from the crossing, restarting if vout crosses back;
   // when integral >= area the answer is decided, and the pin follows t0 later:
-  //   step of overdrive V:  t = t0 + area / V
-  //   ramp of slope S:      t = t0 + sqrt(2 area / S)
+  //   step of overdrive V:  t = t0 + area / V^p
+  //   ramp of slope S:      t = t0 + ((p + 1) area / S^p)^(1 / (p + 1))
   // assert_* set the pin's rise (vout under a low trip, over a high one), release_* its fall.
+  // The bank's first stages answer small overdrives faster than p = 1 would (p near 0.5 in the fit).
   // Only the selected pair runs this.
   task comparator_step(input int comparator, input real now);
     bit  target;
@@ -306,7 +313,8 @@ module jerrail_model (
     target = comparator == HALF_LOW || comparator == THIRD_LOW ? overdrive < 0.0 : overdrive > 0.0;
     if (target == decided[comparator]) overdrive_integral[comparator] = 0.0;
     else begin
-      overdrive_integral[comparator] += (overdrive > 0.0 ? overdrive : -overdrive) * STEP_S;
+      overdrive_integral[comparator] += (overdrive > 0.0 ? overdrive : -overdrive)
+          ** (target ? assert_exponent[comparator] : release_exponent[comparator]) * STEP_S;
       if (overdrive_integral[comparator] >= (target ? assert_area_vs[comparator]
                                                     : release_area_vs[comparator])) begin
         decided[comparator] = target;

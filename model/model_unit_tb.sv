@@ -258,7 +258,8 @@ module model_unit_tb;
     check_time("third_high_release_from_parked", elapsed + 1.0, 31.67);
     report("third_low_stays", below === 1'b0, $sformatf("(below %b)", below));
 
-    // Third pair steps: third_low asserts on 10 mV in 45 + 0.45 / 0.01 = 90 ns and releases on
+    // Third pair steps: third_low integrates the square root of its overdrive (exponent 0.5) and
+    // asserts on 10 mV in 45 ns + 4.5e-9 / sqrt(0.01) s = 90 ns; it releases on
     // 5 mV in 25 + 0.15 / 0.005 = 55 ns; third_high asserts on 5 mV in 35 + 0.35 / 0.005 = 105 ns
     model.set_vout(0.495);
     answer_time(1'b0, 1'b1, 300.0, elapsed);

@@ -249,8 +249,7 @@ INCLUDES = ["/corner/header.spice", "/corner/cells.spice"]
 
 
 def _all_cases():
-    from jerrail import model
-    return [case for cases in converter.CASES.values() for case in cases] + [model.COMPARED]
+    return [case for cases in converter.CASES.values() for case in cases]
 
 
 @pytest.mark.parametrize("case", _all_cases(), ids=lambda case: case.name)

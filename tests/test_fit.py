@@ -138,25 +138,67 @@ def test_drive_charge_beyond_the_ratio():
         extra + (0.5 - 1 / 3) * load * PERIOD, rel=0.02)
 
 
-def test_integrator_reads_back_t0_and_area():
-    t0, area = 50e-9, 0.7e-9
-    answers = [(volts, t0 + area / volts) for volts in fit.OVERDRIVES]
-    assert fit.integrator(*answers) == pytest.approx((t0, area), rel=0.02)
-    assert fit.integrator(*answers[::-1]) == pytest.approx((t0, area), rel=0.02)
-    assert fit.ramp_answer(t0, area, 0.25e6) == pytest.approx(t0 + math.sqrt(2 * area / 0.25e6))
+def integrator_answers(t0, area, exponent=1.0):
+    stimuli = [("step", volts) for volts in fit.OVERDRIVES] + [("ramp", slope) for slope in fit.RAMP_SLOPES]
+    return {stimulus: fit.stimulus_answer(t0, area, stimulus, exponent) for stimulus in stimuli}
 
 
-def test_integrator_refuses_an_answer_that_slows_with_overdrive():
+def test_integrator_answers_by_hand():
+    # p = 1: a 5 mV step in 0.7 mV us / 5 mV, a ramp in sqrt(2 area / S)
+    assert fit.stimulus_answer(50e-9, 0.7e-9, ("step", 5e-3)) == pytest.approx(190e-9)
+    assert fit.ramp_answer(50e-9, 0.7e-9, 0.25e6) == pytest.approx(50e-9 + math.sqrt(2 * 0.7e-9 / 0.25e6))
+    # p = 0.5: a step in area / sqrt(V), a ramp in (1.5 area / sqrt(S))^(2/3)
+    assert fit.stimulus_answer(0.0, 1e-8, ("step", 4e-3), 0.5) == pytest.approx(1e-8 / 0.0632455532)
+    assert fit.ramp_answer(0.0, 1e-8, 0.25e6, 0.5) == pytest.approx((1.5e-8 / 500) ** (2 / 3))
+    with pytest.raises(FitError, match="unknown"):
+        fit.stimulus_answer(0.0, 1e-8, ("pulse", 1e-3))
+
+
+@pytest.mark.parametrize("t0, area, exponent", [(50e-9, 0.7e-9, 1.0), (10e-9, 1.2e-8, 0.5), (30e-9, 3e-9, 0.75)])
+def test_integrator_reads_back_t0_area_and_exponent(t0, area, exponent):
+    measured = integrator_answers(t0, area, exponent)
+    found = fit.integrator_fit(measured)
+    assert found == pytest.approx((t0, area, exponent), rel=0.03)
+    assert fit.integrator_fit(dict(reversed(list(measured.items())))) == pytest.approx(found)
+    assert fit.ramp_error_pct(measured, *found) < 0.5
+
+
+def test_ramp_error_takes_the_worst_ramp_either_way():
+    t0, area = 60e-9, 0.7e-9
+    exact = integrator_answers(t0, area)
+    assert fit.ramp_error_pct(exact, t0, area) == pytest.approx(0.0, abs=1e-9)
+    for worst, other in ((("ramp", 0.025e6), ("ramp", 0.25e6)), (("ramp", 0.25e6), ("ramp", 0.025e6))):
+        measured = dict(exact)
+        measured[worst] *= 1.2
+        measured[other] *= 0.95
+        assert fit.ramp_error_pct(measured, t0, area) == pytest.approx(100 * 0.2 / 1.2, rel=1e-6)
+    # a fit twice as slow reads 100% off
+    assert fit.ramp_error_pct(exact, 2 * t0, 4 * area) == pytest.approx(100.0, rel=1e-6)
+    with pytest.raises(FitError, match="no ramp"):
+        fit.ramp_error_pct({("step", 5e-3): 80e-9}, t0, area)
+
+
+def test_integrator_refuses_an_answer_that_slows():
+    ramps = {("ramp", 0.025e6): 300e-9, ("ramp", 0.25e6): 120e-9}
+    with pytest.raises(FitError, match="shorten with overdrive"):
+        fit.integrator_fit({("step", 5e-3): 100e-9, ("step", 15e-3): 200e-9} | ramps)
+    with pytest.raises(FitError, match="shorten with slope"):
+        fit.integrator_fit({("step", 5e-3): 100e-9, ("ramp", 0.025e6): 100e-9, ("ramp", 0.25e6): 300e-9})
     with pytest.raises(FitError, match="shorten"):
-        fit.integrator((5e-3, 100e-9), (15e-3, 200e-9))
-    with pytest.raises(FitError, match="shorten"):
-        fit.integrator((5e-3, 100e-9), (15e-3, 103e-9), resolution=2e-9)
-    with pytest.raises(FitError, match="negative t0"):
-        fit.integrator((5e-3, 100e-9), (15e-3, 20e-9))
+        fit.integrator_fit({("step", 5e-3): 100e-9, ("step", 15e-3): 103e-9} | ramps, resolution=2e-9)
+    with pytest.raises(FitError, match="three answers"):
+        fit.integrator_fit({("step", 5e-3): 100e-9, ("step", 15e-3): 80e-9})
+    with pytest.raises(FitError, match="three answers"):
+        fit.integrator_fit(ramps | {("ramp", 0.08e6): 200e-9})
+    with pytest.raises(FitError):
+        fit.integrator_fit({("step", 5e-3): 100e-9, ("pulse", 15e-3): 50e-9} | ramps)
 
 
-def test_answers_within_the_resolution_give_no_area():
-    assert fit.integrator((5e-3, 200e-9), (15e-3, 198.5e-9), resolution=2e-9) == pytest.approx((199.25e-9, 0.0))
+def test_answers_that_ignore_the_stimulus_give_no_area():
+    measured = {stimulus: 200e-9 for stimulus in integrator_answers(60e-9, 0.7e-9)}
+    t0, area, _ = fit.integrator_fit(measured, resolution=2e-9)
+    assert t0 == pytest.approx(200e-9, rel=1e-3)
+    assert area == 0.0
 
 
 def comparator_outputs(schedule, trips, delays, time):
@@ -170,7 +212,7 @@ def comparator_outputs(schedule, trips, delays, time):
         pin = numpy.full_like(time, level[0])
         for index in numpy.nonzero(numpy.diff(level))[0]:
             crossing = time[index]
-            delay = next((delays[(name, edge, overdrive)] for name, edge, overdrive, moment, pin_name, _ in schedule.events
+            delay = next((delays[(name, edge, stimulus)] for name, edge, stimulus, moment, pin_name, *_ in schedule.events
                           if pin_name == output and abs(moment - crossing) < 1e-9), 50e-9)
             pin[time >= crossing + delay] = level[index + 1]
         outputs[output] = pin
@@ -181,15 +223,17 @@ def test_answers_of_a_pair():
     schedule = fit.step_schedule("half_low", "half_high", 0.766, 0.792)
     time = numpy.arange(0, schedule.points[-1][0], 0.05e-9)
     delays = {}
-    for name, edge, overdrive, *_ in schedule.events:
+    for name, edge, stimulus, *_ in schedule.events:
         t0, area = (60e-9, 0.7e-9) if name == "half_high" else (50e-9, 0.3e-9)
-        delays[(name, edge, overdrive)] = (t0 + area / overdrive) if overdrive else fit.ramp_answer(t0, area, fit.RAMP_SLOPE)
+        delays[(name, edge, stimulus)] = fit.stimulus_answer(t0, area, stimulus)
     found = fit.answers(time, comparator_outputs(schedule, {"below": 0.766, "above": 0.792}, delays, time),
                         schedule, VDD)
     for key, value in delays.items():
         assert found[key] == pytest.approx(value, abs=0.2e-9)
-    fitted = fit.integrator(*[(volts, found[("half_high", "assert", volts)]) for volts in fit.OVERDRIVES])
-    assert fitted == pytest.approx((60e-9, 0.7e-9), rel=0.02)
+    measured = {stimulus: answer for (name, edge, stimulus), answer in found.items()
+                if name == "half_high" and edge == "assert"}
+    assert len(measured) == len(fit.OVERDRIVES) + len(fit.RAMP_SLOPES)
+    assert fit.integrator_fit(measured) == pytest.approx((60e-9, 0.7e-9, 1.0), rel=0.02)
 
 
 def test_a_comparator_that_never_answers_is_refused():
@@ -273,3 +317,19 @@ def test_the_model_printout():
         model.parse_printed(text.replace("ripple_mv = 3.5", "ripple_mv = nan"))
     with pytest.raises(model.ModelError, match="twice"):
         model.parse_printed(text + "ripple_mv = 1\n")
+
+
+def test_parameter_drift_names_the_largest_difference_either_way():
+    base = {name: 1.0 + index for index, name in enumerate(fit.PARAMETERS)}
+    moved = dict(base, c_out=base["c_out"] * 0.97, g_sink=base["g_sink"] * 1.01)
+    drift, name = fit.parameter_drift(moved, base)
+    assert (name, drift) == ("c_out", pytest.approx(3.0, rel=1e-6))
+    assert fit.parameter_drift(base, moved) == (pytest.approx(3.0, rel=1e-6), "c_out")
+    # a factor of 2 reads as 50% of the larger
+    assert fit.parameter_drift(dict(base, c_out=base["c_out"] / 2), base)[0] == pytest.approx(50.0)
+    assert fit.parameter_drift(base, dict(base))[0] == 0.0
+    zero = dict(base, i_controller=0.0)
+    assert fit.parameter_drift(zero, dict(zero))[0] == 0.0
+    assert fit.parameter_drift(zero, base)[0] == pytest.approx(100.0)
+    with pytest.raises(FitError, match="missing"):
+        fit.parameter_drift({name: value for name, value in base.items() if name != "c_out"}, base)

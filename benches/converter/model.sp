@@ -1,4 +1,4 @@
-model: the transistor converter beside the model, 1/2 ratio at 300 uA from a 0.78 V preset: 40 cycles to settle, then 100 measured
+model: the transistor converter beside the model, 1/2 ratio from a 0.78 V preset: 300 uA, idle from cycle 140, 300 uA again from cycle 200, 30 uA from cycle 300 to 450
 * Plain deck of the model bench's transistor run (python/jerrail/model.py fills in the includes and
 * the trim pins through converter.py, then runs and measures it).
 * the corner's header, the cells and the top level, and the controller's co-simulation
@@ -18,8 +18,8 @@ rmode mode vin 1k
 * trim pins: each tied to vin or ground through 10 kohm by the trim codes
 *@trim
 
-* load
-iload vout 0 300u
+* load: each change a quarter period after the edge of its cycle (140, 200, 300), in 1 ns
+iload vout 0 pwl(0 300u 7.0375u 300u 7.0385u 0 10.0375u 0 10.0385u 300u 15.0375u 300u 15.0385u 30u)
 
 * the macro
 xdut vin 0 vout clk rst_n en mode below above
@@ -37,5 +37,5 @@ xdut vin 0 vout clk rst_n en mode below above
 
 * transient: see converter.transient for the solver settings and their recorded comparison
 .option klu bypass=1 reltol=2e-3
-.tran 1n 7.03u
+.tran 1n 22.53u
 .end

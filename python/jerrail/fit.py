@@ -38,15 +38,21 @@ PACKET_SLOPE = (40e-9, 120e-9)
 PACKET_AFTER = 40e-9       # Ph2 charge sharing has ended this long after p2 rises
 PACKET_STOP = 260e-9
 
-# Comparators: two overdrives for each answer, holds long enough for the slowest answer (third_low
-# took 309 ns at 5 mV at tt and 460 ns at ss_cold), and a check ramp at the skip slope of 300 uA (0.25 mV/ns). The trips
-# come from a coarse DC sweep over the bounds and 50 mV either side, then a fine one around each trip.
+# Comparators: steps of two overdrives each way through each trip, then ramps each way at three
+# slopes from 0.025 mV/ns to the 300 uA skip slope (0.25 mV/ns), and t0 and area fitted to all ten
+# answers of an edge together. A fit from the two steps alone answered the 0.25 mV/ns ramp 12 to 19%
+# late (135.7 against 122 ns on half_low's assert at tt), and every slower ramp as late (design
+# review, case N4). Holds are long enough for the slowest step answer (third_low took 309 ns at 5 mV
+# at tt and 460 ns at ss_cold); a ramp's answer may come until the hold after the ramp ends. The
+# trips come from a coarse DC sweep over the bounds and 50 mV either side, then a fine one around
+# each trip.
 OVERDRIVES = (5e-3, 15e-3)
+RAMP_SLOPES = (0.025e6, 0.08e6, 0.25e6)   # V/s
 HOLD = 600e-9
 SETTLE_MARGIN = 100e-9     # an answer must leave this much of its hold for the comparator to settle
 ANSWER_RESOLUTION = 2e-9   # the largest step of the bank's transient (benches/fit_bank_steps.sp)
 EDGE = 1e-9
-RAMP_SLOPE = 0.25e6        # V/s
+RAMP_SLOPE = 0.25e6        # the 300 uA skip slope, V/s
 RAMP_SPAN = 15e-3
 SWEEP_MARGIN = 0.05
 SWEEP_STEP = 2e-3
@@ -65,7 +71,8 @@ PARAMETERS = ("vin", "f_clk", "c_out", "c_fly_rest_half", "c_fly_rest_third", "v
               "r_ssl_half", "r_fsl_half", "r_ssl_third", "r_fsl_third", "ph1_share_half", "ph1_share_third",
               "q_drive_half", "q_drive_third", "i_bank_half", "i_bank_third", "i_controller", "g_sink") + tuple(
     f"{name}_{item}" for name in COMPARATORS
-    for item in ("trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs"))
+    for item in ("trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs", "assert_exponent",
+                 "release_exponent"))
 
 
 class FitError(RuntimeError):
@@ -323,37 +330,97 @@ def window_current(sense, current, low, high):
     return value
 
 
-def integrator(first, second, resolution=0.0):
-    """t0 and area of a delayed integrator from two steps [(overdrive V, answer s), ...]: t = t0 + area/V.
-
-    Answers are read to `resolution` (the transient's largest step). Two answers closer than that
-    give no area, and the comparator answers in t0 whatever the overdrive; an answer that grows
-    with overdrive by more than that, or a t0 under zero by more than that, is refused."""
-    (small, slow), (large, fast) = sorted([first, second])
-    if not large > small > 0:
-        raise FitError("two different positive overdrives are needed")
-    if slow - fast < -resolution:
-        raise FitError(f"the answer does not shorten with overdrive ({1e9 * slow:.2f} ns at {1e3 * small:.1f} mV, "
-                       f"{1e9 * fast:.2f} ns at {1e3 * large:.1f} mV)")
-    if slow - fast <= resolution:
-        return (slow + fast) / 2, 0.0
-    area = (slow - fast) / (1 / small - 1 / large)
-    t0 = slow - area / small
-    if t0 < -resolution:
-        raise FitError(f"the answers fit t0 + area/V only with a negative t0 ({1e9 * t0:.2f} ns)")
-    return max(t0, 0.0), area
+def ramp_answer(t0, area, slope, exponent=1.0):
+    """Answer of the delayed integrator to a ramp through its trip: the integral of the overdrive to
+    the power p, (S t)^p, reaches the area when S^p t^(p+1) / (p+1) = area."""
+    return t0 + ((exponent + 1) * area / slope ** exponent) ** (1 / (exponent + 1))
 
 
-def ramp_answer(t0, area, slope):
-    """Answer of the delayed integrator to a ramp through its trip."""
-    return t0 + math.sqrt(2 * area / slope)
+def stimulus_answer(t0, area, stimulus, exponent=1.0):
+    """The integrator's answer to ("step", overdrive V) or ("ramp", slope V/s)."""
+    kind, size = stimulus
+    if kind == "step":
+        return t0 + area / size ** exponent
+    if kind == "ramp":
+        return ramp_answer(t0, area, size, exponent)
+    raise FitError(f"unknown stimulus {kind!r}")
+
+
+# The bank's answers do not follow a plain integrator of the overdrive (p = 1). Fitted to steps and
+# ramps together at p = 1, seven of the eight edges missed a ramp by more than 10% at tt (9.2 to
+# 13.8%, the slowest ramp late) while the 5 mV step came 8 to 20% early; on four of those edges a
+# trial fit found p of 0.40 to 0.55 with every answer within 7% (block runs of the model bench at
+# tt, 2026-12-24). So p is fitted too, over this range.
+EXPONENTS = numpy.round(numpy.arange(0.25, 1.5001, 0.01), 2)
+
+
+def integrator_fit(measured, resolution=0.0):
+    """t0, area and exponent p of a delayed integrator fitted to answers of steps and ramps together,
+    {("step", V) or ("ramp", S): answer s}:
+        the pin answers t0 after  integral |v - trip|^p dt  reaches the area,
+        step V: t = t0 + area / V^p,   ramp S: t = t0 + ((p+1) area / S^p)^(1/(p+1))
+    Each answer counts by its relative error, so a 30 ns step answer weighs as much as a 400 ns
+    slow-ramp one: minimise sum ((t0 + h_i - t_i) / t_i)^2. For a given area and p the best t0 is a
+    weighted mean (held at 0 or more), so area and p are searched on grids, each refined around its
+    best. An answer that does not shorten as the stimulus grows, beyond the resolution, is refused."""
+    steps = sorted((size, answer) for (kind, size), answer in measured.items() if kind == "step")
+    ramps = sorted((size, answer) for (kind, size), answer in measured.items() if kind == "ramp")
+    if len(steps) + len(ramps) != len(measured) or len(measured) < 3 or not steps or not ramps:
+        raise FitError("the fit needs at least three answers, steps and ramps, each a step or a ramp")
+    if any(size <= 0 or not answer > 0 for size, answer in steps + ramps):
+        raise FitError("overdrives, slopes and answers must be positive")
+    for name, group in (("overdrive", steps), ("slope", ramps)):
+        for (small, slow), (large, fast) in zip(group, group[1:]):
+            if slow - fast < -resolution:
+                raise FitError(f"the answer does not shorten with {name} ({1e9 * slow:.2f} ns, then "
+                               f"{1e9 * fast:.2f} ns)")
+    answers = numpy.array([answer for _, answer in steps + ramps])
+    weights = 1 / answers ** 2
+    volts = numpy.array([size for size, _ in steps])
+    slopes = numpy.array([size for size, _ in ramps])
+
+    def costs(areas, exponent):
+        """Cost and best t0 for each area (rows) at one exponent."""
+        areas = numpy.asarray(areas, dtype=float)[:, None]
+        shape = numpy.hstack([areas / volts ** exponent,
+                              ((exponent + 1) * areas / slopes ** exponent) ** (1 / (exponent + 1))])
+        t0 = numpy.maximum(numpy.sum(weights * (answers - shape), axis=1) / numpy.sum(weights), 0.0)
+        return numpy.sum(weights * (t0[:, None] + shape - answers) ** 2, axis=1), t0
+
+    grid = numpy.concatenate([[0.0], numpy.geomspace(1e-16, 1e-5, 1101)])
+
+    def best_area(exponent):
+        """(cost, area, t0) at one exponent: the grid, then a finer one around its best."""
+        cost, _ = costs(grid, exponent)
+        index = int(numpy.argmin(cost))
+        fine = numpy.linspace(grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)], 201)
+        cost, t0 = costs(fine, exponent)
+        index = int(numpy.argmin(cost))
+        return float(cost[index]), float(fine[index]), float(t0[index])
+
+    # the exponent on its grid, then to a twentieth of its step around the best
+    coarse = min(EXPONENTS, key=lambda exponent: best_area(exponent)[0])
+    step = EXPONENTS[1] - EXPONENTS[0]
+    exponent = min(numpy.linspace(max(coarse - step, EXPONENTS[0]), min(coarse + step, EXPONENTS[-1]), 41),
+                   key=lambda exponent: best_area(exponent)[0])
+    _, area, t0 = best_area(exponent)
+    return t0, area, float(exponent)
+
+
+def ramp_error_pct(measured, t0, area, exponent=1.0):
+    """Largest distance of the integrator's ramp answers from the measured ones, in percent of each."""
+    ramps = [(stimulus, answer) for stimulus, answer in measured.items() if stimulus[0] == "ramp"]
+    if not ramps:
+        raise FitError("no ramp answer to compare")
+    return max(100 * abs(stimulus_answer(t0, area, stimulus, exponent) - answer) / answer
+               for stimulus, answer in ramps)
 
 
 @dataclass
 class Schedule:
     """A piecewise-linear sense waveform and the trip crossings to be timed in it."""
     points: list = field(default_factory=list)
-    events: list = field(default_factory=list)   # (comparator, edge, overdrive or None, crossing time, output, rising)
+    events: list = field(default_factory=list)   # see step_schedule
 
     def hold(self, volts, duration):
         if not self.points:
@@ -367,9 +434,10 @@ class Schedule:
 
 
 def step_schedule(low_name, high_name, low, high):
-    """Assert and release steps of both comparators of a pair at each overdrive, then a falling ramp
-    through each trip at the 300 uA skip slope. `below` asserts under the low trip and `above` over
-    the high one."""
+    """Assert and release steps of both comparators of a pair at each overdrive, then ramps through
+    each trip, down and up, at each slope. `below` asserts under the low trip and `above` over the
+    high one. Each event is (comparator, edge, stimulus, crossing time, output, rising, last answer
+    time)."""
     schedule = Schedule()
     for overdrive in OVERDRIVES:
         for name, centre, output, asserting_up in ((high_name, high, "above", True), (low_name, low, "below", False)):
@@ -378,26 +446,34 @@ def step_schedule(low_name, high_name, low, high):
             for edge, target in (("assert", other), ("release", start)):
                 crossing = schedule.points[-1][0] + EDGE / 2
                 rising = edge == "assert"
-                schedule.events.append((name, edge, overdrive, crossing, output, rising))
+                schedule.events.append((name, edge, ("step", overdrive), crossing, output, rising,
+                                        crossing + HOLD - SETTLE_MARGIN))
                 schedule.hold(target, HOLD)
-    for name, centre, output, edge in ((high_name, high, "above", "release"), (low_name, low, "below", "assert")):
-        schedule.hold(centre + RAMP_SPAN, HOLD)
-        begin = schedule.points[-1][0]
-        schedule.points.append((begin + 2 * RAMP_SPAN / RAMP_SLOPE, centre - RAMP_SPAN))
-        schedule.events.append((name, edge, None, begin + RAMP_SPAN / RAMP_SLOPE, output, edge == "assert"))
-        schedule.hold(centre - RAMP_SPAN, HOLD)
+    for slope in RAMP_SLOPES:
+        for name, centre, output, asserting_up in ((high_name, high, "above", True), (low_name, low, "below", False)):
+            # down through the trip, then up: a high comparator releases, then asserts
+            for going_up in (False, True):
+                start, end = (centre - RAMP_SPAN, centre + RAMP_SPAN) if going_up else (centre + RAMP_SPAN, centre - RAMP_SPAN)
+                edge = "assert" if going_up == asserting_up else "release"
+                schedule.hold(start, HOLD)
+                begin = schedule.points[-1][0]
+                schedule.points.append((begin + 2 * RAMP_SPAN / slope, end))
+                schedule.events.append((name, edge, ("ramp", slope), begin + RAMP_SPAN / slope, output, edge == "assert",
+                                        begin + 2 * RAMP_SPAN / slope + HOLD - SETTLE_MARGIN))
+                schedule.hold(end, HOLD)
     return schedule
 
 
 def answers(time, outputs, schedule, vdd):
     """Answer time of each timed crossing: from the crossing to the output's first change after it."""
     found = {}
-    for name, edge, overdrive, crossing, output, rising in schedule.events:
+    for name, edge, stimulus, crossing, output, rising, deadline in schedule.events:
         changes = [moment for moment in crossings(time, outputs[output], vdd / 2, rising) if moment > crossing - EDGE]
-        if not changes or changes[0] > crossing + HOLD - SETTLE_MARGIN:
-            raise FitError(f"{name} did not {edge} within {1e9 * (HOLD - SETTLE_MARGIN):.0f} ns of its crossing "
-                           f"({'ramp' if overdrive is None else f'{1e3 * overdrive:.1f} mV step'})")
-        found[(name, edge, overdrive)] = float(changes[0] - crossing)
+        if not changes or changes[0] > deadline:
+            kind, size = stimulus
+            what = f"{1e3 * size:.1f} mV step" if kind == "step" else f"{1e-6 * size:.3f} mV/ns ramp"
+            raise FitError(f"{name} did not {edge} within {1e9 * (deadline - crossing):.0f} ns of its crossing ({what})")
+        found[(name, edge, stimulus)] = float(changes[0] - crossing)
     return found
 
 
@@ -425,6 +501,21 @@ def write_parameters(path, values, first_line):
         raise FitError(f"parameters not finite: {', '.join(bad)}")
     lines = [f"# {first_line}"] + [f"{name} {values[name]:.9g}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def parameter_drift(fresh, committed):
+    """Largest relative difference between two parameter sets, in percent of the larger magnitude of
+    each pair (0 where both are 0), and the name it falls on."""
+    missing = [name for name in PARAMETERS if name not in fresh or name not in committed]
+    if missing:
+        raise FitError(f"parameters missing from a set: {', '.join(missing)}")
+    worst, name = 0.0, PARAMETERS[0]
+    for key in PARAMETERS:
+        scale = max(abs(fresh[key]), abs(committed[key]))
+        difference = 100 * abs(fresh[key] - committed[key]) / scale if scale else 0.0
+        if difference > worst:
+            worst, name = difference, key
+    return worst, name
 
 
 def read_parameters(path):
@@ -584,20 +675,21 @@ class Fit:
             for comparator in (low_name, high_name):
                 self.values[f"{comparator}_trip_v"] = trips[comparator]
                 for edge in ("assert", "release"):
-                    t0, area = integrator(*[(overdrive, found[(comparator, edge, overdrive)]) for overdrive in OVERDRIVES],
-                                          resolution=ANSWER_RESOLUTION)
+                    measured = {stimulus: answer for (name_, edge_, stimulus), answer in found.items()
+                                if name_ == comparator and edge_ == edge}
+                    t0, area, exponent = integrator_fit(measured, resolution=ANSWER_RESOLUTION)
                     self.values[f"{comparator}_{edge}_t0_s"] = t0
                     self.values[f"{comparator}_{edge}_area_vs"] = area
-                    self.log(f"{comparator} {edge}: " + ", ".join(
-                        f"{1e9 * found[(comparator, edge, overdrive)]:.1f} ns at {1e3 * overdrive:.0f} mV"
-                        for overdrive in OVERDRIVES) + f"; t0 {1e9 * t0:.2f} ns, area {1e12 * area:.1f} mV ns")
-                    ramp = found.get((comparator, edge, None))
-                    if ramp is not None:
-                        predicted = ramp_answer(t0, area, RAMP_SLOPE)
-                        self.notes[f"ramp_{comparator}_{edge}_ns"] = 1e9 * ramp
-                        self.notes[f"ramp_{comparator}_{edge}_fit_ns"] = 1e9 * predicted
-                        self.log(f"{comparator} {edge} on a 0.25 mV/ns ramp: {1e9 * ramp:.1f} ns, "
-                                 f"the fit gives {1e9 * predicted:.1f} ns")
+                    self.values[f"{comparator}_{edge}_exponent"] = exponent
+                    error = ramp_error_pct(measured, t0, area, exponent)
+                    self.notes[f"ramp_error_{comparator}_{edge}_pct"] = error
+                    self.notes[f"ramp_{comparator}_{edge}_ns"] = 1e9 * measured[("ramp", RAMP_SLOPE)]
+                    self.notes[f"ramp_{comparator}_{edge}_fit_ns"] = 1e9 * ramp_answer(t0, area, RAMP_SLOPE, exponent)
+                    self.log(f"{comparator} {edge}: t0 {1e9 * t0:.2f} ns, area {area:.4g} V^p s, p {exponent:.2f}; "
+                             + ", ".join(f"{1e9 * answer:.1f} ({1e9 * stimulus_answer(t0, area, (kind, size), exponent):.1f}) ns at "
+                                         + (f"{1e3 * size:.0f} mV" if kind == "step" else f"{1e-6 * size:.3f} mV/ns")
+                                         for (kind, size), answer in sorted(measured.items()))
+                             + f"; ramps within {error:.1f}% of the bank")
             self.log(f"{pair} pair: trips {low:.5f} and {high:.5f} V, "
                      f"{1e6 * self.values[f'i_bank_{pair}']:.3f} uA inside the window")
 

@@ -19,9 +19,23 @@ RUN_SCRIPT = ROOT / "model" / "run.sh"
 PRINTED = ("vout_mean_v", "vout_min_v", "vout_max_v", "ripple_mv", "density_start", "density_end", "skipped_pct",
            "forced_pct", "iin_ua", "efficiency_pct")
 
-# The comparison: 1/2 ratio, 300 uA, preset at 0.78 V and reset, N settled by cycle 30 at every corner
-# (the half bench's note), so 40 cycles of settling and 100 measured, the same window in both
+# The transistor converter beside the model (benches/converter/model.sp): one run from a 0.78 V preset
+# and reset, 1/2 ratio, through a load profile of (clock cycle, load uA), each load from a quarter
+# period after its cycle's edge, as the model's +profile applies it. Three windows are compared:
+# 300 uA with N settled by cycle 30 at every corner (the half bench's note), where neither
+# comparator acts; the return of 300 uA after 60 cycles of idle, as in the wake bench; and the step
+# to 30 uA, where N walks down and the window forces a share of the cycles (design review, case N1).
+PROFILE = ((0, 300.0), (140, 0.0), (200, 300.0), (300, 30.0))
 COMPARED = Case("model", True, 300e-6, 0.78, settle=40, cycles=100)
+WINDOWS = {"": COMPARED,
+           "wake_": Case("model", True, 300e-6, 0.78, settle=200, cycles=100),
+           "light_": Case("model", True, 30e-6, 0.78, settle=300, cycles=150)}
+RUN_STOP = max(case.stop for case in WINDOWS.values()) + 5e-9
+
+# Allowances of the model against the transistors inside a window (rows model_*): ripple within
+# 10 mV or 20% of the transistors' ripple, whichever is larger
+RIPPLE_ALLOWANCE_MV = 10.0
+RIPPLE_ALLOWANCE_SHARE = 0.2
 
 
 class ModelError(RuntimeError):
@@ -150,10 +164,14 @@ def fitted_figures(fitter):
     }
     for name in ("half_low", "half_high"):
         figures[f"{name}_trip_v"] = values[f"{name}_trip_v"]
-    # the comparators' answers to the 300 uA skip ramp, against what the fitted integrator gives
-    for name, value in fitter.notes.items():
-        if name.startswith("ramp_half"):
-            figures[name] = value
+    # the fitted integrators' answers to ramps of 0.025 to 0.25 mV/ns against the bank's, worst of
+    # every comparator and edge
+    errors = [value for name, value in fitter.notes.items() if name.startswith("ramp_error_")]
+    if len(errors) != 2 * len(fit.COMPARATORS):
+        raise ModelError(f"{len(errors)} ramp comparisons in the fit, not {2 * len(fit.COMPARATORS)}")
+    figures["ramp_fit_error_pct"] = max(errors)
+    # and the 1/2 pair's answers to the 300 uA skip ramp, the bank's and the fit's
+    figures |= {name: value for name, value in fitter.notes.items() if re.fullmatch(r"ramp_half_\w+_ns", name)}
     return figures
 
 
@@ -163,32 +181,95 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def model_case(params, folder, case=COMPARED):
-    return run_model(params, "half" if case.half else "third", 1e6 * case.load, case.preset, case.settle, case.cycles,
-                     trace=folder / "model_trace.txt", log=folder / "model_run.log")
+def write_profile(path, profile=PROFILE, mode="half"):
+    """The load profile as model/model_run.sv reads it: `cycle load_ua mode en rst_n` a line."""
+    Path(path).write_text("".join(f"{cycle} {load:g} {mode} 1 1\n" for cycle, load in profile))
+    return path
+
+
+def profile_loads(text, profile=PROFILE):
+    """The load of a plain deck (its iload card, a pwl) checked against the profile: each change a
+    quarter period after its cycle's edge, in 1 ns."""
+    cards = [line for line in text.splitlines() if line.lower().startswith("iload")]
+    if len(cards) != 1:
+        raise ModelError(f"{len(cards)} iload cards in the deck, not one")
+    words = " ".join(cards[0].split()[3:]).lower().replace("pwl(", "").replace(")", "").split()
+    if len(words) % 2 or not words:
+        raise ModelError(f"the iload card is not a pwl of time and value pairs: {cards[0]}")
+    points = [(netlist._number(time), netlist._number(value)) for time, value in zip(words[0::2], words[1::2])]
+    expected = [(0.0, 1e-6 * profile[0][1])]
+    for (_, before), (cycle, after) in zip(profile, profile[1:]):
+        change = converter.FIRST_EDGE + cycle * converter.PERIOD + converter.PERIOD / 4
+        expected += [(change, 1e-6 * before), (change + 1e-9, 1e-6 * after)]
+    if len(points) != len(expected) or any(abs(t - u) > 1e-12 or abs(a - b) > 1e-12
+                                           for (t, a), (u, b) in zip(points, expected)):
+        raise ModelError(f"the deck's load {cards[0]} is not the profile {profile}")
+    return points
+
+
+def compare(model, transistor):
+    """The model against the transistors over one window: mean (mV), ripple (mV, and in units of its
+    allowance), forced share (points of percent) and final N, each as a distance."""
+    for name in ("vout_mean_v", "ripple_mv", "forced_pct", "density_end"):
+        for side, figures in (("model", model), ("transistor", transistor)):
+            if name not in figures or not math.isfinite(figures[name]):
+                raise ModelError(f"the {side} run gave no {name}")
+    ripple = abs(model["ripple_mv"] - transistor["ripple_mv"])
+    allowance = max(RIPPLE_ALLOWANCE_MV, RIPPLE_ALLOWANCE_SHARE * transistor["ripple_mv"])
+    return {"vout_error_mv": 1e3 * abs(model["vout_mean_v"] - transistor["vout_mean_v"]),
+            "ripple_error_mv": ripple,
+            "ripple_error_ratio": ripple / allowance,
+            "forced_error_pts": abs(model["forced_pct"] - transistor["forced_pct"]),
+            "density_end_error": abs(model["density_end"] - transistor["density_end"])}
+
+
+def model_windows(params, folder):
+    """The model through the profile, once for each window; its figures by window prefix."""
+    profile = write_profile(folder / "profile.txt")
+    found = {}
+    for prefix, case in WINDOWS.items():
+        name = prefix or "compared_"
+        found[prefix] = run_model(params, "half", 1e6 * case.load, case.preset, case.settle, case.cycles,
+                                  profile=profile, trace=folder / f"model_{name}trace.txt",
+                                  log=folder / f"model_{name}run.log")
+    return found
 
 
 def bench(name):
     header, cells, folder, vdd, codes, capacitors = prepare(name)
     print("trim codes: " + ", ".join(f"{comparator} {codes[comparator]:+d}" for comparator in fit.COMPARATORS))
     fitter, params = fit_corner(name, header, cells, folder, vdd, codes, capacitors)
-    model = model_case(params, folder)
+    models = model_windows(params, folder)
+    model = models[""]
     figures = fitted_figures(fitter) | {
         "vout_model_v": model["vout_mean_v"], "ripple_model_mv": model["ripple_mv"],
         "skipped_model_pct": model["skipped_pct"], "density_end_model": model["density_end"],
         "efficiency_model_pct": model["efficiency_pct"]}
+    if name == "model_fit":
+        committed = ROOT / "model" / f"params_fitted_{os.environ.get('SIGNOFF_CORNER', '')}.txt"
+        drift, worst = fit.parameter_drift(fit.read_parameters(params), fit.read_parameters(committed))
+        print(f"fresh fit against {committed.relative_to(ROOT)}: largest difference {drift:.3g}% ({worst})")
+        figures["params_drift_pct"] = drift
     if name == "model":
         started = clock.time()
         top = ROOT / "spice/jerrail.spice"
         cosim = [header, cells, top, ROOT / "spice/controller_cosim.spice"]
-        decks = {"converter": converter.deck(COMPARED, codes, cosim, COMPARED.stop + 5e-9)}
+        decks = {"converter": converter.deck(COMPARED, codes, cosim, RUN_STOP)}
+        profile_loads(decks["converter"])
         runs = converter.simulate(decks, folder, SETTINGS + COSIM_SETTINGS)
         print(f"ngspice: {clock.time() - started:.0f} s for the transistor converter")
-        transistor = converter.figures(COMPARED, runs["converter"], vdd, capacitors)
-        figures |= {"vout_transistor_v": transistor["vout_mean_v"], "ripple_transistor_mv": transistor["ripple_mv"],
-                    "skipped_transistor_pct": transistor["skipped_pct"],
-                    "density_end_transistor": transistor["density_end"],
-                    "vout_error_mv": 1e3 * abs(model["vout_mean_v"] - transistor["vout_mean_v"])}
+        for prefix, case in WINDOWS.items():
+            transistor = converter.figures(case, runs["converter"], vdd, capacitors)
+            if prefix:
+                figures |= {f"{prefix}{key}_{side}": value
+                            for side, found in (("model", models[prefix]), ("transistor", transistor))
+                            for key, value in found.items()
+                            if key in ("vout_mean_v", "ripple_mv", "forced_pct", "density_end")}
+            else:
+                figures |= {"vout_transistor_v": transistor["vout_mean_v"], "ripple_transistor_mv": transistor["ripple_mv"],
+                            "skipped_transistor_pct": transistor["skipped_pct"],
+                            "density_end_transistor": transistor["density_end"]}
+            figures |= {f"{prefix}{key}": value for key, value in compare(models[prefix], transistor).items()}
     print_figures(figures)
     print(f"CPU time of the bench: {cpu_seconds():.0f} s")
     return 0

@@ -311,31 +311,18 @@ comparator delay misses its 50 ns budget there as it does at tt (listed in `sign
 The kit's resistor and MIM corners reach only the power cell's MIM: `power_nocg` gave the same
 figures at ss_cold and ff_hot as at their swapped-passive crossings.
 
-CPU time, all on one thread a run. The converter transient runs with KLU, bypass and a relative
-tolerance of 2e-3, which took `half` at tt from 1352 to 561 s of ngspice with the same cycles fired
-and the mean output and ripple within 0.05 mV. The co-simulated runs without stress rows set trtol
-to 3 (`xtrtol`) where XSPICE would force 1, the drawn bank's parallel unit devices run merged (no
-mismatch in these runs), `half` and `noload` settle 40 cycles, and the benches' own trims read the
-codes alone; each change was kept on a recorded comparison (`python/jerrail/converter.py`, design
-notes, Benches). The clean-clone `.ci/run` at commit 1d9ff35 (2026-12-22) took 72 minutes and 293.6
-CPU-minutes, the one at fea7438 (2026-12-23) 35 minutes on 8 cores and 205.0 CPU-minutes with a
-helper's block runs on two more cores beside it, and the one at 618c2a5 (2026-12-23, the machine
-otherwise idle) 30 minutes and 182.6 CPU-minutes. With the model benches, the logic bench and the
-OpenROAD flow added, the one at 4413a0a (2026-12-23, Debian's Python first on PATH, the machine
-otherwise idle) took 29 minutes on 8 cores and 189.3 CPU-minutes, and the one at 1bf421e (the
-usual PATH, its Python 3.11 first, with one ngspice run of 20 minutes beside it) 36 minutes and
-232.1 CPU-minutes; both gave the same figures to the last digit. With the sequences' cases added
-(ratio_down_en and the controller's own run in ratio_down, reset_ph1 in startup, noload at every
-corner) and the stress search over every device, the one at bd309c4 (2026-12-23, usual PATH, the
-machine otherwise idle) took 51 minutes on 8 cores and 339.4 CPU-minutes. The benches ran
-alone about 2.3 times faster on the machine of the next runs (`half` at tt 4.3 minutes at 638f252,
-10 to 12 minutes in the session of bd309c4): the one at 638f252 (2026-12-23, the switch drivers' fix and the stress cases'
-damped solver, the machine otherwise idle) took 18 minutes on 8 cores and 109.4 CPU-minutes, and
-the one at bb45a41 (the accumulator's clock gate added) 19 minutes and 117.2 CPU-minutes, and
-the one at a0087fa (the model's load sweep added) 18 minutes and 113.2 CPU-minutes.
-`.ci/run` prints its wall and CPU time at its end, against the budget of 30 minutes on 8 cores and
-150 CPU-minutes; on a machine as slow as that of bd309c4 the same work would take about 2.3 times as
-long, past both. No run was made on a 2-core machine.
+Solver settings and CI time. Every run takes one thread. The converter transient runs with KLU,
+bypass and a relative tolerance of 2e-3, because three quarters of a run is device evaluation: this
+took `half` at tt from 1352 to 561 s of ngspice with the same cycles fired and the mean output and
+ripple within 0.05 mV. The co-simulated runs without stress rows set trtol to 3 (`xtrtol`) where
+XSPICE would force 1, and the runs with stress rows keep trtol 1 with `xmu=0.4`, because these rows
+judge peaks, which the larger steps and the trapezoidal rule's ringing overstate. The drawn bank's
+parallel unit devices run merged (no mismatch in these runs), `half` and `noload` settle 40 cycles,
+and the benches' own trims read the codes alone. Each setting was kept on a recorded comparison
+(`python/jerrail/converter.py`; design notes, Benches). The clean-clone `.ci/run` of 28f6c67 (2026-12-24) took 18 minutes
+on 8 cores and 112.3 CPU-minutes. `.ci/run` prints its wall
+and CPU time at its end, against the budget of 30 minutes on 8 cores and 150 CPU-minutes; the CI
+times of earlier commits are in the design notes (Benches, "CI time over the commits").
 
 ## Model
 

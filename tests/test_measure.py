@@ -122,3 +122,111 @@ def test_peak_sees_a_short_pulse_and_only_inside_its_window():
         measure.peak(time, values, 50e-9, 150e-9)
     with pytest.raises(measure.MeasureError, match="shape"):
         measure.peak(time, values[:-1], 30e-9, 50e-9)
+
+
+def test_changes_count_each_crossing_either_way():
+    time = numpy.linspace(0, 100e-9, 1001)
+    # starts high, falls at 20 ns, rises at 50 ns, falls at 70 ns
+    signal = numpy.where((time < 20e-9) | ((time > 50e-9) & (time < 70e-9)), 1.8, 0.0)
+    assert measure.changes(time, signal, 0.9, 0, 100e-9) == pytest.approx([20e-9, 50e-9, 70e-9], abs=2e-10)
+    # only inside the window, and none for a level that never moves
+    assert measure.changes(time, signal, 0.9, 30e-9, 60e-9) == pytest.approx([50e-9], abs=2e-10)
+    assert len(measure.changes(time, numpy.full_like(time, 1.8), 0.9, 0, 100e-9)) == 0
+    with pytest.raises(MeasureError, match="shape"):
+        measure.changes(time, signal[:-1], 0.9, 0, 100e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.changes(time, numpy.where(time > 60e-9, math.nan, signal), 0.9, 0, 100e-9)
+
+
+PERIOD = 50e-9
+
+
+def burst_train(offset, static=14e-6, charge=6.8e-12, sizes=(3,), every=63, cycles=400):
+    """Input current of a loop that fires in bursts: a static draw, and each fired cycle's charge
+    taken from 1 to 20 ns after its fire. A burst begins every `every` cycles from `offset` cycles,
+    its size taken in turn from `sizes`; returns the time, the current and the fire times."""
+    time = numpy.arange(0, cycles * PERIOD + 1e-12, 0.25e-9)
+    current = numpy.full_like(time, static)
+    fires = []
+    start, count = offset - every * numpy.ceil(offset / every), 0
+    while start < cycles:
+        for cycle in range(sizes[count % len(sizes)]):
+            moment = (start + cycle) * PERIOD
+            if 0 <= moment and moment + 20e-9 < time[-1]:
+                fires.append(moment)
+                current[(time > moment + 1e-9) & (time < moment + 20e-9)] += charge / 19e-9
+        start, count = start + every, count + 1
+    return time, current, numpy.array(fires)
+
+
+def test_burst_mean_is_the_same_at_every_phase_of_the_train():
+    # 14 uA and three fires of 6.8 pC every 63 cycles: 14 + 3 * 6.8 pC / 3.15 us = 20.48 uA
+    expected = 14e-6 + 3 * 6.8e-12 / (63 * PERIOD)
+    plain = []
+    for step in range(0, 4 * 63):
+        time, current, fires = burst_train(step / 4)
+        found, first, last, periods = measure.burst_mean(time, current, fires, 100 * PERIOD, 400 * PERIOD,
+                                                         8 * PERIOD, 3, PERIOD / 4)
+        assert found == pytest.approx(expected, abs=1e-6)
+        assert periods in (3, 4) and last - first == pytest.approx(63 * PERIOD * periods)
+        assert first >= 100 * PERIOD - 1e-15 and last <= 400 * PERIOD
+        plain.append(measure.mean(time, current, 380 * PERIOD, 400 * PERIOD))
+    # a plain mean over the last 1 us reads the phase: 14 uA with no burst in it, 34.4 uA with one
+    assert min(plain) == pytest.approx(14e-6, abs=0.1e-6) and max(plain) == pytest.approx(34.4e-6, abs=0.1e-6)
+
+
+def test_burst_mean_follows_the_charge_and_the_period():
+    for charge, every in ((3.4e-12, 63), (13.6e-12, 63), (6.8e-12, 40), (6.8e-12, 90)):
+        time, current, fires = burst_train(10, charge=charge, every=every, cycles=500)
+        found, _, _, _ = measure.burst_mean(time, current, fires, 50 * PERIOD, 500 * PERIOD, 8 * PERIOD, 3,
+                                            PERIOD / 4)
+        assert found == pytest.approx(14e-6 + 3 * charge / (every * PERIOD), abs=1e-6)
+    # a skipped cycle inside a burst leaves it one burst
+    time, current, fires = burst_train(10, cycles=500)
+    gapped = fires[(fires / PERIOD).round() % 63 != 11]
+    found, _, _, periods = measure.burst_mean(time, current, gapped, 50 * PERIOD, 500 * PERIOD, 8 * PERIOD, 3,
+                                              PERIOD / 4)
+    assert periods == 6 and found == pytest.approx(14e-6 + 3 * 6.8e-12 / (63 * PERIOD), abs=1e-6)
+
+
+def test_burst_starts_group_fires_by_the_gap():
+    fires = PERIOD * numpy.array([3, 4, 6, 60, 61, 62, 70, 130])
+    # a gap of 8 cycles: 6 to 60 and 62 to 70 split, 3 to 4 to 6 do not
+    assert measure.burst_starts(fires, 8 * PERIOD) == pytest.approx(PERIOD * numpy.array([3, 60, 130]))
+    assert measure.burst_starts(fires, 7 * PERIOD) == pytest.approx(PERIOD * numpy.array([3, 60, 70, 130]))
+    assert len(measure.burst_starts([], 8 * PERIOD)) == 0
+
+
+def test_burst_mean_leaves_out_a_burst_already_running():
+    time, current, fires = burst_train(0, sizes=(6,), cycles=400)
+    # the window starts inside the burst of cycles 63 to 68: the first burst counted is that of 126
+    _, first, last, periods = measure.burst_mean(time, current, fires, 65 * PERIOD, 400 * PERIOD, 8 * PERIOD, 2,
+                                                 PERIOD / 4)
+    assert first == pytest.approx(126 * PERIOD - PERIOD / 4) and last == pytest.approx(378 * PERIOD - PERIOD / 4)
+    assert periods == 4
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda fires: fires[fires < 200 * PERIOD], "3 bursts begin"),
+    (lambda fires: numpy.array([]), "0 bursts begin"),
+    (lambda fires: numpy.where(fires == fires[4], math.nan, fires), "finite"),
+    (lambda fires: fires[::-1], "not in order"),
+    (lambda fires: fires.reshape(-1, 1), "finite"),
+])
+def test_burst_mean_fails_on_too_few_bursts_or_garbled_fires(change, match):
+    time, current, fires = burst_train(0, cycles=400)
+    with pytest.raises(MeasureError, match=match):
+        measure.burst_mean(time, current, change(fires), 0, 400 * PERIOD, 8 * PERIOD, 3, PERIOD / 4)
+
+
+def test_burst_mean_fails_on_a_garbled_current_or_count():
+    time, current, fires = burst_train(0, cycles=400)
+    with pytest.raises(MeasureError, match="shape"):
+        measure.burst_mean(time, current[:-1], fires, 0, 400 * PERIOD, 8 * PERIOD, 3, PERIOD / 4)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.burst_mean(time, numpy.where(time > 200 * PERIOD, math.nan, current), fires, 0, 400 * PERIOD,
+                           8 * PERIOD, 3, PERIOD / 4)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.burst_mean(time, current, fires, 0, 400 * PERIOD, 8 * PERIOD, 0, PERIOD / 4)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.burst_mean(time, current, fires, 0, 400 * PERIOD, 0, 3, PERIOD / 4)

@@ -119,3 +119,39 @@ def count_pulses(time, signal, threshold, start, stop, name="signal"):
 def word(bits):
     """An unsigned integer from logic levels, bit 0 first."""
     return sum(int(bool(bit)) << index for index, bit in enumerate(bits))
+
+
+def changes(time, signal, threshold, start, stop, name="signal"):
+    """Times at which a signal crosses the threshold either way inside the window, in order."""
+    return numpy.sort(numpy.concatenate([rising_edges(time, signal, threshold, start, stop, name),
+                                         falling_edges(time, signal, threshold, start, stop, name)]))
+
+
+def burst_starts(fires, gap, name="fires"):
+    """Start times of the bursts of a train of fire times: a fire more than `gap` after the one
+    before it starts a burst."""
+    fires = numpy.asarray(fires, dtype=float)
+    if fires.ndim != 1 or not numpy.all(numpy.isfinite(fires)):
+        raise MeasureError(f"{name}: the fire times are not a list of finite numbers")
+    if numpy.any(numpy.diff(fires) <= 0):
+        raise MeasureError(f"{name}: the fire times are not in order")
+    if not gap > 0:
+        raise MeasureError(f"{name}: a burst gap of {gap} is not positive")
+    return fires[numpy.concatenate(([True], numpy.diff(fires) > gap))] if len(fires) else fires
+
+
+def burst_mean(time, values, fires, start, stop, gap, periods, lead=0.0, name="signal"):
+    """Mean of a signal over whole periods of a burst train, so that where a run ends inside the
+    train does not move it: from the start of the first burst that begins inside the window to the
+    start of the last one, both ends `lead` before the fire that starts the burst. A burst already
+    running at `start` begins before it and does not count. Fails with fewer than `periods` whole
+    periods. Returns the mean, the ends of the span averaged and its count of periods."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError(f"{name}: {periods} is not a whole number of periods of at least one")
+    starts = burst_starts(fires, gap, name) - lead
+    inside = starts[(starts >= start) & (starts <= stop)]
+    if len(inside) < periods + 1:
+        raise MeasureError(f"{name}: {len(inside)} bursts begin from {start:.4g} to {stop:.4g} s, and "
+                           f"{periods} whole periods need {periods + 1}")
+    first, last = float(inside[0]), float(inside[-1])
+    return mean(time, values, first, last, name), first, last, len(inside) - 1

@@ -545,3 +545,17 @@ def test_select_changes_count_inside_ph1_and_at_the_edge_that_starts_it():
     assert converter.select_changes_in_ph1(_reset_data(case, case.reset_fall, pulses, []), 1.8) == []
     with pytest.raises(MeasureError):
         converter.select_changes_in_ph1(data | {"v(xdut.half_sel)": data["v(xdut.half_sel)"][:-3]}, 1.8)
+
+
+def test_select_moves_count_every_change_inside_ph1_or_not():
+    case = converter.CASES["startup"][2]
+    assert not case.half
+    edge = lambda k: converter.FIRST_EDGE + k * PERIOD
+    changes = [edge(1) + 0.5e-9, edge(19) + 11e-9, edge(22) + 0.5e-9, edge(30) + 30e-9]
+    data = _reset_data(case, case.reset_fall, range(2, 60), changes)
+    assert converter.select_moves(data, 1.8) == pytest.approx(changes, abs=0.2e-9)
+    assert converter.select_moves(_reset_data(case, case.reset_fall, range(2, 60), []), 1.8) == []
+    with pytest.raises(MeasureError):
+        converter.select_moves(data | {"v(xdut.half_sel)": data["v(xdut.half_sel)"][:-3]}, 1.8)
+    with pytest.raises(KeyError):
+        converter.select_moves({"time": data["time"]}, 1.8)

@@ -1,4 +1,4 @@
-reset_ph1: start-up from an empty output in the 1/2 ratio into a 2.6 kohm load (300 uA at 0.78 V), with rst_n falling 11 ns into the Ph1 pulse of clock edge 20 and low for two edges, 60 cycles
+reset_ph1: start-up from an empty output in the 1/3 ratio into a 2.6 kohm load (200 uA at 0.52 V), with rst_n falling 11 ns into the Ph1 pulse of clock edge 20 and low for two edges, 60 cycles
 * Plain deck of the converter bench (python/jerrail/converter.py fills in the includes, the trim
 * pins and, for the stress cases, the saved power-device nodes; then runs and measures it).
 * the corner's header, the cells and the top level, and the controller's co-simulation
@@ -15,8 +15,8 @@ vreset reset_source 0 pwl(0 0 39.5n 0 40.5n {vdd} 1.0355u {vdd} 1.0365u 0 1.137u
 rreset reset_source rst_n 1k
 renable vin en 1k
 
-* ratio select: 1/2, mode tied high
-rmode mode vin 1k
+* ratio select: 1/3, mode tied low, so that the reset's move of the mode sample to 1/2 reaches the select
+rmode mode 0 1k
 
 * trim pins: each tied to vin or ground through 10 kohm by the trim codes
 *@trim

@@ -383,7 +383,8 @@ TAIL_CHARGE = {"free": (250e-15, 0.0, 0.75), "skip": (400e-15, 1.0, 0.0)}
 
 
 def test_tail_counts_sink_cycles_and_the_input_current_of_the_last_microsecond():
-    result = converter.tail(TAIL_CASE, tail_run(TAIL_CASE), 1.8, TAIL_CHARGE)
+    result, span = converter.tail(TAIL_CASE, tail_run(TAIL_CASE), 1.8, TAIL_CHARGE)
+    assert span == {"first": 40, "last": 60, "periods": 0, "bursts": []}
     # cycles 45, 50, 51, 52 and 59 of twenty; cycle 39's pulse lies before the tail
     assert result["sink_share_pct"] == pytest.approx(25)
     # 200 uA of blocks, and the controller at 3 of 20 samples forced: (250 + 0.15 * 150) fC a period
@@ -391,10 +392,10 @@ def test_tail_counts_sink_cycles_and_the_input_current_of_the_last_microsecond()
     # a sink that stays on is every cycle
     data = tail_run(TAIL_CASE)
     data["v(xdut.sink_en)"] = numpy.where(data["time"] > TAIL_CASE.stop - 30 * PERIOD, 1.8, 0.0)
-    assert converter.tail(TAIL_CASE, data, 1.8, TAIL_CHARGE)["sink_share_pct"] == pytest.approx(100)
+    assert converter.tail(TAIL_CASE, data, 1.8, TAIL_CHARGE)[0]["sink_share_pct"] == pytest.approx(100)
     # a sink that is never on is no cycle
     data["v(xdut.sink_en)"] = numpy.zeros_like(data["time"])
-    assert converter.tail(TAIL_CASE, data, 1.8, TAIL_CHARGE)["sink_share_pct"] == 0
+    assert converter.tail(TAIL_CASE, data, 1.8, TAIL_CHARGE)[0]["sink_share_pct"] == 0
 
 
 def test_tail_fails_on_missing_or_garbled_input():
@@ -418,6 +419,83 @@ def test_tail_fails_on_missing_or_garbled_input():
         converter.tail(TAIL_CASE, garbled, 1.8, TAIL_CHARGE)
     with pytest.raises(BenchError, match="too close"):
         converter.tail(TAIL_CASE, tail_run(TAIL_CASE), 1.8, {"free": (250e-15, 0.4, 0.7), "skip": (400e-15, 0.6, 0.0)})
+def test_tail_of_the_last_microsecond_fails_where_a_cycle_fires_in_it():
+    data = tail_run(TAIL_CASE)
+    fired = synthetic(TAIL_CASE, [39, 55])["v(xdut.ph1_req)"]
+    with pytest.raises(BenchError, match="fired in the last 1 us"):
+        converter.tail(TAIL_CASE, data | {"v(xdut.ph1_req)": fired}, 1.8, TAIL_CHARGE)
+    # a fire before the last 1 us does not count
+    fired = synthetic(TAIL_CASE, [38, 39])["v(xdut.ph1_req)"]
+    assert converter.tail(TAIL_CASE, data | {"v(xdut.ph1_req)": fired}, 1.8, TAIL_CHARGE)[0]["sink_share_pct"] == 25
+
+
+BURST_CASE = Case("down_10", True, 10e-6, 0.78, settle=0, cycles=400, mode_change=20, stress=True, tail_bursts=3)
+# no sample forced: 250 fC a cycle of controller
+BURST_CHARGE = {"free": (250e-15, 0.0, 0.75), "skip": (400e-15, 1.0, 0.0)}
+
+
+def burst_run(case, offset=0, sink_until=56, every=60, charge=6.8e-12, static=14e-6, overlap=0.0):
+    """A ratio_down run at light load: the sink high over cycles 22 to sink_until and `overlap` into
+    the next, a landing burst of six fires from the next cycle, then bursts of three every `every`
+    cycles from `offset` cycles after the landing's start plus one period; 14 uA of blocks and each
+    fire's charge over 1 to 20 ns after its edge."""
+    landing = list(range(sink_until + 1, sink_until + 7))
+    steady = [first + cycle for first in range(sink_until + 1 + every + offset, case.cycles, every)
+              for cycle in range(3) if first + cycle < case.cycles]
+    data = synthetic(case, landing + steady)
+    time = data["time"]
+    phase = (time - converter.FIRST_EDGE) % PERIOD
+    cycle = numpy.floor((time - converter.FIRST_EDGE) / PERIOD).astype(int)
+    late = (cycle == sink_until + 1) & (phase < overlap)
+    data["v(xdut.sink_en)"] = numpy.where(((cycle >= 22) & (cycle <= sink_until)) | late, 1.8, 0.0)
+    pulse = numpy.isin(cycle, landing + steady) & (phase > 1e-9) & (phase < 20e-9)
+    data["i(vsupply)"] = -(static + numpy.where(pulse, charge / 19e-9, 0.0))
+    return data
+
+
+def test_tail_averages_whole_bursts_at_every_phase_of_the_train():
+    # 14 uA, three fires of 6.8 pC every 60 cycles and 250 fC a cycle of controller: 26.8 uA
+    expected = 14 + 3 * 6.8e-12 / (60 * PERIOD) * 1e6 + 250e-15 / PERIOD * 1e6
+    for offset in range(0, 60, 3):
+        result, span = converter.tail(BURST_CASE, burst_run(BURST_CASE, offset), 1.8, BURST_CHARGE)
+        assert result["iin_ua"] == pytest.approx(expected, abs=1)
+        # from the first burst after the landing, which starts at cycle 57
+        assert span["first"] == 57 + 60 + offset and span["periods"] >= 3
+        assert span["last"] - span["first"] == 60 * span["periods"] and span["bursts"][0] == 57
+    # a sink whose gate falls 5 ns into the landing's first cycle, after its first fire: the
+    # landing is still left out
+    result, span = converter.tail(BURST_CASE, burst_run(BURST_CASE, 9, overlap=5e-9), 1.8, BURST_CHARGE)
+    assert span["first"] == 57 + 60 + 9 and span["bursts"][0] == 57
+    assert result["iin_ua"] == pytest.approx(expected, abs=1)
+    # half and twice the charge a fire, and another period, move it
+    for charge, every in ((3.4e-12, 60), (13.6e-12, 60), (6.8e-12, 40)):
+        result, _ = converter.tail(BURST_CASE, burst_run(BURST_CASE, 7, every=every, charge=charge), 1.8, BURST_CHARGE)
+        assert result["iin_ua"] == pytest.approx(14 + 3 * charge / (every * PERIOD) * 1e6 + 5, abs=1)
+
+
+def test_tail_over_bursts_fails_without_enough_of_them():
+    # 200 cycles hold the landing and two bursts after it
+    short = Case("down_10", True, 10e-6, 0.78, settle=0, cycles=200, mode_change=20, stress=True, tail_bursts=3)
+    with pytest.raises(MeasureError, match="3 whole periods need 4"):
+        converter.tail(short, burst_run(short), 1.8, BURST_CHARGE)
+    # a sink on to the end leaves no burst after it, and one never on leaves no landing to leave out
+    data = burst_run(BURST_CASE, sink_until=BURST_CASE.cycles)
+    with pytest.raises(BenchError, match="0 bursts begin after the sink"):
+        converter.tail(BURST_CASE, data, 1.8, BURST_CHARGE)
+    data = burst_run(BURST_CASE)
+    data["v(xdut.sink_en)"] = numpy.zeros_like(data["time"])
+    with pytest.raises(BenchError, match="never ran"):
+        converter.tail(BURST_CASE, data, 1.8, BURST_CHARGE)
+    data = burst_run(BURST_CASE)
+    del data["v(xdut.ph1_req)"]
+    with pytest.raises(KeyError):
+        converter.tail(BURST_CASE, data, 1.8, BURST_CHARGE)
+    data = burst_run(BURST_CASE)
+    data["i(vsupply)"] = data["i(vsupply)"][:-5]
+    with pytest.raises(MeasureError, match="shape"):
+        converter.tail(BURST_CASE, data, 1.8, BURST_CHARGE)
+
+
 def _stress_data(time, **nodes):
     """A run's vectors for the stress search: the plates and vout at rest, vin at 1.8 V, and the
     named nodes as given."""

@@ -1,4 +1,4 @@
-ratio_down_10: 1/2 to 1/3 change after clock edge 20 at 10 uA from a 0.78 V preset, 130 cycles
+ratio_down_10: 1/2 to 1/3 change after clock edge 20 at 10 uA from a 0.78 V preset, 350 cycles
 * Plain deck of the converter bench (python/jerrail/converter.py fills in the includes, the trim
 * pins and, for the stress cases, the saved power-device nodes; then runs and measures it).
 * the corner's header, the cells and the top level, and the controller's co-simulation
@@ -39,5 +39,5 @@ xdut vin 0 vout clk rst_n en mode below above
 
 * transient: see converter.stress_transient for the solver settings and their recorded comparison
 .option klu bypass=1 reltol=2e-3 xmu=0.4
-.tran 1n 6.53u
+.tran 1n 17.53u
 .end

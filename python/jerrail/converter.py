@@ -24,6 +24,8 @@ MEASURE_CYCLES = 200
 WAKE_IDLE_CYCLES = 60
 RATIO_DOWN_CYCLES = 130  # 20 before the change and 5.5 us after it, past the 5 us limit
 TAIL_CYCLES = 20  # the last 1 us of a ratio_down case, where the sink must be off and the input at no-load level
+RATIO_DOWN_BURST_CYCLES = 350  # ratio_down_10: whole burst periods after the landing (see CASES)
+BURST_GAP = 8 * PERIOD  # a frame with no fire ends a burst
 COMPARATORS = ("half_low", "half_high", "third_low", "third_high")
 # reset_ph1: rst_n falls 11 ns after a clock edge, inside the Ph1 pulse that the edge starts while
 # vout climbs and every cycle fires, stays low for two clock edges and is released a quarter
@@ -55,6 +57,8 @@ class Case:
     idle_load: float | None = None  # load before the window, which then steps to `load`
     en_low: tuple[int, int] | None = None  # en falls a quarter period after the first edge, rises after the second
     reset_edge: int = 0     # clock edge whose Ph1 pulse rst_n falls into (RESET_INTO after it), 0 for none
+    tail_bursts: int = 0    # whole burst periods of the input current after a change, 0 for the last 1 us
+    end_cycle: int = 0      # cycle from the start at which vout_end is read, 0 for the case's end
 
     @property
     def reset_fall(self):
@@ -71,6 +75,10 @@ class Case:
     @property
     def stop(self):
         return self.start + self.cycles * PERIOD
+
+    @property
+    def end(self):
+        return self.start + (self.end_cycle or self.cycles) * PERIOD
 
 
 CASES = {
@@ -103,9 +111,15 @@ CASES = {
     # 1/2 to 1/3 at light load: the rail must come down into the 1/3 window, and the sink that brings
     # it down must be off again by the last 1 us; ratio_down_en changes the ratio while en is low
     # (design review, Review of the corners and the drawn bank, cases M1 and M3)
+    # At 10 uA the loop fires bursts of two or three cycles after the change, so its input current
+    # is averaged over whole burst periods (design notes, Benches, "Input current over whole
+    # bursts"). On transistors (2026-12-24) the landing began at cycle 55 to 57 and the next bursts
+    # at 115 to 120, then every 41 to 62 cycles, so 350 cycles hold 4 to 5 whole periods after
+    # the landing where 3 are asked; the model's slowest train (ss_cold, 60 to 76 cycles) fits 3.
+    # Its end output is still read 5.5 us after the change.
     "ratio_down": [Case("ratio_down_0", True, 0.0, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20, stress=True),
-                   Case("ratio_down_10", True, 10e-6, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20,
-                        stress=True),
+                   Case("ratio_down_10", True, 10e-6, 0.78, settle=0, cycles=RATIO_DOWN_BURST_CYCLES, mode_change=20,
+                        stress=True, tail_bursts=3, end_cycle=RATIO_DOWN_CYCLES),
                    Case("ratio_down_en", True, 0.0, 0.78, settle=0, cycles=RATIO_DOWN_CYCLES, mode_change=20,
                         stress=True, en_low=(19, 40))],
 }
@@ -456,10 +470,14 @@ def figures(case, data, vdd, capacitors, charge=None):
 
 
 def tail(case, data, vdd, charge):
-    """Figures of the last TAIL_CYCLES cycles of a case (its last 1 us): the share of those cycles in
-    which the sink gate was high at any time inside the cycle, and the mean input current, the
-    blocks' from the vin source plus the controller's at the tail's share of forced samples (charge,
-    from controller_charge)."""
+    """Figures of a ratio_down case after its change: the share of its last TAIL_CYCLES cycles (its
+    last 1 us) in which the sink gate was high at any time inside the cycle, and the mean input
+    current, the blocks' from the vin source plus the controller's at the share of forced samples
+    over the same span (charge, from controller_charge). That span is the last 1 us, in which no
+    cycle may fire, because a plain mean over a fired cycle reads where it lands; or, where the
+    case asks for it, whole burst periods (burst_span). With the figures comes the span: its first
+    and last cycle, its burst periods (0 for the last 1 us) and the cycles at which the bursts after
+    the sink's last cycle begin."""
     time = data["time"]
     start = case.stop - TAIL_CYCLES * PERIOD
     edges = measure.rising_edges(time, data["v(clk)"], vdd / 2, start - PERIOD / 4, case.stop - PERIOD / 4)
@@ -469,11 +487,53 @@ def tail(case, data, vdd, charge):
     # each cycle runs from its edge to the next, the last one for a period (the decks run 5 ns on)
     bounds = list(edges[1:]) + [edges[-1] + PERIOD]
     on = sum(measure.peak(time, sink, first, last, "sink_en") > vdd / 2 for first, last in zip(edges, bounds))
+    request = data["v(xdut.ph1_req)"]
+    fires = measure.rising_edges(time, request, vdd / 2, time[0], time[-1], "ph1_req")
+    iin = -data["i(vsupply)"]
+    if case.tail_bursts:
+        blocks, first, last, periods, bursts = burst_span(case, data, fires, vdd)
+        edges = measure.rising_edges(time, data["v(clk)"], vdd / 2, first, last)
+        if len(edges) != round((last - first) / PERIOD):
+            raise BenchError(f"{len(edges)} clock edges in {1e9 * (last - first):.1f} ns of whole burst periods")
+    else:
+        fired = len(fires[(fires >= start - PERIOD / 4) & (fires <= case.stop)])
+        if fired or measure.value_at(time, request, start - PERIOD / 4, "ph1_req") > vdd / 2:
+            raise BenchError(f"{case.name}: a cycle fired in the last 1 us, where a plain mean reads where it lands")
+        blocks, first, last, periods, bursts = measure.mean(time, iin, start, case.stop, "input current"), start, case.stop, 0, []
     below = measure.sample(time, data["v(below)"], edges, vdd / 2, "below")
     above = measure.sample(time, data["v(above)"], edges, vdd / 2, "above")
-    blocks = measure.mean(time, -data["i(vsupply)"], start, case.stop, "input current")
-    controller = controller_current(charge, float((below | above).sum()) / TAIL_CYCLES)
-    return {"sink_share_pct": 100 * on / TAIL_CYCLES, "iin_ua": 1e6 * (blocks + controller)}
+    controller = controller_current(charge, float((below | above).sum()) / len(edges))
+    return ({"sink_share_pct": 100 * on / TAIL_CYCLES, "iin_ua": 1e6 * (blocks + controller)},
+            {"first": cycle_of(first), "last": cycle_of(last), "periods": periods,
+             "bursts": [cycle_of(moment) for moment in bursts]})
+
+
+def cycle_of(moment):
+    """The clock cycle in which a moment lies, counted from edge 0, a quarter period early."""
+    return int(numpy.floor((moment - FIRST_EDGE + PERIOD / 4) / PERIOD + 1e-6))
+
+
+def burst_span(case, data, fires, vdd):
+    """Mean input current of the blocks over whole burst periods after a ratio change down: from the
+    start of the second burst that begins after the sink stops to the start of the last one in the
+    run, at least case.tail_bursts periods. The first is the landing on the new window, which can
+    begin in the cycle in which the sink's gate falls (at tt on transistors the loop fired at the
+    edge of that cycle), so a burst counts from a period before the sink's last high sample.
+    Each end lies a quarter period before the fire that starts its burst, in a cycle's low half.
+    Returns the mean, the span's ends, its count of periods and the starts of the bursts after the sink."""
+    time = data["time"]
+    high = numpy.nonzero(numpy.asarray(data["v(xdut.sink_en)"]) > vdd / 2)[0]
+    if not len(high):
+        raise BenchError(f"{case.name}: the sink never ran, so there is no landing burst to leave out")
+    stopped = time[high[-1]]
+    starts = measure.burst_starts(fires, BURST_GAP, "ph1_req")
+    after = starts[starts > stopped - PERIOD]
+    if len(after) < 2:
+        raise BenchError(f"{case.name}: {len(after)} bursts begin after the sink's last cycle at "
+                         f"{1e9 * stopped:.0f} ns, and the landing and the bursts after it are needed")
+    mean, first, last, periods = measure.burst_mean(time, -data["i(vsupply)"], fires, after[1] - PERIOD / 4, case.stop,
+                                                    BURST_GAP, case.tail_bursts, PERIOD / 4, "input current")
+    return mean, first, last, periods, after
 
 
 def settle_time(data, case):
@@ -709,7 +769,7 @@ def main(argv=None):
             print(f"{case.name}: largest device voltage by group: " + "; ".join(
                 f"{group} {volts:.4f} V ({name} {pair} at {1e9 * moment:.2f} ns)"
                 for group, (volts, name, pair, moment) in sorted(worst.items())))
-            result = peaks | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.stop),
+            result = peaks | {"vout_end_v": measure.value_at(data["time"], data["v(vout)"], case.end),
                               "settle_ns": 1e9 * settle_time(data, case),
                               "forced_pct": result["forced_pct"]}
             if case.mode_change and case.half:
@@ -725,7 +785,11 @@ def main(argv=None):
                 result["select_in_ph1"] = len(changes)
                 result["select_moves"] = len(moves)
         if args.bench == "ratio_down":
-            result |= tail(case, data, vdd, charge)
+            found, span = tail(case, data, vdd, charge)
+            print(f"{case.name}: input current over cycles {span['first']} to {span['last']}, "
+                  + (f"{span['periods']} whole burst periods; bursts after the sink begin at cycles "
+                     + ", ".join(str(cycle) for cycle in span["bursts"]) if span["periods"] else "no cycle fired"))
+            result |= found
         if args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
             print(f"controller_ua = {result['controller_ua']:.4g}")

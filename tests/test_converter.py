@@ -632,6 +632,9 @@ def test_select_moves_count_every_change_inside_ph1_or_not():
     changes = [edge(1) + 0.5e-9, edge(19) + 11e-9, edge(22) + 0.5e-9, edge(30) + 30e-9]
     data = _reset_data(case, case.reset_fall, range(2, 60), changes)
     assert converter.select_moves(data, 1.8) == pytest.approx(changes, abs=0.2e-9)
+    # from the case's reset (edge 20 plus 11 ns) on: the moves at edges 22 and 30 only
+    assert converter.select_moves(data, 1.8, case.reset_fall) == pytest.approx(changes[2:], abs=0.2e-9)
+    assert converter.select_moves(data, 1.8, edge(40)) == []
     assert converter.select_moves(_reset_data(case, case.reset_fall, range(2, 60), []), 1.8) == []
     with pytest.raises(MeasureError):
         converter.select_moves(data | {"v(xdut.half_sel)": data["v(xdut.half_sel)"][:-3]}, 1.8)

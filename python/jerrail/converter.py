@@ -95,9 +95,10 @@ CASES = {
     # start-up from an empty output, a 1/3 to 1/2 ratio change after 20 cycles, and the start-up
     # with rst_n falling inside the Ph1 pulse of edge 20 (design review, case M2) in the 1/3 ratio,
     # where the reset's move of the mode sample to 1/2 reaches the select (case N5)
-    # a resistor takes 300 uA at 0.78 V and, unlike a current sink, stops at 0 V; at ss_cold, the
-    # slowest corner, vout reached the window by cycle 37 from 0 V and by cycle 52 after the change,
-    # so at edge 20 of the start-up every cycle still fires
+    # a resistor takes 300 uA at 0.78 V (200 uA at 0.52 V) and, unlike a current sink, stops at 0 V;
+    # at ss_cold, the slowest corner, vout reached the window by cycle 37 from 0 V and by cycle 52
+    # after the change, so at edge 20 of the start-up every cycle still fires (in the 1/3 ratio too:
+    # reset_ph1 fired at edges 18 to 20 at every corner, 2026-12-24)
     "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3),
                 Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=60, mode_change=20, stress=True, resistor=2.6e3),
                 Case("reset_ph1", False, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3, reset_edge=20)],
@@ -685,10 +686,11 @@ def select_changes_in_ph1(data, vdd):
     return [float(change) for change in changes if any(low <= change <= high for low, high in pulses)]
 
 
-def select_moves(data, vdd):
-    """Times at which half_sel changed, either way, over the whole run."""
+def select_moves(data, vdd, since=None):
+    """Times at which half_sel changed, either way, from `since` (the run's start if None) to its end."""
     time = data["time"]
-    return [float(moment) for moment in measure.changes(time, data["v(xdut.half_sel)"], vdd / 2, time[0], time[-1],
+    since = time[0] if since is None else since
+    return [float(moment) for moment in measure.changes(time, data["v(xdut.half_sel)"], vdd / 2, since, time[-1],
                                                          "half_sel")]
 
 
@@ -778,9 +780,11 @@ def main(argv=None):
                 changes = select_changes_in_ph1(data, vdd)
                 print(f"{case.name}: half_sel changed inside Ph1 at "
                       + (", ".join(f"{1e9 * moment:.2f} ns" for moment in changes) or "no time"))
-                moves = select_moves(data, vdd)
                 print(f"{case.name}: half_sel changed at "
-                      + (", ".join(f"{1e9 * moment:.2f} ns" for moment in moves) or "no time"))
+                      + (", ".join(f"{1e9 * moment:.2f} ns" for moment in select_moves(data, vdd)) or "no time"))
+                # counted from the case's reset: at the first edge, under the start-up reset, the
+                # select leaves its initial 0 V for the 1/2 level in either ratio
+                moves = select_moves(data, vdd, case.reset_fall)
                 result["into_pulse_ns"] = 1e9 * reset_into_pulse(data, case, vdd)
                 result["select_in_ph1"] = len(changes)
                 result["select_moves"] = len(moves)

@@ -350,7 +350,10 @@ rest between gate drive, the bottom plates of C1 and C2 and the switches was not
 and the microsecond holds two or three of them: 43.11 uA at ff_hot, 34.72 uA at tt and 27.57 uA at
 ss_cold (clean-clone ``.ci/run`` at bb45a41, 2026-12-23). Three attempts are recorded: the
 controller of review cases M1 and M2, N's flops behind a clock gate, and the accumulator behind a
-clock gate (each in ``signoff/pending``). The row stays open with these figures.
+clock gate (each in ``signoff/pending``). The row stays open with these figures. Over whole burst
+periods (Benches, "Input current over whole bursts") it reads 21.27 uA at tt, 17.90 uA at ss_cold
+and 35.50 uA at ff_hot (``signoff sim ratio_down`` at each corner, 2026-12-24, commit d228aac): met
+at tt and ss_cold and still missed at ff_hot, where 11 cycles fired over the 11.35 us averaged.
 
 **Bottom plates from an estimate.** The kit's ``cap_mim_m3_1`` model is a capacitor between the two
 plates (area and perimeter terms) in series with the metal3 and via3 resistance, and has no
@@ -461,7 +464,52 @@ no-load limit, which it states at typical, on a loaded case at every corner, so 
 catches a burst, or the hot corner's standing current, misses it; it is listed as open
 (ratio_down_10_input_current). The controller-alone run reads its charge 3 to 9% high
 (controller_charge_step), up to about 1 uA of these figures at ff_hot.
-**Stress search short of the power path.** The stress rows read drain, gate and source of the
+
+**Input current over whole bursts.** The 1 us mean of ``ratio_down_10`` read where a burst landed
+(design review, Review of the model, the logic bench and the sequences, case N2): on the model a
+20-cycle window read 14.6 uA without a burst and 34.6 to 40.4 uA with one, so the three recorded
+attempts moved a figure that steps 6.8 uA a packet. The case now runs 350 cycles, and its input
+current is averaged from the start of the second burst after the sink stops (the first is the
+landing on the 1/3 window) to the start of the last burst of the run: a whole number of burst
+periods, at least 3, each end a quarter period before the fire that starts its burst. A burst ends
+where a frame of 8 cycles passes without a fire, and the landing counts from a period before the
+sink's last high sample, because at tt the loop fired at the edge of the cycle in which the sink's
+gate fell. Where fewer bursts follow, or the sink never ran or stays on, the measure fails.
+The 0 uA cases keep the plain mean over the last 1 us, which is phase-free because no cycle fires
+there at any corner; a cycle fired there now fails the measure. A first run of 450 cycles
+(``signoff sim ratio_down`` at each corner, 2026-12-24, uncommitted on 28f6c67, whose measure took
+the landing from the sink's last high sample and so left one burst more out) had the landing at
+cycles 55 to 57 and the bursts after it at 115 to 120, then every 44 (tt, after one of 62), 46 to
+47 (ss_cold) and 41 to 60 cycles (ff_hot). Its waveforms cut to any length from 270 to 450 cycles
+and read by the measure of d228aac gave 21.27 to 21.28, 17.89 to 17.92 and 35.48 to 35.50 uA,
+where the blocks' plain mean over the last 1 us ranged 6.1 to 20.3, 3.1 to 20.2 and 16.7 to 31.6
+uA. The model's trains at 10 uA (``model/run.sh`` with the fitted parameters, the 1/2 to 1/3
+change at edge 20, 3000 cycles) run slower, a burst every 63 to 79 (tt), 59 to 76 (ss_cold) and 55
+to 59 (ff_hot) cycles over the first 800 cycles, so 350 cycles hold 3 whole periods on the model
+too and held 4 to 5 on transistors. The 220 cycles more cost 57 to 65 s of ngspice a corner on this
+machine (the whole bench 298 to 323 CPU-seconds a corner with two others beside it, 2026-12-24),
+about 8 to 11 CPU-minutes over the three corners of a CI at its 0.7 to 1 s a cycle.
+
+**Reset inside Ph1 in the 1/3 ratio.** ``reset_ph1`` ran in the 1/2 ratio, where the reset sets
+the mode sample to the ratio that it already holds, so its row that the select never moves inside
+Ph1 read 0 by construction (case N5). The case now starts up in the 1/3 ratio from an empty output
+into the same 2.6 kohm (200 uA at 0.52 V), and a row of ours asks that the select moves at least
+once from the fall of ``rst_n`` to the end. The count starts at that fall because the select pin
+sits at 0 V until the first clock edge, where the start-up reset gives it the 1/2 level in either
+ratio: over the whole case the 1/3 run counted 4 changes (25.5, 125.3, 1075.4 and 1225.3 ns at tt),
+of which the last two are the reset's, one edge after rst_n fell and one edge after its release.
+The same filled deck with ``mode`` tied high (the old 1/2 case, ngspice on a copy at tt,
+2026-12-24, 75 s) changed the select once, at 25.6 ns, and not after the reset, so a count over the
+whole case would have met the new row in the 1/2 ratio too, and the count from the fall reads 0
+there. ``signoff sim startup`` at tt, ss_cold and ff_hot (2026-12-24, commit 7b83ee9) met all
+twelve rows at each corner; reset_ph1 in the 1/3 ratio read: rst_n 10.76, 10.41 and 10.79 ns into
+the Ph1 pulse of edge 20 (every cycle fired from edge 16 to 20 at each corner), 2 changes of the
+select after the fall and none inside Ph1, lowest node -0.058, -0.058 and -0.064 V, highest over
+vin 0.084, 0.076 and 0.090 V, and largest device voltage 1.8842, 1.8312 and 1.9400 V against
+1.95 V. At ff_hot that peak is Sw2's lead, drain to bulk, at 2.20 us, a microsecond after the
+reset's moves, the same device that peaks at 1.9381 V in ``ratio_change`` and 1.9399 V in
+``ratio_down``; the reset adds nothing of its own there.
+ The stress rows read drain, gate and source of the
 power cell's MOSFETs only (design review, case M5): not the bulk, where a node of an nfet with its
 bulk on ground or a pfet with its bulk on vin meets the largest voltage, nor the switch drivers,
 nor the output sink's gate at vin. ``converter.stress`` now reads every pair of drain, gate, source

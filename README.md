@@ -256,8 +256,8 @@ come through a source resistance with 1 ns edges. The cases:
 | `light_half_30`, `light_half_100`, `light_third_50` | light loads, where the loop must walk N away from 48 |
 | `noload` | no load in each ratio, with the controller's and the bank's current |
 | `wake` | no load for 60 cycles (the idle state that the product reaches: vout above the window, N held), then 300 uA for the 200 measured cycles |
-| `startup` | start-up from 0 V, a 1/3 to 1/2 change at cycle 20, and start-up with `rst_n` falling inside the Ph1 pulse of edge 20, into 2.6 kohm, 60 cycles each |
-| `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 and at 10 uA, and at 0 uA with `en` low from a quarter period before the change to 1 us after it, 130 cycles each, with the time to reach the 1/3 window, and over the last 1 us (20 cycles) the share of cycles in which the sink gate was high and the input current with the controller's |
+| `startup` | start-up from 0 V in the 1/2 ratio, a 1/3 to 1/2 change at cycle 20, and start-up in the 1/3 ratio with `rst_n` falling inside the Ph1 pulse of edge 20 (the reset moves the ratio select to 1/2 and back), into 2.6 kohm, 60 cycles each |
+| `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 uA (130 cycles), at 10 uA (350 cycles), and at 0 uA with `en` low from a quarter period before the change to 1 us after it (130 cycles), with the time to reach the 1/3 window and, over the last 1 us (20 cycles), the share of cycles in which the sink gate was high; the input current with the controller's over the last 1 us at 0 uA, and at 10 uA over whole periods of the loop's fire bursts after the sink has stopped (from the start of the second burst to the start of the last) |
 
 Every analog block is transistors in these runs. The controller is its own gate netlist run as
 events in Icarus through ngspice's d_cosim (`spice/controller_cosim.spice`), with a kit `buf_1` at
@@ -266,7 +266,7 @@ a run, which took about 75 minutes on one core with them and takes about 11 with
 current comes from a run of its transistors alone at the same corner, a free-running window and a
 skipping window, placed on the line through both at the run's share of forced samples (a forced
 sample moves the frame balance, which costs more than a free cycle); `half`, `noload` and
-`ratio_down` (its last 1 us) add it to the input current, and `third`, which no efficiency row reads, prints the blocks' current
+`ratio_down` (its measured stretches) add it to the input current, and `third`, which no efficiency row reads, prints the blocks' current
 alone (`iin_blocks_ua`). Over its first 20 cycles the co-simulated `half` stayed within 0.5 mV of
 an all-transistor run at tt and fired the same cycles.
 

@@ -3,7 +3,8 @@
 // charge that the Thevenin equivalent of the cell gives at the present vout, part in Ph1 and the
 // rest in the Ph2 that follows, and each comparator answers through a delayed integrator of its
 // overdrive. The controller's RTL drives ph1_req, half_sel and sink_en, and the mode pin picks the
-// comparator pair. Parameters come from a text file (+params=FILE), one `name value` a line.
+// comparator pair, which answers from its parked state. Parameters come from a text file
+// (+params=FILE), one `name value` a line.
 `timescale 1ns / 1ps
 
 module jerrail_model (
@@ -36,7 +37,9 @@ module jerrail_model (
   // Parameter file
   localparam int CELL_PARAMS = 19;
   localparam int COMPARATOR_PARAMS = 5;
-  localparam int PARAMS = CELL_PARAMS + 4 * COMPARATOR_PARAMS;
+  localparam int PARKED_PARAMS = 2;
+  localparam int PARKED_FIRST = CELL_PARAMS + 4 * COMPARATOR_PARAMS;
+  localparam int PARAMS = PARKED_FIRST + 4 * PARKED_PARAMS;
 
   real vin;
   real f_clk;
@@ -62,6 +65,8 @@ module jerrail_model (
   real assert_area_vs[4];
   real release_t0_s[4];
   real release_area_vs[4];
+  real parked_t0_s[4];
+  real parked_area_vs[4];
 
   real r_out_half;
   real r_out_third;
@@ -79,12 +84,18 @@ module jerrail_model (
   function automatic string param_name(input int index);
     string cell_names[CELL_PARAMS];
     string field[COMPARATOR_PARAMS];
+    string parked_field[PARKED_PARAMS];
     cell_names = '{"vin", "f_clk", "c_out", "c_fly_rest_half", "c_fly_rest_third", "v_open_half",
              "v_open_third", "r_ssl_half", "r_fsl_half", "r_ssl_third", "r_fsl_third",
              "ph1_share_half", "ph1_share_third", "q_drive_half", "q_drive_third", "i_bank_half",
              "i_bank_third", "i_controller", "g_sink"};
     field = '{"trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs"};
+    parked_field = '{"parked_t0_s", "parked_area_vs"};
     if (index < CELL_PARAMS) return cell_names[index];
+    if (index >= PARKED_FIRST) begin
+      index -= PARKED_FIRST;
+      return {comparator_name(index / PARKED_PARAMS), "_", parked_field[index % PARKED_PARAMS]};
+    end
     index -= CELL_PARAMS;
     return {comparator_name(index / COMPARATOR_PARAMS), "_", field[index % COMPARATOR_PARAMS]};
   endfunction
@@ -179,6 +190,9 @@ module jerrail_model (
       assert_area_vs[comparator] = value[index + 2];
       release_t0_s[comparator] = value[index + 3];
       release_area_vs[comparator] = value[index + 4];
+      index = PARKED_FIRST + PARKED_PARAMS * comparator;
+      parked_t0_s[comparator] = value[index];
+      parked_area_vs[comparator] = value[index + 1];
     end
 
     // Ranges
@@ -186,7 +200,7 @@ module jerrail_model (
       name = param_name(index);
       if (index == 11 || index == 12)
         need(value[index] >= 0.0 && value[index] <= 1.0, name, value[index], "from 0 to 1");
-      else if (index <= 2 || index == 5 || index == 6 || (index >= CELL_PARAMS
+      else if (index <= 2 || index == 5 || index == 6 || (index >= CELL_PARAMS && index < PARKED_FIRST
                && (index - CELL_PARAMS) % COMPARATOR_PARAMS == 0))
         need(value[index] > 0.0, name, value[index], "above 0");
       else need(value[index] >= 0.0, name, value[index], "0 or more");
@@ -218,9 +232,11 @@ module jerrail_model (
   int  fired_cycles = 0;
   event stepped;
 
-  // Comparator state: the decided answer, the pin after its delay, the overdrive integral, and
-  // the answers on their way to the pin (a queue each, in the order they were decided)
+  // Comparator state: the decided answer, the pin after its delay, the overdrive integral, the
+  // answers on their way to the pin (a queue each, in the order they were decided), and whether it
+  // still stands in its parked state
   bit  decided[4];
+  bit  from_parked[4];
   bit  answer[4];
   real overdrive_integral[4];
   real pending_time[4 * QUEUE];
@@ -279,9 +295,11 @@ module jerrail_model (
   endfunction
 
   // An unpowered pair has its first stages parked low (comparator bank schematic), which reads as
-  // below = 0 and above = 1, and a pair that powers up starts from there.
-  task automatic comparator_hold(input int comparator, input bit value);
+  // below = 0 and above = 1, and a pair that powers up starts from there. The mux on the raw mode
+  // pin shows the new pair in under a nanosecond (the fit's bank runs), so the pins switch at once.
+  task automatic comparator_hold(input int comparator, input bit value, input bit parked);
     decided[comparator] = value;
+    from_parked[comparator] = parked;
     answer[comparator] = value;
     overdrive_integral[comparator] = 0.0;
     pending_count[comparator] = 0;
@@ -295,23 +313,34 @@ module jerrail_model (
   //   step of overdrive V:  t = t0 + area / V
   //   ramp of slope S:      t = t0 + sqrt(2 area / S)
   // assert_* set the pin's rise (vout under a low trip, over a high one), release_* its fall.
+  // Out of the parked state (a pair just selected, its first stages low) the first answer follows
+  // the same law from the selection on, with the constants of the bank's runs across a change of
+  // the mode pin:
+  //   step of overdrive V:  t = parked_t0 + parked_area / V
+  // A comparator whose vout stands on its parked side has left the parked state.
   // Only the selected pair runs this.
   task comparator_step(input int comparator, input real now);
     bit  target;
     real overdrive;
+    real area;
     real delay;
     int  slot;
 
     overdrive = vout - trip_v[comparator];
     target = comparator == HALF_LOW || comparator == THIRD_LOW ? overdrive < 0.0 : overdrive > 0.0;
-    if (target == decided[comparator]) overdrive_integral[comparator] = 0.0;
-    else begin
+    if (target == decided[comparator]) begin
+      overdrive_integral[comparator] = 0.0;
+      from_parked[comparator] = 1'b0;
+    end else begin
       overdrive_integral[comparator] += (overdrive > 0.0 ? overdrive : -overdrive) * STEP_S;
-      if (overdrive_integral[comparator] >= (target ? assert_area_vs[comparator]
-                                                    : release_area_vs[comparator])) begin
+      if (from_parked[comparator]) area = parked_area_vs[comparator];
+      else area = target ? assert_area_vs[comparator] : release_area_vs[comparator];
+      if (overdrive_integral[comparator] >= area) begin
         decided[comparator] = target;
         overdrive_integral[comparator] = 0.0;
-        delay = 1.0e9 * (target ? assert_t0_s[comparator] : release_t0_s[comparator]);
+        if (from_parked[comparator]) delay = 1.0e9 * parked_t0_s[comparator];
+        else delay = 1.0e9 * (target ? assert_t0_s[comparator] : release_t0_s[comparator]);
+        from_parked[comparator] = 1'b0;
         if (pending_count[comparator] == QUEUE)
           $fatal(1, "jerrail_model: %s has more than %0d answers on their way to its pin",
                  comparator_name(comparator), QUEUE);
@@ -420,8 +449,8 @@ module jerrail_model (
     // and the one it selects answers from its parked state.
     if (!comparators_settled || mode != mode_before) begin
       for (int comparator = 0; comparator < 4; comparator++)
-        if (is_half(comparator) != mode) comparator_hold(comparator, !is_low(comparator));
-        else if (!comparators_settled) comparator_hold(comparator, side(comparator));
+        if (is_half(comparator) != mode) comparator_hold(comparator, !is_low(comparator), 1'b1);
+        else if (!comparators_settled) comparator_hold(comparator, side(comparator), 1'b0);
       comparators_settled = 1'b1;
       mode_before = mode;
     end

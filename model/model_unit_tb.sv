@@ -129,6 +129,7 @@ module model_unit_tb;
     real level;
     real charge;
     real elapsed;
+    real later;
 
     #1;
     if (!model.params_loaded) $fatal(1, "model_unit_tb: the model holds no parameters");
@@ -246,8 +247,10 @@ module model_unit_tb;
     load_a = 0.0;
     check_time("half_low_assert_ramp", elapsed, 20.0 + 40.0 + $sqrt(2.0 * 0.3e-9 / 0.5e6) * 1.0e9);
 
-    // Pair selection from 0.52 V: the 1/2 pair answers below. The 1/3 pair starts parked (below 0,
-    // above 1), so above releases on 15 mV in 15 + 0.25 / 0.015 = 31.67 ns and below stays low.
+    // Pair selection from 0.52 V: the 1/2 pair answers below. The pins switch to the 1/3 pair at
+    // once, parked (below 0, above 1); above leaves its parked level on 15 mV in
+    // 50 + 0.6 / 0.015 = 90 ns by the parked constants (the step constants would give
+    // 15 + 0.25 / 0.015 = 31.67 ns), and below stays low.
     model.preset(0.52);
     #200;
     report("half_pair_at_052", below === 1'b1 && above === 1'b0, $sformatf("(below %b, above %b)", below, above));
@@ -255,11 +258,12 @@ module model_unit_tb;
     #1;
     report("third_pair_parked", below === 1'b0 && above === 1'b1, $sformatf("(below %b, above %b)", below, above));
     answer_time(1'b1, 1'b0, 300.0, elapsed);
-    check_time("third_high_release_from_parked", elapsed + 1.0, 31.67);
+    check_time("third_high_release_from_parked", elapsed + 1.0, 90.0);
     report("third_low_stays", below === 1'b0, $sformatf("(below %b)", below));
 
-    // Third pair steps: third_low asserts on 10 mV in 45 + 0.45 / 0.01 = 90 ns and releases on
-    // 5 mV in 25 + 0.15 / 0.005 = 55 ns; third_high asserts on 5 mV in 35 + 0.35 / 0.005 = 105 ns
+    // Third pair steps, by the step constants once out of the parked state: third_low asserts on
+    // 10 mV in 45 + 0.45 / 0.01 = 90 ns and releases on 5 mV in 25 + 0.15 / 0.005 = 55 ns;
+    // third_high asserts on 5 mV in 35 + 0.35 / 0.005 = 105 ns
     model.set_vout(0.495);
     answer_time(1'b0, 1'b1, 300.0, elapsed);
     check_time("third_low_assert_step", elapsed, 90.0);
@@ -270,11 +274,41 @@ module model_unit_tb;
     answer_time(1'b1, 1'b1, 300.0, elapsed);
     check_time("third_high_assert_step", elapsed, 105.0);
 
-    // Back to the 1/2 pair at 0.54 V: parked, so below asserts on 225 mV in 40 + 0.3 / 0.225 =
-    // 41.33 ns and above releases on 255 mV in 50 + 0.4 / 0.255 = 51.57 ns
+    // Back to the 1/2 pair at 0.54 V, parked: below asserts on 225 mV in 10 + 1.5 / 0.225 =
+    // 16.67 ns and above releases on 255 mV in 40 + 1.7 / 0.255 = 46.67 ns (the step constants:
+    // 41.33 and 51.57 ns)
     mode = 1'b1;
     answer_time(1'b0, 1'b1, 300.0, elapsed);
-    check_time("half_low_from_parked", elapsed, 41.33);
+    check_time("half_low_from_parked", elapsed, 16.67);
+    answer_time(1'b1, 1'b0, 300.0, later);
+    check_time("half_high_from_parked", elapsed + later, 46.67);
+
+    // A pair selected with vout on its parked side has left the parked state: the 1/3 pair at
+    // 0.56 V, where its parked levels are its answer, then 0.52 V: above releases on 15 mV by the
+    // step constants, 15 + 0.25 / 0.015 = 31.67 ns
+    model.set_vout(0.56);
+    #200;
+    mode = 1'b0;
+    #200;
+    report("third_pair_at_056", below === 1'b0 && above === 1'b1, $sformatf("(below %b, above %b)", below, above));
+    model.set_vout(0.52);
+    answer_time(1'b1, 1'b0, 300.0, elapsed);
+    check_time("third_high_release_after_parked_side", elapsed, 31.67);
+
+    // Out of the parked state under both trips: the 1/2 pair at 0.49 V, then the 1/3 pair. above
+    // leaves its parked level on 45 mV in 50 + 0.6 / 0.045 = 63.33 ns and below on 15 mV in
+    // 120 + 1.2 / 0.015 = 200 ns.
+    mode = 1'b1;
+    model.set_vout(0.49);
+    #300;
+    report("half_pair_at_049", below === 1'b1 && above === 1'b0, $sformatf("(below %b, above %b)", below, above));
+    mode = 1'b0;
+    #1;
+    report("third_pair_parked_under", below === 1'b0 && above === 1'b1, $sformatf("(below %b, above %b)", below, above));
+    answer_time(1'b1, 1'b0, 300.0, elapsed);
+    check_time("third_high_from_parked_under", elapsed + 1.0, 63.33);
+    answer_time(1'b0, 1'b1, 300.0, later);
+    check_time("third_low_from_parked", elapsed + later + 1.0, 200.0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -82,6 +82,10 @@ refused params_not_a_number "line 6 is not one 'name value' pair" \
 refused params_twice "vin given twice" +params="$(variant '$a vin 1.8' twice)"
 refused params_not_finite "c_out is not a finite number" +params="$(variant 's/^c_out 1.0e-9$/c_out 1e999/' not_finite)"
 refused params_range "ph1_share_half is 1.5" +params="$(variant 's/^ph1_share_half .*/ph1_share_half 1.5/' range)"
+refused params_missing_parked "lacks third_high_parked_area_vs" \
+    +params="$(variant '/^third_high_parked_area_vs /d' missing_parked)"
+refused params_parked_range "half_low_parked_t0_s is -1e-08, but it must be 0 or more" \
+    +params="$(variant 's/^half_low_parked_t0_s .*/half_low_parked_t0_s -10e-9/' parked_range)"
 
 # model_run: bad plusargs end the run; a run with en low has figures known by hand
 run=$root/model/run.sh

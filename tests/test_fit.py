@@ -273,3 +273,134 @@ def test_the_model_printout():
         model.parse_printed(text.replace("ripple_mv = 3.5", "ripple_mv = nan"))
     with pytest.raises(model.ModelError, match="twice"):
         model.parse_printed(text + "ripple_mv = 1\n")
+
+
+# Pair change
+
+TRIPS = {"half_low": 0.7663, "half_high": 0.7921, "third_low": 0.5055, "third_high": 0.5346}
+PARKED_CONSTANTS = {"half_low": (15e-9, 1.5e-9), "half_high": (43e-9, 1.7e-9),
+                    "third_low": (119e-9, 1.2e-9), "third_high": (51e-9, 0.5e-9)}
+
+
+def test_pair_change_runs():
+    runs = {run.name: run for run in fit.pair_change_runs(TRIPS)}
+    assert len(runs) == 8
+    run = runs["bank_switch_half_low_15mv"]
+    assert run.pair == "half" and run.sense == pytest.approx(0.7513) and run.fits == ("half_low",)
+    assert run.old == {"below": False, "above": True} and run.new == {"below": True, "above": False}
+    run = runs["bank_switch_third_high_5mv"]
+    assert run.sense == pytest.approx(0.5296) and run.fits == ("third_high",)
+    assert run.old == {"below": True, "above": False} and run.new == {"below": False, "above": False}
+    # a 1/3 to 1/2 change meets the 1/2 pair at the 1/3 centre, where both leave their parked levels
+    assert runs["bank_switch_half_at_520mv"].fits == ("half_low", "half_high")
+    # at the 1/2 centre the 1/3 pair's parked levels are its answer, so nothing there is fitted
+    assert runs["bank_switch_third_at_780mv"].fits == ()
+    assert runs["bank_switch_third_at_780mv"].new == fit.PARKED
+
+
+def pin_wave(time, edge, levels):
+    """A pin at the first level, then each (delay after the edge, level) in turn."""
+    pin = numpy.full_like(time, VDD if levels[0] else 0.0)
+    for delay, level in levels[1:]:
+        pin[time >= edge + delay] = VDD if level else 0.0
+    return pin
+
+
+def test_pin_moves_times_the_switch_and_the_answer():
+    time = numpy.arange(0, 1.4e-6, 0.05e-9)
+    edge = 100.5e-9
+    # above on the 1/2 pair inside its window, parked high, then released by the 1/3 pair
+    pin = pin_wave(time, edge, [False, (0.4e-9, True), (87e-9, False)])
+    switch, answer = fit.pin_moves(time, pin, edge, False, True, False, VDD)
+    assert switch == pytest.approx(0.4e-9, abs=0.06e-9)
+    assert answer == pytest.approx(87e-9, abs=0.06e-9)
+    # the parked level is the answer: a switch alone
+    pin = pin_wave(time, edge, [False, (0.3e-9, True)])
+    assert fit.pin_moves(time, pin, edge, False, True, True, VDD) == pytest.approx((0.3e-9, None), abs=0.06e-9)
+    # the old answer equals the parked level: an answer alone
+    pin = pin_wave(time, edge, [False, (21e-9, True)])
+    switch, answer = fit.pin_moves(time, pin, edge, False, False, True, VDD)
+    assert switch is None and answer == pytest.approx(21e-9, abs=0.06e-9)
+
+
+def test_pin_moves_refusals():
+    time = numpy.arange(0, 1.4e-6, 0.05e-9)
+    edge = 100.5e-9
+    # the old pair's answer held for 30 ns before the new pair shows
+    pin = pin_wave(time, edge, [False, (30e-9, True), (90e-9, False)])
+    with pytest.raises(FitError, match="held the old pair's answer"):
+        fit.pin_moves(time, pin, edge, False, True, False, VDD)
+    # the edges the other way round: low first, as a pin with its sense swapped would be
+    pin = pin_wave(time, edge, [True, (0.4e-9, False), (87e-9, True)])
+    with pytest.raises(FitError, match="before the mode pin"):
+        fit.pin_moves(time, pin, edge, False, True, False, VDD)
+    # never leaves its parked level
+    pin = pin_wave(time, edge, [False, (0.4e-9, True)])
+    with pytest.raises(FitError, match="after it"):
+        fit.pin_moves(time, pin, edge, False, True, False, VDD)
+    # a glitch beside the expected moves
+    pin = pin_wave(time, edge, [False, (0.4e-9, True), (40e-9, False), (45e-9, True), (87e-9, False)])
+    with pytest.raises(FitError, match="crossings after the mode pin"):
+        fit.pin_moves(time, pin, edge, False, True, False, VDD)
+    # a run too short for its hold
+    with pytest.raises(FitError, match="does not hold"):
+        fit.pin_moves(time[time < 1e-6], pin[time < 1e-6], edge, False, True, False, VDD)
+
+
+def test_parked_integrators_read_back_and_refuse():
+    answers = {name: [(volts, t0 + area / volts) for volts in (15e-3, TRIPS[name] - 0.52 if name.startswith("half")
+                                                                 else 5e-3)]
+               for name, (t0, area) in PARKED_CONSTANTS.items()}
+    fitted = fit.parked_integrators(answers)
+    for name, constants in PARKED_CONSTANTS.items():
+        assert fitted[name] == pytest.approx(constants, rel=0.01)
+    # the points in the other order
+    swapped = fit.parked_integrators({name: points[::-1] for name, points in answers.items()})
+    for name, constants in fitted.items():
+        assert swapped[name] == pytest.approx(constants)
+    with pytest.raises(FitError, match="third_low: 1 answers"):
+        fit.parked_integrators(answers | {"third_low": answers["third_low"][:1]})
+    with pytest.raises(FitError, match="shorten"):
+        fit.parked_integrators(answers | {"third_high": [(5e-3, 50e-9), (15e-3, 90e-9)]})
+
+
+class SyntheticBank:
+    """Stands in for ngspice in Fit.run: each run of the pair change as a bank whose pins show the
+    new pair 0.4 ns after the mode pin and leave their parked levels by PARKED_CONSTANTS."""
+
+    def __init__(self, trips):
+        self.runs = {run.name: run for run in fit.pair_change_runs(trips)}
+        self.trips = trips
+
+    def __call__(self, decks):
+        results = {}
+        time = numpy.arange(0, fit.PARKED_BEFORE + fit.EDGE + fit.PARKED_HOLD, 0.1e-9)
+        for name, text in decks.items():
+            run = self.runs[name]
+            assert f"vsense sense_source 0 {run.sense:.6f}" in text
+            edge = fit.PARKED_BEFORE + fit.EDGE / 2
+            rising = run.pair == "half"
+            mode = numpy.where(time < edge, 0.0 if rising else VDD, VDD if rising else 0.0)
+            result = {"time": time, "v(mode)": mode}
+            for output, side in (("below", "low"), ("above", "high")):
+                levels = [run.old[output], (0.4e-9, fit.PARKED[output])]
+                if run.new[output] != fit.PARKED[output]:
+                    t0, area = PARKED_CONSTANTS[f"{run.pair}_{side}"]
+                    levels.append((t0 + area / (self.trips[f"{run.pair}_{side}"] - run.sense), run.new[output]))
+                result[f"v({output})"] = pin_wave(time, edge, levels)
+            results[name] = result
+        return results
+
+
+def test_pair_change_fits_each_comparator(tmp_path):
+    fitter = fit.Fit(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, VDD,
+                     {name: 0 for name in fit.COMPARATORS}, {}, log=lambda text: None)
+    fitter.values |= {f"{name}_trip_v": value for name, value in TRIPS.items()}
+    fitter.run = SyntheticBank(TRIPS)
+    fitter.pair_change()
+    for name, (t0, area) in PARKED_CONSTANTS.items():
+        assert fitter.values[f"{name}_parked_t0_s"] == pytest.approx(t0, abs=0.3e-9)
+        assert fitter.values[f"{name}_parked_area_vs"] == pytest.approx(area, rel=0.01)
+    assert fitter.notes["pair_switch_ns"] == pytest.approx(0.4, abs=0.1)
+    # the 1/2 pair's high comparator 15 mV under the low trip is printed against the fit
+    assert fitter.notes["parked_half_high_41mv_ns"] == pytest.approx(fitter.notes["parked_half_high_41mv_fit_ns"], rel=0.01)

@@ -61,11 +61,30 @@ CONTROLLER_FRAME = (2, 6)
 # Sink: a conductance through the origin over the way down from the 1/2 to the 1/3 window
 SINK_RANGE = (0.52, 0.80)
 
+# Pair change: the mode pin moves once, from the pair that the operating point selects to the other
+# one, which has stood parked (first stages low: `below` 0 and `above` 1) since the operating point.
+# The sense node is held where a pin of the new pair must leave its parked level (under the trip of
+# either of its comparators) at the levels where the converter meets that pair: the 1/3 pair on an
+# entry to its ratio with vout just under its trips (5 and 15 mV), the 1/2 pair 15 mV under each trip
+# and at the 1/3 ratio's centre, which a 1/3 to 1/2 change meets. At the 1/2 ratio's centre the 1/3
+# pair's parked levels are its answer. The mux on the raw mode pin shows the new pair within a
+# nanosecond at tt (2026-12-24), so a pin still on the old pair's answer SWITCH_LIMIT after the mode
+# pin is refused: the model switches pairs at once.
+PARKED_LEVELS = {"half": ((("half_low", 15e-3), ("half_high", 15e-3)), CENTRES["third"]),
+                 "third": ((("third_low", 5e-3), ("third_low", 15e-3), ("third_high", 5e-3), ("third_high", 15e-3)),
+                           CENTRES["half"])}
+PARKED_BEFORE = 100e-9     # the mode pin moves this long after the start
+PARKED_HOLD = 1.2e-6       # third_low left its parked level in 361 ns at 5 mV at tt
+PARKED_RESOLUTION = 0.5e-9  # the largest step of benches/fit_bank_switch.sp
+SWITCH_LIMIT = 2e-9
+PARKED = {"below": False, "above": True}
+
 PARAMETERS = ("vin", "f_clk", "c_out", "c_fly_rest_half", "c_fly_rest_third", "v_open_half", "v_open_third",
               "r_ssl_half", "r_fsl_half", "r_ssl_third", "r_fsl_third", "ph1_share_half", "ph1_share_third",
               "q_drive_half", "q_drive_third", "i_bank_half", "i_bank_third", "i_controller", "g_sink") + tuple(
     f"{name}_{item}" for name in COMPARATORS
-    for item in ("trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs"))
+    for item in ("trip_v", "assert_t0_s", "assert_area_vs", "release_t0_s", "release_area_vs")) + tuple(
+    f"{name}_{item}" for name in COMPARATORS for item in ("parked_t0_s", "parked_area_vs"))
 
 
 class FitError(RuntimeError):
@@ -414,6 +433,90 @@ def sink_conductance(volts, current, span=SINK_RANGE):
     return value
 
 
+# Pair change
+
+@dataclass
+class PairRun:
+    """A run of benches/fit_bank_switch.sp: the pair that the mode pin selects, the sense level, each
+    pin's level on the old pair and on the new one there, and the comparators whose answers out of
+    the parked state it gives to the fit (the others' answers are printed against the fit)."""
+    name: str
+    pair: str
+    sense: float
+    old: dict
+    new: dict
+    fits: tuple = ()
+
+
+def pair_levels(trips, pair, sense):
+    """below and above of a pair answering a sense level, from its trips."""
+    return {"below": sense < trips[f"{pair}_low"], "above": sense > trips[f"{pair}_high"]}
+
+
+def pair_change_runs(trips, levels=PARKED_LEVELS):
+    """For each pair, the mode pin's move to it with the sense at each of its levels: under a trip
+    by an overdrive, which fits that comparator, and at the other ratio's centre, which fits each
+    comparator that leaves its parked level there."""
+    runs = []
+    for pair, other in (("half", "third"), ("third", "half")):
+        under, centre = levels[pair]
+        for comparator, overdrive in under:
+            sense = trips[comparator] - overdrive
+            runs.append(PairRun(f"bank_switch_{comparator}_{1e3 * overdrive:.0f}mv", pair, sense,
+                                pair_levels(trips, other, sense), pair_levels(trips, pair, sense), (comparator,)))
+        new = pair_levels(trips, pair, centre)
+        fits = tuple(f"{pair}_{side}" for side, output in (("low", "below"), ("high", "above"))
+                     if new[output] != PARKED[output])
+        runs.append(PairRun(f"bank_switch_{pair}_at_{1e3 * centre:.0f}mv", pair, centre,
+                            pair_levels(trips, other, centre), new, fits))
+    return runs
+
+
+def pin_moves(time, pin, edge, old, parked, new, vdd, hold=PARKED_HOLD, name="pin"):
+    """Times after the mode pin's edge at which a pin leaves the old pair's answer for the new pair's
+    parked level, and leaves that for the new pair's answer; None for a move between equal levels.
+    A pin off the old answer before the edge, off the new one at the end, or crossing half the
+    supply any other way is refused, and so is one still on the old answer SWITCH_LIMIT after the
+    edge."""
+    time, pin = numpy.asarray(time, dtype=float), numpy.asarray(pin, dtype=float)
+    if not (time[0] < edge - EDGE and edge + hold <= time[-1]):
+        raise FitError(f"{name}: the run does not hold the mode pin's edge and {1e9 * hold:.0f} ns after it")
+    threshold = vdd / 2
+    before = float(numpy.interp(edge - EDGE, time, pin)) > threshold
+    end = float(numpy.interp(edge + hold, time, pin)) > threshold
+    if before != old or end != new:
+        raise FitError(f"{name}: {'high' if before else 'low'} before the mode pin and {'high' if end else 'low'} "
+                       f"{1e9 * hold:.0f} ns after it, where the old pair answers {'high' if old else 'low'} "
+                       f"and the new one {'high' if new else 'low'}")
+    found = sorted([(moment, True) for moment in crossings(time, pin, threshold, True)]
+                   + [(moment, False) for moment in crossings(time, pin, threshold, False)])
+    found = [(moment - edge, rising) for moment, rising in found if edge - EDGE < moment <= edge + hold]
+    stages = [(stage, after) for stage, before_level, after in (("switch", old, parked), ("answer", parked, new))
+              if before_level != after]
+    if [rising for _, rising in found] != [after for _, after in stages]:
+        raise FitError(f"{name}: crossings after the mode pin {', '.join(f'{1e9 * moment:.1f} ns' for moment, _ in found) or 'none'}, "
+                       f"where the move {' then '.join(stage for stage, _ in stages) or 'none'} was expected")
+    moves = {"switch": None, "answer": None}
+    for (stage, _), (moment, _) in zip(stages, found):
+        moves[stage] = moment
+    if moves["switch"] is not None and moves["switch"] > SWITCH_LIMIT:
+        raise FitError(f"{name}: the pin held the old pair's answer for {1e9 * moves['switch']:.1f} ns after the mode pin, "
+                       f"more than {1e9 * SWITCH_LIMIT:.0f} ns; the model switches pairs at once")
+    return moves["switch"], moves["answer"]
+
+
+def parked_integrators(answers, resolution=PARKED_RESOLUTION):
+    """parked_t0 and parked_area of each comparator from its answers out of the parked state at two
+    overdrives {comparator: [(overdrive V, answer s), ...]}; any other count is refused."""
+    fitted = {}
+    for comparator in COMPARATORS:
+        points = answers.get(comparator, [])
+        if len(points) != 2:
+            raise FitError(f"{comparator}: {len(points)} answers out of the parked state to fit, not two")
+        fitted[comparator] = integrator(*points, resolution=resolution)
+    return fitted
+
+
 # Parameter file
 
 def write_parameters(path, values, first_line):
@@ -625,3 +728,61 @@ class Fit:
         data = self.run({name: fill("fit_sink.sp", start=f"{SINK_RANGE[0]:g}", stop=f"{SINK_RANGE[1]:g}")})[name]
         self.values["g_sink"] = sink_conductance(vector(data, "v(vout)", name), vector(data, "i(vforce)", name))
         self.log(f"sink: {1e6 * self.values['g_sink']:.2f} uS")
+
+    # comparator bank across a change of the mode pin
+
+    def pair_change(self):
+        """The bank's pins after the mode pin moves, with the sense held (benches/fit_bank_switch.sp),
+        and each comparator's answer out of its parked state as a delayed integrator:
+        t = parked_t0 + parked_area / overdrive. Needs the trips of bank()."""
+        trips = {name: self.values[f"{name}_trip_v"] for name in COMPARATORS}
+        runs = pair_change_runs(trips)
+        modes = {"half": "{vdd}", "third": "0"}
+        decks = {}
+        for run in runs:
+            other = "third" if run.pair == "half" else "half"
+            mode = (f"pwl(0 {modes[other]} {PARKED_BEFORE:g} {modes[other]} {PARKED_BEFORE + EDGE:g} "
+                    f"{modes[run.pair]})")
+            ratio = {"half": "1/2", "third": "1/3"}
+            decks[run.name] = fill("fit_bank_switch.sp", what=f"{ratio[other]} to {ratio[run.pair]} ratio, sense "
+                                   f"{run.sense:.5f} V", sense=f"{run.sense:.6f}", mode=mode, trim=self.trim_lines(),
+                                   pins=" ".join(pin_order()), stop=f"{PARKED_BEFORE + EDGE + PARKED_HOLD:g}")
+        data = self.run(decks)
+        placed, checks, switches = {}, [], []
+        for run in runs:
+            result = data[run.name]
+            time = vector(result, "time", run.name)
+            edges = crossings(time, vector(result, "v(mode)", run.name), self.vdd / 2, run.pair == "half")
+            if len(edges) != 1:
+                raise FitError(f"{run.name}: the mode pin crosses half the supply {len(edges)} times, not once")
+            for output, side in (("below", "low"), ("above", "high")):
+                switch, answer = pin_moves(time, vector(result, f"v({output})", run.name), edges[0], run.old[output],
+                                           PARKED[output], run.new[output], self.vdd, name=f"{run.name} {output}")
+                if switch is not None:
+                    switches.append(switch)
+                if answer is None:
+                    continue
+                comparator = f"{run.pair}_{side}"
+                point = (trips[comparator] - run.sense, answer)
+                if comparator in run.fits:
+                    placed.setdefault(comparator, []).append(point)
+                else:
+                    checks.append((comparator, *point, run.name))
+        if not switches:
+            raise FitError("no run moved a pin from the old pair's answer, so the pair change went untimed")
+        self.notes["pair_switch_ns"] = 1e9 * max(switches)
+        self.log(f"pair change: the pins show the new pair {1e9 * min(switches):.2f} to {1e9 * max(switches):.2f} ns "
+                 f"after the mode pin, over {len(switches)} moves")
+        for comparator, (t0, area) in parked_integrators(placed).items():
+            self.values[f"{comparator}_parked_t0_s"] = t0
+            self.values[f"{comparator}_parked_area_vs"] = area
+            self.log(f"{comparator} out of parked: " + ", ".join(
+                f"{1e9 * answer:.1f} ns at {1e3 * overdrive:.1f} mV" for overdrive, answer in sorted(placed[comparator]))
+                + f"; t0 {1e9 * t0:.2f} ns, area {1e12 * area:.1f} mV ns")
+        for comparator, overdrive, answer, name in checks:
+            predicted = (self.values[f"{comparator}_parked_t0_s"]
+                         + self.values[f"{comparator}_parked_area_vs"] / overdrive)
+            self.notes[f"parked_{comparator}_{1e3 * overdrive:.0f}mv_ns"] = 1e9 * answer
+            self.notes[f"parked_{comparator}_{1e3 * overdrive:.0f}mv_fit_ns"] = 1e9 * predicted
+            self.log(f"{comparator} out of parked at {1e3 * overdrive:.1f} mV ({name}): {1e9 * answer:.1f} ns, "
+                     f"the fit gives {1e9 * predicted:.1f} ns")

@@ -113,6 +113,7 @@ def fit_corner(bench, header, cells, folder, vdd, codes, capacitors):
     fitter = fit.Fit(header, cells, work, vdd, codes, capacitors)
     fitter.power()
     fitter.bank()
+    fitter.pair_change()
     fitter.sink()
     fitter.controller(ROOT / "build/controller.spice")
     params = folder / "params.txt"

@@ -13,8 +13,10 @@ module logic_tb;
   localparam real THIRD_MEAN_MIN_V = 0.45;
   localparam real THIRD_MEAN_MAX_V = 0.59;
   localparam real RIPPLE_MAX_MV = 50.0;
+  localparam real THIRD_LOW_V = 0.505;
   localparam real THIRD_HIGH_V = 0.535;
   localparam real HALF_LOW_V = 0.765;
+  localparam real HALF_HIGH_V = 0.795;
 
   // A ratio change must bring vout into the new window within 5 us (rows ratio_down_*_enter)
   localparam int ENTRY_CYCLES = 100;
@@ -386,12 +388,17 @@ module logic_tb;
   localparam int LAST_US_CYCLES = 20;
 
   task automatic ratio_down(input string name, input real load_ua);
+    quarter();
+    ratio_down_now(name, load_ua);
+  endtask
+
+  task automatic ratio_down_now(input string name, input real load_ua);
+    string detail;
     int taken;
     int sink_first;
     int sink_last;
     int sink_end;
     int cycle;
-    quarter();
     load_a = 1.0e-6 * load_ua;
     mode = 1'b0;
     sink_first = -1;
@@ -407,12 +414,72 @@ module logic_tb;
       if (taken < 0 && vout <= THIRD_HIGH_V) taken = cycle;
     end
     sink_cycles_settled += sink_end;
-    report({name, "_enters"}, taken > 0 && taken <= ENTRY_CYCLES,
-           $sformatf("(%.2f us, vout %.4f V at the end)", taken * PERIOD_NS / 1000.0, vout));
+    if (taken > 0) detail = $sformatf("(%.2f us, vout %.4f V at the end)", taken * PERIOD_NS / 1000.0, vout);
+    else detail = $sformatf("(not within %.1f us, vout %.4f V at the end)", 2 * ENTRY_CYCLES * PERIOD_NS / 1000.0, vout);
+    report({name, "_enters"}, taken > 0 && taken <= ENTRY_CYCLES, detail);
     report({name, "_sink"}, sink_first > 0 && sink_first <= SINK_START_CYCLES && taken > 0 && sink_last >= taken - 1,
            $sformatf("(sink_en from cycle %0d to %0d, window entered at %0d)", sink_first, sink_last, taken));
     report({name, "_sink_off_end"}, sink_end == 0,
            $sformatf("(sink_en high in %0d of the last %0d cycles)", sink_end, LAST_US_CYCLES));
+  endtask
+
+  // The same from a quarter period after an edge at which vout stands inside the 1/2 window, where
+  // the 1/2 pair says neither `below` nor `above`; the case first holds itself to that
+  task automatic ratio_down_from_window(input string name, input real load_ua);
+    int tries;
+    tries = 0;
+    do begin
+      quarter();
+      tries++;
+    end while ((vout < HALF_LOW_V || vout > HALF_HIGH_V) && tries < 2 * ENTRY_CYCLES);
+    report({name, "_from_window"}, vout >= HALF_LOW_V && vout <= HALF_HIGH_V,
+           $sformatf("(vout %.4f V at the change, %0d periods waited, window %.3f to %.3f V)", vout, tries,
+                     HALF_LOW_V, HALF_HIGH_V));
+    ratio_down_now(name, load_ua);
+  endtask
+
+  // A one-period pulse of the mode pin in the 1/3 ratio, its edges 5 ns before a clock edge, from
+  // a moment at which vout stands inside the 1/3 window 5 to 10 mV under its top. The select
+  // moves to 1/2 for one period and back (both cycles skipped, no packet), which sets the sink
+  // pending again, and the 1/3 pair answers out of its parked state, whose `above` reads high until
+  // it answers. vout is inside the window, so the sink must not run (the pair guard,
+  // PAIR_SETTLE), and vout stays inside the 1/3 output limits.
+  localparam real PULSE_NEAR_V = 0.005;
+  localparam real PULSE_FAR_V = 0.010;
+
+  task automatic mode_pulse(input string name, input int count);
+    int  tries;
+    int  sink_cycles_after;
+    real level;
+    tries = 0;
+    do begin
+      @(posedge clk);
+      #(PERIOD_NS - 5.0);
+      tries++;
+    end while ((vout < THIRD_HIGH_V - PULSE_FAR_V || vout > THIRD_HIGH_V - PULSE_NEAR_V) && tries < 2 * ENTRY_CYCLES);
+    level = vout;
+    report({name, "_from_window"}, level >= THIRD_HIGH_V - PULSE_FAR_V && level <= THIRD_HIGH_V - PULSE_NEAR_V,
+           $sformatf("(vout %.4f V at the pulse, %0d periods waited, %.3f to %.3f V asked)", level, tries,
+                     THIRD_HIGH_V - PULSE_FAR_V, THIRD_HIGH_V - PULSE_NEAR_V));
+    mode = 1'b1;
+    #(PERIOD_NS);
+    mode = 1'b0;
+    sink_cycles_after = 0;
+    vout_low = vout;
+    vout_high = vout;
+    measuring = 1'b1;
+    repeat (count) begin
+      @(posedge clk);
+      #1;
+      sink_cycles_after += sink_en;
+    end
+    measuring = 1'b0;
+    report({name, "_no_sink"}, sink_cycles_after == 0,
+           $sformatf("(sink_en high in %0d of %0d cycles after the pulse, from vout %.4f V)", sink_cycles_after, count,
+                     level));
+    report({name, "_vout"}, vout_low >= THIRD_MEAN_MIN_V && vout_high <= THIRD_MEAN_MAX_V,
+           $sformatf("(%.4f to %.4f V, limits %.2f to %.2f V)", vout_low, vout_high, THIRD_MEAN_MIN_V,
+                     THIRD_MEAN_MAX_V));
   endtask
 
   initial begin
@@ -543,6 +610,44 @@ module logic_tb;
     en = 1'b1;
     load_a = 150.0e-6;
     cycles(200);
+
+    // Plain entries to the 1/3 ratio by the mode pin alone, with en and rst_n high throughout (review
+    // case N3): 1/2, 1/3, 1/2, 1/3. Every entry above this follows a reset, en low or a change made
+    // with either low, each of which sets the sink pending by itself; here only the 1/2 ratio does.
+    // At no load as the review ran it (1/3 from edge 20, 1/2 from 300, 1/3 from 600): 300 cycles in
+    // each ratio, then the second entry and a window in the 1/3 ratio.
+    quarter();
+    mode = 1'b1;
+    load_a = 0.0;
+    cycles(300);
+    ratio_down("plain_entry_0ua", 0.0);
+    cycles(100);
+    quarter();
+    mode = 1'b1;
+    cycles(300);
+    ratio_down("plain_second_entry_0ua", 0.0);
+    window("third_after_plain_second_entry_0ua", 1'b0, WINDOW_CYCLES, 1'b0);
+
+    // The same at 30 uA, each change made with vout inside the 1/2 window, where the 1/2 pair's
+    // answer (neither) and the 1/3 pair's (`above`) differ
+    quarter();
+    mode = 1'b1;
+    load_a = 30.0e-6;
+    cycles(SETTLE_CYCLES);
+    ratio_down_from_window("plain_entry_30ua", 30.0);
+    cycles(100);
+    quarter();
+    mode = 1'b1;
+    cycles(SETTLE_CYCLES);
+    ratio_down_from_window("plain_second_entry_30ua", 30.0);
+    window("third_after_plain_second_entry_30ua", 1'b0, WINDOW_CYCLES, 1'b1);
+    steady("third_50ua_after_plain_entry", 50.0);
+
+    // A one-period pulse of the mode pin at 50 uA in the 1/3 ratio, vout inside the 1/3 window,
+    // after 150 uA has walked N up
+    steady("third_150ua_before_pulse", 150.0);
+    steady("third_50ua_before_pulse", 50.0);
+    mode_pulse("mode_pulse_third_50ua", 100);
 
     // Rules over the whole run; each must have been exercised
     report("below_fires_next", below_missed == 0 && below_checked > 0,

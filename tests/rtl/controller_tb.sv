@@ -205,8 +205,11 @@ module controller_tb;
   // Converter plant. A fired cycle adds its packet at the end of Ph1 and the load (and the sink
   // while sink_en is high) takes its charge every cycle. The comparator pair follows the mode pin,
   // and its outputs show vout as it was `lag` periods earlier: the bank answers one to four clock
-  // periods after vout crosses a bound. With fixed_packet_mv above zero the plant is the first
-  // cut's: a fixed packet and a fixed droop.
+  // periods after vout crosses a bound. A pair that the mode pin selects starts parked (below 0,
+  // above 1) and answers `lag` periods later: the bank's pins show the new pair within a
+  // nanosecond, which answers from its parked first stages (model fit, bank runs across a change
+  // of the mode pin, 2026-12-24). With fixed_packet_mv above zero the plant is the first cut's: a
+  // fixed packet and a fixed droop.
   bit  plant_on = 1'b0;
   real vout_mv = 780.0;
   real fixed_packet_mv = 0.0;
@@ -217,6 +220,7 @@ module controller_tb;
   bit  fired = 1'b0;
   bit  below_history[8];
   bit  above_history[8];
+  logic plant_mode = 1'b1;
 
   // Record of vout over a measuring window
   bit  recording = 1'b0;
@@ -252,9 +256,10 @@ module controller_tb;
       low_mv = mode ? HALF_LOW_MV : THIRD_LOW_MV;
       high_mv = mode ? HALF_HIGH_MV : THIRD_HIGH_MV;
       for (int i = 7; i > 0; i--) begin
-        below_history[i] = below_history[i-1];
-        above_history[i] = above_history[i-1];
+        below_history[i] = mode === plant_mode ? below_history[i-1] : 1'b0;
+        above_history[i] = mode === plant_mode ? above_history[i-1] : 1'b1;
       end
+      plant_mode = mode;
       below_history[0] = vout_mv < low_mv;
       above_history[0] = vout_mv > high_mv;
       below <= below_history[lag];
@@ -275,6 +280,7 @@ module controller_tb;
     real low_mv;
     real high_mv;
     vout_mv = level_mv;
+    plant_mode = mode;
     low_mv = mode ? HALF_LOW_MV : THIRD_LOW_MV;
     high_mv = mode ? HALF_HIGH_MV : THIRD_HIGH_MV;
     for (int i = 0; i < 8; i++) begin
@@ -444,18 +450,26 @@ module controller_tb;
     report({name, "_sink_off"}, sink_high == 0, $sformatf("(%0d cycles with sink_en)", sink_high));
   endtask
 
-  // Ratio change from 1/2 to 1/3 at light load: vout enters the 1/3 window within 5 us, the sink
-  // stops after it has, and it stays off while the 1/3 loop holds the rail
-  task automatic ratio_down(input real load);
-    string name;
+  // Ratio change from 1/2 to 1/3 by the mode pin: vout enters the 1/3 window within 5 us, the sink
+  // stops after it has, and it stays off while the 1/3 loop holds the rail. With from_window the
+  // change waits for vout inside the 1/2 window, where the two pairs answer differently, and the
+  // case first holds itself to that.
+  task automatic entry_checks(input string name, input bit from_window);
     int cycle = 0;
     int entered = -1;
     int sink_rose = -1;
     int sink_fell = -1;
+    int waited = 0;
     real mean;
-    name = case_name($sformatf("ratio_down_%0dua", $rtoi(load)));
-    plant_restart(1'b1, load, 780.0);
-    cycles(400);
+    if (from_window) begin
+      while ((vout_mv < HALF_LOW_MV || vout_mv > HALF_HIGH_MV) && waited < 400) begin
+        @(negedge clk);
+        #3;
+        waited++;
+      end
+      report({name, "_from_window"}, vout_mv >= HALF_LOW_MV && vout_mv <= HALF_HIGH_MV,
+             $sformatf("(vout %.1f mV at the change, %0d periods waited)", vout_mv, waited));
+    end
     mode = 1'b0;
     repeat (400) begin
       @(negedge clk);
@@ -478,6 +492,18 @@ module controller_tb;
            && sink_high == 0,
            $sformatf("(mean %.1f mV, ripple %.1f mV, %0d cycles with sink_en)", mean,
                      vout_max - vout_min, sink_high));
+  endtask
+
+  // From reset in the 1/2 ratio, a change to 1/3, back to 1/2 and to 1/3 again, with en and rst_n
+  // high from the reset on: the second entry finds the sink pending only through the 1/2 ratio
+  // (review case N3)
+  task automatic ratio_down(input real load, input bit from_window);
+    plant_restart(1'b1, load, 780.0);
+    cycles(400);
+    entry_checks(case_name($sformatf("ratio_down_%0dua", $rtoi(load))), from_window);
+    mode = 1'b1;
+    cycles(400);
+    entry_checks(case_name($sformatf("ratio_down_again_%0dua", $rtoi(load))), from_window);
   endtask
 
   initial begin
@@ -680,8 +706,9 @@ module controller_tb;
           steady(1'b0, 50.0);
           steady(1'b0, 150.0);
           wake();
-          ratio_down(0.0);
-          ratio_down(10.0);
+          ratio_down(0.0, 1'b0);
+          ratio_down(10.0, 1'b0);
+          ratio_down(30.0, 1'b1);
         end
       end
     end

@@ -11,10 +11,10 @@
 // (review case M1).
 module controller #(
     parameter int DENSITY_RESET = 48,
-    // Edges after a change of the pair before its samples count for the sink: the pair follows the
-    // mode pin at once, but its outputs answer one to four clock periods later (extracted bank at
-    // tt, ratio_down runs of 2026-12-23), so the first samples after a change still come from the
-    // other pair. With 5, a sample counts from 6 to 7 periods after the pin moved.
+    // Edges after a change of the pair before its samples count for the sink: the pins show the new
+    // pair at once, but it answers from its parked state (below 0, above 1), the 1/3 pair's above in
+    // 72 to 222 ns at 15 and 5 mV under its trip (model fit's bank runs across a change of the mode
+    // pin, tt to ff_hot, 2026-12-24). With 5, a sample counts from 6 to 7 periods after the pin moved.
     parameter int PAIR_SETTLE = 5
 ) (
     input  logic       clk,
@@ -182,7 +182,7 @@ module controller #(
   // vout did meanwhile. In the 1/3 ratio the sink runs while the 1/3 pair's samples say `above`,
   // and the first of its samples that does not clears sink_pending, after which the loop alone
   // holds the window. A sample counts as the 1/3 pair's once the pair has stood PAIR_SETTLE edges
-  // on the select (pair_wait), so the 1/2 pair's late answers after a change neither start nor
+  // on the select (pair_wait), so the new pair's parked answers after a change neither start nor
   // stop the sink. Only registered samples enter, so every register reads one value of an input
   // at an edge. The sink is off under reset, and the raw en pin gates it so that it is off with
   // en low even with the clock held.

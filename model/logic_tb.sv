@@ -439,7 +439,8 @@ module logic_tb;
   endtask
 
   // A one-period pulse of the mode pin in the 1/3 ratio, its edges 5 ns before a clock edge, from
-  // a moment at which vout stands inside the 1/3 window 5 to 10 mV under its top. The select
+  // a moment at which vout stands 5 to 10 mV under the 1/3 pair's upper trip (the parameter file's,
+  // so that the case holds at any corner's file) and over its lower one. The select
   // moves to 1/2 for one period and back (both cycles skipped, no packet), which sets the sink
   // pending again, and the 1/3 pair answers out of its parked state, whose `above` reads high until
   // it answers. vout is inside the window, so the sink must not run (the pair guard,
@@ -451,16 +452,20 @@ module logic_tb;
     int  tries;
     int  sink_cycles_after;
     real level;
+    real top;
+    real floor;
+    top = rn.model.trip_v[3] - PULSE_NEAR_V;
+    floor = rn.model.trip_v[3] - PULSE_FAR_V;
+    if (floor < rn.model.trip_v[2]) floor = rn.model.trip_v[2];
     tries = 0;
     do begin
       @(posedge clk);
       #(PERIOD_NS - 5.0);
       tries++;
-    end while ((vout < THIRD_HIGH_V - PULSE_FAR_V || vout > THIRD_HIGH_V - PULSE_NEAR_V) && tries < 2 * ENTRY_CYCLES);
+    end while ((vout < floor || vout > top) && tries < 2 * ENTRY_CYCLES);
     level = vout;
-    report({name, "_from_window"}, level >= THIRD_HIGH_V - PULSE_FAR_V && level <= THIRD_HIGH_V - PULSE_NEAR_V,
-           $sformatf("(vout %.4f V at the pulse, %0d periods waited, %.3f to %.3f V asked)", level, tries,
-                     THIRD_HIGH_V - PULSE_FAR_V, THIRD_HIGH_V - PULSE_NEAR_V));
+    report({name, "_from_window"}, level >= floor && level <= top,
+           $sformatf("(vout %.4f V at the pulse, %0d periods waited, %.4f to %.4f V asked)", level, tries, floor, top));
     mode = 1'b1;
     #(PERIOD_NS);
     mode = 1'b0;

@@ -439,14 +439,14 @@ module logic_tb;
   endtask
 
   // A one-period pulse of the mode pin in the 1/3 ratio, its edges 5 ns before a clock edge, from
-  // a moment at which vout stands 5 to 10 mV under the 1/3 pair's upper trip (the parameter file's,
-  // so that the case holds at any corner's file) and over its lower one. The select
+  // a moment at which vout stands between the 1/3 pair's trips, at least 5 mV under the upper one
+  // (the parameter file's trips, so that the case holds at any corner's file), and the clock gate's
+  // enable is low, so that the edge after it fires no cycle. The select
   // moves to 1/2 for one period and back (both cycles skipped, no packet), which sets the sink
   // pending again, and the 1/3 pair answers out of its parked state, whose `above` reads high until
   // it answers. vout is inside the window, so the sink must not run (the pair guard,
   // PAIR_SETTLE), and vout stays inside the 1/3 output limits.
-  localparam real PULSE_NEAR_V = 0.005;
-  localparam real PULSE_FAR_V = 0.010;
+  localparam real PULSE_MARGIN_V = 0.005;
 
   task automatic mode_pulse(input string name, input int count);
     int  tries;
@@ -454,18 +454,18 @@ module logic_tb;
     real level;
     real top;
     real floor;
-    top = rn.model.trip_v[3] - PULSE_NEAR_V;
-    floor = rn.model.trip_v[3] - PULSE_FAR_V;
-    if (floor < rn.model.trip_v[2]) floor = rn.model.trip_v[2];
+    top = rn.model.trip_v[3] - PULSE_MARGIN_V;
+    floor = rn.model.trip_v[2];
     tries = 0;
     do begin
       @(posedge clk);
       #(PERIOD_NS - 5.0);
       tries++;
-    end while ((vout < floor || vout > top) && tries < 2 * ENTRY_CYCLES);
+    end while ((vout < floor || vout > top || rn.dut.gate !== 1'b0) && tries < 2 * ENTRY_CYCLES);
     level = vout;
-    report({name, "_from_window"}, level >= floor && level <= top,
-           $sformatf("(vout %.4f V at the pulse, %0d periods waited, %.4f to %.4f V asked)", level, tries, floor, top));
+    report({name, "_from_window"}, level >= floor && level <= top && rn.dut.gate === 1'b0,
+           $sformatf("(vout %.4f V at the pulse, %0d periods waited, %.4f to %.4f V asked, no fire at the next edge %b)",
+                     level, tries, floor, top, rn.dut.gate === 1'b0));
     mode = 1'b1;
     #(PERIOD_NS);
     mode = 1'b0;
@@ -648,11 +648,10 @@ module logic_tb;
     window("third_after_plain_second_entry_30ua", 1'b0, WINDOW_CYCLES, 1'b1);
     steady("third_50ua_after_plain_entry", 50.0);
 
-    // A one-period pulse of the mode pin at 50 uA in the 1/3 ratio, vout inside the 1/3 window,
-    // after 150 uA has walked N up
+    // A one-period pulse of the mode pin at 150 uA in the 1/3 ratio, where the loop holds vout
+    // inside the 1/3 window near its lower trip
     steady("third_150ua_before_pulse", 150.0);
-    steady("third_50ua_before_pulse", 50.0);
-    mode_pulse("mode_pulse_third_50ua", 100);
+    mode_pulse("mode_pulse_third_150ua", 100);
 
     // Rules over the whole run; each must have been exercised
     report("below_fires_next", below_missed == 0 && below_checked > 0,

@@ -439,14 +439,17 @@ module logic_tb;
   endtask
 
   // A one-period pulse of the mode pin in the 1/3 ratio, its edges 5 ns before a clock edge, from
-  // a moment at which vout stands between the 1/3 pair's trips, at least 5 mV under the upper one
-  // (the parameter file's trips, so that the case holds at any corner's file), and the clock gate's
-  // enable is low, so that the edge after it fires no cycle. The select
-  // moves to 1/2 for one period and back (both cycles skipped, no packet), which sets the sink
-  // pending again, and the 1/3 pair answers out of its parked state, whose `above` reads high until
-  // it answers. vout is inside the window, so the sink must not run (the pair guard,
-  // PAIR_SETTLE), and vout stays inside the 1/3 output limits.
-  localparam real PULSE_MARGIN_V = 0.005;
+  // a moment at which vout stands 12 to 20 mV under the 1/3 pair's upper trip (the parameter
+  // file's, so that the case holds at any corner's file), so that a packet fired at the next edge
+  // still leaves it under the trip. The select moves to 1/2 for one period and back (both cycles
+  // skipped), which sets the sink pending again, and the 1/3 pair answers out of its parked state,
+  // whose `above` reads high until it answers, longer than the 50 ns between the pin and the first
+  // sample that could count without the pair guard (PAIR_SETTLE). vout is inside the window, so
+  // the sink must not run, and vout stays inside the 1/3 output limits. The case holds itself to
+  // vout under the trip over the 400 ns after the pulse.
+  localparam real PULSE_NEAR_V = 0.012;
+  localparam real PULSE_FAR_V = 0.020;
+  localparam real PULSE_HELD_NS = 400.0;
 
   task automatic mode_pulse(input string name, input int count);
     int  tries;
@@ -454,21 +457,28 @@ module logic_tb;
     real level;
     real top;
     real floor;
-    top = rn.model.trip_v[3] - PULSE_MARGIN_V;
-    floor = rn.model.trip_v[2];
+    real held_high;
+    real held_until;
+    top = rn.model.trip_v[3] - PULSE_NEAR_V;
+    floor = rn.model.trip_v[3] - PULSE_FAR_V;
     tries = 0;
     do begin
       @(posedge clk);
       #(PERIOD_NS - 5.0);
       tries++;
-    end while ((vout < floor || vout > top || rn.dut.gate !== 1'b0) && tries < 2 * ENTRY_CYCLES);
+    end while ((vout < floor || vout > top) && tries < 2 * ENTRY_CYCLES);
     level = vout;
-    report({name, "_from_window"}, level >= floor && level <= top && rn.dut.gate === 1'b0,
-           $sformatf("(vout %.4f V at the pulse, %0d periods waited, %.4f to %.4f V asked, no fire at the next edge %b)",
-                     level, tries, floor, top, rn.dut.gate === 1'b0));
     mode = 1'b1;
     #(PERIOD_NS);
     mode = 1'b0;
+    held_high = vout;
+    held_until = $realtime + PULSE_HELD_NS;
+    fork
+      while ($realtime < held_until) begin
+        @(rn.model.stepped);
+        if (vout > held_high) held_high = vout;
+      end
+    join_none
     sink_cycles_after = 0;
     vout_low = vout;
     vout_high = vout;
@@ -479,6 +489,9 @@ module logic_tb;
       sink_cycles_after += sink_en;
     end
     measuring = 1'b0;
+    report({name, "_from_window"}, level >= floor && level <= top && held_high < rn.model.trip_v[3],
+           $sformatf("(vout %.4f V at the pulse, %0d periods waited, %.4f to %.4f V asked; at most %.4f V over the %.0f ns after it, trip %.4f V)",
+                     level, tries, floor, top, held_high, PULSE_HELD_NS, rn.model.trip_v[3]));
     report({name, "_no_sink"}, sink_cycles_after == 0,
            $sformatf("(sink_en high in %0d of %0d cycles after the pulse, from vout %.4f V)", sink_cycles_after, count,
                      level));
@@ -648,10 +661,11 @@ module logic_tb;
     window("third_after_plain_second_entry_30ua", 1'b0, WINDOW_CYCLES, 1'b1);
     steady("third_50ua_after_plain_entry", 50.0);
 
-    // A one-period pulse of the mode pin at 150 uA in the 1/3 ratio, where the loop holds vout
-    // inside the 1/3 window near its lower trip
+    // A one-period pulse of the mode pin at 130 uA in the 1/3 ratio, after 150 uA has walked N up,
+    // where the loop holds vout inside the 1/3 window, 11 to 22 mV under its upper trip at tt
     steady("third_150ua_before_pulse", 150.0);
-    mode_pulse("mode_pulse_third_150ua", 100);
+    steady("third_130ua_before_pulse", 130.0);
+    mode_pulse("mode_pulse_third_130ua", 100);
 
     // Rules over the whole run; each must have been exercised
     report("below_fires_next", below_missed == 0 && below_checked > 0,

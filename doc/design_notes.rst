@@ -215,6 +215,63 @@ clock edge that starts no Ph1 pulse. The row ``reset_ph1_select_in_ph1`` (no cha
 edge that starts a pulse included) holds it at every corner, and ``reset_ph1_into_pulse`` holds the
 case to a fall inside the pulse.
 
+**No second entry to the 1/3 ratio by the mode pin alone** (design review, Review of the model, the
+logic bench and the sequences, case N3). With the ``half_sel |`` term dropped from
+``sink_pending``, the logic bench printed failures = 0 and the RTL test failed only its listed
+misses: every first entry to the 1/3 ratio in the benches followed a reset and every later one came
+with ``rst_n`` or ``en`` low, and each of those sets the sink pending by itself. The logic bench now
+runs 1/2, 1/3, 1/2, 1/3 by the mode pin alone with ``en`` and ``rst_n`` high, at no load (300 cycles
+in each ratio, as the review ran it) and at 30 uA with each change made while vout stands inside
+the 1/2 window, and keeps the ratio_down checks on every entry; the RTL test follows each of its
+ratio_down cases with a return to 1/2 and a second entry (``ratio_down_again_*``), at 0, 10 and
+30 uA, the 30 uA changes again from inside the 1/2 window. The dropped term is the planted fault
+``sink_term_dropped`` on row ``logic_bench``. On a patched copy at commit b7d79a7 (2026-12-24),
+``sh model/logic.sh`` printed failures = 10, nine of them the plain entries' (no sink, the 1/3
+window not entered in 10 us, the rail at 0.8304 V after the second entry at no load) and one a
+listed miss that passed there, and ``sh
+tests/rtl/run.sh`` failed every ``ratio_down_again`` case at every lag and packet, and its reference
+model.
+
+**The pair guard's premise.** The controller's comment and the RTL test's plant had the bank's
+pins still on the old pair's answers for one to four periods after a change of the mode pin. The
+bank runs of the model's fit (The model's fit, the bank across a change of the mode pin) show the
+pins on the new pair within 0.7 ns at every corner, through the mux on the raw mode pin, and the
+new pair's parked levels (``below`` 0, ``above`` 1) until it answers. The old pair's answers never
+reach a sample, so the guard matters only where the 1/3 pair's parked ``above`` is wrong: an entry
+with vout inside or under the 1/3 window. No bench made one. Where vout stands over the window, as
+in every ratio_down case and every plain entry, the parked ``above`` is the answer, and with
+``PAIR_SETTLE`` = 0 every check there still passed. Without the guard the first sample that can
+count comes about 50 ns after the pin, so an entry exposes it where the parked ``above`` lasts
+longer, under about 25 mV below the trip at tt. The logic bench now pulses the mode pin to 1/2 for
+one period at 130 uA, from vout 12 to 20 mV under the 1/3 pair's upper trip, so that a packet fired
+at the next edge still leaves it under the trip, and asks that the sink not run
+(``mode_pulse_third_130ua``). With ``PAIR_SETTLE`` = 0 in a scratch copy at commit b7d79a7 (``sh
+model/logic.sh``, 2026-12-24) the sink ran one cycle after the pulse, from vout 0.5150 V (19.5 mV
+under the trip, where the fitted parked answer is 77 ns and the bank's, interpolated between its
+85.3 ns at 15 mV and 48.2 ns at 34 mV, about 71 ns), and the same bench image with the ss_cold and ff_hot parameter files
+ran it two cycles and one; with 1, 2 or 3 the case passed at tt. With 5 a sample counts from 300 to
+350 ns after the pin, past the 1/3 pair's parked answer down to about 2 mV under its trip at tt and
+3.4 mV at ss_cold (by the fitted constants). Two first forms of the case did not hold. At 50 uA,
+where the loop holds vout at the upper trip, the pulse began in a period whose edge then fired a
+packet, which lifted vout over the trip, where the sink's start is right. At 150 uA, where the loop
+holds vout 22 to 35 mV under the trip, the case failed with ``PAIR_SETTLE`` = 0 only because the
+fit, exact at 5 and 15 mV, holds the parked ``above`` about 14 ns longer than the bank at 28 mV
+(69 ns against about 55 ns, interpolated), past the sample at 55 ns. The comment, the plant (a new pair starts
+parked and answers after its lag) and the model (The real-number model) now say what the runs
+showed, and the guard stays at 5.
+
+**The 1/3 ratio limit-cycles at light load after the plain entries.** After the 30 uA entries N sat
+at 0 to 3 in the 1/3 ratio (it had walked down to 3 over the 1/2 ratio's 30 uA cases, where the
+load's density is about 5) and vout swung across the 1/3 window: 57.6 mV at 30 uA and 57.1 mV at
+50 uA (``sh model/logic.sh`` at commit b7d79a7, 2026-12-24, parameters fitted at tt), against
+9.4 mV at 50 uA from N 28 after 150 uA earlier in the bench. third_low answers in 180 to 300 ns, so each run of ``below``
+samples fires three or four 14 mV packets, and the frames after it hold more ``above`` than
+``below``, so N does not rise to the 5 or 6 that the load needs. The model before the parked
+constants (commit 28f6c67) gives the same figures, so the cause is the loop with the slow third_low,
+not the pair change. Not fixed here: both checks stay in as listed misses of the logic bench, and
+the fix belongs to the loop (a faster 1/3 pair, the open item third_pair_current, or a density rule
+that raises N after a run of forced fires).
+
 Power path
 ----------
 
@@ -555,6 +612,12 @@ Equations, per ratio (M = 1/2 or 1/3):
        moves t0 after the integral reaches area (step V: t0 + area/V; ramp S: t0 + sqrt(2 area/S)),
        with its own t0 and area for a rise and a fall
      - a delayed integrator fitted to the bank's transients
+   * - Comparator out of its parked state
+     - the first answer of a pair that the mode pin has just selected, for a pin that must leave its
+       parked level: the same integral from the selection, with parked_area and parked_t0 (step V:
+       parked_t0 + parked_area/V); a comparator whose vout stands on its parked side has left the
+       parked state; the pins switch pairs at once
+     - the bank's runs across a change of the mode pin (the model's fit)
    * - Efficiency
      - load energy plus the rise of the energy on c_out + c_fly_rest over the window, over
        vin times the input charge
@@ -567,7 +630,7 @@ charge is handed out in equal slices) and the node's fastest time constant, c_ou
 with the starting set, is thousands of steps. The grid's offset keeps every comparator pin change
 away from the edges at which the controller samples it. A pair that the mode pin switches off is
 parked (its first stages are pulled low in the comparator bank schematic, which reads as below 0 and
-above 1), and a pair that it switches on answers from there.
+above 1), and a pair that it switches on answers from there, by its own parked constants.
 
 With the starting set at tt the model gave, on 2026-12-23 (``sh model/run.sh`` at the transistor
 benches' loads and windows), against the clean-clone transistor run at 618c2a5 in the README:
@@ -883,9 +946,20 @@ N is held through frames of only ``above``. It stays in as a known miss of the l
    * - g_sink
      - a DC sweep of vout from 0.52 to 0.80 V with sink_en high and every switch open; the
        conductance through the origin by least squares
+   * - parked_t0, parked_area
+     - the bank alone with sense held through 1 kohm and the mode pin moved once through 1 kohm
+       with a 1 ns edge, from the pair that the operating point selects to the other, parked since
+       (``benches/fit_bank_switch.sp``), 1.2 us after the move with a 0.5 ns largest step; the answer
+       runs from the mode pin's crossing of half the supply to the pin's crossing of it. The 1/3
+       pair at 5 and 15 mV under each trip, the 1/2 pair 15 mV under each trip and at 0.52 V; each
+       comparator's two answers give parked_t0 and parked_area as the steps do. The fit stops where
+       a pin holds the old pair's answer more than 2 ns after the mode pin, or crosses half the
+       supply any other way than old answer, parked level, new answer.
 
-Each bench runs four open-loop runs, two packets, six DC sweeps, two bank transients, a sink sweep
-and the controller, about three minutes of ngspice at tt.
+Each bench runs four open-loop runs, two packets, six DC sweeps, two bank transients, eight bank
+runs across a change of the mode pin, a sink sweep and the controller, about three minutes of
+ngspice at tt (``model_fit``: 141 s of CPU at tt, 194 s at ss_cold and 152 s at ff_hot on
+2026-12-24, of which the eight pair-change runs took about 40 s at tt).
 
 The ``model`` bench at each corner gave, on 2026-12-23 at commit dc25a40 (``signoff sim
 signoff/jerrail.toml model --corner ...``, the bank extracted, each run alone on one core):
@@ -993,3 +1067,76 @@ the holds were 500 ns, so its release step came while the first stage was still 
 release answered in 200 ns at 5 mV and 198 ns at 15 mV, which gives no area. With 600 ns holds it
 answers in 252 and 200 ns. An answer must now leave 100 ns of its hold, and two answers within the
 transient's step of each other give area 0 rather than a fit that fails on its rounding.
+
+**The bank across a change of the mode pin** (design review, Review of the model, the logic bench
+and the sequences, case N3). The controller's pair guard was sized on the belief that the bank's
+pins hold the old pair's answers for one to four periods after the mode pin moves, and the model
+switched pairs at once with the new pair answering from its parked state by its step constants.
+The bank's pins come through a mux on the raw mode pin, and an unselected pair's first stages are
+parked low. The runs of ``signoff sim signoff/jerrail.toml model_fit --corner CORNER --out
+build/signoff/pf_CORNER`` on 2026-12-24, at tt, ss_cold and ff_hot, with the fit of commit 50a2de2
+(whose switch times were then clamped at zero), gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pins on the new pair after the mode pin, every move from an old answer
+     - 0.28 to 0.42 ns
+     - 0.49 to 0.66 ns
+     - -0.03 to 0.28 ns
+   * - 1/2 to 1/3 at 0.78 V: ``above`` rises (the parked level is the answer)
+     - 0.28 ns
+     - none (the 1/2 pair's upper trip, 0.780 V, already says ``above``)
+     - 0.28 ns (``below`` falls too: the 1/2 pair's lower trip is 0.781 V)
+   * - 1/3 to 1/2 at 0.52 V: ``below`` rises; ``above`` rises at once and falls
+     - 21.1; 0.29, 49.1 ns
+     - 30.5; 0.49, 62.7 ns
+     - 17.0; 0.25, 41.6 ns
+   * - half_low and half_high out of parked, 15 mV under their trips
+     - 117.3, 157.8 ns
+     - 165.1, 195.9 ns
+     - 97.5, 130.0 ns
+   * - third_low out of parked, 5 and 15 mV under its trip
+     - 361.2, 199.8 ns
+     - 541.2, 281.7 ns
+     - 272.7, 162.2 ns
+   * - third_high out of parked, 5 and 15 mV under its trip
+     - 153.8, 85.3 ns
+     - 222.2, 116.2 ns
+     - 112.2, 71.7 ns
+   * - parked_t0, parked_area: half_low
+     - 14.9 ns, 1535 mV ns
+     - 21.1 ns, 2161 mV ns
+     - 12.1 ns, 1281 mV ns
+   * - half_high
+     - 42.8 ns, 1725 mV ns
+     - 54.5 ns, 2120 mV ns
+     - 36.9 ns, 1398 mV ns
+   * - third_low
+     - 119.0 ns, 1211 mV ns
+     - 152.0 ns, 1946 mV ns
+     - 107.0 ns, 829 mV ns
+   * - third_high
+     - 51.0 ns, 514 mV ns
+     - 63.3 ns, 795 mV ns
+     - 51.5 ns, 304 mV ns
+
+No pin holds the old pair's answer: every sample after a change is the new pair's, parked or
+answering. Out of the parked state a pair answers later than from a step at the same overdrive
+(third_high 85.3 ns at 15 mV at tt against 76 ns for its step release; half_high 157.8 ns against
+96 ns), since its first stage starts at ground and its supply node recharges. The model keeps the
+pair change at once and gives each comparator's first answer after it its own t0 and area. The
+answer out of parked falls more slowly than 1/V over the range (half_high at tt: 270.8, 157.8,
+99.3 and 49.1 ns at 5, 15, 41 and 272 mV), so no one pair of constants holds from 5 to 270 mV, and
+each pair's two points sit where the converter meets it: the 1/3 pair just under its trips, as an
+entry with vout inside its window finds it, and the 1/2 pair at 15 mV and at 0.52 V, as a 1/3 to
+1/2 change finds it. The fit prints the other answers against its constants: at tt half_high
+answers in 99.3 ns at 40.9 mV where they give 85.0 ns, and third_high in 48.2 and 40.7 ns at 34
+and 44 mV where they give 66.1 and 62.7 ns, so over 15 mV the model's 1/3 pair holds its parked
+``above`` up to 22 ns longer than the bank. The controller's guard is judged where the constants
+are close (see the pair guard's premise under Controller).

@@ -1075,7 +1075,8 @@ switched pairs at once with the new pair answering from its parked state by its 
 The bank's pins come through a mux on the raw mode pin, and an unselected pair's first stages are
 parked low. The runs of ``signoff sim signoff/jerrail.toml model_fit --corner CORNER --out
 build/signoff/pf_CORNER`` on 2026-12-24, at tt, ss_cold and ff_hot, with the fit of commit 50a2de2
-(whose switch times were then clamped at zero), gave:
+less one later change (a switch time was then clamped at zero, so the ff_hot switch times below
+are read again from the runs' raw files), gave:
 
 .. list-table::
    :header-rows: 1
@@ -1131,8 +1132,10 @@ answering. Out of the parked state a pair answers later than from a step at the 
 (third_high 85.3 ns at 15 mV at tt against 76 ns for its step release; half_high 157.8 ns against
 96 ns), since its first stage starts at ground and its supply node recharges. The model keeps the
 pair change at once and gives each comparator's first answer after it its own t0 and area. The
-answer out of parked falls more slowly than 1/V over the range (half_high at tt: 270.8, 157.8,
-99.3 and 49.1 ns at 5, 15, 41 and 272 mV), so no one pair of constants holds from 5 to 270 mV, and
+answer out of parked falls more slowly than 1/V over the range (half_high at tt: 157.8, 99.3 and
+49.1 ns at 15, 41 and 272 mV, and 270.8 ns at 5 mV in a first form of the runs at tt that day with
+the 1/2 pair also at 5 mV and a 0.2 ns largest step), so no one pair of constants holds from 5 to
+270 mV, and
 each pair's two points sit where the converter meets it: the 1/3 pair just under its trips, as an
 entry with vout inside its window finds it, and the 1/2 pair at 15 mV and at 0.52 V, as a 1/3 to
 1/2 change finds it. The fit prints the other answers against its constants: at tt half_high

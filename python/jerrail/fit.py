@@ -67,9 +67,9 @@ SINK_RANGE = (0.52, 0.80)
 # either of its comparators) at the levels where the converter meets that pair: the 1/3 pair on an
 # entry to its ratio with vout just under its trips (5 and 15 mV), the 1/2 pair 15 mV under each trip
 # and at the 1/3 ratio's centre, which a 1/3 to 1/2 change meets. At the 1/2 ratio's centre the 1/3
-# pair's parked levels are its answer. The mux on the raw mode pin shows the new pair within a
-# nanosecond at tt (2026-12-24), so a pin still on the old pair's answer SWITCH_LIMIT after the mode
-# pin is refused: the model switches pairs at once.
+# pair's parked levels are its answer. The mux on the raw mode pin shows the new pair within 0.7 ns
+# at tt, ss_cold and ff_hot (model_fit, 2026-12-24), so a pin still on the old pair's answer
+# SWITCH_LIMIT after the mode pin is refused: the model switches pairs at once.
 PARKED_LEVELS = {"half": ((("half_low", 15e-3), ("half_high", 15e-3)), CENTRES["third"]),
                  "third": ((("third_low", 5e-3), ("third_low", 15e-3), ("third_high", 5e-3), ("third_high", 15e-3)),
                            CENTRES["half"])}
@@ -738,12 +738,12 @@ class Fit:
         trips = {name: self.values[f"{name}_trip_v"] for name in COMPARATORS}
         runs = pair_change_runs(trips)
         modes = {"half": "{vdd}", "third": "0"}
+        ratio = {"half": "1/2", "third": "1/3"}
         decks = {}
         for run in runs:
             other = "third" if run.pair == "half" else "half"
             mode = (f"pwl(0 {modes[other]} {PARKED_BEFORE:g} {modes[other]} {PARKED_BEFORE + EDGE:g} "
                     f"{modes[run.pair]})")
-            ratio = {"half": "1/2", "third": "1/3"}
             decks[run.name] = fill("fit_bank_switch.sp", what=f"{ratio[other]} to {ratio[run.pair]} ratio, sense "
                                    f"{run.sense:.5f} V", sense=f"{run.sense:.6f}", mode=mode, trim=self.trim_lines(),
                                    pins=" ".join(pin_order()), stop=f"{PARKED_BEFORE + EDGE + PARKED_HOLD:g}")

@@ -246,11 +246,19 @@ def bench(name):
         "vout_model_v": model["vout_mean_v"], "ripple_model_mv": model["ripple_mv"],
         "skipped_model_pct": model["skipped_pct"], "density_end_model": model["density_end"],
         "efficiency_model_pct": model["efficiency_pct"]}
+    unheld = None
     if name == "model_fit":
+        # a committed file that cannot be compared leaves the figure out, so that its row fails,
+        # and the bench exits 1 after the rest of its figures, so that make model-params can still
+        # take the fresh file
         committed = ROOT / "model" / f"params_fitted_{os.environ.get('SIGNOFF_CORNER', '')}.txt"
-        drift, worst = fit.parameter_drift(fit.read_parameters(params), fit.read_parameters(committed))
-        print(f"fresh fit against {committed.relative_to(ROOT)}: largest difference {drift:.3g}% ({worst})")
-        figures["params_drift_pct"] = drift
+        try:
+            drift, worst = fit.parameter_drift(fit.read_parameters(params), fit.read_parameters(committed))
+            print(f"fresh fit against {committed.relative_to(ROOT)}: largest difference {drift:.3g}% ({worst})")
+            figures["params_drift_pct"] = drift
+        except fit.FitError as error:
+            unheld = error
+            print(f"fresh fit against {committed.relative_to(ROOT)}: cannot compare: {error}")
     if name == "model":
         started = clock.time()
         top = ROOT / "spice/jerrail.spice"
@@ -273,6 +281,9 @@ def bench(name):
             figures |= {f"{prefix}{key}": value for key, value in compare(models[prefix], transistor).items()}
     print_figures(figures)
     print(f"CPU time of the bench: {cpu_seconds():.0f} s")
+    if unheld:
+        print(f"{name} failed: the committed parameter file cannot be compared: {unheld}", file=sys.stderr)
+        return 1
     return 0
 
 

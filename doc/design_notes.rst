@@ -813,6 +813,54 @@ controller yet:
 The density rule therefore mends the steady points, and the steps need the faster comparators of
 case M6 first.
 
+**The sweep on the refitted model, and comparator speed.** With the comparators fitted over steps
+and ramps and the pair change (``make sweep`` at eb87859, 2026-12-24, on the parameter files
+fitted at ba48484), 24, 19 and 17 of the 48 points fail at tt, ss_cold and ff_hot, the worst ripple
+91.1, 105.2 and 89.5 mV, each after 30 to 300 uA in the 1/3 ratio; 0 to 300 uA in the 1/2 ratio
+reads 82.0 mV at tt (95.9 mV with the step fit). To size the comparators for the loop, the tt sweep
+ran again on scratch copies of ``model/params_fitted_tt.txt`` with every comparator's t0 and area
+(the step and ramp constants and the parked ones) times a half, a quarter and a fiftieth, the
+exponents kept (``python -m jerrail.model_sweep --params build/speed/params_K.txt`` at eb87859, same
+day).
+With the exponent p a ramp's answer scales by K^(1/(p+1)), about K^0.67, and a step's by K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - t0 and area
+     - worst ripple (mV)
+     - worst steady (mV)
+     - worst step (mV)
+     - points failing (of 48; ripple, mean or N still moving)
+   * - as fitted
+     - 91.1 (1/3, 30 to 300 uA)
+     - 76.9
+     - 91.1
+     - 24
+   * - times 1/2
+     - 69.8 (1/2, 0 to 300 uA)
+     - 56.7
+     - 69.8
+     - 13
+   * - times 1/4
+     - 69.8 (1/2, 0 to 300 uA)
+     - 54.1
+     - 69.8
+     - 13
+   * - times 1/50
+     - 57.7 (1/2, 0 to 300 uA)
+     - 36.5
+     - 57.7
+     - 6
+
+The review's runs with the step fit read 95.9, 90.9, 69.8 and 57.7 mV worst. Halving the
+comparators' time takes the worst point from the 1/3 ratio's step to the 1/2 ratio's step from
+idle and half the failing points; a quarter adds nothing beyond it, and near-ideal comparators
+still leave 57.7 mV after 0 to 300 uA in the 1/2 ratio, where idle parks a packet over the window:
+that part is the packet's (review case N6), and the steady points left (36.5 mV worst) are the
+density rule's.
+
 **A worst point that could be no number.** The sweep's pick of the worst ripple checked each point
 after the first for a number, so a first point without one would have been taken as the worst and
 every comparison with it would have failed quietly. Every point is now checked before the pick, and
@@ -999,14 +1047,17 @@ N is held through frames of only ``above``. It stays in as a known miss of the l
        the mean of both loads
    * - trips
      - DC sweeps of sense on the bank alone at the corner's supply and temperature, its outputs
-       loaded by the controller's receivers (kit buf_1), 2 mV steps over both bounds and 50 mV
+       loaded by the controller's samplers (kit dfrtp_1, clocked at 20 MHz, in the transients;
+       kit buf_1 in the DC sweeps), 2 mV steps over both bounds and 50 mV
        either side, then 0.1 mV steps within 2 mV of each trip; the output's crossing of half the
        supply
-   * - t0, area
+   * - t0, area, exponent
      - steps of sense of 5 and 15 mV either side of each trip, through 1 kohm with 1 ns edges,
-       held 600 ns; the answer runs from the middle of the edge to the output's crossing of half
-       the supply, and area = (t5 - t15)/(1/5 mV - 1/15 mV), t0 = t5 - area/5 mV. Answers within
-       the transient's largest step (2 ns) of each other give area 0.
+       held 600 ns, then ramps down and up through each trip at 0.025, 0.08 and 0.25 mV/ns; the
+       answer runs from the trip's crossing to the output's crossing of half the supply. The
+       integrator t0 + (integral of |v - trip|^p reaching the area) is fitted to the five answers
+       of each edge together by least squares of their relative errors, t0 held at 0 or more
+       (The model's fit, "Comparators fitted on steps").
    * - i_bank
      - the bank's supply current over the coarse sweep's points between the pair's two trips
    * - i_controller
@@ -1137,6 +1188,78 @@ the holds were 500 ns, so its release step came while the first stage was still 
 release answered in 200 ns at 5 mV and 198 ns at 15 mV, which gives no area. With 600 ns holds it
 answers in 252 and 200 ns. An answer must now leave 100 ns of its hold, and two answers within the
 transient's step of each other give area 0 rather than a fit that fails on its rounding.
+
+**Comparators fitted on steps answered ramps late** (design review, Review of the model, the logic
+bench and the sequences, case N4). t0 and area came from two steps alone, and the model then
+answered the 0.25 mV/ns ramp 12 to 19% after the bank (135.7 against 122 ns on half_low's assert at
+tt) and every slower ramp as late, which made the model's ``wake`` 95.9 mV against 73.5 mV on
+transistors. Fitted to the steps and to ramps of 0.025, 0.08 and 0.25 mV/ns together, with the
+controller's samplers as the load, the plain integrator (p = 1) still missed a ramp by 9.2 to
+13.8% on seven of the eight edges at tt (``signoff sim model`` at 1034e1c, first form, 2026-12-24):
+the bank answers small overdrives sooner than an integrator of the overdrive does, so the two steps
+asked a larger area than the ramps. With the exponent p fitted too (0.36 to 0.94 over the three
+corners, most near 0.5) every ramp lies within 6.0, 8.7 and 3.9% of the bank at tt, ss_cold and ff_hot (row
+model_ramp_answer, at most 10%), and every step within 6.6, 8.5 and 5.7% (make model-params at ba48484); the 0.25 mV/ns ramp reads 123.1, 120.2,
+117.3 and 112.1 ns on the 1/2 pair at tt against 118.8, 116.2, 115.8 and 108.9 ns from the fit
+(``signoff sim model`` at 1034e1c, 2026-12-24). t0 falls to 0 on most edges, because the answer of
+a small overdrive carries nearly all the time: the fit is held to what the converter meets, from
+5 mV to 15 mV and on ramps up to 0.25 mV/ns, and the parked constants cover a pair just selected.
+One case it does not hold: a packet that lifts vout from just under the upper trip to 20 mV over
+it in one cycle. In the model bench's light window at tt ``above`` answered such a packet 74 ns
+after the crossing on transistors, where the fitted integrator, which starts every answer from the
+crossing as though the first stage sat at its rail, gives about 95 to 115 ns. The first stage
+sits nearer its threshold when vout has stood only a few millivolts from the trip, and the
+integrator has no state for it. This is the cause we read for row model_light_ripple (below).
+
+**The model compared where no comparator acts** (design review, case N1). In the compared window
+of 300 uA neither the model nor the transistors take a ``below`` or ``above`` sample at tt, so the
+mean compared the accumulator's open-loop level. The model bench's transistor run now goes on
+through 60 cycles of idle, 100 cycles of 300 uA again and 150 cycles after a step to 30 uA (450
+cycles, a load profile that the model runs too, from the same trim, preset and reset), and rows
+hold the model to it at every corner: ripple (5 mV) and final N (2) in the compared window, and
+mean (10 mV), ripple (10 mV or 20% of the transistors', whichever is larger) and forced share (10
+points) after the return of 300 uA and after the step to 30 uA. The bench costs what it did (381
+to 402 CPU-seconds at the three corners against 351 to 385 s before, ``signoff sim model`` at
+1034e1c): the idle and light cycles are cheap. The same runs gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, model against transistors
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 300 uA: mean, ripple (mV), final N
+     - 0.20 mV; 14.7, 16.2; 50, 50
+     - 3.61 mV; 8.2 apart; N 5 apart
+     - 1.17 mV; 2.9 apart; 0 apart
+   * - return of 300 uA after idle: ripple (mV), forced share (%)
+     - 94.1, 94.4; 11, 12
+     - 92.7, 79.9; 20, 16
+     - 83.7, 92.8; 10, 8
+   * - after the step to 30 uA: ripple (mV), forced share (%)
+     - 49.8, 37.3; 88, 87.3
+     - 52.9, 58.2; 86, 81.3
+     - 45.0, 49.9; 86.7, 86.7
+
+Three rows miss: the ripple after the step to 30 uA at tt (12.5 mV apart, 1.25 of its allowance),
+and the ripple and final N at 300 uA at ss_cold (8.2 mV and 5 apart). In the light window both
+runs limit-cycle from the window's top to its bottom at the accumulator's density, and the model's
+worst excursion came from two unforced fires in a row before ``above`` answered the packet (above).
+At ss_cold the cell fires 91% of cycles under the window, and a fired cycle from rest delivers 10%
+more than the Thevenin line (the fit's packet_charge_ratio_half), so the model needs more fires
+(N 58 against 53) and ripples less. Both are listed in ``signoff/pending``; a comparator state
+that remembers how far the first stage sits from its threshold, and a packet that follows the rest
+before it, are the model changes they ask for.
+
+**A committed parameter file that nothing held** (case N8). The logic bench and the load sweep run
+on ``model/params_fitted_tt.txt``, and a circuit change without ``make model-params`` would have
+left both judging the old circuit. ``model_fit`` at tt now compares its fresh fit with the
+committed file and prints the largest difference of any parameter (row model_params_held, at most
+2%), and exits 1 where the file cannot be compared (a missing or garbled parameter), after its other
+figures, so that ``make model-params`` still takes the fresh file. The fit's planted slip (c_out
+taken at half, ``tests/faults/fit_c_out_half.patch``) reads 50% there.
 
 **The bank across a change of the mode pin** (design review, Review of the model, the logic bench
 and the sequences, case N3). The controller's pair guard was sized on the belief that the bank's

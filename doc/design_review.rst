@@ -261,3 +261,102 @@ README's results table.
        at 638f252 read 1.9315 to 1.9399 V at ff_hot, 1.871 to 1.884 V at tt and 1.830 to 1.838 V
        at ss_cold, and the clean-clone run at bb45a41 the same: met at every corner. The kit's MIM model has no bottom plate; Magic's metal3 figures
        give 0.40 to 0.51 pF, and the change at ff_hot with 0.585 pF read 1.928 V against 1.940 V.
+
+Review of the model, the logic bench and the sequences
+------------------------------------------------------
+
+The review of commit 28f6c67 ran the model, the logic bench and copies of the fit's bank decks with
+single parameters or lines changed, and found where the model was not held to the transistors and
+which sequences no bench made. Status gives the runs of 2026-12-24 named in each row; the
+clean-clone run that closes the model issue is named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - model_match compared a window of 300 uA in which neither comparator acts, so halving c_out
+       still passed it (8.5 mV) with 85 mV of ripple.
+     - major
+     - The model bench's transistor run goes on through idle, 300 uA again and a step to 30 uA,
+       and the model runs the same profile from the same trim, preset and reset; rows on ripple and
+       final N at 300 uA, and on mean, ripple and forced share where the window acts.
+     - rows model_ripple_match, model_density_match, model_wake_mean, model_wake_ripple,
+       model_wake_forced, model_light_mean, model_light_ripple, model_light_forced at every corner;
+       planted fault fit_c_out_half
+     - Met at ff_hot, and at tt and ss_cold but for three rows (``signoff sim model`` at 1034e1c):
+       the ripple after the step to 30 uA at tt (1.25 of its allowance), and the ripple (8.2 mV
+       apart) and final N (5 apart) at 300 uA at ss_cold, listed in ``signoff/pending`` with
+       their causes (design notes, The model's fit). The fault is caught by model_params_held
+       (N8), the shortest bench that shows it.
+   * - N2
+     - The input current after a change at 10 uA averaged the last 1 us, where a burst of fires
+       lands or not: 14.6 uA without one, 34.6 to 40.4 uA with one.
+     - major
+     - The 10 uA case runs 350 cycles, and its input current is averaged from the start of one burst
+       to the start of a later one, after the landing, over whole burst periods.
+     - row ratio_down_10_input_current at every corner; the measure's test at every phase of a
+       synthetic burst train
+     - ``signoff sim ratio_down`` at d228aac: 21.27 uA at tt and 17.90 uA at ss_cold, met; 35.50 uA
+       at ff_hot, where the 1/3 ratio's own no-load draw is 27.47 uA, listed in ``signoff/pending``.
+       The test reads 20.48 uA within 1 uA at every phase, where the 1 us mean swings from 14.0 to
+       34.4 uA.
+   * - N3
+     - No bench entered the 1/3 ratio by the mode pin alone a second time, so dropping the 1/2
+       ratio's term of the sink's pending flag passed every check; the model switched pairs at once.
+     - major
+     - The logic bench and the RTL test make plain second entries (1/2, 1/3, 1/2, 1/3 with en and
+       rst_n high) at no load and at 30 uA, and a one-period pulse of the mode pin inside the 1/3
+       window. Bank runs across a change of the mode pin show the pins on the new pair within
+       0.7 ns and the new pair answering from its parked state, which the model now fits
+       (parked constants).
+     - row logic_bench; RTL test cases ratio_down_again_*; planted fault sink_term_dropped
+     - The dropped term fails the logic bench (10 failures on a patched copy at b7d79a7) and every
+       ``ratio_down_again`` case of the RTL test. PAIR_SETTLE = 0 fails mode_pulse_third_130ua
+       with the parameter files of all three corners. After the plain entries at 30 and 50 uA the
+       1/3 ratio limit-cycles (listed misses of the logic bench, the loop's case).
+   * - N4
+     - The comparators were fitted on two steps and answered ramps 12 to 19% late.
+     - major
+     - t0, area and an exponent of the integrator fitted to steps and to ramps of 0.025, 0.08 and
+       0.25 mV/ns together, with the controller's samplers as the bank's load.
+     - row model_ramp_answer at every corner
+     - Met: every ramp within 6.0, 8.7 and 3.9% of the bank at tt, ss_cold and ff_hot
+       (``signoff sim model`` at 1034e1c).
+   * - N5
+     - reset_ph1 ran in the 1/2 ratio, where the reset leaves the ratio select where it is, so its
+       row read 0 by construction.
+     - minor
+     - The case runs in the 1/3 ratio, where the reset moves the select to 1/2 and back.
+     - rows reset_ph1_select_moves and reset_ph1_select_in_ph1, with the case's stress rows, at
+       every corner
+     - Met (``signoff sim startup`` at 7b83ee9): the select moves twice after the reset and never
+       inside Ph1 at every corner; rst_n falls 10.4 to 10.8 ns into the pulse; the largest device
+       voltage is 1.884, 1.831 and 1.940 V at tt, ss_cold and ff_hot.
+   * - N6
+     - With ideal comparators the step from idle to 300 uA still ripples 57.7 mV, because idle parks
+       a packet over the window.
+     - major
+     - Soft charging of the non-overlap period, a smaller packet near idle and at light load.
+     - the model's load sweep with the soft setting; ``wake`` and the light-load rows
+     - Open. On the refitted model with every comparator time at a fiftieth the step still reads
+       57.7 mV (design notes, The real-number model); row model_sweep_ripple in ``signoff/pending``.
+   * - N7
+     - The 1/3 ratio's efficiency is 42% at 150 uA, its gate drive about equal to the load's input.
+     - major
+     - The power stage sized for efficiency over both ratios and the load range.
+     - rows on efficiency at 150 uA in the 1/3 ratio and at 50 uA in the 1/2 ratio
+     - Open; not built yet (``gate_drive`` and ``efficiency_stretch`` in ``signoff/pending``).
+   * - N8
+     - The logic bench and the load sweep ran on a committed parameter file that nothing held to
+       the circuits.
+     - minor
+     - ``model_fit`` at tt compares its fresh fit with the committed file.
+     - row model_params_held
+     - Met: 0% at tt (``signoff sim model_fit`` at eb87859); the fit's c_out slip reads 50%.

@@ -333,25 +333,36 @@ R_out = sqrt(R_SSL^2 + R_FSL^2); a fired cycle delivers (v_open - vout) / (R_out
 part in Ph1 and the rest in the following Ph2, the flying capacitors sit across the output in Ph2
 and in skipped cycles, the sink draws g vout while it is on, and the input current counts the
 packets, the gate drive of each fired cycle and the bank's and controller's static currents. Each
-comparator is a trip point with a delayed integrator of its overdrive, so that a step and a ramp
-each answer in their own time. `python/jerrail/fit.py` fits every parameter from block runs at
-the bench's corner (the power path open loop at no load and the rated load in each ratio and one
-fired cycle, the extracted bank after its trim with steps of two sizes, the sink, the controller):
-the bench `model` does this at every corner and runs the transistor converter beside the model
-from the same trim, preset and reset (row model_match), and `model_fit` does it at tt alone (row
-model_full_rate_half, which the planted `flying_units` fault fails). `make model` runs the records
-of the datasheet on `model/params_fitted_tt.txt`, which `make model-params` writes from a
-`model_fit` run.
+comparator is a trip point with a delayed integrator of its overdrive to a fitted power p (the pin
+answers t0 after the integral of |v - trip|^p from the crossing reaches the area), so that a step
+and a ramp each answer in their own time, and a pair just selected by the mode pin starts from its
+parked levels (`below` 0, `above` 1) and answers by constants of its own, as the bank does.
+`python/jerrail/fit.py` fits every parameter from block runs at the bench's corner: the power path
+open loop at no load and the rated load in each ratio and one fired cycle; the extracted bank after
+its trim, with the controller's samplers as load, stepped 5 and 15 mV through each trip and ramped
+through it at 0.025, 0.08 and 0.25 mV/ns, and switched from one pair to the other; the sink; the
+controller. The bench `model` does this at every corner and runs the transistor converter beside
+the model from the same trim, preset and reset through one load profile of 450 cycles in the 1/2
+ratio (300 uA, 60 cycles of idle, 300 uA again, then 30 uA), and rows hold the model to it: the
+mean at 300 uA (row model_match), the ripple and final N there, the mean, ripple and forced share
+after the return of 300 uA and after the step to 30 uA, where the window acts, and the fitted
+comparators' ramp answers to the bank's (design review, case N1 and N4). `model_fit` does the fit
+at tt alone (row model_full_rate_half, which the planted `flying_units` fault fails) and compares
+it with the committed `model/params_fitted_tt.txt` (row model_params_held, which the planted
+`fit_c_out_half` fault fails). `make model` runs the records of the datasheet on that file, which
+`make model-params` writes from a `model_fit` run.
 
 The logic bench (`model/logic_tb.sv`, bench `logic`, `sh model/logic.sh`) runs the controller's RTL
-around the model with the fitted parameters through 14,780 clock edges of loads, steps, ratio
-changes and en and rst_n toggled (`sh model/logic.sh`, 2026-12-23), and checks the output's mean
+around the model with the fitted parameters through loads, steps, ratio changes and en and rst_n
+toggled, and checks the output's mean
 and ripple once settled, the forced fire and skip one sample at a time, N's frame rule, nothing
 fired with en or rst_n low, the ratio select (it takes the mode sample one edge later and never
 moves inside or at the start of a Ph1 pulse, a reset inside a pulse included: review case M2), the
 way down into the 1/3 window on each entry (the mode pin, the release of rst_n, the rise of en, and
-a reset after the mode pin: M1), and the sink off in every settled window and over the last 1 us
-of the ratio change (`sink_cycles_settled`, row logic_sink_settled: M3).
+a reset after the mode pin: M1; plain second entries by the mode pin alone, and a pulse of the
+mode pin inside the 1/3 window, which the controller's pair guard must ride out: N3), and the sink
+off in every settled window and over the last 1 us of the ratio change (`sink_cycles_settled`, row
+logic_sink_settled: M3). The planted `sink_term_dropped` fault fails it.
 Checks that fail with the present controller stay in as known misses (`model/logic_misses.txt`,
 listed in `signoff/pending`). The reset test (`model/reset_tb.sv`) starts the controller from all
 unknowns and counts unknown outputs after reset.
@@ -361,9 +372,12 @@ model at 9 loads from 0 to 300 uA in each ratio, with N deposited at 0 and at 63
 (`+density_preset`), and through steps between 0, 30 and 300 uA in both directions. `make sweep`
 takes the parameters fitted at tt, ss_cold and ff_hot (`model/params_fitted_CORNER.txt`) and writes
 the datasheet's tables, and the bench runs the tt sweep in CI against the ripple limit (row
-model_sweep_ripple). At 2026-12-23 (make sweep at 05b105c) 23, 19 and 23 of the 48 points a corner
-fail, the worst ripple 95.9, 106.7 and 82.2 mV at tt, ss_cold and ff_hot, after the steps to full
-load and at light steady loads from N = 0 (review case M6, still open in `signoff/pending`).
+model_sweep_ripple). On the refitted model (make sweep at eb87859, 2026-12-24) 24, 19 and 17 of the
+48 points a corner fail, the worst ripple 91.1, 105.2 and 89.5 mV at tt, ss_cold and ff_hot, after
+the steps to full load and at light steady loads from N = 0 (review case M6, still open in
+`signoff/pending`). With every comparator's time halved the tt sweep's worst is 69.8 mV, and with
+near-ideal comparators 57.7 mV after 0 to 300 uA in the 1/2 ratio, where idle parks a packet over
+the window (design notes, The real-number model).
 
 ## The controller's place and route
 

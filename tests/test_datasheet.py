@@ -92,3 +92,22 @@ def test_records_need_their_file_and_columns(tmp_path):
     (tmp_path / "records.csv").write_text("record,ratio\nload,half\n")
     with pytest.raises(DatasheetError, match="columns"):
         datasheet.read_records(tmp_path / "records.csv")
+
+
+def test_commit_label_ignores_the_generators_own_outputs(tmp_path):
+    import subprocess
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@invalid", *words], cwd=tmp_path,
+                       check=True, capture_output=True)
+    (tmp_path / "doc").mkdir()
+    for name in ("doc/datasheet.md", "doc/datasheet_trips.png", "Makefile"):
+        (tmp_path / name).write_text("one\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-qm", "first")
+    assert not datasheet.commit(tmp_path).endswith("with changes")
+    (tmp_path / "doc/datasheet.md").write_text("two\n")
+    (tmp_path / "doc/datasheet_trips.png").write_text("two\n")
+    assert not datasheet.commit(tmp_path).endswith("with changes")
+    (tmp_path / "Makefile").write_text("two\n")
+    assert datasheet.commit(tmp_path).endswith(" with changes")

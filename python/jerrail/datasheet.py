@@ -34,9 +34,16 @@ class DatasheetError(RuntimeError):
     pass
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+# What the generator itself writes; a change there is its own output, not a change of the tree that
+# made it. Without this, every curve after the first of one make datasheet named its commit "with
+# changes".
+OUTPUTS = ("doc/datasheet.md", "doc/datasheet_*.png")
+
+
+def commit(root=ROOT):
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."]
+                           + [f":(exclude,glob){path}" for path in OUTPUTS], cwd=root,
                            capture_output=True, text=True)
     if done.returncode != 0:
         raise DatasheetError("git cannot name the commit that this run is made from")

@@ -1258,8 +1258,15 @@ on ``model/params_fitted_tt.txt``, and a circuit change without ``make model-par
 left both judging the old circuit. ``model_fit`` at tt now compares its fresh fit with the
 committed file and prints the largest difference of any parameter (row model_params_held, at most
 2%), and exits 1 where the file cannot be compared (a missing or garbled parameter), after its other
-figures, so that ``make model-params`` still takes the fresh file. The fit's planted slip (c_out
-taken at half, ``tests/faults/fit_c_out_half.patch``) reads 50% there.
+figures, so that ``make model-params`` still takes the fresh file. The fit's planted slip
+(``tests/faults/fit_c_out_half.patch``, c_out written at half the value found, the rest capacitance
+kept) reads 50% there. On the same patched copy of e0f5312 (``signoff sim model --corner tt``,
+2026-12-24) the model ripples 26.8 mV at 300 uA against 16.2 mV on transistors, so
+model_ripple_match (10.6 mV apart), model_wake_ripple (2.13 of its allowance), model_light_ripple
+(3.30) and model_light_mean (11.5 mV) fail, while model_match still passes at 1.26 mV: the mean
+alone does not see it. A first form of the slip halved c_out before the rest capacitance was split
+off, so that only Ph1 saw it, and moved the model's ripple at 300 uA by under 2 mV; the model_fit
+row caught that one too (92.9% on c_fly_rest_half).
 
 **The bank across a change of the mode pin** (design review, Review of the model, the logic bench
 and the sequences, case N3). The controller's pair guard was sized on the belief that the bank's

@@ -293,8 +293,10 @@ clean-clone run that closes the model issue is named in the README's results tab
      - Met at ff_hot, and at tt and ss_cold but for three rows (``signoff sim model`` at 1034e1c):
        the ripple after the step to 30 uA at tt (1.25 of its allowance), and the ripple (8.2 mV
        apart) and final N (5 apart) at 300 uA at ss_cold, listed in ``signoff/pending`` with
-       their causes (design notes, The model's fit). The fault is caught by model_params_held
-       (N8), the shortest bench that shows it.
+       their causes (design notes, The model's fit). The fault (c_out written at half) fails
+       model_params_held (N8), the shortest bench that shows it, and on a patched copy of e0f5312
+       the model bench's model_ripple_match (10.6 mV apart), wake and light ripple and light mean
+       rows, while model_match still passes (1.26 mV).
    * - N2
      - The input current after a change at 10 uA averaged the last 1 us, where a burst of fires
        lands or not: 14.6 uA without one, 34.6 to 40.4 uA with one.
@@ -359,4 +361,5 @@ clean-clone run that closes the model issue is named in the README's results tab
      - minor
      - ``model_fit`` at tt compares its fresh fit with the committed file.
      - row model_params_held
-     - Met: 0% at tt (``signoff sim model_fit`` at eb87859); the fit's c_out slip reads 50%.
+     - Met: 0% at tt (``signoff sim model_fit`` at eb87859); the fit's c_out slip reads 50% (a
+       patched copy of e0f5312).

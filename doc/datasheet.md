@@ -215,39 +215,39 @@ settle_ns runs from the step until vout stays within 5 mV of the range of the se
 clock edges; window_ns until the first clock edge with vout inside the new window.
 
 <!-- model records: written by python -m jerrail.datasheet model; do not edit by hand -->
-Records of make datasheet at 57d16db with changes, from build/model/records.csv.
+Records of make datasheet at e96234a, from build/model/records.csv.
 
 | record | ratio | load uA | vout_mean_v | vout_min_v | vout_max_v | ripple_mv | efficiency_pct | iin_ua | forced_pct | density_end | settle_ns | window_ns | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| load | half | 10 | 0.8074 | 0.7873 | 0.8272 | 39.88 | 19.64 | 23.25 | 94.75 | 34 |  |  | ok |
-| load | half | 25 | 0.7939 | 0.7684 | 0.82 | 51.69 | 33.5 | 31.1 | 62.5 | 3 |  |  | FAIL: ripple 51.7 mV over 50 mV |
-| load | half | 50 | 0.7831 | 0.757 | 0.8149 | 57.97 | 46.4 | 45.53 | 11 | 6 |  |  | FAIL: ripple 58.0 mV over 50 mV |
+| load | half | 10 | 0.8063 | 0.7882 | 0.8278 | 39.68 | 21.01 | 23.85 | 94.5 | 32 |  |  | ok |
+| load | half | 25 | 0.797 | 0.7805 | 0.8214 | 40.9 | 34.42 | 31.86 | 72.75 | 4 |  |  | ok |
+| load | half | 50 | 0.7909 | 0.775 | 0.8013 | 26.32 | 47.26 | 47.06 | 1.5 | 8 |  |  | ok |
 | load | half | 100 | 0.7909 | 0.7848 | 0.797 | 12.16 | 57.35 | 76.61 | 0 | 16 |  |  | ok |
-| load | half | 150 | 0.7937 | 0.7858 | 0.8009 | 15.11 | 61.65 | 107.1 | 0 | 25 |  |  | ok |
-| load | half | 200 | 0.7913 | 0.785 | 0.7999 | 14.9 | 64.02 | 137.2 | 0 | 33 |  |  | ok |
-| load | half | 250 | 0.7797 | 0.7398 | 0.8069 | 67.05 | 65.39 | 166.4 | 56 | 46 |  |  | FAIL: ripple 67.1 mV over 50 mV |
+| load | half | 150 | 0.7936 | 0.7858 | 0.8009 | 15.11 | 61.66 | 107.1 | 0 | 25 |  |  | ok |
+| load | half | 200 | 0.7883 | 0.7843 | 0.7924 | 8.098 | 64.09 | 136.7 | 0 | 32 |  |  | ok |
+| load | half | 250 | 0.7918 | 0.7834 | 0.7981 | 14.75 | 65.38 | 168.5 | 0 | 42 |  |  | ok |
 | load | half | 300 | 0.7897 | 0.7821 | 0.7967 | 14.63 | 66.27 | 198.2 | 0 | 50 |  |  | ok |
-| load | half | 350 | 0.7719 | 0.7631 | 0.7802 | 17.07 | 67.18 | 223.8 | 0 | 50 |  |  | ok |
+| load | half | 350 | 0.7719 | 0.7631 | 0.7802 | 17.07 | 67.16 | 223.2 | 0 | 50 |  |  | ok |
 | load | half | 400 | 0.7704 | 0.7607 | 0.7778 | 17.13 | 67.58 | 253.1 | 0 | 57 |  |  | ok |
-| load | third | 10 | 0.5423 | 0.5301 | 0.5539 | 23.87 | 13.97 | 20.65 | 91 | 28 |  |  | ok |
-| load | third | 25 | 0.5254 | 0.5108 | 0.5432 | 32.35 | 25.11 | 28.19 | 12.75 | 5 |  |  | ok |
-| load | third | 50 | 0.5331 | 0.5287 | 0.5383 | 9.535 | 33.65 | 44.44 | 0 | 13 |  |  | ok |
-| load | third | 100 | 0.5337 | 0.5295 | 0.5385 | 8.967 | 39.55 | 75.08 | 0 | 27 |  |  | ok |
-| load | third | 150 | 0.5327 | 0.5286 | 0.5374 | 8.877 | 41.84 | 106 | 0 | 41 |  |  | ok |
+| load | third | 10 | 0.5404 | 0.5311 | 0.5541 | 23.04 | 14.95 | 21.11 | 89.25 | 21 |  |  | ok |
+| load | third | 25 | 0.5294 | 0.524 | 0.5398 | 15.82 | 25.51 | 28.97 | 1.75 | 6 |  |  | ok |
+| load | third | 50 | 0.5332 | 0.5288 | 0.5383 | 9.434 | 33.51 | 44.07 | 0 | 13 |  |  | ok |
+| load | third | 100 | 0.5315 | 0.5273 | 0.5365 | 9.21 | 39.9 | 73.78 | 0 | 26 |  |  | ok |
+| load | third | 150 | 0.5341 | 0.5296 | 0.5384 | 8.734 | 41.56 | 107.3 | 0 | 42 |  |  | ok |
 | load | third | 200 | 0.5256 | 0.5206 | 0.5309 | 10.28 | 44.16 | 132.4 | 0 | 50 |  |  | ok |
-| load | third | 250 | 0.5177 | 0.5113 | 0.5232 | 11.86 | 45.96 | 156.3 | 0 | 57 |  |  | ok |
+| load | third | 250 | 0.5079 | 0.5017 | 0.5145 | 12.85 | 47.33 | 148.8 | 0 | 50 |  |  | ok |
 | load | third | 300 | 0.5101 | 0.4988 | 0.5126 | 13.77 | 47.3 | 179.7 | 0 | 63 |  |  | ok |
 | load | third | 350 | 0.4971 | 0.4956 | 0.4986 | 3.006 | 48.9 | 197.7 | 100 | 63 |  |  | ok |
 | load | third | 400 | 0.483 | 0.4813 | 0.4847 | 3.435 | 50.01 | 214.6 | 100 | 63 |  |  | ok |
-| load step | half | 0 -> 300 | 0.7854 | 0.7385 | 0.8344 | 95.87 | 66.33 | 195.3 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
-| load step | half | 300 -> 0 | 0.8364 | 0.788 | 0.8367 | 48.68 | 7.571 | 19 | 99 | 47 | 250 |  | ok |
-| load step | third | 0 -> 300 | 0.5093 | 0.4818 | 0.5555 | 73.75 | 47.37 | 177.1 | 8.5 | 63 | 650 |  | FAIL: ripple 73.8 mV over 50 mV |
-| load step | third | 300 -> 0 | 0.5649 | 0.5061 | 0.5653 | 59.27 | 6.821 | 17.02 | 98.5 | 62 | 350 |  | FAIL: ripple 59.3 mV over 50 mV |
-| after idle | half | 0 for 200 us -> 300 | 0.7854 | 0.7385 | 0.8344 | 95.87 | 66.33 | 195.3 | 3.75 | 48 | 1100 |  | FAIL: ripple 95.9 mV over 50 mV |
-| ratio change | third | 10, from half |  | 0.5033 | 0.8067 |  |  | 21.8 | 91.5 | 33 | 2000 | 1700 | ok |
-| ratio change | third | 150, from half |  | 0.4759 | 0.7942 |  |  | 89.67 | 9.75 | 28 | 5700 | 1150 | ok |
-| ratio change | half | 10, from third |  | 0.5473 | 0.8333 |  |  | 31.75 | 95.5 | 36 | 850 | 500 | ok |
-| ratio change | half | 150, from third |  | 0.5274 | 0.8174 |  |  | 114.6 | 24.5 | 24 | 1.21e+04 | 600 | ok |
+| load step | half | 0 -> 300 | 0.7832 | 0.7419 | 0.8238 | 81.99 | 66.39 | 194.7 | 2.75 | 47 | 550 |  | FAIL: ripple 82.0 mV over 50 mV |
+| load step | half | 300 -> 0 | 0.8331 | 0.7818 | 0.8334 | 51.6 | 7.915 | 19.09 | 99 | 46 | 250 |  | FAIL: ripple 51.6 mV over 50 mV |
+| load step | third | 0 -> 300 | 0.505 | 0.4842 | 0.5555 | 71.37 | 47.93 | 173.5 | 8 | 59 | 700 |  | FAIL: ripple 71.4 mV over 50 mV |
+| load step | third | 300 -> 0 | 0.5641 | 0.5039 | 0.5646 | 60.7 | 6.954 | 17.05 | 98.5 | 58 | 350 |  | FAIL: ripple 60.7 mV over 50 mV |
+| after idle | half | 0 for 200 us -> 300 | 0.7832 | 0.7419 | 0.8238 | 81.99 | 66.39 | 194.7 | 2.75 | 47 | 550 |  | FAIL: ripple 82.0 mV over 50 mV |
+| ratio change | third | 10, from half |  | 0.5045 | 0.7959 |  |  | 21.46 | 91.75 | 33 | 1900 | 1650 | ok |
+| ratio change | third | 150, from half |  | 0.4901 | 0.7968 |  |  | 89.27 | 9.25 | 28 | 6800 | 1100 | ok |
+| ratio change | half | 10, from third |  | 0.5454 | 0.8322 |  |  | 31.63 | 96 | 37 | 550 | 500 | ok |
+| ratio change | half | 150, from third |  | 0.5258 | 0.8179 |  |  | 115.3 | 22.75 | 25 | 1.44e+04 | 600 | ok |
 <!-- end of model records -->
 
 ## Load sweep on the model
@@ -445,14 +445,16 @@ the bench's DC sweep.
 ![comparator trips](datasheet_trips.png)
 
 vout at 300 uA in the 1/2 ratio over the 200 measured cycles at tt (transistors, extracted bank):
-mean 790.8 mV and 16.5 mV peak to peak in that run (`make datasheet` at commit 7ea5ccf).
+mean 789.9 mV and 16.2 mV peak to peak in that run (`make datasheet` at commit e96234a).
 
 ![vout at 300 uA](datasheet_vout_300ua.png)
 
 Efficiency against load in both ratios at tt, on the model with the parameters fitted at tt
 (`model/params_fitted_tt.txt`, `make model-params`), and the transistor figure of the vout run
 above at 300 uA in the 1/2 ratio. The model's mean at 300 uA matches the transistors within the
-specification's 10 mV at every corner (row model_match in the electrical table).
+specification's 10 mV at every corner (row model_match in the electrical table), and the model is
+held to the transistors where the window acts, after a return of 300 uA from idle and after a step
+to 30 uA (rows model_wake_* and model_light_*).
 
 ![efficiency against load](datasheet_efficiency.png)
 

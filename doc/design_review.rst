@@ -176,7 +176,7 @@ Review of the corners and the drawn bank
 ----------------------------------------
 
 The review of commit 5ecbce2 found sequences that no row covered. Status gives the runs of
-2026-12-23 named in each row; the clean-clone run that closes the sequences issue is named in the
+2026-12-23 named in each row; the clean-clone run that closes these cases is named in the
 README's results table.
 
 .. list-table::
@@ -268,7 +268,7 @@ Review of the model, the logic bench and the sequences
 The review of commit 28f6c67 ran the model, the logic bench and copies of the fit's bank decks with
 single parameters or lines changed, and found where the model was not held to the transistors and
 which sequences no bench made. Status gives the runs of 2026-12-24 named in each row; the
-clean-clone run that closes the model issue is named in the README's results table.
+clean-clone run that closes these cases is named in the README's results table.
 
 .. list-table::
    :header-rows: 1

@@ -33,7 +33,7 @@ then stands in `signoff/pending`. `build/venv/bin/python -m jerrail.results RUN`
 `build/signoff/jerrail/spec/values.csv`.
 
 <!-- results table: written by python -m jerrail.results; do not edit by hand -->
-Figures of clean-clone .ci/run at commit a0087fa (2026-12-23).
+Figures of clean-clone .ci/run at commit df67b56 (2026-12-24).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -65,11 +65,12 @@ Figures of clean-clone .ci/run at commit a0087fa (2026-12-23).
 | Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07206 | -0.07718 | -0.07496 | schematic |
 | Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.884 | 1.838 | 1.938 | schematic |
 | Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.08422 | 0.07235 | 0.08809 | schematic |
-| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 1 to 24 ns | 10.76 | 10.41 | 10.61 | schematic |
-| Changes of the ratio select while ph1_req is high, the edge that starts a pulse included, start-up with rst_n falling inside Ph1, 2.6 kOhm load | 0 to 0 | 0 | 0 | 0 | schematic |
-| Lowest switch node, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07132 | -0.07752 | -0.07512 | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.871 | 1.836 | 1.932 | schematic |
-| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02588 | 0.02043 | 0.03496 | schematic |
+| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load | 1 to 24 ns | 10.76 | 10.41 | 10.79 | schematic |
+| Changes of the ratio select while ph1_req is high, the edge that starts a pulse included, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load | 0 to 0 | 0 | 0 | 0 | schematic |
+| Changes of the ratio select, either way, from the fall of rst_n inside Ph1 to the end of the case, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load | at least 1 | 2 | 2 | 2 | schematic |
+| Lowest switch node, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at least -0.3 V | -0.0583 | -0.05849 | -0.06381 | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at most 1.95 V | 1.884 | 1.831 | 1.94 | schematic |
+| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at most 0.3 V | 0.08425 | 0.07587 | 0.08999 | schematic |
 | Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 (missed) |  |  | schematic |
 | Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8027 |  |  | schematic |
 | Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.6 |  |  | schematic |
@@ -88,27 +89,37 @@ Figures of clean-clone .ci/run at commit a0087fa (2026-12-23).
 | Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5498 | 0.5332 | 0.563 | schematic |
 | Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.07226 | -0.08071 | -0.07519 | schematic |
 | Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.08426 | 0.07244 | 0.08992 | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.884 | 1.831 | 1.94 | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.884 | 1.837 | 1.94 | schematic |
 | Time from a 1/2 to 1/3 change with en low across it (low a quarter period before the change to 1 us after it) until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 2600 | 2450 | 2550 | schematic |
 | Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.5536 | 0.5403 | 0.5706 | schematic |
 | Lowest switch node across a 1/2 to 1/3 change with en low across it, 0 uA | at least -0.3 V | -0.07285 | -0.08004 | -0.07534 | schematic |
 | Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.08365 | 0.07246 | 0.08974 | schematic |
 | Largest voltage across a power device across a 1/2 to 1/3 change with en low across it, 0 uA | at most 1.95 V | 1.884 | 1.83 | 1.94 | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA | at most 0 % | 0 | 0 | 0 | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 14.39 | 10.29 | 27.47 | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, in which no cycle may fire (one there fails the measure, as its mean would read where it lands), blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 14.39 | 10.29 | 27.47 | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 10 uA | at most 0 % | 0 | 0 | 0 | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 10 uA, held to the specification's no-load limit | at most 30 uA | 34.72 (missed) | 27.57 | 43.11 (missed) | schematic |
+| Mean input current over whole burst periods after a 1/2 to 1/3 change, 10 uA: from the start of the first burst after the landing on the 1/3 window to the start of the last burst of the 17.5 us run, at least 3 periods, blocks and controller, held to the specification's no-load limit | at most 30 uA | 21.27 | 17.9 | 35.5 (missed) | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA, en low across the change | at most 0 % | 0 | 0 | 0 | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 14.4 | 10.29 | 27.87 | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, in which no cycle may fire (one there fails the measure, as its mean would read where it lands), blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 14.4 | 10.29 | 27.87 | schematic |
 | Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8115 |  |  | schematic |
 | Cycles with sink_en high in the logic bench's measured windows and over the last 1 us of its 1/2 to 1/3 change | at most 0 | 0 |  |  | configured |
-| Worst ripple over the model's load sweep at tt: steady loads from 0 to 300 uA in each ratio from N at either end, and steps between idle, light and full load | at most 50 mV | 95.87 (missed) |  |  | configured |
+| Worst ripple over the model's load sweep at tt: steady loads from 0 to 300 uA in each ratio from N at either end, and steps between idle, light and full load | at most 50 mV | 91.09 (missed) |  |  | configured |
 | Current out of vout at 0.86 V with sink_en low and every power switch open (the sink's leakage, the open switches' included) | at most 0.3 uA |  |  | 0.009054 | schematic |
 | Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 232 | 235.4 | 204.1 | schematic |
 | Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.237 to 8.73 |  |  | schematic |
 | Trip point after trim at the kit's fs corner, distance from its bound, each comparator | at most 10 mV | 0.469 to 4.043 |  |  | schematic |
 | Trip point before trim at the kit's sf corner, offset from its bound, each comparator | reported | -70.55 to -32.58 |  |  | schematic |
 | Trip point before trim at the kit's fs corner, offset from its bound, each comparator | reported | 31.17 to 64.45 |  |  | schematic |
+| Model comparators' answer to ramps of 0.025 to 0.25 mV/ns through each trip, largest distance from the bank's, each comparator and edge | at most 10 % | 6.045 | 8.662 | 3.939 | schematic |
+| Model ripple against transistors, 1/2 ratio, 300 uA (the model_match window) | at most 5 mV | 1.561 | 8.246 (missed) | 2.913 | schematic |
+| Model final density code N against transistors, 1/2 ratio, 300 uA (the model_match window) | at most 2 | 0 | 5 (missed) | 0 | schematic |
+| Model mean output against transistors over the 100 cycles after 300 uA returns from 60 cycles of idle, 1/2 ratio | at most 10 mV | 0.3175 | 7.61 | 0.7149 | schematic |
+| Model ripple against transistors after 300 uA returns from idle, in units of 10 mV or 20% of the transistors' ripple, whichever is larger | at most 1 | 0.01488 | 0.7978 | 0.4933 | schematic |
+| Model share of forced samples against transistors after 300 uA returns from idle, points of percent | at most 10 | 1 | 4 | 2 | schematic |
+| Model mean output against transistors over the 150 cycles after a step from 300 to 30 uA, 1/2 ratio | at most 10 mV | 3.187 | 4.059 | 2.678 | schematic |
+| Model ripple against transistors after a step from 300 to 30 uA, in units of 10 mV or 20% of the transistors' ripple, whichever is larger | at most 1 | 1.246 (missed) | 0.4539 | 0.4891 | schematic |
+| Model share of forced samples against transistors after a step from 300 to 30 uA, points of percent | at most 10 | 0.6667 | 4.667 | 3.333e-05 | schematic |
+| Largest difference of a parameter of the fit at tt from the committed model/params_fitted_tt.txt, which the logic bench and the load sweep run on | at most 2 % | 0 |  |  | schematic |
 <!-- end of results table -->
 
 Every row missed in the table stands in `signoff/pending`, with every other open item. The
@@ -147,9 +158,9 @@ operating ranges (outside CI), and `make tables` writes the gm/ID, switch-resist
 inverter-delay tables under `build/tables/` that the device sizes cite. `make model` runs the
 records on the real-number model at tt in about half a minute (efficiency against load in both
 ratios, load steps, a long idle, both ratio changes; see Model), `make model-params` fits the
-model's parameter file again from block runs at tt (about 3 minutes; `CORNER=ss_cold` or
+model's parameter file again from block runs at tt (about 5 minutes; `CORNER=ss_cold` or
 `CORNER=ff_hot` for those corners' files), `make sweep` runs the loop's load sweep on the model at
-the three corners' files and writes its tables into the datasheet (about 2 minutes), `make flow` places and routes
+the three corners' files and writes its tables into the datasheet (about 5 minutes), `make flow` places and routes
 the controller in the kit's stock OpenROAD flow and times it (about 4 minutes), and
 `make datasheet` draws the datasheet's curves from its own runs (about 12 minutes).
 `tests/test_fresh_clone.py` checks, in a copy of the tracked files, that each of these commands

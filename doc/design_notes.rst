@@ -597,8 +597,15 @@ the one at a0087fa (the model's load sweep added) 18 minutes and 113.2 CPU-minut
 ``.ci/run`` prints its wall and CPU time at its end, against the budget of 30 minutes on 8 cores and
 150 CPU-minutes; on a machine as slow as that of bd309c4 the same work would take about 2.3 times as
 long, past both. The clean-clone run of 28f6c67 (2026-12-24, the load sweep's ripple figure
-checked before the worst is picked) was green in 18 minutes on 8 cores and 112.3 CPU-minutes. No
-run was made on a 2-core machine.
+checked before the worst is picked) was green in 18 minutes on 8 cores and 112.3 CPU-minutes. The
+one at df67b56 (2026-12-24, the model held to the transistors: the model bench's 450-cycle run and
+its fit over ramps and across a change of the mode pin, 350 cycles for ratio_down_10, the fit's
+planted fault on model_fit) took 29 minutes and 177.2 CPU-minutes, and a clean clone of 28f6c67 run
+right after it on the same machine, nothing else running, 24 minutes and 153.3 CPU-minutes: that
+machine was 1.37 times slower than the one of the 112.3-minute run (``half`` at tt alone took 345 s
+there, against 4.3 minutes at 638f252), and this work added about 24 CPU-minutes and 5 minutes of
+wall time. On the faster machine the same work would take about 130 CPU-minutes. No run was made on
+a 2-core machine.
 
 Crossings of the operating ranges
 ---------------------------------

@@ -604,7 +604,9 @@ planted fault on model_fit) took 29 minutes and 177.2 CPU-minutes, and a clean c
 right after it on the same machine, nothing else running, 24 minutes and 153.3 CPU-minutes: that
 machine was 1.37 times slower than the one of the 112.3-minute run (``half`` at tt alone took 345 s
 there, against 4.3 minutes at 638f252), and this work added about 24 CPU-minutes and 5 minutes of
-wall time. On the faster machine the same work would take about 130 CPU-minutes. No run was made on
+wall time. On the faster machine the same work would take about 130 CPU-minutes. The run at
+e45f92a (docs and open items only since df67b56) took 29 minutes and 171.7 CPU-minutes with the
+same figures. No run was made on
 a 2-core machine.
 
 Crossings of the operating ranges

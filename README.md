@@ -333,7 +333,9 @@ and the benches' own trims read the codes alone. Each setting was kept on a reco
 (`python/jerrail/converter.py`; design notes, Benches). The clean-clone `.ci/run` at df67b56 (2026-12-24, the machine otherwise
 idle) took 29 minutes on 8 cores and 177.2 CPU-minutes, past the CPU budget: the same machine ran
 the commit before this work, 28f6c67, in 24 minutes and 153.3 CPU-minutes that day, where another
-had run it in 18 minutes and 112.3 CPU-minutes (`ci_budget` in `signoff/pending`). `.ci/run` prints its wall
+had run it in 18 minutes and 112.3 CPU-minutes (`ci_budget` in `signoff/pending`). The one at
+e45f92a (docs and open items since df67b56) took 29 minutes and 171.7 CPU-minutes and gave the
+same figures to the last digit. `.ci/run` prints its wall
 and CPU time at its end, against the budget of 30 minutes on 8 cores and 150 CPU-minutes; the CI
 times of earlier commits are in the design notes (Benches, "CI time over the commits").
 

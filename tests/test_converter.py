@@ -145,6 +145,64 @@ def test_cosim_reversals_are_counted_and_sized():
         converter.cosim_reversals("Error: time reversal (1e-08->2e-08) in Icarus Shim VPI!")
 
 
+def density_run(case, code_of_cycle):
+    """A run whose density bits take the code of each cycle 2 ns after its clock edge, as the flops
+    do, so that clock edge k reads the code of cycle k - 1."""
+    data = synthetic(case, [])
+    time = data["time"]
+    cycle = numpy.floor((time - converter.FIRST_EDGE - 2e-9) / PERIOD).astype(int)
+    codes = numpy.array([code_of_cycle(k) for k in cycle])
+    for bit in range(6):
+        data[f"v(xdut.density{bit})"] = 1.8 * (codes >> bit & 1)
+    return data
+
+
+DENSITY_CASE = Case("test", True, 0.0, 0.0, settle=10, cycles=40)
+
+
+def test_density_range_reads_every_edge_of_the_window_and_its_end():
+    # edges 10 to 50 read cycles 9 to 49: 57 and 58 by turns, 55 in cycle 30 and 59 in cycle 49
+    # (read at the window's end only); 63 before the window and 0 after it are not read
+    def walk(k):
+        if k < 9:
+            return 63
+        if k > 49:
+            return 0
+        return {30: 55, 49: 59}.get(k, 57 + k % 2)
+    assert converter.density_range(DENSITY_CASE, density_run(DENSITY_CASE, walk), 1.8) == (55, 59)
+    # the limit cycle alone: 57 (0b111001) and 58 (0b111010), which a swapped bit order reads otherwise
+    assert converter.density_range(DENSITY_CASE, density_run(DENSITY_CASE, lambda k: 57 + k % 2), 1.8) == (57, 58)
+    # a code held over the window
+    assert converter.density_range(DENSITY_CASE, density_run(DENSITY_CASE, lambda k: 48), 1.8) == (48, 48)
+
+
+def test_density_range_in_either_order():
+    low_first = lambda k: {20: 40, 40: 60}.get(k, 50)
+    high_first = lambda k: {20: 60, 40: 40}.get(k, 50)
+    for walk in (low_first, high_first):
+        assert converter.density_range(DENSITY_CASE, density_run(DENSITY_CASE, walk), 1.8) == (40, 60)
+    rising = lambda k: min(max(k, 9), 49)
+    falling = lambda k: 58 - min(max(k, 9), 49)
+    assert converter.density_range(DENSITY_CASE, density_run(DENSITY_CASE, rising), 1.8) == (9, 49)
+    assert converter.density_range(DENSITY_CASE, density_run(DENSITY_CASE, falling), 1.8) == (9, 49)
+
+
+def test_density_range_fails_on_missing_or_garbled_input():
+    data = density_run(DENSITY_CASE, lambda k: 57 + k % 2)
+    del data["v(xdut.density3)"]
+    with pytest.raises(BenchError, match="density3"):
+        converter.density_range(DENSITY_CASE, data, 1.8)
+    # a clock that stops halfway through the window
+    data = density_run(DENSITY_CASE, lambda k: 57 + k % 2)
+    data["v(clk)"] = numpy.where(data["time"] < DENSITY_CASE.start + 20 * PERIOD, data["v(clk)"], 0.0)
+    with pytest.raises(BenchError, match="clock edges"):
+        converter.density_range(DENSITY_CASE, data, 1.8)
+    data = density_run(DENSITY_CASE, lambda k: 57 + k % 2)
+    data["v(xdut.density0)"] = data["v(xdut.density0)"][:-3]
+    with pytest.raises(MeasureError, match="shape"):
+        converter.density_range(DENSITY_CASE, data, 1.8)
+
+
 def test_density_change_is_a_distance():
     case = Case("test", True, 300e-6, 0.78, settle=10, cycles=40)
     data = synthetic(case, list(range(60)), density=(50, 47))
@@ -289,11 +347,23 @@ def test_each_case_has_its_deck_and_it_agrees_with_the_case(case):
         assert case.en_low[0] < case.mode_change < case.en_low[1]
     else:
         assert _card(text, "renable")[1:3] == ["vin", "en"]
+    # the supply: steady, or ramped from 0 at time 0 and up before the reset's release
+    if case.supply_ramp:
+        assert (case.name, case.supply_ramp) == ("startup_load", 50e-9) and case.supply_ramp < case.release
+        words = " ".join(_card(text, "vsupply")[3:]).replace("pwl(", "").replace(")", "").split()
+        assert [_value(word) for word in words[0::2]] == pytest.approx([0, case.supply_ramp])
+        assert words[1::2] == ["0", "{vdd}"]
+    else:
+        assert _card(text, "vsupply")[1:] == ["vin", "0", "{vdd}"]
     # the reset: released between edges at start-up, and for a reset case falling into the Ph1
     # pulse of its edge and released a quarter period after an edge
     words = " ".join(_card(text, "vreset")[3:]).replace("pwl(", "").replace(")", "").split()
     times, levels = [_value(word) for word in words[0::2]], words[1::2]
-    release = [0, 39.5e-9, 40.5e-9]
+    release = [0, case.release - 0.5e-9, case.release + 0.5e-9]
+    if case.release != converter.RESET_RELEASE:
+        assert (case.name, case.release) == ("startup_load", 500e-9)
+    # at least 5 ns from the nearest clock edge
+    assert 5e-9 <= (case.release - converter.FIRST_EDGE) % PERIOD <= PERIOD - 5e-9
     if case.reset_edge:
         assert times == pytest.approx(release + [case.reset_fall - 0.5e-9, case.reset_fall + 0.5e-9,
                                                  case.reset_release - 0.5e-9, case.reset_release + 0.5e-9])

@@ -59,6 +59,8 @@ class Case:
     reset_edge: int = 0     # clock edge whose Ph1 pulse rst_n falls into (RESET_INTO after it), 0 for none
     tail_bursts: int = 0    # whole burst periods of the input current after a change, 0 for the last 1 us
     end_cycle: int = 0      # cycle from the start at which vout_end is read, 0 for the case's end
+    release: float = RESET_RELEASE  # start-up reset released, between clock edges
+    supply_ramp: float = 0.0  # vin ramps from 0 over this time from time 0, 0 for a steady vin
 
     @property
     def reset_fall(self):
@@ -102,6 +104,12 @@ CASES = {
     "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3),
                 Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=60, mode_change=20, stress=True, resistor=2.6e3),
                 Case("reset_ph1", False, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3, reset_edge=20)],
+    # start-up from an empty output with vin ramped and the reset held to 0.5 us, into 2.6 kohm, and
+    # measured long after it. At tt (2026-12-24) the loop fell into a limit cycle of about 61 mV
+    # peak to peak in every 40 cycles of the window (63.3 mV over all of it) with N at 57 to 58 up
+    # to cycle 89, then walking to 53 and back to 56: a fault that the runs from a preset do not show
+    "startup_load": [Case("startup_load", True, 0.0, 0.0, settle=80, cycles=200, resistor=2.6e3,
+                          release=500e-9, supply_ramp=50e-9)],
     # light loads, where the loop must walk N away from its reset value of 48; a bench each, so
     # that no bench runs much longer than half
     "light_half_30": [Case("light_half_30", True, 30e-6, 0.78)],
@@ -470,6 +478,25 @@ def figures(case, data, vdd, capacitors, charge=None):
     return result
 
 
+DENSITY = tuple(f"v(xdut.density{bit})" for bit in range(6))
+
+
+def density_range(case, data, vdd):
+    """Least and greatest density code N over the window, read at each of its clock edges and at its
+    end, where density_end is read."""
+    missing = [name for name in ("time", "v(clk)", *DENSITY) if name not in data]
+    if missing:
+        raise BenchError(f"the run saved no {', '.join(missing)}, which the density range reads")
+    time = data["time"]
+    edges = measure.rising_edges(time, data["v(clk)"], vdd / 2, case.start - PERIOD / 4, case.stop - PERIOD / 4)
+    if len(edges) != case.cycles:
+        raise BenchError(f"{len(edges)} clock edges in the window, not {case.cycles}")
+    moments = [*edges, case.stop]
+    levels = [measure.sample(time, data[name], moments, vdd / 2, "density") for name in DENSITY]
+    codes = [measure.word(bits) for bits in zip(*levels)]
+    return min(codes), max(codes)
+
+
 def tail(case, data, vdd, charge):
     """Figures of a ratio_down case after its change: the share of its last TAIL_CYCLES cycles (its
     last 1 us) in which the sink gate was high at any time inside the cycle, and the mean input
@@ -652,7 +679,7 @@ def reset_into_pulse(data, case, vdd):
     """Time from the last rise of ph1_req before rst_n falls to that fall, for a case whose reset
     falls inside a Ph1 pulse; the fall must be the case's one, within a nanosecond."""
     time = data["time"]
-    falls = measure.falling_edges(time, data["v(rst_n)"], vdd / 2, RESET_RELEASE + PERIOD / 4, time[-1], "rst_n")
+    falls = measure.falling_edges(time, data["v(rst_n)"], vdd / 2, case.release + PERIOD / 4, time[-1], "rst_n")
     if len(falls) != 1:
         raise BenchError(f"rst_n fell {len(falls)} times after its release at start-up, not once")
     if abs(falls[0] - case.reset_fall) > 1e-9:
@@ -794,6 +821,8 @@ def main(argv=None):
                   + (f"{span['periods']} whole burst periods; bursts after the sink begin at cycles "
                      + ", ".join(str(cycle) for cycle in span["bursts"]) if span["periods"] else "no cycle fired"))
             result |= found
+        if args.bench == "startup_load":
+            result["density_min"], result["density_max"] = density_range(case, data, vdd)
         if args.bench == "noload":
             print(f"iin_ua = {result['iin_ua']:.4g}")
             print(f"controller_ua = {result['controller_ua']:.4g}")

@@ -57,13 +57,13 @@ report_checks -path_delay min_max -group_path_count 5 -format end
 report_clock_latency
 report_check_types -max_slew -max_capacitance -min_pulse_width -violators
 
-# The kit clock gates (latch-based cells): ph1_gate makes ph1_req, density_gate clocks N's flops
-# and phase_gate the accumulator's. OpenSTA times each GATE pin against CLK through the Liberty's
-# setup_rising and hold_rising arcs, as a clock-gating check end point. Both checks must be found on
-# each gate, and the figures are the worst over the three.
+# The kit clock gates (latch-based cells): ph1_gate makes ph1_req, density_gate clocks N's flops,
+# phase_gate the accumulator's and run_gate those of the forced runs. OpenSTA times each GATE pin
+# against CLK through the Liberty's setup_rising and hold_rising arcs, as a clock-gating check end
+# point. Both checks must be found on each gate, and the figures are the worst over the four.
 set gates [get_cells -quiet -filter "ref_name == sky130_fd_sc_hd__dlclkp_1" *]
-if {[llength $gates] != 3} {
-    error "sta: [llength $gates] kit clock gates in the layout, where the RTL has three"
+if {[llength $gates] != 4} {
+    error "sta: [llength $gates] kit clock gates in the layout, where the RTL has four"
 }
 set gate_slack(max) ""
 set gate_slack(min) ""

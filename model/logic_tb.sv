@@ -117,6 +117,8 @@ module logic_tb;
   int  edge_count = 0;
   bit  sample_below[HISTORY];
   bit  sample_above[HISTORY];
+  bit  counted_below[HISTORY];
+  bit  counted_above[HISTORY];
   bit  level_en[HISTORY];
   bit  level_rst_n[HISTORY];
   int  frame_position[HISTORY];
@@ -125,9 +127,31 @@ module logic_tb;
   // The mode pin as the controller samples it: set to the 1/2 ratio by the reset, at once
   bit  mode_sampled = 1'b1;
 
+  // Forced runs that count in the frame balance: from the first sample that is not `below` after a
+  // reset, en low or a change of the select, and not in the cycle of such a change; a run of one
+  // sign counts after a forced run of the same sign, after 4 or more free samples, or after a run
+  // that did not count, and a run of the other sign that comes sooner does not; an `above` run
+  // counts no further once a frame of eight counted `above` has ended inside it
+  bit  run_landed;
+  bit  run_above;
+  bit  run_counts;
+  int  run_gap;
+  bit  run_spent;
+
+  task automatic runs_reset();
+    run_landed = 1'b0;
+    run_above = 1'b0;
+    run_counts = 1'b1;
+    run_gap = 4;
+    run_spent = 1'b0;
+  endtask
+
+  initial runs_reset();
+
   always @(negedge rst_n) begin
     reset_fell = 1'b1;
     mode_sampled = 1'b1;
+    runs_reset();
   end
 
   // Rule monitors, with how often each was exercised
@@ -170,6 +194,7 @@ module logic_tb;
     bit  expected_select;
     bit  select_at_edge;
     bit  select_moved;
+    bit  spent_frame;
 
     index = edge_count;
     select_at_edge = half_sel;
@@ -186,6 +211,27 @@ module logic_tb;
     // The select takes the mode sample of the edge before (review case M2)
     expected_select = mode_sampled;
     mode_sampled = rst_n ? mode : 1'b1;
+    counted_below[slot(index)] = 1'b0;
+    counted_above[slot(index)] = 1'b0;
+    if (!rst_n || !en || mode_sampled != expected_select) runs_reset();
+    else begin
+      if (below || above) begin
+        if (run_gap != 0 || below == run_above)
+          run_counts = below != run_above || !run_counts || run_gap >= 4;
+        run_above = !below;
+        run_gap = 0;
+        counted_below[slot(index)] = run_landed && run_counts && below;
+        counted_above[slot(index)] = run_landed && run_counts && above && !below && !run_spent;
+      end else if (run_gap < 4) run_gap++;
+      if (!below) run_landed = 1'b1;
+      if (!above || below) run_spent = 1'b0;
+      // the sample of the eighth edge after the reset closes the frame that it is counted in
+      if (since_release > 0 && since_release % 8 == 7) begin
+        spent_frame = 1'b1;
+        for (int back = 0; back < 8; back++) spent_frame &= counted_above[slot(index - back)];
+        if (spent_frame) run_spent = 1'b1;
+      end
+    end
     if (!rst_n || !en) disabled_edges++;
 
     #1;
@@ -200,9 +246,10 @@ module logic_tb;
     end
 
     // N moves only at a frame's end (every eighth edge after the reset), by one towards the side
-    // with more samples, by eight (up to 63) density_now eight `below` samples, not at all after eight
-    // `above` samples, and not with en low. The frame ending at edge e counted the samples taken
-    // at edges e-8 to e-1 (the first frame after a reset counts its reset sample as neither).
+    // with more counted samples, by eight (up to 63) after eight counted `below` samples, not at all
+    // after eight counted `above` samples, and not with en low. The frame ending at edge e counted
+    // the samples taken at edges e-8 to e-1 (the first frame after a reset counts its reset sample
+    // as neither).
     if (since_release > 0 && since_release % 8 == 0) begin
       whole = 1'b1;
       balance = 0;
@@ -211,9 +258,9 @@ module logic_tb;
       for (int back = 1; back <= 8; back++) begin
         step = slot(index - back);
         whole &= level_en[step] && level_rst_n[step] && frame_position[step] >= 1;
-        balance += (sample_below[step] ? 1 : 0) - (sample_above[step] ? 1 : 0);
-        all_below &= sample_below[step] && !sample_above[step];
-        all_above &= sample_above[step] && !sample_below[step];
+        balance += (counted_below[step] ? 1 : 0) - (counted_above[step] ? 1 : 0);
+        all_below &= counted_below[step];
+        all_above &= counted_above[step];
       end
       whole &= en && level_en[slot(index)];
       if (whole) begin

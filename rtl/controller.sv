@@ -2,8 +2,11 @@
 // We sample the window comparators at each rising clock edge, and the sample decides the next
 // cycle. A `below` sample forces a fire and wins over `above`, an `above` sample forces a skip,
 // and otherwise a first-order accumulator fires at a density of N/64. At the end of each 8-cycle
-// frame N moves by one towards the side that held more samples, by eight after a frame of nothing
-// but `below`, and not at all after a frame of nothing but `above`.
+// frame N moves by one towards the side that held more counted forced samples, by eight after a
+// frame of eight counted `below`, and not at all after a frame of eight counted `above`. A forced
+// run that answers a run of the other sign within REBOUND_GAP samples does not count, nor does the
+// rest of an `above` run that has filled a frame, and nothing counts from a reset, a rise of en or
+// a change of the select until vout is first out from under the window.
 // A fired cycle leaves the kit clock gate as one Ph1 pulse in the high half of the following
 // clock period. The ratio select follows the registered mode pin one edge later, at an edge that
 // starts no pulse (review case M2). sink_en turns on the output sink on every entry to the 1/3
@@ -15,7 +18,9 @@ module controller #(
     // pair at once, but it answers from its parked state (below 0, above 1), the 1/3 pair's above in
     // 72 to 222 ns at 15 and 5 mV under its trip (model fit's bank runs across a change of the mode
     // pin, tt to ff_hot, 2026-12-24). With 5, a sample counts from 6 to 7 periods after the pin moved.
-    parameter int PAIR_SETTLE = 5
+    parameter int PAIR_SETTLE = 5,
+    // Free samples after a forced run from which a run of the other sign counts again (at most 7)
+    parameter int REBOUND_GAP = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,6 +44,11 @@ module controller #(
   logic [2:0] pair_wait;
   logic       sink_pending;
   logic       sink_on;
+  logic       landed;
+  logic       run_above;
+  logic       run_counts;
+  logic [2:0] gap;
+  logic       spent;
 
   logic [5:0] step;
   logic [6:0] phase_sum;
@@ -59,6 +69,19 @@ module controller #(
   logic       select_change;
   logic       answer_valid;
   logic       third_answer;
+  logic       forced;
+  logic       same_sign;
+  logic       same_run;
+  logic       run_counts_next;
+  logic       counted_below;
+  logic       counted_above;
+  logic       landed_next;
+  logic       run_above_next;
+  logic       run_keep_next;
+  logic [2:0] gap_next;
+  logic       spent_next;
+  logic       run_load;
+  logic       run_clk;
 
   // Samples of the comparators and of the en and mode pins. Under reset the mode sample takes the
   // 1/2 ratio, in which C2 floats, so that the select is known from the first clock edge; the
@@ -122,20 +145,85 @@ module controller #(
   end
 
   // Frame balance and density step.
-  // A frame of nothing but `above` leaves N where it was: every cycle in it was a forced skip, so
+  // A frame of eight counted `above` leaves N where it was: every cycle in it was a forced skip, so
   // the accumulator never acted and the frame says nothing about the density a load needs. At no
   // load every sample is `above`, and stepping down on it wound N from 48 to 0 in about 19 us of
   // idle, after which a returning 300 uA load broke the ripple limit for about 20 us while N
   // climbed one step a frame (design review, Review of the first cut, case L1). Any frame with a
-  // sample inside the window or below it still steps N down by one when it held more `above` than
-  // `below`.
-  // A frame of nothing but `below` (eight forced fires) moves N up by eight, an eighth of the
+  // sample inside the window or below it still steps N down by one when it held more counted
+  // `above` than `below`.
+  // A frame of eight counted `below` (eight forced fires) moves N up by eight, an eighth of the
   // range, so a load that returns to a low N finds its density within a few frames. In regulation
   // a forced run lasts a few cycles, so such a frame comes only from a load far above N. In the RTL
   // test's plant, moving N by the whole balance instead ratcheted N up to 63 at 300 uA with the
   // comparators' lag at three or four periods, from the lagging `below` samples.
+  // Forced runs that count. A run is a row of forced samples of one sign. With the comparators'
+  // lag of two periods or more, a run of forced skips carries vout through the whole window before
+  // `above` lets go, and the forced fires that follow answer that overshoot, not the load; counted,
+  // they balanced the skips and held a start-up's N = 57 in a limit cycle across the window at
+  // 300 uA. So a run counts when it follows a run of the same sign or REBOUND_GAP free samples,
+  // and a run of the other sign that comes sooner counts only where the run before it did not, so
+  // that a load far from N still moves it through the lag's ringing. REBOUND_GAP covers the lag
+  // at ss_cold, where the bank answers about three periods late.
+  // A run of `above` that has filled a frame, where N holds, counts no further (spent). At light
+  // load a run of forced skips outlasts a frame, and a step at each of its ends took N one under
+  // the load's density, where vout then falls out of the window at the bottom and the forced
+  // fires, each a whole packet, overshoot it by as much again (60 mV at 30 uA on the model).
+  // A start-up, the rise of en or a climb to the 1/2 window is a run of forced fires whatever the
+  // load, so nothing counts until the pair has seen vout out from under the window (landed).
+  assign forced     = below_sample | above_sample;
+  assign same_sign  = below_sample ? ~run_above : run_above;
+  assign same_run   = same_sign & (gap == 3'd0);
+  assign run_counts_next = same_run ? run_counts : (same_sign | ~run_counts | gap == 3'(REBOUND_GAP));
+  assign counted_below = landed & ~select_change & below_sample & run_counts_next;
+  assign counted_above = landed & ~select_change & above_sample & ~below_sample & run_counts_next & ~spent;
+
+  always_comb begin
+    if (~enabled | select_change) begin
+      landed_next    = 1'b0;
+      run_above_next = 1'b0;
+      run_keep_next  = 1'b1;
+      gap_next       = 3'(REBOUND_GAP);
+      spent_next     = 1'b0;
+    end else begin
+      spent_next     = frame_end & all_above | (spent & above_sample & ~below_sample);
+      landed_next    = landed | ~below_sample;
+      run_above_next = forced ? ~below_sample : run_above;
+      run_keep_next  = forced ? run_counts_next : run_counts;
+      gap_next       = forced ? 3'd0 : gap + {2'b0, gap != 3'(REBOUND_GAP)};
+    end
+  end
+
+  // These flops hold still through idle, where every sample is `above`, so they take the clock
+  // through a fourth kit clock gate only at an edge where one of them changes. The gate's enable
+  // comes from registers alone.
+  assign run_load = ~enabled | select_change | (~landed & ~below_sample)
+                  | (forced ? ~same_run : gap != 3'(REBOUND_GAP)) | (spent != spent_next);
+
+  sky130_fd_sc_hd__dlclkp_1 run_gate (
+      .CLK (clk),
+      .GATE(run_load),
+      .GCLK(run_clk)
+  );
+
+  always_ff @(posedge run_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      landed     <= 1'b0;
+      run_above  <= 1'b0;
+      run_counts <= 1'b1;
+      gap        <= 3'(REBOUND_GAP);
+      spent      <= 1'b0;
+    end else begin
+      spent      <= spent_next;
+      landed     <= landed_next;
+      run_above  <= run_above_next;
+      run_counts <= run_keep_next;
+      gap        <= gap_next;
+    end
+  end
+
   assign frame_end     = frame_count == 3'd7;
-  assign frame_balance = {balance[3], balance} + {4'b0, below_sample} - {4'b0, above_sample};
+  assign frame_balance = {balance[3], balance} + {4'b0, counted_below} - {4'b0, counted_above};
   assign all_above     = frame_balance == 5'b11000;
   assign all_below     = frame_balance == 5'b01000;
   assign step_up   = enabled & frame_end & ~frame_balance[4] & (frame_balance != 5'd0);

@@ -104,10 +104,9 @@ CASES = {
     "startup": [Case("startup", True, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3),
                 Case("ratio_change", False, 0.0, 0.52, settle=0, cycles=60, mode_change=20, stress=True, resistor=2.6e3),
                 Case("reset_ph1", False, 0.0, 0.0, settle=0, cycles=60, stress=True, resistor=2.6e3, reset_edge=20)],
-    # start-up from an empty output with vin ramped and the reset held to 0.5 us, into 2.6 kohm, and
-    # measured long after it. At tt (2026-12-24) the loop fell into a limit cycle of about 61 mV
-    # peak to peak in every 40 cycles of the window (63.3 mV over all of it) with N at 57 to 58 up
-    # to cycle 89, then walking to 53 and back to 56: a fault that the runs from a preset do not show
+    # start-up from an empty output with vin ramped and the reset held to 0.5 us, into 2.6 kohm,
+    # measured from 4 us on, where a start-up once left the loop in a limit cycle across the window
+    # that the runs from a preset do not reach (design notes, Controller)
     "startup_load": [Case("startup_load", True, 0.0, 0.0, settle=80, cycles=200, resistor=2.6e3,
                           release=500e-9, supply_ramp=50e-9)],
     # light loads, where the loop must walk N away from its reset value of 48; a bench each, so

@@ -84,9 +84,14 @@ module controller_tb;
   // Reference model, written from the rules rather than from the RTL structure:
   // - a `below` sample fires the next cycle, an `above` sample skips it, otherwise the
   //   accumulator fires at N/64;
-  // - after each 8-cycle frame N rises by one when it held more `below` than `above` samples, by
-  //   eight after a frame of 8 `below`, up to 63, falls by one when it held more `above`, down to
-  //   0, and holds after a frame of 8 `above`;
+  // - after each 8-cycle frame N rises by one when it held more counted `below` than `above`
+  //   samples, by eight after a frame of 8 counted `below`, up to 63, falls by one when it held
+  //   more counted `above`, down to 0, and holds after a frame of 8 counted `above`;
+  // - a forced sample counts once vout has been out from under the window (a sample that is not
+  //   `below`) since the reset, en low or a change of the select, and not in the cycle of such a
+  //   change; a run of forced samples of one sign counts when the forced run before it had the
+  //   same sign, or ended 4 or more free samples earlier, or did not count, and otherwise not; an
+  //   `above` run that goes on past a frame of 8 counted `above` counts no further;
   // - the mode pin is sampled at each edge, and set to the 1/2 ratio by the reset; the ratio
   //   select takes the sample of the edge before, and the cycle between a change of the sample and
   //   the select's move is skipped (review case M2);
@@ -107,6 +112,11 @@ module controller_tb;
   int  model_wait;
   bit  model_pending;
   bit  model_sink;
+  bit  model_landed;
+  bit  model_run_above;
+  bit  model_run_counts;
+  int  model_gap;
+  bit  model_spent;
   bit  expected_pulse = 1'b0;
   int  model_errors = 0;
   bit  model_check = 1'b0;
@@ -124,6 +134,15 @@ module controller_tb;
     model_wait = 5;
     model_pending = 1'b1;
     model_sink = 1'b0;
+    model_run_reset();
+  endtask
+
+  task automatic model_run_reset();
+    model_landed = 1'b0;
+    model_run_above = 1'b0;
+    model_run_counts = 1'b1;
+    model_gap = 4;
+    model_spent = 1'b0;
   endtask
 
   initial begin
@@ -143,6 +162,8 @@ module controller_tb;
     bit change;
     bit counted;
     bit select_before;
+    bit counts;
+    bit counted_above;
     int balance;
 
     // Period that just ended
@@ -166,12 +187,28 @@ module controller_tb;
     model_select = model_mode;
 
     // State after this edge
+    counted_above = 1'b0;
     if (rst_n) begin
       if (model_enabled) begin
         if (!model_below && !model_above && !change) model_phase = (model_phase + model_density) % 64;
-        model_below_count += model_below;
-        model_above_count += model_above;
+        counts = model_run_counts;
+        if (model_below || model_above) begin
+          if (model_gap != 0 || model_below == model_run_above)
+            counts = model_below != model_run_above || !model_run_counts || model_gap >= 4;
+          model_run_above = !model_below;
+          model_run_counts = counts;
+          model_gap = 0;
+        end else if (model_gap < 4) model_gap++;
+        counted_above = model_landed && !change && counts && model_above && !model_below && !model_spent;
+        if (model_landed && !change && counts) begin
+          model_below_count += model_below;
+          model_above_count += counted_above;
+        end
+        if (!model_below) model_landed = 1'b1;
+        if (!(model_above && !model_below)) model_spent = 1'b0;
+        if (change) model_run_reset();
       end else begin
+        model_run_reset();
         model_below_count = 0;
         model_above_count = 0;
       end
@@ -184,6 +221,7 @@ module controller_tb;
             if (model_density > 63) model_density = 63;
           end
           if (balance < 0 && model_above_count < 8 && model_density > 0) model_density--;
+          if (model_above_count == 8) model_spent = 1'b1;
         end
         model_count = 0;
         model_below_count = 0;

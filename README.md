@@ -192,7 +192,12 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the list of o
 The controller samples `below` and `above` at each rising clock edge. A `below` sample forces the
 next cycle to fire and an `above` sample forces a skip. Between them a first-order accumulator fires
 at a density of N/64, and N (6 bits, reset to 48) moves by one at the end of each 8-cycle frame
-towards the side that held more samples. A fired cycle is one Ph1 pulse in the high half of the
+towards the side that held more counted forced samples. A forced run only counts as evidence of the
+load where the accumulator's own drift ended in it: a run that answers a run of the other sign
+within four free samples is the comparators' lag at work and does not count (unless the run before
+it did not count either), nor does the rest of an `above` run that has filled a frame. Nothing counts
+from a reset, a rise of `en` or a ratio change until vout first leaves the bottom of the window, so
+a start-up leaves N where it was. A fired cycle is one Ph1 pulse in the high half of the
 clock period, made by a kit clock-gate cell, and between fired cycles the cell rests in Ph2 with
 the flying capacitors across the output.
 

@@ -268,9 +268,34 @@ load's density is about 5) and vout swung across the 1/3 window: 57.6 mV at 30 u
 samples fires three or four 14 mV packets, and the frames after it hold more ``above`` than
 ``below``, so N does not rise to the 5 or 6 that the load needs. The model before the parked
 constants (commit 28f6c67) gives the same figures, so the cause is the loop with the slow third_low,
-not the pair change. Not fixed here: both checks stay in as listed misses of the logic bench, and
-the fix belongs to the loop (a faster 1/3 pair, the open item third_pair_current, or a density rule
-that raises N after a run of forced fires).
+not the pair change. Both checks stayed in as listed misses of the logic bench until the density
+rule of the next entry, with which they pass at 15.2 and 13.7 mV (``sh model/logic.sh`` at a03bd87,
+2026-12-24).
+
+**A start-up parks the loop in a limit cycle at 300 uA.** A start-up from an empty output into
+2.6 kohm in the 1/2 ratio left vout swinging from 0.741 to 0.803 V at tt with N at 57 to 58 for as
+long as it ran, where the ``half`` bench, which starts from the preset at N = 48, settles the same
+load at N 49 to 50 with 16 mV. The climb to the window is a frame of nothing but ``below``, which
+raised N by eight. At N = 57 the accumulator carries vout up through the window, ``above`` answers
+about two periods late, and its forced skips take vout out under the bottom, where the lagging
+``below`` forces fires that lift it back. Forced skips and fires came in equal numbers, so the frame
+balance held N there. The bench ``startup_load`` (vin ramped in 50 ns, the reset released at
+0.5 us, 200 cycles measured from 4 us) read 63.28 mV at tt (``signoff sim`` at 18adcaf); the model
+showed it as well, 61.9 mV at tt and 69.5 mV at ff_hot with a current load, and the load sweep
+showed the same cycle from N = 0 at most steady loads in both ratios. The controller now counts a
+forced run only where the accumulator's own drift ended in it. A run that answers a run of the other
+sign within four free samples does not count, unless the run before it did not count either, and
+nothing counts from a reset, a rise of ``en`` or a ratio change until vout first leaves the bottom
+of the window. Three forms fell short on the way. Ignoring every such answer left N at 0 at 300 uA
+in the RTL test's plant (88 mV), because the loop then rings with short gaps on both sides. A gap of
+three samples was too short at ss_cold, where the bank answers about three periods late. And with
+those two fixed, the logic bench's walk down from N 40 at 30 uA after ``en`` went one step under the
+load's density, because a run of forced skips at light load outlasts a frame and stepped N at both
+of its ends; the fall out of the window's bottom that followed, with its whole-packet forced fires,
+read 60.1 mV. The rest of an ``above`` run that has filled a frame now counts no more. One step
+down per ``above`` run was tried first and slowed the walk so much that the plant's 21.6 mV packet
+with a three-period lag limit-cycled at 300 uA from N 48. The run state costs seven flops behind a
+fourth kit clock gate.
 
 Power path
 ----------

@@ -363,3 +363,23 @@ clean-clone run that closes these cases is named in the README's results table.
      - row model_params_held
      - Met: 0% at tt (``signoff sim model_fit`` at eb87859); the fit's c_out slip reads 50% (a
        patched copy of e0f5312).
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - A start-up into 2.6 kohm parked N at 57: a 61.5 mV limit cycle at 300 uA.
+     - critical
+     - Lag-driven forced runs and start-ups move N no more.
+     - ``startup_load`` at every corner
+     - Met: 14.0, 22.1 and 16.9 mV.

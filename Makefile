@@ -62,7 +62,7 @@ trim: build $(EXTRACTED)
 	$(PYTHON) -m jerrail.trim --sample $(SAMPLE)
 
 corners: build $(GDS)
-	signoff sim $(CONFIG) half third noload wake startup ratio_down --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) half third noload wake startup startup_load ratio_down --corner tt,ss_cold,ff_hot
 
 # Each block's shortest bench at the crossings of the input and temperature ranges, and at tt, two
 # runs at a time. Logs, with each run's wall time, go to build/crossings.

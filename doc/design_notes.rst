@@ -296,6 +296,15 @@ read 60.1 mV. The rest of an ``above`` run that has filled a frame now counts no
 down per ``above`` run was tried first and slowed the walk so much that the plant's 21.6 mV packet
 with a three-period lag limit-cycled at 300 uA from N 48. The run state costs seven flops behind a
 fourth kit clock gate.
+On the model (``make sweep`` at 4ff608a, 2026-12-24) 15, 17 and 14 of the 48 points fail at tt,
+ss_cold and ff_hot, against 24, 19 and 17 before, and 300 uA from N = 0 and from N = 63 ripples 13.7
+to 20.4 mV in the 1/2 ratio at every corner. What fails is the steps up from idle and light load
+(82.0, 104.0 and 89.5 mV worst) and light loads where N is still walking down from 63. The tt sweep
+on scratch parameter files with every comparator's t0 and area times a half, a quarter and a
+fiftieth (as in the entry on comparator speed below) reads 70.2, 69.8 and 57.7 mV worst, with 13, 10
+and 6 points failing, each worst after a step to 300 uA in the 1/2 ratio. Faster comparators alone
+do not bring those steps under 50 mV, because idle parks a packet over the window (review case N6),
+so the comparators are left as drawn here.
 
 Power path
 ----------

@@ -273,6 +273,7 @@ come through a source resistance with 1 ns edges. The cases:
 | `noload` | no load in each ratio, with the controller's and the bank's current |
 | `wake` | no load for 60 cycles (the idle state that the product reaches: vout above the window, N held), then 300 uA for the 200 measured cycles |
 | `startup` | start-up from 0 V in the 1/2 ratio, a 1/3 to 1/2 change at cycle 20, and start-up in the 1/3 ratio with `rst_n` falling inside the Ph1 pulse of edge 20 (the reset moves the ratio select to 1/2 and back), into 2.6 kohm, 60 cycles each |
+| `startup_load` | start-up from 0 V in the 1/2 ratio into 2.6 kohm with vin ramped from 0 in 50 ns and `rst_n` released at 0.5 us, measured over cycles 80 to 280 (4 to 14 us), with N's least and greatest value there |
 | `ratio_down` | a 1/2 to 1/3 change at cycle 20 at 0 uA (130 cycles), at 10 uA (350 cycles), and at 0 uA with `en` low from a quarter period before the change to 1 us after it (130 cycles), with the time to reach the 1/3 window and, over the last 1 us (20 cycles), the share of cycles in which the sink gate was high; the input current with the controller's over the last 1 us at 0 uA, and at 10 uA over whole periods of the loop's fire bursts after the sink has stopped (from the start of the second burst to the start of the last) |
 
 Every analog block is transistors in these runs. The controller is its own gate netlist run as
@@ -392,12 +393,13 @@ model at 9 loads from 0 to 300 uA in each ratio, with N deposited at 0 and at 63
 (`+density_preset`), and through steps between 0, 30 and 300 uA in both directions. `make sweep`
 takes the parameters fitted at tt, ss_cold and ff_hot (`model/params_fitted_CORNER.txt`) and writes
 the datasheet's tables, and the bench runs the tt sweep in CI against the ripple limit (row
-model_sweep_ripple). On the refitted model (make sweep at eb87859, 2026-12-24) 24, 19 and 17 of the
-48 points a corner fail, the worst ripple 91.1, 105.2 and 89.5 mV at tt, ss_cold and ff_hot, after
-the steps to full load and at light steady loads from N = 0 (review case M6, still open in
-`signoff/pending`). With every comparator's time halved the tt sweep's worst is 69.8 mV, and with
-near-ideal comparators 57.7 mV after 0 to 300 uA in the 1/2 ratio, where idle parks a packet over
-the window (design notes, The real-number model).
+model_sweep_ripple). On the present model and controller (make sweep at 4ff608a, 2026-12-24) 15, 17
+and 14 of the 48 points a corner fail, the worst ripple 82.0, 104.0 and 89.5 mV at tt, ss_cold and
+ff_hot, after the steps up to full load, and at light loads where N still walks down from 63 (review
+case M6, still open in `signoff/pending`); 300 uA from either end of N's range ripples 13.7 to
+20.4 mV in the 1/2 ratio. With every comparator's time halved the tt sweep's worst is 70.2 mV, and
+with near-ideal comparators 57.7 mV after 0 to 300 uA in the 1/2 ratio, where idle parks a packet
+over the window (design notes, Controller).
 
 ## The controller's place and route
 
@@ -406,7 +408,7 @@ the window (design notes, The real-number model).
 enable timed, a 5% derate, `CORNERS = slow fast`), in `build/flow`, then times the routed block
 alone at the slow and at the fast Liberty corner and counts the final layout's routing violations.
 The bench `flow` prints the worst setup and hold slack and the violations. The routed controller
-is 244 cells in a core of 4,086 um2 (`sh flow/run.sh` and `flow/plot_layout.py`, 2026-12-23 at commit cfd1707, after the accumulator's clock gate):
+is 281 cells in a core of 5,140 um2 (`sh flow/run.sh` and `flow/plot_layout.py`, 2026-12-24 at commit a03bd87, with the forced runs' clock gate):
 
 ![controller layout](doc/controller_layout.png)
 

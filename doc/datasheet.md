@@ -51,6 +51,11 @@ vout -> comparator_bank -> below, above -> controller -> ph1_req -> nocg -> p1, 
 
 The controller samples `mode`, `en`, `below` and `above` at each rising clock edge.
 
+- **Start-up.** From the release of `rst_n` every cycle fires while vout climbs to the window, and
+  N holds its reset value of 48 until the pair first sees vout out from under the window; the same
+  holds after `en` rises and after a ratio change. From there the loop regulates from N = 48 and
+  walks N to the load (a start-up into 2.6 kohm in the 1/2 ratio is inside the ripple limit from
+  4 us on, bench `startup_load`).
 - **Ratio change.** The ratio select follows `mode` two clock edges after the pin moves. The cycle
   between those edges fires nothing, so the select moves while the cell rests in Ph2, at least half
   a period after the last Ph1 pulse and with none in the period it starts.
@@ -442,7 +447,7 @@ Tables of make sweep at 4ff608a, from build/sweep/CORNER/sweep.csv.
 |---|---|---|
 | MIM capacitors (C1, C2, Cout) | see the capacitor area row of the electrical table | schematic, `signoff run` |
 | Comparator bank, drawn | 310.4 x 57.3 um = 17,794 um2 | `make layout`, 2026-12-23 |
-| Controller, placed and routed (244 cells on sky130_fd_sc_hd, 40% utilisation) | core 4,086 um2 | `sh flow/run.sh`, 2026-12-23 at commit cfd1707 |
+| Controller, placed and routed (281 cells on sky130_fd_sc_hd, 40% utilisation) | core 5,140 um2 | `sh flow/run.sh`, 2026-12-24 at commit a03bd87 |
 
 ## Curves
 
@@ -456,7 +461,7 @@ the bench's DC sweep.
 ![comparator trips](datasheet_trips.png)
 
 vout at 300 uA in the 1/2 ratio over the 200 measured cycles at tt (transistors, extracted bank):
-mean 789.9 mV and 16.2 mV peak to peak in that run (`make datasheet` at commit e96234a).
+mean 789.9 mV and 16.2 mV peak to peak in that run (`make datasheet` at commit 4ff608a).
 
 ![vout at 300 uA](datasheet_vout_300ua.png)
 
@@ -469,9 +474,9 @@ to 30 uA (rows model_wake_* and model_light_*).
 
 ![efficiency against load](datasheet_efficiency.png)
 
-Load steps 0 to 300 uA and back in both ratios at tt, on the model. The overshoot after each step
-and the limit cycle that the 1/2 ratio keeps at 300 uA come from the window's late answer and from
-N walking one step a frame; they are the loop's open case M6 (records below).
+Load steps 0 to 300 uA and back in both ratios at tt, on the model. The swing after each step comes
+from the window's late answer and from idle parking a packet over the window; they are the loop's
+open cases M6 and N6 (records below).
 
 ![load steps](datasheet_load_step.png)
 

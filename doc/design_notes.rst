@@ -304,7 +304,10 @@ on scratch parameter files with every comparator's t0 and area times a half, a q
 fiftieth (as in the entry on comparator speed below) reads 70.2, 69.8 and 57.7 mV worst, with 13, 10
 and 6 points failing, each worst after a step to 300 uA in the 1/2 ratio. Faster comparators alone
 do not bring those steps under 50 mV, because idle parks a packet over the window (review case N6),
-so the comparators are left as drawn here.
+so the comparators are left as drawn here. On transistors (clean-clone ``.ci/run`` at 4ff608a)
+``startup_load`` reads 13.99, 22.09 and 16.92 mV at tt, ss_cold and ff_hot, with N at 48, 50 to 51
+and 48 over the window, and every row that held before still holds; the extra flops raise the
+controller's share of the 1/3 ratio's no-load draw at ff_hot by 0.9 uA (ratio_down_0, 28.38 uA).
 
 Power path
 ----------

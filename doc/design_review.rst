@@ -382,4 +382,4 @@ Found in use
      - critical
      - Lag-driven forced runs and start-ups move N no more.
      - ``startup_load`` at every corner
-     - Met: 14.0, 22.1 and 16.9 mV.
+     - Met at tt, ss_cold and ff_hot: 14.0, 22.1 and 16.9 mV (clean clone at 4ff608a).

@@ -101,25 +101,25 @@ sign-off run. "(missed)" marks a figure outside its limit, which then stands in
 `signoff/pending`. Rows on 8 mismatch samples give the range over the samples.
 
 <!-- electrical table: written by python -m jerrail.datasheet table; do not edit by hand -->
-Figures of clean-clone .ci/run at commit df67b56 (2026-12-24).
+Figures of clean-clone .ci/run at commit 4ff608a (2026-12-24).
 
 | Parameter | Limit | Min | Typ (tt) | Max | Corners | Source |
 |---|---|---|---|---|---|---|
 | Mean output, 1/2 ratio, 300 uA, typical alone | 0.7 to 0.86 V | 0.7899 | 0.7899 | 0.7899 | tt | schematic |
-| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7499 | 0.7899 | 0.8006 | tt, ss_cold, ff_hot | schematic |
-| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5065 | 0.5318 | 0.5511 | tt, ss_cold, ff_hot | schematic |
+| Mean output, 1/2 ratio, 300 uA | 0.7 to 0.86 V | 0.7499 | 0.7899 | 0.7981 | tt, ss_cold, ff_hot | schematic |
+| Mean output, 1/3 ratio, 150 uA | 0.45 to 0.59 V | 0.5065 | 0.5318 | 0.551 | tt, ss_cold, ff_hot | schematic |
 | Output ripple peak to peak, 1/2 ratio, 300 uA | at most 50 mV | 16.23 | 16.23 | 22.61 | tt, ss_cold, ff_hot | schematic |
-| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 60.43 | 66.09 | 66.28 | tt, ss_cold, ff_hot | schematic |
-| Input current at no load, each ratio | at most 30 uA | 14.33 | 14.33 to 16.72 | 16.72 | tt | schematic |
+| Efficiency, 1/2 ratio, 300 uA | at least 55 % | 60.25 | 65.94 | 66.12 | tt, ss_cold, ff_hot | schematic |
+| Input current at no load, each ratio | at most 30 uA | 14.58 | 14.58 to 16.96 | 16.96 | tt | schematic |
 | Trip point after trim, distance from its bound, each comparator | at most 10 mV | 0 | 0.083 to 2.997 | 2.997 | tt, ss_cold, ff_hot | schematic |
 | Model mean output against transistors, 1/2 ratio, 300 uA | at most 10 mV | 0.2035 | 0.2035 | 3.605 | tt, ss_cold, ff_hot | schematic |
 | Controller self-checking bench around the model, failures | at most 0 | 0 | 0 | 0 | tt | configured |
 | Controller reset test in Icarus, unknown outputs | at most 0 | 0 | 0 | 0 | tt | configured |
-| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.1413 | 0.1413 | 0.1413 | tt | configured |
-| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1422 | 0.1422 | 0.1422 | tt | configured |
+| Controller setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.1993 | 0.1993 | 0.1993 | tt | configured |
+| Controller hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.0613 | 0.0613 | 0.0613 | tt | configured |
 | Controller routing violations | at most 0 | 0 | 0 | 0 | tt | configured |
 | Output ripple peak to peak, 1/2 ratio, 300 uA, typical (stretch) | at most 25 mV (stretch) | 16.23 | 16.23 | 16.23 | tt | schematic |
-| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 66.09 | 66.09 | 66.09 | tt | schematic |
+| Efficiency, 1/2 ratio, 300 uA, typical (stretch) | at least 68 % (stretch) | 65.94 | 65.94 | 65.94 | tt | schematic |
 | Comparator input-referred noise, an estimate from .noise | reported | 83.36 | 83.36 | 83.36 | tt | schematic |
 | Trip point before trim, offset from its bound, each comparator | reported | -13.36 | -3.656 to 1.622 | 11.95 | tt, ss_cold, ff_hot | schematic |
 | MIM capacitor area, flying and output | reported | 6.336e+05 | 6.336e+05 | 6.336e+05 | tt | schematic |
@@ -127,51 +127,53 @@ Figures of clean-clone .ci/run at commit df67b56 (2026-12-24).
 | Change of the density code N across the measured window, 1/2 ratio, 300 uA | at most 1 | 0 | 0 | 0 | tt | schematic |
 | Mean output at no load, 1/2 ratio | 0.7 to 0.86 V | 0.8011 | 0.8219 | 0.8454 | tt, ss_cold, ff_hot | schematic |
 | Mean output at no load, 1/3 ratio | 0.45 to 0.59 V | 0.5425 | 0.5542 | 0.5739 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07732 | -0.07214 | -0.07214 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) during start-up, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.838 | 1.872 | 1.936 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02022 | 0.02662 | 0.03541 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07718 | -0.07206 | -0.07206 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.838 | 1.884 | 1.938 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.07235 | 0.08422 | 0.08809 | tt, ss_cold, ff_hot | schematic |
-| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load | 1 to 24 ns | 10.41 | 10.76 | 10.79 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07758 | -0.07138 | -0.07138 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) during start-up, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.828 | 1.871 | 1.923 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin during start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.02045 | 0.02581 | 0.03462 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at least -0.3 V | -0.07793 | -0.07155 | -0.07155 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers) across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 1.95 V | 1.838 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/3 to 1/2 ratio change, 2.6 kOhm load (300 uA at 0.78 V) | at most 0.3 V | 0.07235 | 0.08422 | 0.08961 | tt, ss_cold, ff_hot | schematic |
+| Ripple over cycles 80 to 280 after a start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | at most 50 mV | 13.99 | 13.99 | 22.09 | tt, ss_cold, ff_hot | schematic |
+| Mean output over cycles 80 to 280 after a start-up from an empty output, 1/2 ratio, 2.6 kOhm load (300 uA at 0.78 V) | 0.7 to 0.86 V | 0.7504 | 0.7851 | 0.7957 | tt, ss_cold, ff_hot | schematic |
+| Time from the last rise of ph1_req to the fall of rst_n, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load | 1 to 24 ns | 10.41 | 10.48 | 10.53 | tt, ss_cold, ff_hot | schematic |
 | Changes of the ratio select while ph1_req is high, the edge that starts a pulse included, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load | 0 to 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
 | Changes of the ratio select, either way, from the fall of rst_n inside Ph1 to the end of the case, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load | at least 1 | 2 | 2 | 2 | tt, ss_cold, ff_hot | schematic |
-| Lowest switch node, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at least -0.3 V | -0.06381 | -0.0583 | -0.0583 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at most 1.95 V | 1.831 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at most 0.3 V | 0.07587 | 0.08425 | 0.08999 | tt, ss_cold, ff_hot | schematic |
+| Lowest switch node, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at least -0.3 V | -0.06383 | -0.0581 | -0.0581 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across any two terminals of a power-path device (switches, sink, drivers), start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at most 1.95 V | 1.828 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin, start-up with rst_n falling inside Ph1, 1/3 ratio, 2.6 kOhm load (200 uA at 0.52 V) | at most 0.3 V | 0.07513 | 0.08402 | 0.09005 | tt, ss_cold, ff_hot | schematic |
 | Change of the density code N across the measured window, 1/3 ratio, 150 uA | at most 1 | 3 | 3 | 3 (missed) | tt | schematic |
 | Mean output, 1/2 ratio, 30 uA | 0.7 to 0.86 V | 0.8027 | 0.8027 | 0.8027 | tt | schematic |
-| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 38.6 | 38.6 | 38.6 | tt | schematic |
-| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7903 | 0.7903 | 0.7903 | tt | schematic |
-| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 48.46 | 48.46 | 48.46 | tt | schematic |
-| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5353 | 0.5353 | 0.5353 | tt | schematic |
-| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 28.45 | 28.45 | 28.45 | tt | schematic |
-| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7508 | 0.7852 | 0.7998 | tt, ss_cold, ff_hot | schematic |
+| Ripple, 1/2 ratio, 30 uA | at most 50 mV | 37.88 | 37.88 | 37.88 | tt | schematic |
+| Mean output, 1/2 ratio, 100 uA | 0.7 to 0.86 V | 0.7904 | 0.7904 | 0.7904 | tt | schematic |
+| Ripple, 1/2 ratio, 100 uA | at most 50 mV | 47.85 | 47.85 | 47.85 | tt | schematic |
+| Mean output, 1/3 ratio, 50 uA | 0.45 to 0.59 V | 0.5356 | 0.5356 | 0.5356 | tt | schematic |
+| Ripple, 1/3 ratio, 50 uA | at most 50 mV | 27.77 | 27.77 | 27.77 | tt | schematic |
+| Mean output over the 200 cycles after 300 uA returns from idle, 1/2 ratio | 0.7 to 0.86 V | 0.7538 | 0.7832 | 0.7977 | tt, ss_cold, ff_hot | schematic |
 | Ripple over the 200 cycles after 300 uA returns from idle, 1/2 ratio | at most 50 mV | 69.49 | 73.51 | 83.26 (missed) | tt, ss_cold, ff_hot | schematic |
 | Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 1750 | 1900 | 1900 | tt, ss_cold, ff_hot | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.5404 | 0.5536 | 0.5774 | tt, ss_cold, ff_hot | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 0 uA | 0.45 to 0.59 V | 0.5403 | 0.5536 | 0.5708 | tt, ss_cold, ff_hot | schematic |
 | Lowest switch node across a 1/2 to 1/3 change, 0 uA | at least -0.3 V | -0.08004 | -0.07285 | -0.07285 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.07247 | 0.08409 | 0.08989 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.83 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 0 uA | at most 0.3 V | 0.07216 | 0.0839 | 0.08943 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 0 uA | at most 1.95 V | 1.83 | 1.884 | 1.939 | tt, ss_cold, ff_hot | schematic |
 | Time from a 1/2 to 1/3 change until the comparators see vout inside or under the 1/3 window, 10 uA | at most 5000 ns | 1700 | 1800 | 1800 | tt, ss_cold, ff_hot | schematic |
-| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5332 | 0.5498 | 0.563 | tt, ss_cold, ff_hot | schematic |
+| Output at the end of a 1/2 to 1/3 change, 5.5 us after it, 10 uA | 0.45 to 0.59 V | 0.5332 | 0.5429 | 0.5629 | tt, ss_cold, ff_hot | schematic |
 | Lowest switch node across a 1/2 to 1/3 change, 10 uA | at least -0.3 V | -0.08071 | -0.07226 | -0.07226 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.07244 | 0.08426 | 0.08992 | tt, ss_cold, ff_hot | schematic |
-| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.837 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change, 10 uA | at most 0.3 V | 0.07243 | 0.08467 | 0.09013 | tt, ss_cold, ff_hot | schematic |
+| Largest voltage across a power device across a 1/2 to 1/3 change, 10 uA | at most 1.95 V | 1.831 | 1.885 | 1.94 | tt, ss_cold, ff_hot | schematic |
 | Time from a 1/2 to 1/3 change with en low across it (low a quarter period before the change to 1 us after it) until the comparators see vout inside or under the 1/3 window, 0 uA | at most 5000 ns | 2450 | 2600 | 2600 | tt, ss_cold, ff_hot | schematic |
-| Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.5403 | 0.5536 | 0.5706 | tt, ss_cold, ff_hot | schematic |
+| Output at the end of a 1/2 to 1/3 change with en low across it, 5.5 us after the change, 0 uA | 0.45 to 0.59 V | 0.5404 | 0.5536 | 0.5706 | tt, ss_cold, ff_hot | schematic |
 | Lowest switch node across a 1/2 to 1/3 change with en low across it, 0 uA | at least -0.3 V | -0.08004 | -0.07285 | -0.07285 | tt, ss_cold, ff_hot | schematic |
-| Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.07246 | 0.08365 | 0.08974 | tt, ss_cold, ff_hot | schematic |
+| Highest switch node above vin across a 1/2 to 1/3 change with en low across it, 0 uA | at most 0.3 V | 0.07246 | 0.08365 | 0.08993 | tt, ss_cold, ff_hot | schematic |
 | Largest voltage across a power device across a 1/2 to 1/3 change with en low across it, 0 uA | at most 1.95 V | 1.83 | 1.884 | 1.94 | tt, ss_cold, ff_hot | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA | at most 0 % | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, in which no cycle may fire (one there fails the measure, as its mean would read where it lands), blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 10.29 | 14.39 | 27.47 | tt, ss_cold, ff_hot | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, in which no cycle may fire (one there fails the measure, as its mean would read where it lands), blocks and controller, 0 uA, held to the specification's no-load limit | at most 30 uA | 10.63 | 14.64 | 28.38 | tt, ss_cold, ff_hot | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 10 uA | at most 0 % | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| Mean input current over whole burst periods after a 1/2 to 1/3 change, 10 uA: from the start of the first burst after the landing on the 1/3 window to the start of the last burst of the 17.5 us run, at least 3 periods, blocks and controller, held to the specification's no-load limit | at most 30 uA | 17.9 | 21.27 | 35.5 (missed) | tt, ss_cold, ff_hot | schematic |
+| Mean input current over whole burst periods after a 1/2 to 1/3 change, 10 uA: from the start of the first burst after the landing on the 1/3 window to the start of the last burst of the 17.5 us run, at least 3 periods, blocks and controller, held to the specification's no-load limit | at most 30 uA | 18.29 | 21.52 | 36.05 (missed) | tt, ss_cold, ff_hot | schematic |
 | Share of the last 20 cycles (last 1 us) of a 1/2 to 1/3 change in which the output sink's gate was high at any time, 0 uA, en low across the change | at most 0 % | 0 | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| Mean input current over the last 1 us of a 1/2 to 1/3 change, in which no cycle may fire (one there fails the measure, as its mean would read where it lands), blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 10.29 | 14.4 | 27.87 | tt, ss_cold, ff_hot | schematic |
+| Mean input current over the last 1 us of a 1/2 to 1/3 change, in which no cycle may fire (one there fails the measure, as its mean would read where it lands), blocks and controller, 0 uA, en low across the change, held to the specification's no-load limit | at most 30 uA | 10.63 | 14.64 | 28.39 | tt, ss_cold, ff_hot | schematic |
 | Model output firing every cycle, 1/2 ratio, 300 uA, from the fit of its block runs | at least 0.795 V | 0.8115 | 0.8115 | 0.8115 | tt | schematic |
 | Cycles with sink_en high in the logic bench's measured windows and over the last 1 us of its 1/2 to 1/3 change | at most 0 | 0 | 0 | 0 | tt | configured |
-| Worst ripple over the model's load sweep at tt: steady loads from 0 to 300 uA in each ratio from N at either end, and steps between idle, light and full load | at most 50 mV | 91.09 | 91.09 | 91.09 (missed) | tt | configured |
+| Worst ripple over the model's load sweep at tt: steady loads from 0 to 300 uA in each ratio from N at either end, and steps between idle, light and full load | at most 50 mV | 81.99 | 81.99 | 81.99 (missed) | tt | configured |
 | Current out of vout at 0.86 V with sink_en low and every power switch open (the sink's leakage, the open switches' included) | at most 0.3 uA | 0.009054 |  | 0.009054 | ff_hot | schematic |
 | Output sink current at 0.52 V with sink_en high, every power switch open | at least 150 uA | 204.1 | 232 | 235.4 | tt, ss_cold, ff_hot | schematic |
 | Trip point after trim at the kit's sf corner, distance from its bound, each comparator | at most 10 mV | 0.237 | 0.237 to 8.73 | 8.73 | tt | schematic |
@@ -181,12 +183,12 @@ Figures of clean-clone .ci/run at commit df67b56 (2026-12-24).
 | Model comparators' answer to ramps of 0.025 to 0.25 mV/ns through each trip, largest distance from the bank's, each comparator and edge | at most 10 % | 3.939 | 6.045 | 8.662 | tt, ss_cold, ff_hot | schematic |
 | Model ripple against transistors, 1/2 ratio, 300 uA (the model_match window) | at most 5 mV | 1.561 | 1.561 | 8.246 (missed) | tt, ss_cold, ff_hot | schematic |
 | Model final density code N against transistors, 1/2 ratio, 300 uA (the model_match window) | at most 2 | 0 | 0 | 5 (missed) | tt, ss_cold, ff_hot | schematic |
-| Model mean output against transistors over the 100 cycles after 300 uA returns from 60 cycles of idle, 1/2 ratio | at most 10 mV | 0.3175 | 0.3175 | 7.61 | tt, ss_cold, ff_hot | schematic |
-| Model ripple against transistors after 300 uA returns from idle, in units of 10 mV or 20% of the transistors' ripple, whichever is larger | at most 1 | 0.01488 | 0.01488 | 0.7978 | tt, ss_cold, ff_hot | schematic |
+| Model mean output against transistors over the 100 cycles after 300 uA returns from 60 cycles of idle, 1/2 ratio | at most 10 mV | 0.2575 | 0.2575 | 0.824 | tt, ss_cold, ff_hot | schematic |
+| Model ripple against transistors after 300 uA returns from idle, in units of 10 mV or 20% of the transistors' ripple, whichever is larger | at most 1 | 0.01512 | 0.01512 | 0.791 | tt, ss_cold, ff_hot | schematic |
 | Model share of forced samples against transistors after 300 uA returns from idle, points of percent | at most 10 | 1 | 1 | 4 | tt, ss_cold, ff_hot | schematic |
-| Model mean output against transistors over the 150 cycles after a step from 300 to 30 uA, 1/2 ratio | at most 10 mV | 2.678 | 3.187 | 4.059 | tt, ss_cold, ff_hot | schematic |
-| Model ripple against transistors after a step from 300 to 30 uA, in units of 10 mV or 20% of the transistors' ripple, whichever is larger | at most 1 | 0.4539 | 1.246 | 1.246 (missed) | tt, ss_cold, ff_hot | schematic |
-| Model share of forced samples against transistors after a step from 300 to 30 uA, points of percent | at most 10 | 3.333e-05 | 0.6667 | 4.667 | tt, ss_cold, ff_hot | schematic |
+| Model mean output against transistors over the 150 cycles after a step from 300 to 30 uA, 1/2 ratio | at most 10 mV | 1.065 | 3.105 | 4.395 | tt, ss_cold, ff_hot | schematic |
+| Model ripple against transistors after a step from 300 to 30 uA, in units of 10 mV or 20% of the transistors' ripple, whichever is larger | at most 1 | 0.1643 | 1.161 | 1.161 (missed) | tt, ss_cold, ff_hot | schematic |
+| Model share of forced samples against transistors after a step from 300 to 30 uA, points of percent | at most 10 | 0.6667 | 0.6667 | 1.333 | tt, ss_cold, ff_hot | schematic |
 | Largest difference of a parameter of the fit at tt from the committed model/params_fitted_tt.txt, which the logic bench and the load sweep run on | at most 2 % | 0 | 0 | 0 | tt | schematic |
 <!-- end of electrical table -->
 

@@ -644,7 +644,14 @@ there, against 4.3 minutes at 638f252), and this work added about 24 CPU-minutes
 wall time. On the faster machine the same work would take about 130 CPU-minutes. The run at
 e45f92a (docs and open items only since df67b56) took 29 minutes and 171.7 CPU-minutes with the
 same figures. No run was made on
-a 2-core machine.
+a 2-core machine. The one at fba4344
+(2026-12-24, the start-up fix: the ``startup_load`` bench at every corner, seven flops and a clock
+gate more in the controller, model_fit given 25 minutes) was green in 61 minutes on 8 cores and
+365.1 CPU-minutes with nothing else running. On that machine ``half`` at tt alone took 621 s of
+ngspice on 50405f4, the commit before, and 669 s on fba4344 (both ``signoff sim half`` at tt, run
+side by side the same night), so the machine was about 1.8 times slower than the one of the
+345 s run, the controller's larger netlist costs about 8% a converter run, and ``startup_load``
+adds about 420 s of ngspice a corner.
 
 Crossings of the operating ranges
 ---------------------------------

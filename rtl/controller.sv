@@ -72,12 +72,12 @@ module controller #(
   logic       forced;
   logic       same_sign;
   logic       same_run;
-  logic       run_counts_next;
+  logic       counts_now;
   logic       counted_below;
   logic       counted_above;
   logic       landed_next;
   logic       run_above_next;
-  logic       run_keep_next;
+  logic       run_counts_next;
   logic [2:0] gap_next;
   logic       spent_next;
   logic       run_load;
@@ -174,22 +174,22 @@ module controller #(
   assign forced     = below_sample | above_sample;
   assign same_sign  = below_sample ? ~run_above : run_above;
   assign same_run   = same_sign & (gap == 3'd0);
-  assign run_counts_next = same_run ? run_counts : (same_sign | ~run_counts | gap == 3'(REBOUND_GAP));
-  assign counted_below = landed & ~select_change & below_sample & run_counts_next;
-  assign counted_above = landed & ~select_change & above_sample & ~below_sample & run_counts_next & ~spent;
+  assign counts_now = same_run ? run_counts : (same_sign | ~run_counts | gap == 3'(REBOUND_GAP));
+  assign counted_below = landed & ~select_change & below_sample & counts_now;
+  assign counted_above = landed & ~select_change & above_sample & ~below_sample & counts_now & ~spent;
 
   always_comb begin
     if (~enabled | select_change) begin
       landed_next    = 1'b0;
       run_above_next = 1'b0;
-      run_keep_next  = 1'b1;
+      run_counts_next = 1'b1;
       gap_next       = 3'(REBOUND_GAP);
       spent_next     = 1'b0;
     end else begin
       spent_next     = frame_end & all_above | (spent & above_sample & ~below_sample);
       landed_next    = landed | ~below_sample;
       run_above_next = forced ? ~below_sample : run_above;
-      run_keep_next  = forced ? run_counts_next : run_counts;
+      run_counts_next = forced ? counts_now : run_counts;
       gap_next       = forced ? 3'd0 : gap + {2'b0, gap != 3'(REBOUND_GAP)};
     end
   end
@@ -217,7 +217,7 @@ module controller #(
       spent      <= spent_next;
       landed     <= landed_next;
       run_above  <= run_above_next;
-      run_counts <= run_keep_next;
+      run_counts <= run_counts_next;
       gap        <= gap_next;
     end
   end

@@ -383,3 +383,9 @@ Found in use
      - Lag-driven forced runs and start-ups move N no more.
      - ``startup_load`` at every corner
      - Met at tt, ss_cold and ff_hot: 14.0, 22.1 and 16.9 mV (clean clone at 4ff608a).
+   * - U2
+     - No-load current and efficiency take the controller's share from plain kit cells.
+     - minor
+     - README and datasheet say that share reads low.
+     - words only
+     - Stated; no bench takes the cells as drawn.

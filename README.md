@@ -25,9 +25,12 @@ its capacitance-only extraction (the bank is drawn, see Layout) and the other bl
 with estimated wire loads; the sign-off labels such a figure "schematic", because some of its blocks
 are, and the Netlist column gives that label. In the converter runs the controller is its gate
 netlist as events, and its supply current, which the efficiency and the no-load current include,
-comes from its transistors alone at the same corner (see Benches). Each converter figure is measured
-after the trim of its own process corner at 27 C and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.75 V, 0 C, MIM low) and ff_hot (ff, 1.85 V, 85 C, MIM low). A range is the least and
+comes from its transistors alone at the same corner (see Benches). That run takes each kit cell as
+the kit's plain netlist, with neither junction areas nor the cells' own wiring, so the controller's
+share of the no-load current and of the efficiency reads low; no bench of the project takes the
+cells as drawn. Each converter figure is measured after the trim of its own process corner at 27 C
+and 1.8 V. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.75 V, 0 C, MIM low) and ff_hot (ff,
+1.85 V, 85 C, MIM low). A range is the least and
 greatest of several figures (samples or cases); "(missed)" marks a figure outside its limit, which
 then stands in `signoff/pending`. `build/venv/bin/python -m jerrail.results RUN` writes this table from the run's
 `build/signoff/jerrail/spec/values.csv`.

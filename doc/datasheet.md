@@ -198,7 +198,10 @@ bench fits the model from such block runs and runs the transistor converter besi
 "configured" marks a command bench that simulates no netlist of the macro (the logic bench and
 reset test in Icarus, the OpenROAD flow, which times the kit's slow and fast Liberty itself; both
 are judged once, listed under tt). Rows under the model's own bench `model_fit` come from the
-model.
+model. In the rows of input current and efficiency, the controller's share comes from a run of its
+transistors alone at the same corner with each kit cell as the kit's plain netlist, with neither
+junction areas nor the cells' own wiring, so that share reads low; no bench of the project takes
+the cells as drawn.
 
 The comparator noise row is an estimate from `.noise` of half_low at its trip point, over 1 kHz
 to 10 MHz: ngspice has no periodic noise analysis and its devices are silent in a transient.

@@ -603,7 +603,8 @@ vin 0.084, 0.076 and 0.090 V, and largest device voltage 1.8842, 1.8312 and 1.94
 1.95 V. At ff_hot that peak is Sw2's lead, drain to bulk, at 2.20 us, a microsecond after the
 reset's moves, the same device that peaks at 1.9381 V in ``ratio_change`` and 1.9399 V in
 ``ratio_down``; the reset adds nothing of its own there.
- The stress rows read drain, gate and source of the
+
+The stress rows read drain, gate and source of the
 power cell's MOSFETs only (design review, case M5): not the bulk, where a node of an nfet with its
 bulk on ground or a pfet with its bulk on vin meets the largest voltage, nor the switch drivers,
 nor the output sink's gate at vin. ``converter.stress`` now reads every pair of drain, gate, source
@@ -643,15 +644,14 @@ machine was 1.37 times slower than the one of the 112.3-minute run (``half`` at 
 there, against 4.3 minutes at 638f252), and this work added about 24 CPU-minutes and 5 minutes of
 wall time. On the faster machine the same work would take about 130 CPU-minutes. The run at
 e45f92a (docs and open items only since df67b56) took 29 minutes and 171.7 CPU-minutes with the
-same figures. No run was made on
-a 2-core machine. The one at fba4344
-(2026-12-24, the start-up fix: the ``startup_load`` bench at every corner, seven flops and a clock
+same figures. No run was made on a 2-core machine. The clean-clone run at fba4344 (2026-12-24, the start-up fix: the ``startup_load`` bench at every corner, seven flops and a clock
 gate more in the controller, model_fit given 25 minutes) was green in 61 minutes on 8 cores and
 365.1 CPU-minutes with nothing else running. On that machine ``half`` at tt alone took 621 s of
 ngspice on 50405f4, the commit before, and 669 s on fba4344 (both ``signoff sim half`` at tt, run
 side by side the same night), so the machine was about 1.8 times slower than the one of the
 345 s run, the controller's larger netlist costs about 8% a converter run, and ``startup_load``
-adds about 420 s of ngspice a corner.
+adds about 420 s of ngspice a corner. The run at e0bcd54 (2026-12-25, documents only since fba4344,
+nothing else running) was green in 59 minutes and 350.5 CPU-minutes.
 
 Crossings of the operating ranges
 ---------------------------------
@@ -1108,7 +1108,7 @@ N is held through frames of only ``above``. It stays in as a known miss of the l
      - steps of sense of 5 and 15 mV either side of each trip, through 1 kohm with 1 ns edges,
        held 600 ns, then ramps down and up through each trip at 0.025, 0.08 and 0.25 mV/ns; the
        answer runs from the trip's crossing to the output's crossing of half the supply. The
-       integrator t0 + (integral of |v - trip|^p reaching the area) is fitted to the five answers
+       integrator t0 + (integral of ``|v - trip|^p`` reaching the area) is fitted to the five answers
        of each edge together by least squares of their relative errors, t0 held at 0 or more
        (The model's fit, "Comparators fitted on steps").
    * - i_bank

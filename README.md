@@ -341,11 +341,12 @@ XSPICE would force 1, and the runs with stress rows keep trtol 1 with `xmu=0.4`,
 judge peaks, which the larger steps and the trapezoidal rule's ringing overstate. The drawn bank's
 parallel unit devices run merged (no mismatch in these runs), `half` and `noload` settle 40 cycles,
 and the benches' own trims read the codes alone. Each setting was kept on a recorded comparison
-(`python/jerrail/converter.py`; design notes, Benches). The clean-clone `.ci/run` at fba4344 (2026-12-24, the machine otherwise
-idle) was green in 61 minutes on 8 cores and 365.1 CPU-minutes, past both bounds of the budget
-(`ci_budget` in `signoff/pending`). That machine ran `half` at tt in 621 s of ngspice on the commit
-before the start-up fix, against 345 s on the machine of the earlier runs, and 669 s on fba4344. `.ci/run` prints its wall
-and CPU time at its end, against the budget of 30 minutes on 8 cores and 150 CPU-minutes; the CI
+(`python/jerrail/converter.py`; design notes, Benches). The clean-clone `.ci/run` at e0bcd54
+(2026-12-25, the machine otherwise idle) was green in 59 minutes on 8 cores and 350.5 CPU-minutes,
+past both bounds of the budget (`ci_budget` in `signoff/pending`). The machine of the run at
+fba4344 (61 minutes, 365.1 CPU-minutes) ran `half` at tt in 621 s of ngspice on the commit before
+the start-up fix, against 345 s on the machine of the earlier runs, and 669 s on fba4344. `.ci/run`
+prints its wall and CPU time at its end, against the budget of 30 minutes on 8 cores and 150 CPU-minutes; the CI
 times of earlier commits are in the design notes (Benches, "CI time over the commits").
 
 ## Model

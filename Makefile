@@ -31,9 +31,12 @@ $(VENV_READY): python/requirements.txt
 GDS := build/gds/comparator_bank.gds
 EXTRACTED := build/extracted/comparator_bank.spice
 
-$(GDS): layout/comparator_bank.py | $(VENV_READY)
+# The implant enclosure of diffusion and tap (nsd.5a, psd.5a) is checked here on each drawing: the
+# kit's KLayout deck that signoff runs has no such rule (python/jerrail/implants.py)
+$(GDS): layout/comparator_bank.py python/jerrail/implants.py | $(VENV_READY)
 	mkdir -p build/gds
 	$(PYTHON) layout/comparator_bank.py $@
+	$(PYTHON) -m jerrail.implants $@ || { rm -f $@; exit 1; }
 
 $(EXTRACTED): $(GDS) spice/comparator_bank.spice signoff/comparator_bank.toml
 	signoff extract signoff/comparator_bank.toml comparator_bank

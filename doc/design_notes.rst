@@ -107,6 +107,12 @@ implant pattern.
 **Header li spacing.** Two contact rows either side of a 0.15 um gate were 0.11 um apart in li
 (li.3). The li of a contact row now extends 0.08 um past its end contacts and is flush at its sides.
 
+**Implants flush with the end taps.** The tap strips along the kit cell row stop 0.3 um short of a
+kit cell, and their implants run on to it. At the bank's left end the taps ran to the strip's end,
+and nsdm and psdm ended there too, flush with the taps (nsd.5a and psd.5a, 0.125 um). Neither DRC
+that signoff runs caught it. The implants there now reach 0.125 um past the taps, and
+``python/jerrail/implants.py`` checks the rule on every drawing.
+
 Controller
 ----------
 

@@ -389,3 +389,11 @@ Found in use
      - README and datasheet say that share reads low.
      - words only
      - Stated; no bench takes the cells as drawn.
+   * - U3
+     - The tap strips at the bank's left end had nsdm and psdm flush with the tap (nsd.5a and psd.5a
+       of the kit's periphery rules); the kit's KLayout deck that signoff runs has neither rule.
+     - major
+     - The implants reach 0.125 um past those taps; each drawing is checked for the rule
+       (``python/jerrail/implants.py``, in the Makefile's GDS rule).
+     - ``tests/test_implants.py``
+     - Met: no violation on the bank as drawn (``make layout``, 2026-12-26).

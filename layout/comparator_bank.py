@@ -682,15 +682,19 @@ def main(out):
         if b - a < 1.0:
             continue
         # as in the kit's tap cell: ptap 0.32 to 0.845 and ntap 1.525 to 2.4 above the row's base,
-        # with its implant pattern, so that the strips abut the kit cells as a tap cell does
-        da, db = (a + 0.3 if a > -0.2 else a), b - 0.3
-        rect(NSDM, a, Y_ROW - 0.19, b, Y_ROW + 0.19)
-        rect(PSDM, a, Y_ROW + 0.19, b, Y_ROW + 0.975)
+        # with its implant pattern, so that the strips abut the kit cells as a tap cell does.  At
+        # the bank's left end no cell abuts: the taps run to the end and their implants 0.125 past
+        # them (nsd.5a, psd.5a)
+        left_end = a <= -0.2
+        da, db = (a if left_end else a + 0.3), b - 0.3
+        ia = a - 0.125 if left_end else a
+        rect(NSDM, ia, Y_ROW - 0.19, b, Y_ROW + 0.19)
+        rect(PSDM, ia, Y_ROW + 0.19, b, Y_ROW + 0.975)
         rect(TAP, da, Y_ROW + 0.32, db, Y_ROW + 0.845)
         contact_row(da, db, Y_ROW + 0.5825, metal=False)
         rect(LI, da - 0.1, Y_ROW - 0.165, db + 0.1, Y_ROW + 0.6675)
-        rect(NSDM, a, Y_ROW + 1.395, b, Y_ROW + 2.53)
-        rect(PSDM, a, Y_ROW + 2.53, b, Y_ROW + 2.91)
+        rect(NSDM, ia, Y_ROW + 1.395, b, Y_ROW + 2.53)
+        rect(PSDM, ia, Y_ROW + 2.53, b, Y_ROW + 2.91)
         rect(TAP, da, Y_ROW + 1.525, db, Y_ROW + 2.4)
         contact_row(da, db, Y_ROW + 1.9625, metal=False)
         rect(LI, da - 0.1, Y_ROW + 1.8775, db + 0.1, Y_ROW + 2.885)

@@ -20,25 +20,26 @@ PIP = "-m pip install"
 SYNTH = "yosys -q -c rtl/synth.tcl"
 COSIM = "-o build/controller.vvp"
 GDS = "layout/comparator_bank.py build/gds/comparator_bank.gds"
+IMPLANTS = "-m jerrail.implants build/gds/comparator_bank.gds"
 EXTRACT = "signoff extract signoff/comparator_bank.toml comparator_bank"
 
 # README command -> (what it needs first, in order; the line that does its job)
 NEEDS = {
-    "typ": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff sim signoff/jerrail.toml half --corner tt"),
-    "trim SAMPLE=3": ([VENV, PIP, SYNTH, COSIM, GDS, EXTRACT], "-m jerrail.trim --sample 3"),
-    "corners": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff sim signoff/jerrail.toml half third"),
+    "typ": ([VENV, PIP, SYNTH, COSIM, GDS, IMPLANTS], "signoff sim signoff/jerrail.toml half --corner tt"),
+    "trim SAMPLE=3": ([VENV, PIP, SYNTH, COSIM, GDS, IMPLANTS, EXTRACT], "-m jerrail.trim --sample 3"),
+    "corners": ([VENV, PIP, SYNTH, COSIM, GDS, IMPLANTS], "signoff sim signoff/jerrail.toml half third"),
     # the crossings run block schematics only (benches/crossings.toml names no layout)
     "crossings": ([VENV, PIP, SYNTH, COSIM], "signoff sim benches/crossings.toml"),
-    "layout": ([VENV, PIP, GDS, EXTRACT], "layout/plot_layout.py build/gds/comparator_bank.gds"),
+    "layout": ([VENV, PIP, GDS, IMPLANTS, EXTRACT], "layout/plot_layout.py build/gds/comparator_bank.gds"),
     "tables": ([VENV, PIP], "-m jerrail.tables --out build/tables"),
     "venv": ([VENV], PIP),
     "flow": ([VENV, PIP], "sh flow/run.sh"),
-    "datasheet": ([VENV, PIP, SYNTH, COSIM, GDS, EXTRACT], "-m jerrail.datasheet trips"),
-    "check": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff run -j 7 signoff/jerrail.toml"),
+    "datasheet": ([VENV, PIP, SYNTH, COSIM, GDS, IMPLANTS, EXTRACT], "-m jerrail.datasheet trips"),
+    "check": ([VENV, PIP, SYNTH, COSIM, GDS, IMPLANTS], "signoff run -j 7 signoff/jerrail.toml"),
     # the model runs from the committed parameter file (make model-params writes it) and
     # model/run.sh compiles the model and the controller's RTL itself
     "model": ([VENV, PIP], "-m jerrail.model_records --params model/params_fitted_tt.txt"),
-    "model-params": ([VENV, PIP, SYNTH, COSIM, GDS], "signoff sim signoff/jerrail.toml model_fit --corner tt"),
+    "model-params": ([VENV, PIP, SYNTH, COSIM, GDS, IMPLANTS], "signoff sim signoff/jerrail.toml model_fit --corner tt"),
     # the sweep runs the model from the three committed parameter files
     "sweep": ([VENV, PIP], "-m jerrail.model_sweep --params model/params_fitted_"),
 }

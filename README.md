@@ -138,7 +138,10 @@ each row end, and the kit's own cells by reference. `make layout` writes
 `build/gds/comparator_bank.gds`, extracts it (`signoff extract`, capacitance only), and draws the
 picture below (`layout/plot_layout.py` generated it). `signoff run signoff/comparator_bank.toml`
 checks it: DRC in KLayout and Magic, LVS in netgen, the extraction, and the trim of the extracted
-bank alone at every corner over 8 samples. The bank is 310.4 by 57.3 um (17,794 um2).
+bank alone at every corner over 8 samples. The kit's KLayout deck that it runs has no rule of the
+implants' enclosure of diffusion and tap (nsd.5a and psd.5a of the kit's periphery rules, 0.125 um),
+and Magic takes the implants from its device types, so every drawing of the bank is checked for
+that rule by `python/jerrail/implants.py`, and the GDS is not kept on a violation. The bank is 310.4 by 57.3 um (17,794 um2).
 
 ![comparator bank layout](doc/comparator_bank_layout.png)
 
@@ -184,7 +187,7 @@ The project needs these on the machine, and `.ci/run` checks for them:
 | Python 3 with `venv` (3.11 and 3.13 run here), and the packages of `python/requirements.txt`, which `make venv` installs in `build/venv` | measurements, trim, benches and their tests |
 | the SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, standard cells and their GDS |
 | gdstk (Python) | the comparator bank's layout script |
-| Magic, netgen and KLayout | DRC, LVS and extraction of the bank, run by `signoff`; KLayout's Python module draws the layout pictures |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the bank, run by `signoff`; KLayout's Python module draws the layout pictures and checks the bank's implant enclosure |
 | OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd) | the controller's place and route and its timing at the slow and fast corners |
 | matplotlib (Python) | the datasheet's curves |
 

@@ -52,6 +52,9 @@ DUMMIES = 2            # dummy units at each row end: the outer active unit then
                        # (sense lies between the rails), and LVS drops it as shorted
 TRACK = 0.6            # metal-2 bus pitch: 0.32 via pad + 0.28 space
 M3_PITCH = 0.8         # metal-3 track pitch: 0.4 wide tracks, 0.4 space
+TAP_START = -0.2       # left end of the taps under the N rows and along the kit cell row; their
+                       # implants reach 0.125 past it (nsd.5a, psd.5a), as no cell abuts there
+IMPLANT_ENCLOSURE = 0.125
 
 lib = gdstk.Library("comparator_bank", unit=1e-6, precision=1e-9)
 top = gdstk.Cell("comparator_bank")
@@ -672,7 +675,7 @@ def main(out):
     # substrate and well taps along the kit cell row wherever no kit cell stands, so that the small
     # devices and the unit rows' drain ends lie within the latch-up distance (15 um) of a tap
     edges = sorted(kit_spans)
-    gaps, start = [], -0.2
+    gaps, start = [], TAP_START
     for a, b in edges:
         if a - start > 1.0:
             gaps.append((start, a))
@@ -683,11 +686,10 @@ def main(out):
             continue
         # as in the kit's tap cell: ptap 0.32 to 0.845 and ntap 1.525 to 2.4 above the row's base,
         # with its implant pattern, so that the strips abut the kit cells as a tap cell does.  At
-        # the bank's left end no cell abuts: the taps run to the end and their implants 0.125 past
-        # them (nsd.5a, psd.5a)
-        left_end = a <= -0.2
+        # the bank's left end no cell abuts: the taps run to the end, their implants past them
+        left_end = a <= TAP_START
         da, db = (a if left_end else a + 0.3), b - 0.3
-        ia = a - 0.125 if left_end else a
+        ia = a - IMPLANT_ENCLOSURE if left_end else a
         rect(NSDM, ia, Y_ROW - 0.19, b, Y_ROW + 0.19)
         rect(PSDM, ia, Y_ROW + 0.19, b, Y_ROW + 0.975)
         rect(TAP, da, Y_ROW + 0.32, db, Y_ROW + 0.845)
@@ -709,9 +711,11 @@ def main(out):
     # vss rail and ptap strip under all N rows: the NMOS sources and bodies are both vss, so the
     # rail that takes the source current also holds the substrate beside every unit, and the rails
     # of the four slices are one piece
-    rect(TAP, -0.2, PTAP[0], rows[-1][2] - 0.4, PTAP[1])
-    rect(PSDM, -0.325, PTAP[0] - 0.125, rows[-1][2] - 0.4 + 0.125, PTAP[1] + 0.125)
-    contact_row(-0.2, rows[-1][2] - 0.4, (PTAP[0] + PTAP[1]) / 2)
+    ptap_end = rows[-1][2] - 0.4
+    rect(TAP, TAP_START, PTAP[0], ptap_end, PTAP[1])
+    rect(PSDM, TAP_START - IMPLANT_ENCLOSURE, PTAP[0] - IMPLANT_ENCLOSURE, ptap_end + IMPLANT_ENCLOSURE,
+         PTAP[1] + IMPLANT_ENCLOSURE)
+    contact_row(TAP_START, ptap_end, (PTAP[0] + PTAP[1]) / 2)
     rect(M1, -0.5, VSS_RAIL[0], rows[-1][2], VSS_RAIL[1])
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)

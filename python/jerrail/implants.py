@@ -12,8 +12,8 @@ Prints one line for each rule that fails, in the form
 
     nsd.5a: 2 of 'min. enclosure of diffusion or tap by nsdm: 0.125 um' at (-0.2, 23.282), ...
 
-and exits 1 on a violation.  A file that can't be read, that holds no top cell, or whose layout
-holds no diffusion or tap is an error (exit 2): there is nothing checked.
+and exits 1 on a violation.  A file that can't be read, that holds other than one top cell, or
+whose layout holds no diffusion or tap is an error (exit 2): there is nothing checked.
 """
 import os
 import sys
@@ -33,8 +33,14 @@ def _region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
+def _centre_um(shape, dbu):
+    centre = shape.bbox().center()
+    return round(centre.x * dbu, 3), round(centre.y * dbu, 3)
+
+
 def violations(path):
-    """Rule name -> list of (x, y) in um, the middle of each diffusion edge that breaks it."""
+    """Rule name -> list of (x, y) in um, the middle of each stretch of diffusion edge that breaks
+    it, or of each diffusion or tap under neither implant."""
     if not os.path.isfile(path):
         raise LayoutError(f"{path}: no such file")
     layout = db.Layout()
@@ -61,11 +67,9 @@ def violations(path):
         for pair in pairs.each():
             # second edge: the diffusion's; the part of it that butts the other type is exempt
             for edge in (db.Edges([pair.second]) - butting).each():
-                centre = edge.bbox().center()
-                found.setdefault(rule, []).append((round(centre.x * dbu, 3), round(centre.y * dbu, 3)))
+                found.setdefault(rule, []).append(_centre_um(edge, dbu))
     for poly in (active - nsdm - psdm).each():
-        centre = poly.bbox().center()
-        found.setdefault("implant", []).append((round(centre.x * dbu, 3), round(centre.y * dbu, 3)))
+        found.setdefault("implant", []).append(_centre_um(poly, dbu))
     return found
 
 

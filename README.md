@@ -141,7 +141,8 @@ checks it: DRC in KLayout and Magic, LVS in netgen, the extraction, and the trim
 bank alone at every corner over 8 samples. The kit's KLayout deck that it runs has no rule of the
 implants' enclosure of diffusion and tap (nsd.5a and psd.5a of the kit's periphery rules, 0.125 um),
 and Magic takes the implants from its device types, so every drawing of the bank is checked for
-that rule by `python/jerrail/implants.py`, and the GDS is not kept on a violation. The bank is 310.4 by 57.3 um (17,794 um2).
+that rule by `python/jerrail/implants.py`, and the GDS is not kept on a violation. The bank is
+310.4 by 57.3 um (17,794 um2).
 
 ![comparator bank layout](doc/comparator_bank_layout.png)
 
